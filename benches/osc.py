@@ -131,16 +131,17 @@ def simulate(env, name, build):
     for options in OPTION_SETS:
         text = build(options)
         head = text.split(".control", 1)[0]
-        ngspice.run(head + f".control\nset num_threads=1\ntran {STEP:.4g} 1n\n.endc\n.end\n", env["dir"], f"{name}_start")
-        if "transient op" in (env["dir"] / f"{name}_start.log").read_text().lower():
+        try:
+            ngspice.run(head + f".control\nset num_threads=1\ntran {STEP:.4g} 1n\n.endc\n.end\n", env["dir"], f"{name}_start")
+        except ngspice.OperatingPointError:
             failures.append(f"operating point failed with options '{options}'")
             continue
 
         data = env["dir"] / f"{name}.txt"
         data.unlink(missing_ok=True)
-        ngspice.run(text, env["dir"], name)
-        log = (env["dir"] / f"{name}.log").read_text()
-        if "transient op" in log.lower():
+        try:
+            ngspice.run(text, env["dir"], name)
+        except ngspice.OperatingPointError:
             failures.append(f"operating point failed with options '{options}'")
             continue
         time, columns = ngspice.read_wrdata(data, 7)

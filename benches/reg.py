@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from thetaclk.edges import crossings  # noqa: E402
-from thetaclk.ngspice import SimulationError, deck_head, environment, read_wrdata, run  # noqa: E402
+from thetaclk.ngspice import OperatingPointError, SimulationError, deck_head, environment, read_wrdata, run  # noqa: E402
 from thetaclk.pushing import cycle_frequency, pushing_static, pushing_tone, rejection_db, tone  # noqa: E402
 
 RING = ROOT / "analog" / "ring.spice"
@@ -114,9 +114,11 @@ def simulate(deck, folder, name, outputs):
     head, control = deck.split(".control", 1)
     for options in OPERATING_POINT_OPTIONS:
         remove_old(folder, *outputs)
-        run(f"{head}.options {options}\n.control{control}", folder, name)
-        if "Transient op started" not in (folder / f"{name}.log").read_text():
-            return
+        try:
+            run(f"{head}.options {options}\n.control{control}", folder, name)
+        except OperatingPointError:
+            continue
+        return
     raise SimulationError(f"{name}: the DC operating point failed with every option set, see {folder / name}.log")
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from thetaclk.ngspice import SimulationError, check_log, read_measures
+from thetaclk.ngspice import ROOT, OperatingPointError, SimulationError, check_log, deck_from_file, read_measures
 
 
 def test_measures_are_read_by_name():
@@ -36,3 +36,26 @@ def test_rejected_step_under_icarus_passes():
 def test_other_shim_errors_fail():
     with pytest.raises(SimulationError):
         check_log("Error: time reversal in Icarus Shim VPI and more\n")
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(OperatingPointError):
+        check_log("Warning: gmin stepping failed\nNote: Transient op started\n")
+
+
+def test_deck_file_takes_paths_and_parameters(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include header.spice\n.include netlist.spice\n"
+                    ".include analog/lpf.spice\n.param level=0.9\n.param other=2\nv1 a 0 level\n.end\n")
+    env = {"header": "/run/h.spice", "netlist": "/run/n.spice"}
+    text = deck_from_file(deck, env, level=1.25)
+    assert ".include /run/h.spice" in text and ".include /run/n.spice" in text
+    assert f".include {ROOT / 'analog/lpf.spice'}" in text
+    assert ".param level=1.25\n" in text and ".param other=2\n" in text
+
+
+def test_deck_file_refuses_an_unknown_parameter(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.param level=0.9\n.end\n")
+    with pytest.raises(SimulationError):
+        deck_from_file(deck, {"header": "h", "netlist": "n"}, levle=1.0)

@@ -12,6 +12,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class OperatingPointError(SimulationError):
+    """ngspice fell back to a transient operating point."""
+
+
 # ngspice reports trouble in many forms; any of these voids the run
 _FATAL = re.compile(
     r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
@@ -27,6 +31,12 @@ _BENIGN = re.compile(r"(warning|doAnalyses: iteration limit reached)", re.IGNORE
 # Icarus's shim reports a rejected SPICE step as an error, then waits for SPICE to catch up
 _SHIM_REVERSAL = re.compile(r"^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$")
 _MEASURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)")
+# When the operating point fails, ngspice goes on from a transient one without an error, and a
+# node behind a long time constant (VREF's filter) stays wherever that left it.
+_TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
+_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def environment():
@@ -50,6 +60,39 @@ def deck_head(env, title, *includes):
     """Title line and includes every bench deck starts with."""
     lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def deck_from_file(path, env, **params):
+    """A bench deck from benches/, with its includes resolved and some .param values set.
+
+    A deck file runs by hand from the project root with header.spice and netlist.spice beside
+    it (a signoff sim run folder has both). Here those two include lines take the paths signoff
+    hands the bench, other project files become absolute, and every name in PARAMS must match a
+    one-value .param line of the deck, so a misspelt parameter fails.
+    """
+    text = Path(path).read_text()
+    lines, found = [], set()
+    for line in text.splitlines():
+        include = _INCLUDE.match(line.strip())
+        param = _PARAM.match(line.strip())
+        if include:
+            target = include.group(1).strip("\"'")
+            if target == "header.spice":
+                line = f".include {env['header']}"
+            elif target == "netlist.spice":
+                line = f".include {env['netlist']}"
+            elif (ROOT / target).exists():
+                line = f".include {ROOT / target}"
+        elif param and param.group(1) in params:
+            name = param.group(1)
+            found.add(name)
+            value = params[name]
+            line = f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
+        lines.append(line)
+    missing = sorted(set(params) - found)
+    if missing:
+        raise SimulationError(f"{path}: no .param line for {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 
@@ -86,6 +129,8 @@ def run(deck, folder, name, timeout=3600, expect=()):
 
 def check_log(log, name="deck"):
     for line in log.splitlines():
+        if _TRANSIENT_OP.search(line):
+            raise OperatingPointError(f"{name}: the operating point failed and ngspice fell back to a transient one")
         if _SHIM_REVERSAL.match(line.strip()):
             continue
         lowered = line.lower()
