@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending loop-tt loop-full-tt loop-behavioural clean
+.PHONY: all test unit signoff pending loop-tt loop-full-tt loop-behavioural loop-parameters clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ loop-full-tt: all
 
 loop-behavioural: all
 	$(PYTHON) benches/behavioural_loop.py
+
+# the logic bench's loop parameters (plan figures until the model bench's tt fit replaces them)
+loop-parameters:
+	$(PYTHON) -m model.plan tests/cases/loop_parameters_tt.json
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,104 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model.loop import Loop, LoopParameters
+
+CASE = "tests/cases/loop_parameters_tt.json"
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return LoopParameters.load(CASE)
+
+
+# PARAMETER FILES
+def test_save_and_load_round_trip(tmp_path, parameters):
+    path = tmp_path / "loop.json"
+    parameters.save(path)
+    again = LoopParameters.load(path)
+    assert again.ring_frequency_at(2, 8, 0.9) == pytest.approx(parameters.ring_frequency_at(2, 8, 0.9), rel=1e-8)
+    assert again.filter_c1 == parameters.filter_c1
+
+
+def test_missing_field_fails(tmp_path):
+    record = json.loads(open(CASE).read())
+    del record["filter_c2"]
+    path = tmp_path / "loop.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="filter_c2"):
+        LoopParameters.load(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "loop.json"
+    path.write_text(open(CASE).read()[:500])
+    with pytest.raises(ValueError):
+        LoopParameters.load(path)
+
+
+def test_wrong_table_shape_fails(tmp_path):
+    record = json.loads(open(CASE).read())
+    record["ring_frequency"] = record["ring_frequency"][:3]
+    with pytest.raises(ValueError, match="ring_frequency"):
+        LoopParameters.from_dict(record)
+
+
+# RING AND DIVIDER
+def test_stopped_ring_gives_no_edges(parameters):
+    loop = Loop(parameters, vctrl=0.9)
+    assert loop.next_feedback_edge() == math.inf
+    assert loop.advance(1e-6) == []
+    assert loop.frequency == 0.0
+
+
+def test_forced_period_is_ratio_ring_periods(parameters):
+    loop = Loop(parameters, vctrl=0.9)
+    loop.set_controls(0.0, enable=1, band=8, pvt=2, cp_en=0, force=1)
+    loop.set_ratio(0.0, 12)
+    edges = loop.advance(2e-6)
+    period = np.diff(edges)[-10:]
+    assert period == pytest.approx(12 / 720e6, rel=1e-6)
+    assert edges[0] == pytest.approx(12 / 720e6 + parameters.divider_delay, rel=1e-6)
+
+
+def test_prediction_matches_advance(parameters):
+    loop = Loop(parameters, vctrl=0.7)
+    loop.set_controls(0.0, enable=1, band=6, pvt=2, cp_en=1, force=0)
+    for ratio in [15, 14, 16, 13, 15, 14, 15]:
+        predicted = loop.next_feedback_edge()
+        assert loop.advance(predicted) == [predicted]
+        loop.set_ratio(predicted, ratio)
+
+
+def test_stall_stops_edges(parameters):
+    loop = Loop(parameters, vctrl=0.9)
+    loop.set_controls(0.0, enable=1, band=8, pvt=2, cp_en=0, force=1)
+    assert loop.advance(1e-6)
+    loop.stall(1e-6)
+    assert loop.next_feedback_edge() == math.inf
+    assert loop.advance(2e-6) == []
+
+
+def test_force_pulls_vctrl_to_vmid(parameters):
+    loop = Loop(parameters, vctrl=0.3)
+    loop.set_controls(0.0, enable=1, band=8, pvt=2, cp_en=1, force=1)
+    loop.advance(20e-6)
+    assert loop.vctrl == pytest.approx(parameters.vmid, abs=1e-3)
+
+
+def test_ratio_outside_divider_fails(parameters):
+    loop = Loop(parameters)
+    with pytest.raises(ValueError):
+        loop.set_ratio(0.0, 7)
+    with pytest.raises(ValueError):
+        loop.set_ratio(0.0, 32)
+
+
+def test_time_cannot_run_back(parameters):
+    loop = Loop(parameters)
+    loop.advance(1e-6)
+    with pytest.raises(ValueError):
+        loop.advance(0.5e-6)
