@@ -370,6 +370,8 @@ def _run(s, c, k, until, stop_at_edge, edges, ring_grid, ring_curve, pump_grid, 
     while True:
         t = s[T]
         reference = s[REF_INDEX] * k[PERIOD] + s[REF_OFFSET]
+        if reference < t:
+            reference = t
         event = min(reference, s[PENDING_FB], s[RESET_AT])
         target = event if event <= until else until
 
@@ -533,13 +535,12 @@ class Loop:
         s[NEXT_BOUNDARY] = max(s[LAST_BOUNDARY] + int(ratio), math.floor(s[PHASE]) + 1.0)
 
     def step_reference(self, time, delay):
-        """Move every reference edge from TIME on by DELAY (a reference phase step)."""
+        """Move every reference edge after TIME by DELAY (a reference phase step).
+
+        An edge that a negative step moves before TIME comes at TIME.
+        """
         self._catch_up(time)
-        s = self._state
-        s[REF_OFFSET] += delay
-        s[REF_INDEX] = math.ceil((s[T] - s[REF_OFFSET]) * self.parameters.reference_hz - 1e-9)
-        if s[REF_INDEX] * (1.0 / self.parameters.reference_hz) + s[REF_OFFSET] < s[T]:
-            s[REF_INDEX] += 1
+        self._state[REF_OFFSET] += delay
 
     def stall(self, time):
         self._catch_up(time)

@@ -102,3 +102,47 @@ def test_time_cannot_run_back(parameters):
     loop.advance(1e-6)
     with pytest.raises(ValueError):
         loop.advance(0.5e-6)
+
+
+# AGAINST THE LINEAR LOOP
+def flat_parameters():
+    """Plan loop with one Kvco everywhere and flat pump currents, so the loop is linear."""
+    parameters = LoopParameters.plan()
+    grid = np.asarray(parameters.ring_vctrl)
+    curve = list(740e6 - 40e6 * (grid - 0.9))
+    parameters.ring_frequency = [[curve] * 16 for _ in range(4)]
+    parameters.pump_up_current = [240e-6] * len(parameters.pump_vctrl)
+    parameters.pump_down_current = [240e-6] * len(parameters.pump_vctrl)
+    return parameters
+
+
+def test_phase_step_matches_linear_loop():
+    from thetaclk.loopgain import LoopDesign, step_response
+
+    parameters = flat_parameters()
+    period, ratio, start = 20e-9, 15, 1e-9
+    lead = start + parameters.divider_delay          # reference edges on the feedback edges
+    loop = Loop(parameters, vctrl=0.9 - 10 / 40, time=start)
+    loop.step_reference(start, lead)
+    loop.set_controls(start, enable=1, band=8, pvt=2, cp_en=1, force=0)
+    loop.set_ratio(start, ratio)
+    settled = np.asarray(loop.advance(1e-6))
+    assert np.abs(settled - np.round((settled - lead) / period) * period - lead).max() < 1e-13
+
+    step = 0.2e-9
+    loop.step_reference(1e-6, step)
+    edges = np.asarray(loop.advance(6e-6))
+    first = 1e-6 + lead                              # the first reference edge that moved
+    edges = edges[edges > first]
+    response = (edges - np.round((edges - lead) / period) * period - lead) / step
+
+    design = LoopDesign(kvco=-40e6, pump_current=240e-6, resistance=12e3, c1=50e-12, c2=2.5e-12, ratio=ratio,
+                        reference_hz=50e6, gate_resistance=25e3 / 16, gate_capacitance=16 * 45e-15)
+    linear = step_response(design, edges - first)
+    # the detector's pulses lead the half-period delay of the linear loop by up to a tenth of
+    # the step in the first cycles; the overshoot and the tail must agree closely
+    assert np.abs(response - linear).max() < 0.12
+    assert response.max() == pytest.approx(linear.max(), abs=0.03)
+    assert np.abs(response - linear)[edges - first > 1e-6].max() < 0.01
+    half = np.argmax(response > 0.5), np.argmax(linear > 0.5)
+    assert abs(half[0] - half[1]) <= 1
