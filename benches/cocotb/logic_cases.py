@@ -1,0 +1,362 @@
+import functools
+import statistics
+
+import cocotb
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+
+from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCKED, MANUAL, OFF, RATIO, RELEASE, RESET_VALUES,
+                   SEARCH, SEARCH_RATIO, SPREAD, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
+                   Bench, now, ratio_word)
+from thetaclk.spread import DEPTH_PPM, spread_figures, within_limits
+
+SHORT_START = 500           # refclk cycles, where the case is not about start-up
+LOCK_LIMIT = 2.5e-3         # search, release and acquire, with room
+PHASE_LIMIT = 2e-9          # a held feedback edge from its reference edge
+COUNT_TOLERANCE = 0.002     # a search count is good to 0.1%, so codes this close are a tie
+SPREAD_PERIOD = 1600        # reference cycles
+PUMP_WINDOW = (0.25, 1.55)
+
+
+def case(function):
+    """A cocotb test that writes its checks to the results folder, failing or not."""
+    @cocotb.test()
+    @functools.wraps(function)
+    async def run(dut):
+        bench = Bench(dut, function.__name__)
+        try:
+            await bench.start()
+            await function(bench)
+        except Exception as exc:  # the case fails and the bench goes on
+            bench.checks.check(False, f"raised {type(exc).__name__}: {exc}")
+        finally:
+            bench.finish()
+            bench.write_result()
+        assert not bench.checks.failed, "; ".join(bench.checks.failed)
+    return run
+
+
+# STEPS
+async def lock_up(bench, ratio=None, spread=False, startup=SHORT_START):
+    """Enable from off and wait for lock or a failure; returns the status and the enable time."""
+    apb = bench.apb
+    await apb.write(STARTUP, startup)
+    if ratio is not None:
+        await apb.write(RATIO, ratio_word(ratio))
+    started = now()
+    await apb.write(CONTROL, ENABLE | (SPREAD_ENABLE if spread else 0))
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT + startup * 20e-9)
+    return status, started
+
+
+async def wait_rise(signal, limit):
+    """Time at which SIGNAL rises, or None after LIMIT seconds."""
+    if int(signal.value) == 1:
+        return now()
+    fired = await First(RisingEdge(signal), Timer(round(limit / STEP), "step"))
+    return now() if not isinstance(fired, Timer) else None
+
+
+def check_codes(bench, status, ratio, scale=1.0):
+    """The search's codes against the model's: nearest 700 MHz, then nearest the target."""
+    checks = bench.checks
+    p = bench.parameters
+    frequency = lambda pvt, band: scale * p.ring_frequency_at(pvt, band, p.vmid)  # noqa: E731
+    pvt_errors = [abs(frequency(code, 8) - 700e6) for code in range(4)]
+    checks.check(pvt_errors[status.pvt] <= min(pvt_errors) + COUNT_TOLERANCE * 700e6,
+                 f"PVT code {status.pvt} is not the one nearest 700 MHz ({[round(e / 1e6, 1) for e in pvt_errors]} MHz off)")
+    target = ratio * p.reference_hz
+    band_errors = [abs(frequency(status.pvt, band) - target) for band in range(16)]
+    checks.check(band_errors[status.band] <= min(band_errors) + COUNT_TOLERANCE * target,
+                 f"band {status.band} is {band_errors[status.band] / 1e6:.1f} MHz from the target, "
+                 f"band {band_errors.index(min(band_errors))} {min(band_errors) / 1e6:.1f} MHz")
+
+
+def check_pins(bench, status):
+    dut = bench.dut
+    bench.checks.check(int(dut.band.value) == status.band and int(dut.pvt.value) == status.pvt,
+                       "band and PVT pins differ from the status register")
+
+
+async def check_held_lock(bench, ratio, cycles=500):
+    """Feedback edges near their reference edges, p averaging RATIO, VCTRL inside the pump's window."""
+    checks = bench.checks
+    start = now()
+    await bench.settle(cycles / bench.parameters.reference_hz)
+    errors = bench.cosim.phase_errors(start)
+    _, ratios = bench.cosim.edges_since(start)
+    worst = max(abs(error) for error in errors) if errors else float("inf")
+    checks.check(len(errors) >= cycles - 2, f"{len(errors)} feedback edges in {cycles} reference cycles")
+    checks.check(worst <= PHASE_LIMIT, f"held feedback edge {worst * 1e9:.2f} ns from its reference edge")
+    mean = statistics.fmean(ratios) if ratios else 0.0
+    checks.check(abs(mean - ratio) < 0.01, f"p averages {mean:.4f}, not {ratio}")
+    vctrl = bench.cosim.loop.vctrl
+    checks.check(PUMP_WINDOW[0] <= vctrl <= PUMP_WINDOW[1], f"VCTRL {vctrl:.3f} V outside the pump's window")
+    checks.record(vctrl=vctrl, phase_error_max_ns=worst * 1e9)
+
+
+# CASES
+@case
+async def cold_start(bench):
+    checks, dut = bench.checks, bench.dut
+    started = now()
+    await bench.apb.write(CONTROL, ENABLE)
+
+    # start-up wait at its reset value
+    await bench.settle(0.95e-3)
+    status = await bench.apb.status()
+    checks.check(status.state == START, f"state {status} before the 1 ms start-up wait ended")
+    checks.check(int(dut.bias_en.value) == 1 and int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0,
+                 "bias off, force off or pump on during start-up")
+
+    locked_at = await wait_rise(dut.control.locked, LOCK_LIMIT)
+    status = await bench.apb.status()
+    checks.check(locked_at is not None and status.locked and status.state == LOCKED, f"not locked: {status}")
+    checks.check(not (status.cal_fail or status.lock_fail or status.feedback_fail or status.loss_of_lock),
+                 f"failure flags set: {status}")
+    lock_time = (locked_at - started) if locked_at is not None else float("inf")
+    checks.check(1.0e-3 < lock_time < 1.0e-3 + LOCK_LIMIT, f"lock after {lock_time * 1e3:.3f} ms")
+    check_codes(bench, status, 14.8)
+    check_pins(bench, status)
+    await check_held_lock(bench, 14.8)
+    checks.record(locked=int(status.locked and locked_at is not None), band=status.band, pvt=status.pvt,
+                  lock_time_s=lock_time)
+
+
+@case
+async def spread_profile(bench):
+    checks, dut = bench.checks, bench.dut
+    status, _ = await lock_up(bench, spread=True)
+    checks.check(status.locked, f"not locked: {status}")
+    centre = 14.8 * (1 - DEPTH_PPM * 1e-6 / 2)
+    check_codes(bench, status, centre)
+
+    # five periods of the triangle, from a whole number of reference cycles after lock
+    await bench.settle(20e-6)
+    checks.check(int(dut.profile.active.value) == 1, "spread not running after lock")
+    start = now()
+    await bench.settle((5 * SPREAD_PERIOD + 2) / bench.parameters.reference_hz)
+    edges, ratios = bench.cosim.edges_since(start)
+    depth, residual = spread_figures(edges, bench.parameters.reference_hz, cycles=ratios[:len(edges) - 1])
+    checks.check(within_limits(depth, residual), f"spread {depth:.0f} ppm with {residual:.0f} ppm rms profile error")
+    checks.check(set(ratios) <= {13, 14, 15, 16}, f"p left 13 to 16: {sorted(set(ratios))}")
+    status = await bench.apb.status()
+    checks.check(status.locked and not status.loss_of_lock, f"lock lost under spread: {status}")
+    checks.record(spread_ppm=depth, profile_error_ppm=residual)
+
+
+@case
+async def ratio_write_while_locked(bench):
+    checks, dut = bench.checks, bench.dut
+    status, _ = await lock_up(bench, spread=True)
+    checks.check(status.locked, f"not locked at 14.8: {status}")
+    old_band = status.band
+    await bench.settle(20e-6)
+    checks.check(int(dut.profile.active.value) == 1, "spread not running before the write")
+
+    # the write stops spread and restarts band search at once
+    await bench.apb.write(RATIO, ratio_word(13.2))
+    await RisingEdge(dut.refclk)
+    await ReadOnly()
+    checks.check(int(dut.control.state.value) == SEARCH, "band search did not restart on the ratio write")
+    checks.check(int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0, "pump not parked by the restart")
+    await bench.settle(2e-6)
+    checks.check(int(dut.profile.active.value) == 0 and int(dut.p.value) == SEARCH_RATIO,
+                 f"spread still on or p {int(dut.p.value)} during the new search")
+
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT)
+    checks.check(status.locked, f"no lock at 13.2: {status}")
+    depth = (1552 * 800) / (1 << 24)
+    check_codes(bench, status, 13.2 - depth / 2)
+    checks.check(status.band != old_band, f"band {status.band} did not change from {old_band}")
+    checks.check(not status.loss_of_lock, "a ratio write counted as a loss of lock")
+
+    # spread back on after relock, so p averages the triangle's centre over whole periods
+    await bench.settle(20e-6)
+    start = now()
+    await bench.settle((SPREAD_PERIOD + 4) / bench.parameters.reference_hz)
+    _, ratios = bench.cosim.edges_since(start)
+    mean = statistics.fmean(ratios[:SPREAD_PERIOD]) if len(ratios) >= SPREAD_PERIOD else 0.0
+    checks.check(abs(mean - (13.2 - depth / 2)) < 0.005, f"p averages {mean:.4f} over a spread period")
+    checks.record(band_before=old_band, band_after=status.band)
+
+
+@case
+async def loss_of_lock_and_relock(bench):
+    checks, dut = bench.checks, bench.dut
+    status, _ = await lock_up(bench)
+    checks.check(status.locked, f"not locked: {status}")
+    old_band = status.band
+
+    # a 6% drift of the ring, past what VCTRL can follow
+    bench.cosim.scale_ring(0.94)
+    lost_at = now()
+    status = await bench.wait_status(lambda s: s.loss_of_lock, 100e-6, poll=1e-6)
+    checks.check(status.loss_of_lock and not status.locked, f"loss of lock not flagged: {status}")
+    checks.record(loss_detect_us=(now() - lost_at) * 1e6)
+
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT)
+    checks.check(status.locked and status.loss_of_lock, f"no relock, or the sticky bit cleared: {status}")
+    check_codes(bench, status, 14.8, scale=0.94)
+    checks.check(status.band != old_band, f"relocked in the same band {old_band}")
+    await check_held_lock(bench, 14.8)
+
+    # write one to clear
+    await bench.apb.write(STATUS, 1 << 4)
+    status = await bench.apb.status()
+    checks.check(not status.loss_of_lock and status.locked, f"sticky bit not cleared by writing one: {status}")
+    checks.check(int(dut.control.state.value) == LOCKED, "clearing the sticky bit disturbed the lock")
+    checks.record(band_before=old_band, band_after=status.band)
+
+
+@case
+async def target_no_band_reaches(bench):
+    checks, dut = bench.checks, bench.dut
+    p = bench.parameters
+    pvt = min(range(4), key=lambda code: abs(p.ring_frequency_at(code, 8, p.vmid) - 700e6))
+    fastest = p.ring_frequency_at(pvt, 0, p.vmid)
+    step = fastest - p.ring_frequency_at(pvt, 1, p.vmid)
+    ratio = round((fastest + 2 * step) / p.reference_hz, 3)
+
+    status, _ = await lock_up(bench, ratio=ratio)
+    checks.check(status.state == FAIL and status.cal_fail, f"no cal_fail at ratio {ratio}: {status}")
+    checks.check(not status.locked and not status.lock_fail and not status.feedback_fail, f"wrong flags: {status}")
+    checks.check(status.band == 0, f"band {status.band}, not the fast end of the bank")
+    attempts = [time for time, controls in bench.cosim.controls
+                if controls["enable"] and (controls["cp_en"] or not controls["force"])]
+    checks.check(not attempts, "the pump was released after a failed search")
+
+    # parked and readable
+    await bench.settle(50e-6)
+    again = await bench.apb.status()
+    checks.check(again.word == status.word, f"status moved in the failed state: {again}")
+    checks.check(int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0 and int(dut.bias_en.value) == 1,
+                 "VCTRL not parked at VMID after cal_fail")
+    checks.record(ratio=ratio, band=status.band, pvt=status.pvt)
+
+
+@case
+async def feedback_stops_while_locked(bench):
+    checks, dut = bench.checks, bench.dut
+    status, _ = await lock_up(bench)
+    checks.check(status.locked, f"not locked: {status}")
+
+    bench.cosim.stall()
+    stopped = now()
+    status = await bench.wait_status(lambda s: s.state == FAIL, 200e-6, poll=1e-6)
+    checks.check(status.state == FAIL and status.feedback_fail and status.loss_of_lock and not status.locked,
+                 f"a stopped fbclk while locked ended in {status}")
+    elapsed = now() - stopped
+    checks.check(elapsed < 10e-6, f"{elapsed * 1e6:.1f} us to report the stopped fbclk")
+    checks.check(int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0, "pump not parked")
+    checks.record(report_us=elapsed * 1e6)
+
+
+@case
+async def feedback_stops_during_search(bench):
+    checks, dut = bench.checks, bench.dut
+    await bench.apb.write(STARTUP, SHORT_START)
+    await bench.apb.write(CONTROL, ENABLE)
+    checks.check(await bench.wait_state(SEARCH, 50e-6), "band search never started")
+    await bench.settle(100e-6)
+
+    bench.cosim.stall()
+    stopped = now()
+    status = await bench.wait_status(lambda s: s.state == FAIL, 300e-6, poll=1e-6)
+    checks.check(status.state == FAIL and status.feedback_fail and not status.cal_fail,
+                 f"a stopped fbclk during search ended in {status}")
+    elapsed = now() - stopped
+    checks.check(elapsed < 5e-6, f"{elapsed * 1e6:.1f} us to report the stopped fbclk")
+    attempts = [time for time, controls in bench.cosim.controls if controls["cp_en"]]
+    checks.check(not attempts and int(dut.cal_force.value) == 1, "the pump was released without fbclk")
+    checks.record(report_us=elapsed * 1e6)
+
+
+@case
+async def registers(bench):
+    checks, apb = bench.checks, bench.apb
+
+    # reset values
+    for address, value in RESET_VALUES.items():
+        word, error = await apb.read(address)
+        checks.check(word == value and not error, f"register {address:#04x} reads {word:#010x} after reset")
+    status = await apb.status()
+    checks.check(status.word == 0x0000_0800, f"status reads {status.word:#010x} after reset")
+
+    # every bit of every register
+    for address, mask in WRITABLE.items():
+        for pattern in (0xFFFF_FFFF, 0x0000_0000, 0xA5A5_A5A5, 0x5A5A_5A5A, RESET_VALUES[address]):
+            error = await apb.write(address, pattern)
+            word, read_error = await apb.read(address)
+            checks.check(not error and not read_error and word == pattern & mask,
+                         f"register {address:#04x} wrote {pattern:#010x}, read {word:#010x}")
+
+    # status is read-only but for its sticky bit
+    before = await apb.status()
+    error = await apb.write(STATUS, 0xFFFF_FFFF)
+    after = await apb.status()
+    checks.check(not error and after.word == before.word, f"status moved on a write: {after.word:#010x}")
+
+    # unknown addresses answer with pslverr and change nothing
+    for address in (0x18, 0x1C, 0x20, 0x40, 0x80, 0xFC, 0x01, 0x02, 0x07, 0x15):
+        word, error = await apb.read(address)
+        checks.check(error == 1 and word == 0, f"read of {address:#04x} gave pslverr {error}, data {word:#x}")
+        error = await apb.write(address, 0xFFFF_FFFF)
+        checks.check(error == 1, f"write to {address:#04x} gave no pslverr")
+    for address, value in RESET_VALUES.items():
+        word, _ = await apb.read(address)
+        checks.check(word == value, f"register {address:#04x} changed to {word:#010x} by a bad write")
+    checks.check(int(bench.dut.control.state.value) == OFF, "the register walk left the loop running")
+
+
+@case
+async def off_in_mid_transfer(bench):
+    checks, dut = bench.checks, bench.dut
+    crossing = dut.crossing
+    await bench.apb.write(STARTUP, SHORT_START)
+    await bench.apb.write(CONTROL, ENABLE)
+    checks.check(await bench.wait_state(RELEASE, LOCK_LIMIT), "release never reached")
+
+    # off while the release's configuration is on its way to fbclk
+    busy = []
+
+    async def watch():
+        while int(dut.control.state.value) != OFF:
+            await RisingEdge(dut.refclk)
+            await ReadOnly()
+            if int(dut.control.state.value) != OFF:
+                busy.append(int(crossing.request.value) != int(crossing.acknowledge_sync.value))
+
+    watcher = cocotb.start_soon(watch())
+    await bench.apb.write(CONTROL, 0)
+    await watcher
+    checks.check(bool(busy) and busy[-1], f"the off did not land in mid-transfer ({busy})")
+    await RisingEdge(dut.refclk)
+    await ReadOnly()
+    checks.check(int(crossing.request.value) == 0 and int(crossing.acknowledge.value) == 0,
+                 "the handshake was not cleared on both sides")
+    checks.check(int(dut.p.value) == SEARCH_RATIO and int(dut.bias_en.value) == 0
+                 and int(dut.cp_en.value) == 0 and int(dut.cal_force.value) == 0,
+                 "outputs not off after the off")
+
+    # and back on
+    await Timer(1, "step")
+    status = await bench.wait_status(lambda s: s.state == OFF, 1e-6)
+    checks.check(status.state == OFF, f"not off: {status}")
+    await bench.apb.write(CONTROL, ENABLE)
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT)
+    checks.check(status.locked, f"no lock after the off: {status}")
+    checks.record(busy_cycles_before_off=sum(busy))
+
+
+@case
+async def manual_codes(bench):
+    checks, dut = bench.checks, bench.dut
+    pvt, band, _, _ = bench.expected_codes(14.8)
+    await bench.apb.write(MANUAL, (pvt << 8) | band)
+    await bench.apb.write(STARTUP, SHORT_START)
+    await bench.apb.write(CONTROL, ENABLE | 4)
+    checks.check(await bench.wait_state(RELEASE, 50e-6), "manual mode did not go straight to release")
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, 200e-6)
+    checks.check(status.locked and status.band == band and status.pvt == pvt, f"manual lock: {status}")
+    check_pins(bench, status)
+    checks.check(int(dut.control.state.value) in (LOCKED, ACQUIRE), "left lock")
