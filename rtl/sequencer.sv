@@ -8,7 +8,7 @@ module sequencer #(
     parameter int MIN_COUNT        = 256,   // fewer search counts means fbclk is missing
     parameter int LOCK_WINDOW      = 512,
     parameter int GOOD_WINDOWS     = 8,
-    parameter int ACQUIRE_WINDOWS  = 32,
+    parameter int ACQUIRE_WINDOWS  = 16,
     parameter int SEARCH_LIMIT     = 4
 ) (
     input  logic                   clk,            // refclk

@@ -4,8 +4,8 @@ import statistics
 import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
-from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCKED, MANUAL, OFF, RATIO, RELEASE, RESET_VALUES,
-                   SEARCH, SEARCH_RATIO, SPREAD, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
+from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCKED, MANUAL, MANUAL_MODE, OFF, RATIO, RELEASE, RESET_VALUES,
+                   SEARCH, SEARCH_RATIO, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
                    Bench, now, ratio_word)
 from thetaclk.spread import DEPTH_PPM, spread_figures, within_limits
 
@@ -354,9 +354,34 @@ async def manual_codes(bench):
     pvt, band, _, _ = bench.expected_codes(14.8)
     await bench.apb.write(MANUAL, (pvt << 8) | band)
     await bench.apb.write(STARTUP, SHORT_START)
-    await bench.apb.write(CONTROL, ENABLE | 4)
+    await bench.apb.write(CONTROL, ENABLE | MANUAL_MODE)
     checks.check(await bench.wait_state(RELEASE, 50e-6), "manual mode did not go straight to release")
     status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, 200e-6)
     checks.check(status.locked and status.band == band and status.pvt == pvt, f"manual lock: {status}")
     check_pins(bench, status)
     checks.check(int(dut.control.state.value) in (LOCKED, ACQUIRE), "left lock")
+
+
+@case
+async def lock_fail_after_searches(bench):
+    checks, dut = bench.checks, bench.dut
+    p = bench.parameters
+    pvt, _, _, _ = bench.expected_codes(14.8)
+    band = max(range(16), key=lambda code: abs(p.ring_frequency_at(pvt, code, p.vmid) - 740e6))
+    await bench.apb.write(MANUAL, (pvt << 8) | band)
+    await bench.apb.write(STARTUP, SHORT_START)
+    await bench.apb.write(CONTROL, ENABLE | MANUAL_MODE)
+
+    # every acquire runs out of windows, and the fourth search stops the sequence
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, 1.2e-3, poll=10e-6)
+    checks.check(status.state == FAIL and status.lock_fail and not status.locked,
+                 f"manual band {band} ended in {status}")
+    checks.check(not status.cal_fail and not status.feedback_fail, f"wrong failure flags: {status}")
+    releases = 0
+    previous = 0
+    for _, controls in bench.cosim.controls:
+        releases += controls["cp_en"] and not previous
+        previous = controls["cp_en"]
+    checks.check(releases == 4, f"{releases} lock attempts, not 4")
+    checks.check(int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0, "pump not parked after lock_fail")
+    checks.record(attempts=releases, band=band)
