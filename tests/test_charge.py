@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from thetaclk.charge import (DECK, _pin_edges, balanced_offset, charge_at, curve_figures, cycle_charges,
+from thetaclk.charge import (DECK, pin_edges, balanced_offset, charge_at, curve_figures, cycle_charges,
                              phase_grid, stimulus, zero_crossing)
 from thetaclk.ngspice import deck_from_file
 
@@ -145,26 +145,27 @@ def test_cycle_charges_of_known_pulses():
         cycle_charges(time, current, [5e-9, 15e-9])
 
 
-def test_stimulus_holds_every_phase_at_every_level():
+def test_stimulus_puts_one_phase_in_each_cycle():
     phases = np.array([0.1e-9, -0.1e-9])
-    text, edges, levels, measured = stimulus([0.9, 0.5], phases, 1.8)
-    assert edges.size == 6 and np.allclose(np.diff(edges), 20e-9)
-    assert levels.tolist() == [0.9, 0.9, 0.9, 0.5, 0.5, 0.5]
-    assert measured.tolist() == [False, True, True, False, True, True]
-    assert text.count("vref ") == 1 and text.count("vfb ") == 1 and "vhold hold 0 pwl(0 0.9" in text
+    text, edges = stimulus(0.9, phases, 1.8)
+    assert np.allclose(edges, [25e-9, 45e-9])
+    assert text.count("vref ") == 1 and text.count("vfb ") == 1 and "vhold hold 0 0.9\n" in text
+    # the feedback source's second edge, the first measured one, is 0.1 ns late
+    feedback = text.split("vfb fbsource 0 pwl(")[1].split()
+    assert float(feedback[10]) == pytest.approx(25.1e-9)
     with pytest.raises(ValueError):
-        stimulus([0.9], [4e-9], 1.8)
+        stimulus(0.9, [4e-9], 1.8)
     with pytest.raises(ValueError):
-        stimulus([], phases, 1.8)
+        stimulus(0.9, [], 1.8)
 
 
 def test_pin_edges_must_match_the_sources():
     sources = np.array([5e-9, 25e-9])
-    assert np.allclose(_pin_edges(np.array([5.05e-9, 25.05e-9]), sources), sources + 0.05e-9)
+    assert np.allclose(pin_edges(np.array([5.05e-9, 25.05e-9]), sources), sources + 0.05e-9)
     with pytest.raises(ValueError):
-        _pin_edges(np.array([5.05e-9]), sources)
+        pin_edges(np.array([5.05e-9]), sources)
     with pytest.raises(ValueError):
-        _pin_edges(np.array([5.05e-9, 5.1e-9, 25.05e-9]), sources)
+        pin_edges(np.array([5.05e-9, 5.1e-9, 25.05e-9]), sources)
 
 
 def test_deck_takes_its_stop_time():

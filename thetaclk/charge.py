@@ -172,10 +172,10 @@ DECK = Path(__file__).resolve().parent.parent / "benches/pfdcp_charge.sp"
 REFERENCE_PERIOD = 20e-9
 LEAD = 5e-9          # first reference edge
 EDGE = 100e-12       # source edges ahead of the driver inverters
-STEP_AHEAD = 2.5e-9  # a held level changes this long before its first, unmeasured, cycle
 
 
-def _clock(edges, vdd, period):
+def clock_pwl(edges, vdd, period=REFERENCE_PERIOD):
+    """PWL text of a clock source with a rising edge at each of EDGES and 50 % duty."""
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd:g}",
@@ -183,67 +183,60 @@ def _clock(edges, vdd, period):
     return "pwl(" + " ".join(points) + ")"
 
 
-def stimulus(levels, phases, vdd, period=REFERENCE_PERIOD):
-    """Sources of the charge deck: every phase error at every held level, one a cycle.
+def stimulus(level, phases, vdd, period=REFERENCE_PERIOD):
+    """Sources of the charge deck: every phase error at one held LEVEL, one a cycle.
 
-    Each level starts with an aligned cycle that is not measured. Returns the include text,
-    the source's reference edges, the level of each cycle and a mask of the measured cycles.
+    An aligned cycle that is not measured comes first. Returns the include text and the
+    source's reference edges of the measured cycles.
     """
-    levels = [float(level) for level in levels]
     phases = np.asarray(phases, dtype=float)
-    if not levels or phases.ndim != 1 or phases.size == 0:
-        raise ValueError("need one level and one phase error or more")
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ValueError("need one finite phase error or more")
     if np.max(np.abs(phases)) >= -WINDOW[0] or np.max(np.abs(phases)) > period / 4:
         raise ValueError("a phase error leaves the charge window")
-    shifts, cycle_levels, measured = [], [], []
-    for level in levels:
-        for index, phase in enumerate(np.concatenate(([0.0], phases))):
-            shifts.append(phase)
-            cycle_levels.append(level)
-            measured.append(index > 0)
-    edges = LEAD + np.arange(len(shifts)) * period
-    hold = [f"0 {levels[0]:g}"]
-    for index in range(1, len(shifts)):
-        if cycle_levels[index] != cycle_levels[index - 1]:
-            change = edges[index] - STEP_AHEAD
-            hold += [f"{change:.6e} {cycle_levels[index - 1]:g}", f"{change + 0.5e-9:.6e} {cycle_levels[index]:g}"]
+    shifts = np.concatenate(([0.0], phases))
+    edges = LEAD + np.arange(shifts.size) * period
     text = "\n".join([
-        f"vref refsource 0 {_clock(edges, vdd, period)}",
-        f"vfb fbsource 0 {_clock(edges + np.array(shifts), vdd, period)}",
-        f"vhold hold 0 pwl({' '.join(hold)})",
+        f"vref refsource 0 {clock_pwl(edges, vdd, period)}",
+        f"vfb fbsource 0 {clock_pwl(edges + shifts, vdd, period)}",
+        f"vhold hold 0 {float(level):g}",
     ]) + "\n"
-    return text, edges, np.array(cycle_levels), np.array(measured)
+    return text, edges[1:]
 
 
 def simulate_curves(env, levels=(0.9,), phases=None, name="pfdcp_charge"):
     """Run the charge deck at the corner of ENV and return {level: (offsets, charges)}.
 
-    The offsets are read at the detector's pins, so the drivers' own skew is in the phase
-    error and not in the curve.
+    Each level runs alone from its own operating point, because the pump's replica node
+    takes far longer than a cycle to follow a step of the held level. The runs work in
+    folders NAME_<level in mV> of the bench's folder. The offsets are read at the detector's
+    pins, so the drivers' own skew is in the phase error and not in the curve.
     """
     phases = phase_grid() if phases is None else np.asarray(phases, dtype=float)
-    folder = Path(env["dir"])
-    folder.mkdir(parents=True, exist_ok=True)
-    text, edges, cycle_levels, measured = stimulus(levels, phases, env["vdd"])
-    (folder / "stimulus.inc").write_text(text)
-    data = folder / "charge.txt"
-    data.unlink(missing_ok=True)
-    stop = edges[-1] + REFERENCE_PERIOD - 1e-9
-    ngspice.run(ngspice.deck_from_file(DECK, env, stop=float(stop)), folder, name)
-    time, (current, reference, feedback, _, _) = ngspice.read_wrdata(data, 5)
-    if time[-1] < stop * (1 - 1e-6):
-        raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s")
+    curves = {}
+    for level in levels:
+        level = float(level)
+        run = f"{name}_{int(round(level * 1000))}mv"
+        folder = Path(env["dir"]) / run
+        folder.mkdir(parents=True, exist_ok=True)
+        text, edges = stimulus(level, phases, env["vdd"])
+        (folder / "stimulus.inc").write_text(text)
+        data = folder / "charge.txt"
+        data.unlink(missing_ok=True)
+        stop = edges[-1] + REFERENCE_PERIOD - 1e-9
+        ngspice.run(ngspice.deck_from_file(DECK, env, stop=float(stop)), folder, run)
+        time, (current, reference, feedback, _, _) = ngspice.read_wrdata(data, 5)
+        if time[-1] < stop * (1 - 1e-6):
+            raise ngspice.SimulationError(f"{run} stopped at {time[-1]:g} s")
 
-    half = env["vdd"] / 2
-    reference_edges = _pin_edges(crossings(time, reference, half), edges)
-    feedback_edges = _pin_edges(crossings(time, feedback, half), edges, spread=REFERENCE_PERIOD / 4)
-    charges = cycle_charges(time, current, reference_edges)
-    offsets = feedback_edges - reference_edges
-    return {level: (offsets[measured & (cycle_levels == level)], charges[measured & (cycle_levels == level)])
-            for level in dict.fromkeys(float(level) for level in levels)}
+        half = env["vdd"] / 2
+        reference_edges = pin_edges(crossings(time, reference, half), edges)
+        feedback_edges = pin_edges(crossings(time, feedback, half), edges, spread=REFERENCE_PERIOD / 4)
+        curves[level] = (feedback_edges - reference_edges, cycle_charges(time, current, reference_edges))
+    return curves
 
 
-def _pin_edges(found, sources, spread=2e-9):
+def pin_edges(found, sources, spread=2e-9):
     """The one pin edge near each source edge; a missing or extra edge fails."""
     edges = []
     for source in sources:

@@ -39,6 +39,27 @@ _INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# VREG WINDOW
+# A run whose regulator settles outside this window is void, whatever it measured. The
+# regulator follows VREF, whose spread over the corners and under mismatch sets the width.
+VREG_WINDOW = (1.1, 1.3)
+
+
+def settled_vreg(time, vreg, start):
+    """Mean VREG from START on. A sample outside VREG_WINDOW voids the run."""
+    time = np.asarray(time, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if time.shape != vreg.shape:
+        raise SimulationError("VREG and its time axis differ in length")
+    settled = vreg[time >= start]
+    if settled.size < 2 or not np.all(np.isfinite(settled)):
+        raise SimulationError(f"no finite VREG samples after {start:g} s")
+    low, high = float(settled.min()), float(settled.max())
+    if low < VREG_WINDOW[0] or high > VREG_WINDOW[1]:
+        raise SimulationError(f"VREG between {low:.3f} and {high:.3f} V, outside {VREG_WINDOW[0]} to {VREG_WINDOW[1]} V")
+    return float(settled.mean())
+
+
 def environment():
     """Header, cell netlist, folder and corner that signoff hands a command bench."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]

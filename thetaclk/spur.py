@@ -61,11 +61,7 @@ def spur_dbc(amplitude, kvco, frequency, order=1):
 
 def worst_spur_dbc(time, value, frequency, kvco, count=3, start=None, periods=None):
     """Largest spur over the first COUNT harmonics, with its order."""
-    amplitudes = harmonics(time, value, frequency, count, start, periods)
-    spurs = [spur_dbc(amplitude, kvco, frequency, order)
-             for order, amplitude in enumerate(amplitudes, start=1)]
-    order = int(np.argmax(spurs))
-    return spurs[order], order + 1
+    return worst_of(harmonics(time, value, frequency, count, start, periods), kvco, frequency)
 
 
 def window_charges(time, current, starts, length):
@@ -106,3 +102,147 @@ def pulse_width(time, value, level, start, stop):
     if falling.size == 0:
         raise ValueError("the pulse never falls")
     return falling[0] - rising[0]
+
+
+# FRACTIONAL SPUR
+KICK_TIME_CONSTANTS = (0.5e-9, 2e-9, 8e-9, 30e-9, 100e-9)
+
+
+def modulator_errors(ratio, cycles, skip=64):
+    """Feedback edge offsets in ring periods under the MASH at RATIO, in lock.
+
+    The feedback edge of cycle k sits sum(p) - k * RATIO ring periods after its reference
+    edge. The ratios come from model.mash from reset, the first SKIP are dropped, and the
+    mean of the rest is removed, since the loop's static offset takes it up.
+    """
+    from model import mash
+
+    integer = int(np.floor(ratio))
+    if cycles < 1 or skip < 0:
+        raise ValueError("need one cycle or more and a skip of zero or more")
+    ratios = mash.ratios(integer, mash.fraction_code(ratio - integer), cycles + skip)
+    errors = np.cumsum(ratios - ratio)[skip:]
+    return errors - errors.mean()
+
+
+def representative_window(errors, length, lead=0):
+    """Start of the LENGTH cycles of ERRORS whose mean square and mean come nearest the whole's.
+
+    A short run of a pattern that never repeats holds more or less than its share of large
+    errors, and the reference ripple grows with the mean square error. The window starts at
+    LEAD or later, so LEAD cycles can run ahead of it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite sequence")
+    if length < 2 or lead < 0 or lead + length > errors.size:
+        raise ValueError(f"a window of {length} after {lead} does not fit {errors.size} errors")
+    square = np.mean(errors ** 2)
+    if square == 0:
+        raise ValueError("the errors are all zero")
+    scores = []
+    for start in range(lead, errors.size - length + 1):
+        window = errors[start:start + length]
+        scores.append(abs(np.mean(window ** 2) / square - 1) + abs(np.mean(window)) / np.sqrt(square))
+    return lead + int(np.argmin(scores))
+
+
+def periodic_ripple(time, value, frequency, count, start, periods, kicks, charges,
+                    time_constants=KICK_TIME_CONSTANTS):
+    """Harmonics of FREQUENCY in VALUE with the filter's response to each cycle's charge removed.
+
+    Under the modulator every cycle leaves a different net charge on the filter, and the
+    response to it reaches over the next cycles, so a short window sees a wander that does not
+    repeat. That response is fitted as CHARGES (one a cycle, at the times KICKS) times one step
+    and one decay of each of TIME_CONSTANTS, with weights shared by every cycle, together with
+    the harmonics, an offset and a drift. What repeats every cycle is left to the harmonics.
+    """
+    time, value = _checked(time, value)
+    kicks = np.asarray(kicks, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if kicks.ndim != 1 or kicks.shape != charges.shape or kicks.size == 0:
+        raise ValueError("kicks and charges must be equal non-empty sequences")
+    if not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(charges))):
+        raise ValueError("kicks or charges hold a non-finite value")
+    scale = np.max(np.abs(charges))
+    if scale == 0:
+        raise ValueError("every charge is zero")
+    if frequency <= 0 or count < 1 or periods < 1:
+        raise ValueError("frequency, count and periods must be positive")
+    period = 1.0 / frequency
+    if start < time[0] or start + periods * period > time[-1] * (1 + 1e-12):
+        raise ValueError("the window does not lie inside the data")
+
+    grid = start + np.arange(periods * POINTS_PER_PERIOD) * (period / POINTS_PER_PERIOD)
+    sample = np.interp(grid, time, value)
+    columns = [np.ones_like(grid), (grid - start) / period]
+    for constant in (None,) + tuple(time_constants):
+        column = np.zeros_like(grid)
+        for kick, charge in zip(kicks, charges / scale):
+            after = grid >= kick
+            column[after] += charge * (1.0 if constant is None else np.exp(-(grid[after] - kick) / constant))
+        columns.append(column)
+    first = len(columns)
+    phase = 2 * np.pi * frequency * (grid - start)
+    for order in range(1, count + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    solution = np.linalg.lstsq(np.column_stack(columns), sample, rcond=None)[0]
+    return np.hypot(solution[first::2], solution[first + 1::2])
+
+
+def worst_of(amplitudes, kvco, frequency):
+    """Largest spur over harmonic amplitudes of FREQUENCY (first harmonic first), with its order."""
+    spurs = [spur_dbc(amplitude, kvco, frequency, order)
+             for order, amplitude in enumerate(amplitudes, start=1)]
+    order = int(np.argmax(spurs))
+    return spurs[order], order + 1
+
+
+# OSCILLATOR GAIN AT LOCK
+def lock_gain(volts, frequencies, target):
+    """Control voltage where a band's curve meets TARGET, and the gain there in Hz/V.
+
+    The gain is the slope at that voltage of the parabola through the three control points
+    nearest it, so the curvature of the band does not shift it by half a step.
+    """
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.ndim != 1 or volts.shape != frequencies.shape or volts.size < 3:
+        raise ValueError("need three control points or more")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("control points must be finite")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("control voltages must rise")
+    steps = np.diff(frequencies)
+    if not (np.all(steps < 0) or np.all(steps > 0)):
+        raise ValueError("the band's frequency is not monotonic in its control")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise ValueError(f"the band spans {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz, "
+                         f"not {target / 1e6:.1f} MHz")
+    order = np.argsort(frequencies)
+    level = float(np.interp(target, frequencies[order], volts[order]))
+    nearest = np.sort(np.argsort(np.abs(volts - level))[:3])
+    curve = np.polyfit(volts[nearest], frequencies[nearest], 2)
+    return level, float(np.polyval(np.polyder(curve), level))
+
+
+def serving_gain_ratio(table, gains, low=640e6, high=760e6):
+    """Largest over smallest mean |Kvco| of the bands whose range meets LOW to HIGH.
+
+    TABLE holds each band's frequencies over its control points, GAINS each band's segment
+    gains. One pump current serves every band, so this ratio sets how far the loop's
+    bandwidth moves across the output range.
+    """
+    table = np.asarray(table, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if table.ndim != 2 or gains.ndim != 2 or table.shape[0] != gains.shape[0]:
+        raise ValueError("need one row of frequencies and one of gains for every band")
+    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(gains))):
+        raise ValueError("frequencies and gains must be finite")
+    serving = (table.max(axis=1) >= low) & (table.min(axis=1) <= high)
+    if not np.any(serving):
+        raise ValueError(f"no band reaches {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
+    means = np.abs(gains[serving].mean(axis=1))
+    if np.any(means == 0):
+        raise ValueError("a serving band has no gain")
+    return float(means.max() / means.min())
