@@ -1,0 +1,97 @@
+# Logic
+
+The logic is SystemVerilog in `rtl/` with `thetaclk_logic` at the top. The register block, the sequencer, band search and lock detection run on `refclk`, which is also the APB clock. The spread profile and the MASH 1-1 run on the divider output `fbclk`, and `p[4:0]` comes straight from the MASH's flops on `fbclk`.
+
+| pin | direction | use |
+|---|---|---|
+| `refclk` | in | 50 MHz reference, APB `pclk` |
+| `rst_n` | in | asynchronous reset, released on `refclk` |
+| `fbclk` | in | divider output |
+| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB |
+| `prdata[31:0]`, `pready`, `pslverr` | out | APB, no wait states |
+| `bias_en` | out | `en` of the bias block and the LDO |
+| `band[3:0]`, `pvt[1:0]` | out | bank and PVT codes |
+| `cp_en` | out | pump enable |
+| `cal_force` | out | holds VCTRL at VMID through the replica buffer |
+| `p[4:0]` | out | divider ratio |
+
+## Sequence
+
+Writing `enable` starts the bias and the regulator, and the sequencer waits a set number of `refclk` cycles (register STARTUP, 50,000 cycles or 1 ms at reset) for VREF to settle. Band search follows with VCTRL forced to VMID and the pump off. At release the ratio is handed to the `fbclk` domain, and only once it is there is the force dropped and the pump enabled. Acquire then counts lock windows, and eight good windows in a row declare lock. In lock, spread starts at the triangle's zero when it is enabled.
+
+| code | state | `bias_en` | `cal_force` | `cp_en` | `p` |
+|---|---|---|---|---|---|
+| 0 | off | 0 | 0 | 0 | 24, `fbclk` domain held in reset |
+| 1 | start | 1 | 1 | 0 | 24 |
+| 2 | search | 1 | 1 | 0 | 24 |
+| 3 | release | 1 | 1 | 0 | MASH, taking the ratio |
+| 4 | acquire | 1 | 0 | 1 | MASH |
+| 5 | locked | 1 | 0 | 1 | MASH, with spread when enabled |
+| 6 | fail | 1 | 1 | 0 | 24 |
+
+Leaving the normal path:
+
+- After 16 windows in acquire without lock, the sequencer goes back to band search. The fourth acquire that fails ends in fail with `lock_fail`.
+- One bad window in lock clears lock, sets the sticky loss-of-lock bit and restarts band search.
+- A ratio write in any state after start stops spread, clears the failure flags and restarts band search. A ratio write is also the way out of fail.
+- Clearing `enable` goes to off from any state.
+- Manual mode skips the search and takes the manual band and PVT codes, which are read when a search would start.
+
+## Band search
+
+During the search the MASH is off and `p` holds the search ratio of 24, so `fbclk` stays at or below 52 MHz (19.2 ns) from the fastest ring the search can meet (1.25 GHz at ff), inside the 17.2 ns that the flow clocks `fbclk` at. A window is 24 × 128 = 3,072 `refclk` cycles (61.44 µs), so the count is 128 times the ring frequency in reference periods and the target count is the ratio rounded to seven fraction bits. One count is 0.061% of 640 MHz. Each code change is followed by 16 cycles of settling before the window opens.
+
+1. The PVT codes 0 to 3 are counted at band 8, and the code nearest 1,792 counts (700 MHz) is kept.
+2. The bank is searched bit by bit for the highest code that is still faster than the target, because each bank unit adds capacitance and slows the ring.
+3. That code and the next (14 and 15 at the top of the bank) are counted once more, and the one nearer the target is kept.
+
+The target is the spread centre, the ratio less half of step times steps when spread is enabled, and the ratio itself otherwise. When the kept code is further from the target than half the difference between the pair, the target lies more than half a band step beyond the end of the bank. The search then stops in fail with `cal_fail`, and no lock is attempted. A search takes ten windows, about 0.62 ms.
+
+## Lock detection
+
+The lock detector compares `fbclk` with `refclk` over windows of 512 `refclk` cycles (10.24 µs). A window is good when it holds 511 to 513 `fbclk` cycles, because each locked `fbclk` edge sits within about 1.35 ns of its reference edge. A frequency error above 0.4% gives two counts.
+
+`fbclk` is counted in a 13-bit Gray counter on `fbclk`, which is sampled through two flops on `refclk`. A window's count is the difference of two samples, so no handshake is needed for it. When the sampled count has not moved for 64 `refclk` cycles (1.28 µs), `fbclk` is taken as stopped. This is a missing count:
+
+- in search, release or acquire, the sequencer stops in fail with `feedback_fail`;
+- in lock it is a bad window, so lock is lost and band search starts, whose handshake then times out into fail with `feedback_fail`;
+- a search window of fewer than 256 counts (a ring below 100 MHz) also ends in fail with `feedback_fail`.
+
+## Crossings
+
+The configuration reaches the `fbclk` domain as one 59-bit word (MASH enable, spread run, ratio, spread step and steps). The `refclk` side holds the word still and toggles a request, and the `fbclk` side synchronises the request with two flops, copies the word and returns the toggle as its acknowledge. A transfer that waits 128 `refclk` cycles is a time-out, which ends in fail with `feedback_fail`.
+
+The `fbclk` domain's reset is asserted from a `refclk` flop whenever the loop is off (and by `rst_n`), and released through two flops on `fbclk`. The same flop clears the `refclk` side of the handshake. Neither side needs an `fbclk` edge to clear, so an off in mid-transfer leaves no stale acknowledge, and a stopped `fbclk` leaves `p` at 24.
+
+## Spread
+
+The offset is stepped once per `fbclk` cycle, up for the set number of steps and down again, and subtracted from the ratio with a borrow from the integer part (a depth beyond the ratio floors at zero). At reset the step is 1,552 LSBs of 2^-24 and there are 800 steps each way, a 5,000 ppm triangle of 14.8 over 1,600 cycles (31.25 kHz). Step and steps are taken at each zero, so a register write never breaks a period. The triangle starts at a zero and, once spread is disabled, stops at the next one. It is cleared at once when the MASH is turned off for a search. `model/spread.py` is bit-exact with `rtl/spread.sv`, and `step_code` there gives the step for another depth.
+
+## Registers
+
+Addresses are byte addresses of 32-bit registers. Any other address, including an unaligned one, answers with `pslverr` and changes nothing. Unused bits read as zero.
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] enable, [1] spread enable, [2] manual mode | 0 | read, write |
+| 0x04 | RATIO | [28:24] integer part, [23:0] fraction (LSB 2^-24) | 14.8 (0x0ECCCCCD) | read, write; a write restarts band search |
+| 0x08 | SPREAD | [15:0] step, [27:16] steps each way | 1,552 and 800 (0x03200610) | read, write |
+| 0x0C | MANUAL | [3:0] band, [9:8] PVT code | band 8, PVT 2 (0x208) | read, write |
+| 0x10 | STARTUP | [19:0] start-up wait in `refclk` cycles | 50,000 (0xC350) | read, write |
+| 0x14 | STATUS | see below | 0x800 | read; bit 4 is cleared by writing one |
+
+| STATUS bits | field |
+|---|---|
+| [2:0] | state, as in the sequence table |
+| [3] | locked |
+| [4] | loss of lock, sticky, cleared by writing one (a new loss in the same cycle wins) |
+| [5] | `cal_fail`, no band reaches the target |
+| [6] | `lock_fail`, four searches without lock |
+| [7] | `feedback_fail`, `fbclk` missing |
+| [11:8] | band |
+| [13:12] | PVT code |
+| [28:16] | last window count |
+
+## Verification
+
+The logic bench (`benches/logic.py`) runs the Icarus reset test and then eleven cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a 6% drift of the ring, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
