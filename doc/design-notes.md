@@ -61,3 +61,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With 100 kΩ feeds each control step took about 15 ns to settle and the bench 900 s. The feeds are 25 kΩ, which puts the gate network's pole near 140 MHz, still far above the loop.
 - The PVT pick window of 2.2 ns held less than a cycle at 390 MHz. The pick has its own 6 ns window.
 - An AC deck for the gate capacitance pulled VREG to 0.5 to 0.9 V, because the regulator can't feed a ring parked at mid-rail. The capacitance is now read from the charge VCTRL delivers on each step of the running ring.
+
+## Logic
+
+These notes come from RTL runs in Icarus around the loop model with the plan's parameters, not from transistors.
+
+- A stopped `fbclk` during band search took 86 µs to report (logic bench, case feedback_stops_during_search, a development run before the fix). The window that the stop cut short still held a few hundred counts and passed as a real count, so only the next, empty window failed. The count window now flags `fbclk` as missing when its sampled count has not moved for 64 `refclk` cycles, and the same case reports in 2.1 µs.
+- The spread fit read a 4,000 ppm triangle as -4,019 ppm (unit test of the spread measurement). A triangle half a period on is the same curve turned over, so the least-squares fit can land on either. The depth is now taken from the fitted curve's top and bottom.
