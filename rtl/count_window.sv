@@ -35,11 +35,11 @@ module count_window #(
     );
 
     function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
-        logic [WIDTH-1:0] binary;
-        binary[WIDTH-1] = gray[WIDTH-1];
+        logic [WIDTH-1:0] value;
+        value[WIDTH-1] = gray[WIDTH-1];
         for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
-            binary[bit_index] = binary[bit_index+1] ^ gray[bit_index];
-        return binary;
+            value[bit_index] = value[bit_index+1] ^ gray[bit_index];
+        return value;
     endfunction
 
     assign binary  = gray_to_binary(gray_sync);

@@ -102,7 +102,7 @@ module sequencer #(
     logic [COUNT_WIDTH-1:0] pvt_error, distance_low, distance_high, spacing;
     logic                   lock_good, too_few_counts, faster_than_target;
     logic [3:0]             bank_trial, pair_low_code, picked_band;
-    logic [COUNT_WIDTH:0]   picked_distance;
+    logic [COUNT_WIDTH-1:0] picked_distance;
     logic                   pick_low;
 
     assign pvt_error = (window_count > COUNT_WIDTH'(PVT_TARGET_COUNT)) ?
@@ -125,7 +125,7 @@ module sequencer #(
     assign spacing       = (count_low > window_count) ? count_low - window_count : '0;
     assign pick_low      = distance_low <= distance_high;
     assign picked_band   = pick_low ? band - 1'b1 : band;
-    assign picked_distance = {1'b0, pick_low ? distance_low : distance_high};
+    assign picked_distance = pick_low ? distance_low : distance_high;
 
     // OUTPUTS OF STATE
     assign mash_enable = state == RELEASE || state == ACQUIRE || state == LOCKED;
@@ -295,7 +295,7 @@ module sequencer #(
                                         // is one that no band reaches.
                                         band      <= picked_band;
                                         measuring <= 1'b0;
-                                        if ({picked_distance[COUNT_WIDTH-1:0], 1'b0} > {1'b0, spacing}) begin
+                                        if ({picked_distance, 1'b0} > {1'b0, spacing}) begin
                                             state    <= FAIL;
                                             cal_fail <= 1'b1;
                                         end else begin
