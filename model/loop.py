@@ -542,6 +542,13 @@ class Loop:
         self._catch_up(time)
         self._state[REF_OFFSET] += delay
 
+    def scale_ring(self, time, factor):
+        """Every ring frequency moves by FACTOR from TIME on (a drift past the hold range)."""
+        if not (math.isfinite(factor) and factor > 0):
+            raise ValueError(f"ring scale {factor!r} must be positive")
+        self._catch_up(time)
+        self._ring_table = self._ring_table * factor
+
     def stall(self, time):
         self._catch_up(time)
         self._state[STALL_FROM] = time

@@ -11,8 +11,13 @@ CASE = "tests/cases/loop_parameters_tt.json"
 
 @pytest.fixture(scope="module")
 def parameters():
-    return LoopParameters.load(CASE)
+    return LoopParameters.plan()
 
+
+def test_committed_case_loads():
+    case = LoopParameters.load(CASE)
+    assert case.corner == "tt"
+    assert case.source
 
 # PARAMETER FILES
 def test_save_and_load_round_trip(tmp_path, parameters):
@@ -146,3 +151,17 @@ def test_phase_step_matches_linear_loop():
     assert np.abs(response - linear)[edges - first > 1e-6].max() < 0.01
     half = np.argmax(response > 0.5), np.argmax(linear > 0.5)
     assert abs(half[0] - half[1]) <= 1
+
+
+def test_scaled_ring_runs_faster(parameters):
+    loop = Loop(parameters, vctrl=0.9)
+    loop.set_controls(0.0, enable=1, band=8, pvt=2, cp_en=0, force=1)
+    loop.set_ratio(0.0, 12)
+    loop.advance(1e-6)
+    before = loop.frequency
+    loop.scale_ring(1e-6, 1.01)
+    assert loop.frequency == pytest.approx(1.01 * before)
+    edges = loop.advance(2e-6)
+    assert np.diff(edges)[-1] == pytest.approx(12 / (1.01 * before), rel=1e-6)
+    with pytest.raises(ValueError):
+        loop.scale_ring(2e-6, 0.0)

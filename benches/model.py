@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, then the loop model's rows."""
+
+import json
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import bandwidth, fit, runs  # noqa: E402
+from model.loop import BANDS, PVT_CODES  # noqa: E402
+from thetaclk import charge, ngspice, osc, spur  # noqa: E402
+from thetaclk.edges import crossings  # noqa: E402
+from thetaclk.spread import spread_figures  # noqa: E402
+
+# RING STAIRCASES
+RING_DECK = ROOT / "benches/model_ring.sp"
+STEP = 27e-12              # 50 steps a cycle at 740 MHz
+START = 25e-9              # regulator, ladder and ring settle from the operating point
+PVT_POINT = 18e-9          # the regulator recovers from each step of drive
+PVT_MEASURE = 6e-9         # the codes away from the pick can run far slower
+BAND_POINT = 9e-9
+BAND_MEASURE = 3.5e-9
+CURVE_VOLTS = np.round(np.arange(0.3, 1.5001, 0.15), 3)
+CURVE_SETTLE = 4.5e-9      # gates and ladder taps within about 1% of a step
+CURVE_MEASURE = 2.6e-9
+RAMP = 200e-12
+SOURCE_RESISTANCE = 1e3    # rvctrl in the ring deck
+OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]
+VREG_RANGE = (1.0, 1.4)
+GATE_WINDOW = (0.54, 1.26)
+
+# DETECTOR AND PUMP
+CHARGE_LEVEL = 0.9
+PUMP_LEVELS = [0.1, 0.25, 0.5, 0.7, 1.1, 1.3, 1.55, 1.7]
+PUMP_PHASES = [1.5e-9, -1.5e-9]
+
+# FILTER
+FILTER_DECK = ROOT / "benches/model_filter.sp"
+
+# ESTIMATES
+# The replica buffer's output stage and the force switch, about 1 kohm each; only the time
+# VCTRL takes to reach VMID under force depends on it.
+FORCE_RESISTANCE = 2e3
+
+# MODEL RUNS
+SPREAD_CENTRE = 738.15e6   # band search aims here
+HARNESS = ROOT / "benches/cocotb/harness.py"
+COLD_START_TIMEOUT = 900
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+# RING
+def held_source(name, node, points):
+    """PWL source holding each (start, level) until the next start, with RAMP edges."""
+    pairs = [f"0 {points[0][1]:.6g}"]
+    for (start, level), (_, previous) in zip(points[1:], points[:-1]):
+        pairs.append(f"{start:.6g} {previous:.6g} {start + RAMP:.6g} {level:.6g}")
+    return f"{name} {node} 0 pwl({' '.join(pairs)})"
+
+
+def ring_stimulus(vdd, steps, options):
+    """Sources for a list of (start, band, pvt, vctrl) steps, codes through logic drivers."""
+    lines = [held_source("vvctrl", "vctrl_src", [(start, vctrl) for start, _, _, vctrl in steps])]
+    for index in range(4):
+        levels = [(start, vdd * bits(band, 4)[index]) for start, band, _, _ in steps]
+        lines.append(held_source(f"vband{index}", f"band{index}_src", levels))
+        lines.append(f"xband{index} band{index}_src band{index} vdd 0 logic_driver")
+    for index in range(2):
+        levels = [(start, vdd * bits(pvt, 2)[index]) for start, _, pvt, _ in steps]
+        lines.append(held_source(f"vpvt{index}", f"pvt{index}_src", levels))
+        lines.append(f"xpvt{index} pvt{index}_src pvt{index} vdd 0 logic_driver")
+        lines.append(held_source(f"vpvt{index}b", f"pvt{index}b_src", [(start, vdd - level) for start, level in levels]))
+        lines.append(f"xpvt{index}b pvt{index}b_src pvt{index}b vdd 0 logic_driver")
+    lines.append(f".options method=trap {options}")
+    return "\n".join(lines) + "\n"
+
+
+def run_ring(env, name, steps, stop):
+    """Run the ring deck over STEPS, retrying with convergence aids when the operating point fails.
+
+    A 1 ns run tries the operating point first, because after a failed one ngspice goes on from
+    a transient operating point that can hold the bandgap in its degenerate state.
+    """
+    folder = env["dir"]
+    failures = []
+    for options in OPTION_SETS:
+        (folder / "stimulus.inc").write_text(ring_stimulus(env["vdd"], steps, options))
+        try:
+            ngspice.run(ngspice.deck_from_file(RING_DECK, env, stop=1e-9, step=STEP), folder, f"{name}_start")
+            data = folder / "ring.txt"
+            data.unlink(missing_ok=True)
+            ngspice.run(ngspice.deck_from_file(RING_DECK, env, stop=float(stop), step=STEP), folder, name)
+        except ngspice.OperatingPointError:
+            failures.append(f"operating point failed with options '{options}'")
+            continue
+        kept = folder / f"{name}.txt"
+        data.replace(kept)
+        time, columns = ngspice.read_wrdata(kept, 9)
+        if time[-1] < stop * (1 - 1e-6):
+            raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s")
+        settled = columns[4][time >= START]
+        if settled.size == 0 or settled.min() < VREG_RANGE[0] or settled.max() > VREG_RANGE[1]:
+            failures.append(f"VREG between {settled.min():.3f} and {settled.max():.3f} V with options '{options}'")
+            continue
+        for failure in failures:
+            log(f"{name}: {failure}, repeated")
+        return time, columns
+    raise ngspice.SimulationError(f"{name}: " + "; ".join(failures))
+
+
+def pvt_stage(env):
+    steps = [(0.0, fit.PICK_BAND, 0, fit.PICK_VCTRL)]
+    steps += [(START + code * PVT_POINT, fit.PICK_BAND, code, fit.PICK_VCTRL) for code in range(1, PVT_CODES)]
+    stop = START + PVT_CODES * PVT_POINT
+    time, columns = run_ring(env, "model_pvt", steps, stop)
+    windows = [(START + (code + 1) * PVT_POINT - PVT_MEASURE, START + (code + 1) * PVT_POINT)
+               for code in range(PVT_CODES)]
+    return osc.window_frequencies(time, columns[:4], windows)
+
+
+def band_stage(env, pvt):
+    steps = [(0.0, 0, pvt, fit.PICK_VCTRL)]
+    steps += [(START + band * BAND_POINT, band, pvt, fit.PICK_VCTRL) for band in range(1, BANDS)]
+    stop = START + BANDS * BAND_POINT
+    time, columns = run_ring(env, "model_bands", steps, stop)
+    windows = [(START + (band + 1) * BAND_POINT - BAND_MEASURE, START + (band + 1) * BAND_POINT)
+               for band in range(BANDS)]
+    frequencies = osc.window_frequencies(time, columns[:4], windows)
+    settled = time >= START
+    vmid = float(np.mean(columns[5][settled]))
+    delay = divider_delay(time, columns[7], columns[8], env["vdd"] / 2, START)
+    return frequencies, vmid, delay
+
+
+def divider_delay(time, clock, feedback, level, start):
+    """Median delay from a clk_i rising edge to the fbclk rising edge it launches."""
+    clock_edges = crossings(time, clock, level)
+    feedback_edges = crossings(time, feedback, level)
+    delays = []
+    for edge in feedback_edges[feedback_edges > start]:
+        before = clock_edges[clock_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if len(delays) < 3:
+        raise ngspice.SimulationError(f"the divider gave {len(delays)} output edges")
+    return float(np.median(delays))
+
+
+def curve_stage(env, pvt, bands):
+    """Control staircases over BANDS, each band led by one unmeasured step ahead of its first point.
+
+    Odd positions sweep down, so every band change comes at one end of the range.
+    """
+    point = CURVE_SETTLE + CURVE_MEASURE
+    steps, windows, moves = [], [], []
+    time = START
+    for position, band in enumerate(bands):
+        volts = CURVE_VOLTS if position % 2 == 0 else CURVE_VOLTS[::-1]
+        ahead = volts[0] - (volts[1] - volts[0])
+        steps.append((0.0 if position == 0 else time, band, pvt, ahead))
+        time += point
+        for level in volts:
+            moves.append((time, steps[-1][3], level))
+            steps.append((time, band, pvt, level))
+            time += point
+            windows.append((time - CURVE_MEASURE, time))
+    axis, columns = run_ring(env, "model_curves", steps, time)
+    frequencies = osc.window_frequencies(axis, columns[:4], windows).reshape(len(bands), CURVE_VOLTS.size)
+    frequencies[1::2] = frequencies[1::2, ::-1]
+    curves = {band: (CURVE_VOLTS.copy(), frequencies[position]) for position, band in enumerate(bands)}
+
+    # gate network from the charge and the time-weighted charge of each step inside the window
+    capacitances, constants = [], []
+    for begin, before, after in moves:
+        if min(before, after) < GATE_WINDOW[0] or max(before, after) > GATE_WINDOW[1]:
+            continue
+        capacitance, constant = step_network(axis, columns[6], begin, begin + point, after - before)
+        capacitances.append(capacitance)
+        constants.append(constant)
+    if not capacitances:
+        raise ngspice.SimulationError("no control step inside the gate window")
+    capacitance = float(np.mean(capacitances))
+    resistance = float(np.mean(constants)) / capacitance - SOURCE_RESISTANCE
+    return curves, capacitance, resistance
+
+
+def step_network(time, current, start, stop, step):
+    """Capacitance and time constant behind a source that steps by STEP at START.
+
+    The charge gives the capacitance. For one RC section the time-weighted charge over the
+    charge is the time constant, and the ring's ripple on the current averages out of both.
+    """
+    capacitance = osc.step_capacitance(time, current, start, stop, step)
+    inside = (time >= start) & (time <= stop)
+    weighted = -np.trapezoid((time[inside] - start) * current[inside], time[inside])
+    constant = weighted / (capacitance * step) - RAMP / 2
+    if not 0 < constant < stop - start:
+        raise ngspice.SimulationError(f"the step at {start:g} s has a time constant of {constant:g} s")
+    return capacitance, constant
+
+
+# DETECTOR, PUMP AND FILTER
+def pump_stage(env):
+    """Charge curve at CHARGE_LEVEL, and pump currents at every level from +-1.5 ns pulses."""
+    curves = charge.simulate_curves(env, levels=[CHARGE_LEVEL], name="model_charge")
+    offsets, charges = curves[CHARGE_LEVEL]
+    charge.simulate_curves(env, levels=PUMP_LEVELS, phases=PUMP_PHASES, name="model_pump")
+    levels = sorted(set(PUMP_LEVELS) | {CHARGE_LEVEL})
+    up, down = [], []
+    reset = None
+    for level in levels:
+        name = "model_charge" if level == CHARGE_LEVEL else "model_pump"
+        time, (current, reference, feedback, up_pulse, down_pulse) = ngspice.read_wrdata(
+            env["dir"] / f"{name}_{int(round(level * 1000))}mv" / "charge.txt", 5)
+        half = env["vdd"] / 2
+        reference_edges = crossings(time, reference, half)
+        found = crossings(time, feedback, half)
+        feedback_edges = found[np.argmin(np.abs(found[None, :] - reference_edges[:, None]), axis=1)]
+        currents = fit.flat_top_currents(time, current, reference_edges, feedback_edges, PUMP_PHASES[0])
+        up.append(currents[0])
+        down.append(currents[1])
+        if level == CHARGE_LEVEL:
+            # the aligned cycle that leads the run
+            widths = [spur.pulse_width(time, trace, half, reference_edges[0] - 1e-9, reference_edges[0] + 2e-9)
+                      for trace in (up_pulse, down_pulse)]
+            reset = float(np.mean(widths))
+    return dict(levels=levels, up=up, down=down), dict(
+        reset_delay=reset, vctrl=CHARGE_LEVEL, phase=offsets, charge=charges,
+        figures=charge.curve_figures(offsets, charges))
+
+
+def filter_stage(env):
+    ngspice.run(ngspice.deck_from_file(FILTER_DECK, env), env["dir"], "model_filter")
+    frequency, (real, imaginary) = ngspice.read_wrdata(env["dir"] / "filter.txt", 2)
+    return fit.filter_values(frequency, real + 1j * imaginary)
+
+
+# COLD START
+def cold_start(env, parameters_path):
+    """The logic bench's cold-start case around the model with this corner's parameters."""
+    folder = env["dir"] / "cold_start"
+    result = subprocess.run([sys.executable, str(HARNESS), str(parameters_path), str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=COLD_START_TIMEOUT)
+    (env["dir"] / "cold_start.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"the cold-start harness exited with {result.returncode}, see cold_start.log")
+    try:
+        record = json.loads(result.stdout[result.stdout.index("{"):])
+    except ValueError as exc:
+        raise ngspice.SimulationError("the cold-start harness printed no record, see cold_start.log") from exc
+    if record.get("locked") not in (0, 1):
+        raise ngspice.SimulationError(f"the cold-start record has no lock verdict: {record}")
+    return record
+
+
+def main():
+    env = ngspice.environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+
+    # FITS
+    filter_fit = filter_stage(env)
+    log(f"filter: R {filter_fit['resistance'] / 1e3:.2f} kohm, C1 {filter_fit['c1'] * 1e12:.2f} pF, "
+        f"C2 {filter_fit['c2'] * 1e12:.3f} pF")
+    pump, detector = pump_stage(env)
+    for level, up, down in zip(pump["levels"], pump["up"], pump["down"]):
+        log(f"pump at {level:.2f} V: up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA")
+    figures = detector["figures"]
+    log(f"detector: reset {detector['reset_delay'] * 1e12:.0f} ps, offset {figures.offset * 1e12:.1f} ps, "
+        f"dead zone {figures.dead_zone * 1e12:.1f} ps")
+
+    pvt_frequencies = pvt_stage(env)
+    pvt = fit.pick_pvt(pvt_frequencies)
+    for code, value in enumerate(pvt_frequencies):
+        log(f"PVT code {code} at band {fit.PICK_BAND}, {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz")
+    band_frequencies, vmid, delay = band_stage(env, pvt)
+    serving = fit.serving_bands(band_frequencies)
+    for band, value in enumerate(band_frequencies):
+        log(f"band {band:2d} at {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz" + (", curve" if band in serving else ""))
+    curves, gate_capacitance, gate_resistance = curve_stage(env, pvt, serving)
+    log(f"gate network: {gate_capacitance * 1e15:.0f} fF behind {gate_resistance:.0f} ohm, "
+        f"VMID {vmid:.4f} V, divider delay {delay * 1e12:.0f} ps")
+
+    ring = dict(pvt_frequencies=pvt_frequencies, picked_pvt=pvt, band_frequencies=band_frequencies, curves=curves)
+    gates = dict(resistance=gate_resistance * 16, capacitance=gate_capacitance / 16, force_resistance=FORCE_RESISTANCE)
+    parameters = fit.parameters(env["corner"] or "unnamed", ring, pump, detector, filter_fit, gates, delay, vmid,
+                                env["vdd"])
+    parameters.notes = {"force_resistance": "estimated from the replica buffer's output stage and the force switch"}
+    parameters.check()
+    parameters.save(env["dir"] / "loop_parameters.json")
+
+    # BANDWIDTH AND PEAKING
+    points = bandwidth.sweep(parameters)
+    lowest, highest, worst = bandwidth.extremes(points)
+    log(f"lowest bandwidth at {lowest.describe()}")
+    log(f"highest bandwidth at {highest.describe()}")
+    log(f"worst peaking at {worst.describe()}")
+
+    # LOCK, SPREAD AND COLD START
+    lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, vmid) for band in range(BANDS)],
+                              SPREAD_CENTRE)
+    lock_vctrl, lock_error = runs.lock_check(parameters, lock_band)
+    log(f"model lock at 740 MHz from VMID in band {lock_band}, no logic: VCTRL {lock_vctrl:.3f} V, "
+        f"phase errors of the last 4 us within {lock_error * 1e9:.2f} ns")
+    edges, ratios = runs.spread_run(parameters, lock_band)
+    depth, residual = spread_figures(edges, parameters.reference_hz, cycles=ratios)
+    log(f"spread over two triangles after lock in band {lock_band}: {depth:.0f} ppm, {residual:.1f} ppm rms")
+    start = cold_start(env, env["dir"] / "loop_parameters.json")
+    log(f"cold start through the logic: locked {start['locked']}, PVT code {start.get('pvt')}, "
+        f"band {start.get('band')}, VCTRL {start.get('vctrl')}, lock {start.get('lock_time_s')} s after enable"
+        + (f", failed checks: {start['failed']}" if start.get("failed") else ""))
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    results = [
+        ("bandwidth_mhz", lowest.bandwidth / 1e6),
+        ("bandwidth_mhz", highest.bandwidth / 1e6),
+        ("peaking_db", worst.peaking),
+        ("pvt_code", pvt),
+        ("vmid_v", vmid),
+        ("icp_up_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["up"]) * 1e6),
+        ("icp_dn_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["down"]) * 1e6),
+        ("gate_cap_ff", gate_capacitance * 1e15),
+        ("divider_delay_ps", delay * 1e12),
+        ("pfd_reset_ps", detector["reset_delay"] * 1e12),
+        ("spread_ppm", depth),
+        ("profile_error_ppm", residual),
+        ("locked", start["locked"]),
+        ("lock_vctrl_v", lock_vctrl),
+        ("model_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage)),
+    ]
+    for name, value in results:
+        if not np.isfinite(value):
+            raise ngspice.SimulationError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, OSError) as exc:
+        log(str(exc))
+        sys.exit(1)
