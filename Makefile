@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending loop-tt loop-full-tt loop-behavioural loop-parameters clean
+.PHONY: all test unit signoff pending loop-tt loop-corners loop-behavioural loop-parameters clean
 
 all: rtl
 
@@ -21,11 +21,12 @@ test: unit
 	@$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
 
+# one corner at a time, so that each run records its own CPU time
 loop-tt: all
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt -j 1 --out build/loop-tt
 
-loop-full-tt: all
-	$(PYTHON) benches/loop_full.py
+loop-corners: all
+	signoff sim $(CONFIG) loop --corner tt,ss,ff -j 1 --out build/loop-corners
 
 loop-behavioural: all
 	$(PYTHON) benches/behavioural_loop.py

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""thetaclk loop in the two-run form: a settling run and ten reference cycles on transistors."""
-
+import math
 import os
 import subprocess
 import sys
@@ -12,124 +11,95 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.loop import V1, VG, PHASE, LAST_BOUNDARY, NEXT_BOUNDARY, Loop, LoopParameters  # noqa: E402
+from model.mash import Mash, fraction_code  # noqa: E402
 from thetaclk import ngspice  # noqa: E402
-from thetaclk.divcount import count_errors, decode_ratios, edge_counts  # noqa: E402
+from thetaclk.divcount import decode_ratios  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
-from thetaclk.lock import HELD_CYCLES, correction_signs, lock_figures, phase_errors  # noqa: E402
+from thetaclk.lock import DRIFT_LIMIT, HELD_CYCLES, PHASE_LIMIT, closed_loop_figures, model_error_pct  # noqa: E402
 
-# PRESETS
+# FREQUENCY PLAN
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
-RATIO = 14.8
+INTEGER = 14
+FRACTION = 0.8
+RATIO = INTEGER + FRACTION
 PVT_TARGET = 700e6
 SPREAD_CENTRE = 738.15e6
+PICK_BAND = 8
+PICK_VCTRL = 0.9
 FIT_VCTRL = [0.5, 0.7, 0.9, 1.1, 1.3]
+
+# STAIRCASES
 STEP_LEAD = 8e-9          # ring start from its held phase
 STEP_DWELL = 12e-9
 STEP_SETTLE = 4e-9
-PHASE_ERROR = 3e-9        # settling run's first feedback edge this late
-SETTLE_CYCLES = 20
-TRANSISTOR_CYCLES = 10
-STEP = 27e-12
+RAMP = 100e-12
 
-# The ring's varactor gates as seen from VCTRL (16 gates of about 45 fF behind 25 kohm each,
-# from the osc bench at typical), for the settling run, where the ring is behavioural.
-GATE_R = 25e3 / 16
-GATE_C = 16 * 45e-15
-
-RING_IC = (
-    "* The ring has no stable operating point and the reference filter settles in tens of\n"
-    "* microseconds, so the ring nodes, VREF and VREG are held for the operating point only.\n"
-    ".ic v(xpll.vref)=1.2 v(xpll.vreg)=1.2\n"
-    ".ic v(xpll.p0r)=1.2 v(xpll.n0r)=0 v(xpll.p1r)=1.2 v(xpll.n1r)=0\n"
-    ".ic v(xpll.p2r)=0 v(xpll.n2r)=1.2 v(xpll.p3r)=0 v(xpll.n3r)=1.2\n"
-)
-# XSPICE parts make ngspice cut trtol to 1, which triples the time points of the loop. The
-# bridges' edges are breakpoints, so the analog default of 7 is kept.
-OPTIONS = ".options method=trap rshunt=1e12 xtrtol=7\n"
+# CLOSED LOOP
+PRESET_OFFSET = 0.05      # filter and gates start this far on the ring's slow side of lock
+PHASE_ERROR = 4.5e-9      # first divider edge this late on the first reference edge
+PHASE_STEP = 2e-9         # reference delay
+RESPONSE_CYCLES = 25
+MODEL_LEAD_CYCLES = 3     # model starts this many cycles before the step
+SETTLE_MARGIN = 1.2
+SETTLE_LEAST, SETTLE_MOST = 20, 90
+FIRST_EDGE_STOP = 30e-9
+RESET_RELEASE = 5.1e-9    # the modulator's reset in loop_closed.sp
+MASH_RESET_RATIO = INTEGER
+EDGE_RISE = 80e-12
+VREF_RANGE = (1.0, 1.35)
+VREG_RANGE = (1.0, 1.4)
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def code_sources(vdd, preset):
+def run_deck(env, deck, name, stimulus, timeout, **params):
+    """Run a deck of benches/ in its own folder, with STIMULUS as its stimulus.inc."""
+    folder = Path(env["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.inc").write_text(stimulus)
+    text = ngspice.deck_from_file(ROOT / "benches" / deck, env, **params)
+    ngspice.run(text, folder, name, timeout=timeout)
+    return folder
+
+
+# CODES AND FIT OF THE RING
+def staircase(name, node, levels):
+    """PWL source holding each level for STEP_DWELL, the first one STEP_LEAD longer."""
+    points = [f"0 {levels[0]:.4g}"]
+    for index in range(1, len(levels)):
+        start = STEP_LEAD + index * STEP_DWELL
+        points += [f"{start:.6g} {levels[index - 1]:.4g}", f"{start + RAMP:.6g} {levels[index]:.4g}"]
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def steps_stimulus(vdd, steps):
+    """Sources of loop_steps.sp for a list of (band, pvt, vctrl) steps."""
     lines = []
-    for index, level in enumerate(bits(preset["band"], 4)):
-        lines.append(f"vband{index} band{index} 0 {vdd * level}")
-    for index, level in enumerate(bits(preset["pvt"], 2)):
-        lines.append(f"vpvt{index} pvt{index} 0 {vdd * level}")
-        lines.append(f"vpvt{index}b pvt{index}b 0 {vdd * (1 - level)}")
-    return "\n".join(lines)
-
-
-def pll_head(env, title):
-    return ngspice.deck_head(
-        env, title,
-        ROOT / "analog/ring.spice", ROOT / "analog/divider.spice", ROOT / "analog/pll.spice",
-        ROOT / "benches/drivers.spice",
-    )
-
-
-# CODES AND FIT OF OSCILLATOR AND DIVIDER
-def staircase(levels, dwell, lead):
-    """PWL points holding each level for DWELL, the first one LEAD longer."""
-    points = []
-    for index, level in enumerate(levels):
-        begin = 0.0 if index == 0 else lead + index * dwell + 0.1e-9
-        points += [f"{begin:.4g} {level:.4g}", f"{lead + (index + 1) * dwell:.4g} {level:.4g}"]
-    return f"pwl({' '.join(points)})"
-
-
-def steps_deck(env, steps, name):
-    """The loop with its pump off, stepping (band, pvt, vctrl) and ratio 15 on the p pins."""
-    vdd = env["vdd"]
-    sources = []
     for index in range(4):
-        sources.append(f"vband{index} band{index} 0 " + staircase([vdd * bits(band, 4)[index] for band, _, _ in steps], STEP_DWELL, STEP_LEAD))
+        lines.append(staircase(f"vband{index}", f"band{index}_src", [vdd * bits(band, 4)[index] for band, _, _ in steps]))
     for index in range(2):
         levels = [vdd * bits(pvt, 2)[index] for _, pvt, _ in steps]
-        sources.append(f"vpvt{index} pvt{index} 0 " + staircase(levels, STEP_DWELL, STEP_LEAD))
-        sources.append(f"vpvt{index}b pvt{index}b 0 " + staircase([vdd - level for level in levels], STEP_DWELL, STEP_LEAD))
-    sources.append("vcontrol vctrl 0 " + staircase([vctrl for _, _, vctrl in steps], STEP_DWELL, STEP_LEAD))
-    stop = STEP_LEAD + len(steps) * STEP_DWELL
-    newline = "\n"
-    return pll_head(env, f"thetaclk loop {name} of oscillator and divider") + f"""
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vcpen cp_en 0 0
-vforce force 0 0
-vrefclk refclk 0 0
-{newline.join(sources)}
-* ratio 15 on the p pins
-vp0 p0 0 {vdd}
-vp1 p1 0 {vdd}
-vp2 p2 0 {vdd}
-vp3 p3 0 {vdd}
-vp4 p4 0 0
-xpll vdd 0 en refclk p0 p1 p2 p3 p4 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b
-+ cp_en force fbclk clk_i clk_q vctrl pll
-cload_i clk_i 0 150f
-cload_q clk_q 0 150f
-xfbload fbclk fbload vdd 0 logic_driver
-{RING_IC}{OPTIONS}.tran {STEP} {stop:.4g} 0 {STEP}
-.control
-set num_threads=1
-run
-wrdata {name}.dat v(clk_i) v(fbclk)
-.endc
-.end
-"""
+        lines.append(staircase(f"vpvt{index}", f"pvt{index}_src", levels))
+        lines.append(staircase(f"vpvt{index}b", f"pvt{index}b_src", [vdd - level for level in levels]))
+    lines.append(staircase("vcontrol", "vctrl_src", [vctrl for _, _, vctrl in steps]))
+    return "\n".join(lines) + "\n"
 
 
 def run_steps(env, steps, name):
-    """Ring frequency at each step, and the divider's delay from its input edge."""
-    simulate(steps_deck(env, steps, name), env["dir"], name, 1500)
-    scale, (clock, feedback) = ngspice.read_wrdata(env["dir"] / f"{name}.dat", 2)
+    """Ring frequency and mean VCTRL at each (band, pvt, vctrl) step, and the divider's delay."""
+    stop = STEP_LEAD + len(steps) * STEP_DWELL
+    folder = run_deck(env, "loop_steps.sp", name, steps_stimulus(env["vdd"], steps), 1800, stop=stop)
+    scale, (clock, feedback, vctrl, vref, vreg) = ngspice.read_wrdata(folder / "steps.dat", 5)
+    check_supplies(scale, vref, vreg, scale >= STEP_LEAD, name)
     half = env["vdd"] / 2
     clock_edges = crossings(scale, clock, half)
     feedback_edges = crossings(scale, feedback, half)
-    frequencies = []
+
+    frequencies, controls = [], []
     for index, step in enumerate(steps):
         start = STEP_LEAD + index * STEP_DWELL + STEP_SETTLE
         stop = STEP_LEAD + (index + 1) * STEP_DWELL
@@ -137,6 +107,9 @@ def run_steps(env, steps, name):
         if edges.size < 3:
             raise ngspice.SimulationError(f"{name}: ring gave {edges.size} edges at {step}")
         frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        window = (scale >= edges[0]) & (scale <= edges[-1])
+        controls.append(float(np.mean(vctrl[window])))
+
     delays = []
     for edge in feedback_edges[feedback_edges > STEP_LEAD]:
         before = clock_edges[clock_edges < edge]
@@ -144,244 +117,309 @@ def run_steps(env, steps, name):
             delays.append(edge - before[-1])
     if not delays:
         raise ngspice.SimulationError(f"{name}: divider gave no output edge")
-    return np.array(frequencies), float(np.median(delays))
+    return np.array(frequencies), np.array(controls), float(np.median(delays))
+
+
+def check_supplies(time, vref, vreg, window, name):
+    """VREF and VREG inside their windows over WINDOW; a bias in a wrong state voids the run."""
+    for label, wave, (low, high) in [("VREF", vref, VREF_RANGE), ("VREG", vreg, VREG_RANGE)]:
+        values = np.asarray(wave)[window]
+        if values.size == 0 or values.min() < low or values.max() > high:
+            raise ngspice.SimulationError(
+                f"{name}: {label} between {values.min():.3f} and {values.max():.3f} V, outside {low} to {high} V")
 
 
 def pick_codes(env):
     """PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre."""
-    pvt_frequencies, _ = run_steps(env, [(8, code, 0.9) for code in range(4)], "pvt_pick")
+    pvt_frequencies, _, _ = run_steps(env, [(PICK_BAND, code, PICK_VCTRL) for code in range(4)], "pvt_pick")
     pvt = int(np.argmin(np.abs(pvt_frequencies - PVT_TARGET)))
-    band_frequencies, _ = run_steps(env, [(band, pvt, 0.9) for band in range(16)], "band_pick")
+    band_frequencies, _, _ = run_steps(env, [(band, pvt, PICK_VCTRL) for band in range(16)], "band_pick")
     band = int(np.argmin(np.abs(band_frequencies - SPREAD_CENTRE)))
+    print(f"loop: PVT pick {np.round(pvt_frequencies / 1e6, 1)} MHz, band pick {np.round(band_frequencies / 1e6, 1)} MHz",
+          file=sys.stderr)
     return {"band": band, "pvt": pvt}
 
 
-def fit(env, codes):
-    steps = [(codes["band"], codes["pvt"], level) for level in FIT_VCTRL]
-    return run_steps(env, steps, "fit")
+def lock_point(controls, frequencies, target):
+    """Control voltage where the fitted curve meets TARGET, and the curve's slope there."""
+    slopes = np.diff(frequencies) / np.diff(controls)
+    if np.any(slopes == 0) or np.any(np.sign(slopes) != np.sign(slopes[0])):
+        raise ngspice.SimulationError(f"the band's curve is not monotonic: {np.round(frequencies / 1e6, 2)} MHz")
+    for index in range(len(controls) - 1):
+        low, high = sorted(frequencies[index:index + 2])
+        if low <= target <= high:
+            vctrl = controls[index] + (target - frequencies[index]) / slopes[index]
+            return float(vctrl), float(slopes[index])
+    raise ngspice.SimulationError(
+        f"band reaches {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz, not {target / 1e6:.1f}")
 
 
-def lock_vctrl(frequencies, target):
-    """Control voltage where the fitted curve meets TARGET; Kvco is negative."""
-    order = np.argsort(frequencies)
-    if not frequencies.min() <= target <= frequencies.max():
-        raise ngspice.SimulationError(
-            f"band reaches {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz, not {target / 1e6:.1f}")
-    return float(np.interp(target, frequencies[order], np.array(FIT_VCTRL)[order]))
+def fit_band(env, codes):
+    """The picked band's frequency at five control voltages, and the divider's delay."""
+    frequencies, controls, delay = run_steps(env, [(codes["band"], codes["pvt"], level) for level in FIT_VCTRL], "fit")
+    return {"vctrl": controls, "frequency": frequencies, "divider_delay": delay}
 
 
-# SETTLING RUN
-def settle_deck(env, frequencies, divider_delay, vvp, vctrl_start):
-    vdd = env["vdd"]
-    slope_low = (frequencies[1] - frequencies[0]) / (FIT_VCTRL[1] - FIT_VCTRL[0])
-    slope_high = (frequencies[-1] - frequencies[-2]) / (FIT_VCTRL[-1] - FIT_VCTRL[-2])
-    control = [0.0] + FIT_VCTRL + [vdd]
-    table = ([frequencies[0] - slope_low * FIT_VCTRL[0]] + list(frequencies)
-             + [frequencies[-1] + slope_high * (vdd - FIT_VCTRL[-1])])
-    stop = (SETTLE_CYCLES + HELD_CYCLES + 1) * PERIOD
+def standalone_parameters(codes, fit):
+    """Loop parameters for the model until the model bench's fits take over.
 
-    # the behavioural divider's first edge comes 14 oscillator periods after the start
-    first_edge = 14 / (RATIO * REFERENCE_HZ) + divider_delay
-    reference_delay = first_edge - PHASE_ERROR
-    return ngspice.deck_head(env, "thetaclk settling run", ROOT / "benches/drivers.spice") + f"""
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vforce force 0 0
-vrefsource refsource 0 pulse(0 {vdd} {reference_delay:.4g} 80p 80p {PERIOD / 2 - 80e-12} {PERIOD})
-xrefdriver refsource refclk vdd 0 clock_driver
-
-* BEHAVIOURAL OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
-* a digital oscillator, because the analog square model's edges stalled the time step
-avco gates vco_d oscillator
-.model oscillator d_osc(cntl_array=[{' '.join(f'{v:.4g}' for v in control)}]
-+ freq_array=[{' '.join(f'{f:.6g}' for f in table)}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-vreset reset_n 0 pwl(0 0 15n 0 15.1n {vdd})
-abridge [reset_n] [reset_n_d] adc_logic
-adivider [reset_n_d vco_d] [fb_d] divider
-.model divider d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={max(divider_delay - 150e-12, 10e-12):.4g}
-.model adc_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-abridge_out [fb_d] [fb_a] dac_logic
-.model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
-xfbdriver fb_a fbclk vdd 0 clock_driver
-rgate vctrl gates {GATE_R:.4g}
-cgate gates 0 {GATE_C:.4g}
-
-* DETECTOR, PUMP, FILTER AND BIAS ON TRANSISTORS
-xbias vdd 0 en vbg vref vmid ibias_cp ibias_ldo bias
-xldoload ibias_ldo ibias_ldo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpfd refclk fbclk up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vctrl ibias_cp en force vmid vdd 0 cp
-xlpf vctrl 0 lpf
-
-.ic v(vctrl)={vctrl_start:.4f} v(xlpf.zero)={vctrl_start:.4f} v(gates)={vctrl_start:.4f}
-.ic v(xpfd.bu)={vdd} v(xpfd.bd)={vdd}
-{OPTIONS}.tran {STEP} {stop} 0 {STEP}
-.control
-set num_threads=1
-run
-wrdata settle.dat v(refclk) v(fbclk) v(vctrl)
-.endc
-.end
-"""
+    The picked band's curve and the divider's delay are this bench's own fit at the corner.
+    Pump, detector, filter and gate network keep the plan's figures.
+    """
+    parameters = LoopParameters.plan()
+    grid = np.asarray(parameters.ring_vctrl)
+    curve = np.interp(grid, fit["vctrl"], fit["frequency"])
+    low = (grid - fit["vctrl"][0]) * (fit["frequency"][1] - fit["frequency"][0]) / (fit["vctrl"][1] - fit["vctrl"][0])
+    high = (grid - fit["vctrl"][-1]) * (fit["frequency"][-1] - fit["frequency"][-2]) / (fit["vctrl"][-1] - fit["vctrl"][-2])
+    curve = np.where(grid < fit["vctrl"][0], fit["frequency"][0] + low, curve)
+    curve = np.where(grid > fit["vctrl"][-1], fit["frequency"][-1] + high, curve)
+    table = np.asarray(parameters.ring_frequency)
+    table[codes["pvt"], codes["band"]] = np.maximum(curve, 1e6)
+    parameters.ring_frequency = table.tolist()
+    parameters.picked_pvt = codes["pvt"]
+    parameters.divider_delay = fit["divider_delay"]
+    parameters.source = "plan figures with the loop bench's own fit of the picked band and the divider delay"
+    parameters.check("loop bench parameters")
+    return parameters
 
 
-# TEN CYCLES ON TRANSISTORS
-def transistor_deck(env, preset, vvp, vctrl_start, reference_delay, cycles):
-    vdd = env["vdd"]
-    if reference_delay is None:
-        reference = "vrefsource refsource 0 0"
-        stop = 30e-9
-    else:
-        reference = f"vrefsource refsource 0 pulse(0 {vdd} {reference_delay:.4g} 80p 80p {PERIOD / 2 - 80e-12} {PERIOD})"
-        stop = reference_delay + (cycles + 0.5) * PERIOD
-    return pll_head(env, "thetaclk loop on transistors") + f"""
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vcpen cp_en 0 {vdd}
-vforce force 0 0
-{code_sources(vdd, preset)}
-{reference}
-xrefdriver refsource refclk vdd 0 clock_driver
-
-xpll vdd 0 en refclk p0 p1 p2 p3 p4 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b
-+ cp_en force fbclk clk_i clk_q vctrl pll
-cload_i clk_i 0 150f
-cload_q clk_q 0 150f
-
-* MODULATOR
-* d_cosim maps vectors MSB first
-vreset reset_n 0 pwl(0 0 5n 0 5.1n {vdd})
-abridge_in [reset_n fbclk] [reset_n_d fbclk_d] adc_logic
-amash [reset_n_d fbclk_d] [pd4 pd3 pd2 pd1 pd0] mash
-abridge_out [pd0 pd1 pd2 pd3 pd4] [pa0 pa1 pa2 pa3 pa4] dac_logic
-xpdrive0 pa0 p0 vdd 0 logic_driver
-xpdrive1 pa1 p1 vdd 0 logic_driver
-xpdrive2 pa2 p2 vdd 0 logic_driver
-xpdrive3 pa3 p3 vdd 0 logic_driver
-xpdrive4 pa4 p4 vdd 0 logic_driver
-.model adc_logic adc_bridge(in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=10p fall_delay=10p)
-.model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
-.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=300p
-
-* the detector starts reset, or a flop left set at the operating point pumps until the first edge
-.ic v(vctrl)={vctrl_start:.4f} v(xpll.xlpf.zero)={vctrl_start:.4f} v(xpll.xpfd.bu)={vdd} v(xpll.xpfd.bd)={vdd}
-{RING_IC}{OPTIONS}.tran {STEP} {stop:.4g} 0 {STEP}
-.control
-set num_threads=1
-run
-wrdata loop.dat v(refclk) v(fbclk) v(vctrl) i(vdd) v(clk_i) v(p0) v(p1) v(p2) v(p3) v(p4)
-.endc
-.end
-"""
+# RUN LENGTH FROM THE MODEL
+def mash_ratios(count):
+    """Ratios the modulator gives on its first COUNT clock edges after reset."""
+    modulator = Mash(reset_ratio=MASH_RESET_RATIO)
+    return [modulator.clock(INTEGER, fraction_code(FRACTION)) for _ in range(count)]
 
 
-def simulate(deck, folder, name, timeout):
-    ngspice.run(deck, folder, name, timeout=timeout)
+def model_acquisition(parameters, codes, preset, cycles):
+    """Per-cycle phase errors and mid-cycle VCTRL of the model from the bench's preset start."""
+    loop = Loop(parameters, vctrl=preset, time=0.0)
+    loop.set_ratio(0.0, MASH_RESET_RATIO)
+    loop.set_controls(0.0, enable=1, band=codes["band"], pvt=codes["pvt"], cp_en=1, force=0)
+    first = loop.next_feedback_edge()
+    loop.step_reference(0.0, first - PHASE_ERROR)
+    reference = first - PHASE_ERROR + PERIOD * np.arange(cycles)
+    ratios = iter(mash_ratios(4 * cycles))
+    feedback, vctrl = [], []
+    for edge in reference:
+        while (upcoming := loop.next_feedback_edge()) < edge + PERIOD / 2:
+            loop.advance(upcoming)
+            loop.set_ratio(upcoming, next(ratios))
+            feedback.append(upcoming)
+        loop.advance(edge + PERIOD / 2)
+        vctrl.append(loop.vctrl)
+    return reference, np.array(feedback), np.array(vctrl)
 
 
-def compile_image(vvp, top, *sources):
-    """Each bench builds its own logic image, since benches share no results."""
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(vvp)]
-    if top == "mash_cosim":
-        command += ["-Pmash_cosim.INTEGER=14", "-Pmash_cosim.FRACTION=13421773", "-Pmash_cosim.DITHER=1"]
-    result = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
-    if result.returncode != 0 or not vvp.exists():
-        raise SystemExit(f"{top} build failed: " + result.stderr)
+def settle_cycles(parameters, codes, preset, held=HELD_CYCLES):
+    """Reference cycles the model needs before HELD cycles that pass with margin, times SETTLE_MARGIN.
+
+    The modulator alone moves single cycles by about 1.3 ns, so the phase margin is a fifth of
+    the limit and the drift margin half of it.
+    """
+    reference, feedback, vctrl = model_acquisition(parameters, codes, preset, SETTLE_MOST + held)
+    errors = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference])
+    for start in range(SETTLE_MOST):
+        window = vctrl[start:start + held]
+        drift = abs(window[held // 2:].mean() - window[:held - held // 2].mean())
+        if np.abs(errors[start:start + held]).max() < 0.8 * PHASE_LIMIT and drift < DRIFT_LIMIT / 2:
+            return int(min(max(math.ceil(start * SETTLE_MARGIN), SETTLE_LEAST), SETTLE_MOST)), start
+    raise ngspice.SimulationError(f"the model does not settle within {SETTLE_MOST} cycles from the preset")
 
 
-def first_feedback_edge(env, preset, mash, vctrl_start):
-    """Time of the divider's first edge, from the same start with the reference held low."""
-    simulate(transistor_deck(env, preset, mash, vctrl_start, None, 0), env["dir"], "first_edge", 900)
-    scale, waves = ngspice.read_wrdata(env["dir"] / "loop.dat", 10)
-    first = crossings(scale, waves[1], env["vdd"] / 2)
-    if first.size == 0:
-        raise ngspice.SimulationError("first_edge: no divider edge in 30 ns")
-    return float(first[0])
+# CLOSED LOOP ON TRANSISTORS
+def reference_stimulus(vdd, first, cycles, step_index):
+    """refsource with CYCLES edges from FIRST, every edge from STEP_INDEX on PHASE_STEP late."""
+    points = ["0 0"]
+    for index in range(cycles):
+        edge = first + index * PERIOD + (PHASE_STEP if index >= step_index else 0.0)
+        points += [f"{edge:.6g} 0", f"{edge + EDGE_RISE:.6g} {vdd:.4g}",
+                   f"{edge + PERIOD / 2:.6g} {vdd:.4g}", f"{edge + PERIOD / 2 + EDGE_RISE:.6g} 0"]
+    return f"vrefsource refsource 0 pwl({' '.join(points)})\n"
 
 
-def transistor_figures(path, vdd):
-    """Count, correction sign and power of the ten cycles on transistors."""
-    scale, (ref, fb, vctrl, supply, clock, *pins) = ngspice.read_wrdata(path, 10)
+def compile_modulator(folder):
+    """Each run folder gets its own modulator image, since benches share no results."""
+    image = Path(folder) / "mash_cosim.vvp"
+    command = ["iverilog", "-g2012", "-s", "mash_cosim", "-o", str(image),
+               f"-Pmash_cosim.INTEGER={INTEGER}", f"-Pmash_cosim.FRACTION={fraction_code(FRACTION)}",
+               "-Pmash_cosim.DITHER=1", str(ROOT / "rtl/mash_cosim.sv"), str(ROOT / "rtl/mash.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.exists():
+        raise ngspice.SimulationError("modulator image build failed: " + result.stderr)
+
+
+def closed_run(env, name, codes, preset, stimulus, stop, timeout):
+    folder = Path(env["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    compile_modulator(folder)
+    run_deck(env, "loop_closed.sp", name, stimulus, timeout,
+             stop=stop, band=codes["band"], pvt=codes["pvt"], preset=preset)
+    columns = ["refclk", "fbclk", "vctrl", "supply", "clock", "p0", "p1", "p2", "p3", "p4",
+               "vref", "vreg", "zero", "gate"]
+    scale, waves = ngspice.read_wrdata(folder / "loop.dat", len(columns))
+    waves = dict(zip(columns, waves))
+    waves["p"] = [waves.pop(f"p{index}") for index in range(5)]
+    return scale, waves
+
+
+def first_feedback_edge(env, codes, preset):
+    """The divider's first edge, from the same start with the reference held low.
+
+    The reference must lead it by PHASE_ERROR, because a divider edge ahead of the first
+    reference edge would pump VCTRL up until that edge.
+    """
+    scale, waves = closed_run(env, "first_edge", codes, preset, "vrefsource refsource 0 0\n", FIRST_EDGE_STOP, 900)
+    edges = crossings(scale, waves["fbclk"], env["vdd"] / 2)
+    if edges.size == 0:
+        raise ngspice.SimulationError(f"first_edge: no divider edge in {FIRST_EDGE_STOP * 1e9:.0f} ns")
+    if edges[0] < PHASE_ERROR + 1e-9:
+        raise ngspice.SimulationError(f"first_edge: the divider's first edge at {edges[0] * 1e9:.2f} ns leaves no "
+                                      f"room for a reference edge {PHASE_ERROR * 1e9:.1f} ns ahead")
+    return float(edges[0])
+
+
+def model_from_state(parameters, codes, scale, waves, vdd, start, ratios):
+    """The model started from the transistor run's state at START.
+
+    VCTRL and the filter's zero node are read at START, the gates as their mean over the last
+    ring cycle (the coupling capacitors put the ring's swing on them), and the ring's phase from
+    the clock edges since the one that launched the last divider edge. Loop offers no call to
+    set those states, so they are written into its state vector.
+    """
     half = vdd / 2
-    reference_edges = crossings(scale, ref, half)
-    if reference_edges.size < 3:
-        raise ngspice.SimulationError(f"{path}: {reference_edges.size} reference edges")
+    clock_edges = crossings(scale, waves["clock"], half)
+    feedback_edges = crossings(scale, waves["fbclk"], half)
+    last_feedback = feedback_edges[feedback_edges < start][-1]
+    launch = clock_edges[clock_edges < last_feedback][-1]
+    since = clock_edges[(clock_edges >= launch) & (clock_edges <= start)]
+    ring_period = since[-1] - since[-2]
+    cycles = since.size - 1 + (start - since[-1]) / ring_period
+    gate_window = (scale >= since[-2]) & (scale <= since[-1])
 
-    # the ring starts from a held phase and takes up to 6 ns at ss, so that is left out
-    start = reference_edges[0] - 1e-9
-    feedback_edges = crossings(scale, fb, half)
-    feedback_edges = feedback_edges[feedback_edges > start]
-    clock_edges = crossings(scale, clock, half)
-    clock_edges = clock_edges[clock_edges > start - 2e-9]
+    loop = Loop(parameters, vctrl=float(np.interp(start, scale, waves["vctrl"])), time=start)
+    ratio = next(ratios)
+    loop.set_ratio(start, ratio)
+    loop.set_controls(start, enable=1, band=codes["band"], pvt=codes["pvt"], cp_en=1, force=0)
+    state = loop._state
+    state[V1] = float(np.interp(start, scale, waves["zero"]))
+    state[VG] = float(np.mean(waves["gate"][gate_window]))
+    state[PHASE] = cycles
+    state[LAST_BOUNDARY] = 0.0
+    state[NEXT_BOUNDARY] = float(ratio)
+    return loop
 
-    # the ring's frequency moves with VCTRL, so cycles are counted in edges, not mean periods
-    lengths = edge_counts(clock_edges, feedback_edges)
-    ratios = decode_ratios(scale, pins, (feedback_edges[:-1] + feedback_edges[1:]) / 2, vdd)
-    errors = phase_errors(reference_edges, feedback_edges)
-    wrong, judged = correction_signs(scale, vctrl, reference_edges, errors)
-    window = (scale >= reference_edges[0]) & (scale <= reference_edges[-1])
-    power = -np.trapezoid(supply[window], scale[window]) / (scale[window][-1] - scale[window][0]) * vdd
-    return {
-        "cycles": int(lengths.size),
-        "count_errors": count_errors(lengths, ratios),
-        "wrong": wrong,
-        "judged": judged,
-        "power_mw": power * 1e3,
-    }
+
+def model_response(parameters, codes, scale, waves, vdd, figures, step_index):
+    """Per-cycle phase errors of the model over the transistor run's response cycles."""
+    half = vdd / 2
+    reference_edges = crossings(scale, waves["refclk"], half)
+    feedback_edges = crossings(scale, waves["fbclk"], half)
+    start = reference_edges[step_index - MODEL_LEAD_CYCLES] + PERIOD / 2
+
+    # the modulator clocks on every divider edge after its reset, so the model takes the
+    # same ratios from the same edge count, checked against the pins of the run
+    clocked = feedback_edges[(feedback_edges > RESET_RELEASE) & (feedback_edges < start)]
+    sequence = mash_ratios(clocked.size + 4 * (MODEL_LEAD_CYCLES + RESPONSE_CYCLES))
+    seen = decode_ratios(scale, waves["p"], (clocked[-6:-1] + clocked[-5:]) / 2, vdd)
+    if list(seen) != sequence[clocked.size - 6:clocked.size - 1]:
+        raise ngspice.SimulationError(f"loop: the run's ratios {list(seen)} are not the modulator's "
+                                      f"{sequence[clocked.size - 6:clocked.size - 1]} at that edge count")
+    ratios = iter(sequence[clocked.size - 1:])
+    loop = model_from_state(parameters, codes, scale, waves, vdd, start, ratios)
+
+    # the model's reference edges are the run's measured ones
+    spans = reference_edges[:step_index] - reference_edges[0]
+    offset = reference_edges[0] + np.median(spans - PERIOD * np.round(spans / PERIOD))
+    loop.step_reference(start, offset % PERIOD)
+    step_time = reference_edges[step_index] - PERIOD / 2
+    stop = figures["response_edges"][-1] + PERIOD / 2
+    model_edges = []
+    while (upcoming := loop.next_feedback_edge()) < stop:
+        if step_time is not None and upcoming > step_time:
+            loop.step_reference(step_time, PHASE_STEP)
+            step_time = None
+            continue
+        loop.advance(upcoming)
+        loop.set_ratio(upcoming, next(ratios))
+        model_edges.append(upcoming)
+    model_edges = np.array(model_edges)
+    return np.array([model_edges[np.argmin(np.abs(model_edges - edge))] - edge for edge in figures["response_edges"]])
+
+
+def band_lock(parameters, codes):
+    """Lock voltage and the local Kvco, with its sign, of the picked band's fitted curve."""
+    grid = np.asarray(parameters.ring_vctrl, dtype=float)
+    inside = (grid >= min(FIT_VCTRL)) & (grid <= max(FIT_VCTRL))
+    curve = np.asarray(parameters.ring_frequency, dtype=float)[codes["pvt"], codes["band"]]
+    return lock_point(grid[inside], curve[inside], RATIO * REFERENCE_HZ)
+
+
+def transistor_loop(env, parameters, codes):
+    """The whole transistor loop from the preset, held, stepped and compared with the model."""
+    vdd = env["vdd"]
+    vctrl_lock, kvco = band_lock(parameters, codes)
+    slow_side = -1.0 if kvco > 0 else 1.0
+    preset = vctrl_lock + slow_side * PRESET_OFFSET
+    settle, predicted = settle_cycles(parameters, codes, preset)
+    step_index = settle + HELD_CYCLES
+    cycles = step_index + RESPONSE_CYCLES + 1
+
+    first = first_feedback_edge(env, codes, preset) - PHASE_ERROR
+    stop = first + (cycles - 0.5) * PERIOD + PHASE_STEP
+    print(f"loop: model settles in {predicted} cycles, run of {settle} settling, {HELD_CYCLES} held and "
+          f"{RESPONSE_CYCLES + 1} response cycles to {stop * 1e9:.0f} ns", file=sys.stderr)
+    scale, waves = closed_run(env, "loop", codes, preset, reference_stimulus(vdd, first, cycles, step_index),
+                              stop, 3600)
+
+    step_time = first + (step_index - 0.5) * PERIOD
+    figures = closed_loop_figures(scale, waves, vdd, step_time, HELD_CYCLES, RESPONSE_CYCLES)
+    held = (scale >= figures["held_start"]) & (scale <= figures["held_stop"])
+    check_supplies(scale, waves["vref"], waves["vreg"], held, "loop")
+    figures["vref_v"] = float(np.mean(waves["vref"][held]))
+    figures["vreg_v"] = float(np.mean(waves["vreg"][held]))
+
+    reference_edges = crossings(scale, waves["refclk"], vdd / 2)
+    feedback_edges = crossings(scale, waves["fbclk"], vdd / 2)
+    initial = feedback_edges[feedback_edges > reference_edges[0] - PERIOD / 2][0] - reference_edges[0]
+    if initial < 4e-9:
+        raise ngspice.SimulationError(f"loop: the first phase error is only {initial * 1e12:.0f} ps")
+
+    model = model_response(parameters, codes, scale, waves, vdd, figures, step_index)
+    figures.update({
+        "initial_phase_error_ps": initial * 1e12,
+        "model_error_pct": model_error_pct(figures["response_errors"], model, figures["pre_step_errors"]),
+        "vctrl_lock_v": vctrl_lock,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "preset_v": preset,
+        "band": codes["band"],
+        "pvt_code": codes["pvt"],
+    })
+    return figures
+
+
+def print_figures(figures):
+    formats = [("locked", "d"), ("static_phase_error_ps", ".1f"), ("phase_error_max_ps", ".1f"),
+               ("settling_ns", ".1f"), ("vctrl_min_v", ".4f"), ("vctrl_max_v", ".4f"), ("vctrl_drift_mv", ".2f"),
+               ("count_errors", "d"), ("cycles_counted", "d"), ("initial_phase_error_ps", ".0f"),
+               ("power_mw", ".3f"), ("vref_v", ".4f"), ("vreg_v", ".4f"), ("band", "d"), ("pvt_code", "d"),
+               ("preset_v", ".4f"), ("vctrl_lock_v", ".4f"), ("kvco_mhz_per_v", ".2f"), ("model_error_pct", ".1f")]
+    for name, form in formats:
+        print(f"{name} = {figures[name]:{form}}")
+
+
+def cpu_seconds():
+    times = os.times()
+    return time.process_time() + times.children_user + times.children_system
 
 
 def main():
-    started = time.process_time()
+    started = cpu_seconds()
     env = ngspice.environment()
-    folder = env["dir"]
-    half = env["vdd"] / 2
-    mash = folder / "mash_cosim.vvp"
-    compile_image(mash, "mash_cosim", ROOT / "rtl/mash_cosim.sv", ROOT / "rtl/mash.sv")
-    divider = folder / "divider_behav.vvp"
-    compile_image(divider, "divider_behav", ROOT / "benches/behavioural/divider_behav.sv", ROOT / "rtl/mash.sv")
-
-    # codes as band search will leave them, then the fit of that band
-    preset = pick_codes(env)
-    frequencies, divider_delay = fit(env, preset)
-    vctrl_lock = lock_vctrl(frequencies, RATIO * REFERENCE_HZ)
-    kvco = np.polyfit(FIT_VCTRL, frequencies, 1)[0]
-
-    # settling run
-    simulate(settle_deck(env, frequencies, divider_delay, divider, vctrl_lock), folder, "settle", 1500)
-    scale, (ref, fb, vctrl) = ngspice.read_wrdata(folder / "settle.dat", 3)
-    settled = lock_figures(scale, vctrl, crossings(scale, ref, half), crossings(scale, fb, half))
-
-    # ten cycles on transistors, started in lock at the divider's first edge
-    first = first_feedback_edge(env, preset, mash, vctrl_lock)
-    simulate(transistor_deck(env, preset, mash, vctrl_lock, first - 100e-12, TRANSISTOR_CYCLES),
-             folder, "loop", 1500)
-    transistor = transistor_figures(folder / "loop.dat", env["vdd"])
-    power_mw = transistor["power_mw"]
-
-    cpu = time.process_time() + os.times().children_user + os.times().children_system - started
-    miscounts, wrong, judged = transistor["count_errors"], transistor["wrong"], transistor["judged"]
-    transistor_ok = miscounts == 0 and wrong == 0 and judged >= 3 and transistor["cycles"] >= TRANSISTOR_CYCLES - 1
-    print(f"locked = {int(settled['locked'] == 1 and transistor_ok)}")
-    print(f"settle_locked = {settled['locked']}")
-    print(f"static_phase_error_ps = {settled['static_phase_error_ps']:.1f}")
-    print(f"phase_error_max_ps = {settled['phase_error_max_ps']:.1f}")
-    if np.isfinite(settled["settling_ns"]):
-        print(f"settling_ns = {settled['settling_ns']:.1f}")
-    print(f"vctrl_min_v = {settled['vctrl_min_v']:.4f}")
-    print(f"vctrl_max_v = {settled['vctrl_max_v']:.4f}")
-    print(f"vctrl_drift_mv = {settled['vctrl_drift_mv']:.2f}")
-    print(f"band = {preset['band']}")
-    print(f"pvt_code = {preset['pvt']}")
-    print(f"vctrl_lock_v = {vctrl_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"divider_delay_ps = {divider_delay * 1e12:.0f}")
-    print(f"transistor_cycles = {transistor['cycles']}")
-    print(f"transistor_count_errors = {miscounts}")
-    print(f"transistor_wrong_corrections = {wrong}")
-    print(f"transistor_corrections_judged = {judged}")
-    print(f"power_mw = {power_mw:.3f}")
-    print(f"loop_cpu_s = {cpu:.0f}")
+    codes = pick_codes(env)
+    parameters = standalone_parameters(codes, fit_band(env, codes))
+    figures = transistor_loop(env, parameters, codes)
+    print_figures(figures)
+    print(f"loop_cpu_s = {cpu_seconds() - started:.0f}")
 
 
 if __name__ == "__main__":

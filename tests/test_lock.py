@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from thetaclk.lock import correction_signs, lock_figures, phase_errors, settling_time
+from model.mash import Mash, fraction_code
+from thetaclk.lock import closed_loop_figures, lock_figures, model_error_pct, phase_errors, settling_time
 
 PERIOD = 20e-9
+VDD = 1.8
 
 
 def _run(offset, cycles=120):
@@ -27,7 +29,7 @@ def test_settled_run_is_locked_with_its_static_error():
     assert figures["static_phase_error_ps"] == pytest.approx(100, abs=1)
     assert figures["vctrl_max_v"] == pytest.approx(0.901, abs=1e-4)
     assert figures["vctrl_min_v"] == pytest.approx(0.899, abs=1e-4)
-    assert 1e9 * PERIOD * 3 < figures["settling_ns"] < 1e9 * PERIOD * 10
+    assert figures["settling_ns"] == pytest.approx(1e9 * PERIOD * 5)
 
 
 def test_held_error_over_limit_is_not_locked():
@@ -38,7 +40,7 @@ def test_held_error_over_limit_is_not_locked():
 
 def test_drifting_vctrl_is_not_locked():
     time, vctrl, reference, feedback = _run(0)
-    vctrl = vctrl + 1e-3 * time / 1e-7
+    vctrl = vctrl + 3e-3 * time / 1e-7
     assert lock_figures(time, vctrl, reference, feedback)["locked"] == 0
 
 
@@ -68,33 +70,206 @@ def test_modulator_pattern_is_not_drift():
     assert figures["locked"] == 1
 
 
-def _pump(errors, sign):
-    reference = np.arange(len(errors)) * PERIOD + 5e-9
-    time = np.linspace(0, reference[-1] + PERIOD, 200001)
-    vctrl = np.full_like(time, 0.9)
-    for edge, error in zip(reference, errors):
-        vctrl += sign * -0.075 * error / 1e-9 * (time > edge + max(error, 0) + 0.2e-9)
-    return time, vctrl, reference, np.array(errors)
+# WHOLE RUNS
+def _pulses(edges, high, rise=80e-12):
+    """Breakpoints of a clock with rising edges at EDGES, each HIGH long."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.column_stack([edges, edges + rise, edges + high, edges + high + rise]).ravel()
+    levels = np.tile([0.0, VDD, VDD, 0.0], edges.size)
+    return np.concatenate([[0.0], times]), np.concatenate([[0.0], levels])
 
 
-def test_right_corrections_pass():
-    errors = [0.5e-9, -0.8e-9, 1.2e-9, 0.1e-9, -0.4e-9]
-    assert correction_signs(*_pump(errors, +1)) == (0, 4)
+def _loop_run(static=100e-12, drift=None, held=30, settle=15, response=26, step=2e-9, skip=None,
+              long_cycle=None, pump=None):
+    """Waveforms of a locked loop at 14.8 with the modulator's ratios, as the bench reads them.
+
+    DRIFT is (cycles, seconds a cycle): the feedback walks away from the reference over the last
+    cycles before the step. SKIP drops one feedback edge, LONG_CYCLE makes the divider count one
+    ring period too many in that cycle, and PUMP adds the VCTRL pulses that a detector and pump
+    of that current make in the plan's filter.
+    """
+    modulator = Mash(reset_ratio=14)
+    cycles = settle + held + response
+    ratios = [modulator.clock(14, fraction_code(0.8)) for _ in range(cycles + 2)]
+    ring_period = PERIOD / 14.8
+    clock = 3e-9 + ring_period * np.arange(sum(ratios) + 20)
+    # the ratio on the pins after feedback edge k sets the cycle that edge starts
+    launches = np.concatenate([[0], np.cumsum(ratios[1:])])[:cycles + 1] + 3
+    if long_cycle is not None:
+        launches[long_cycle:] += 1
+    feedback = clock[launches] + 0.6e-9
+    index = np.arange(cycles + 1)
+    reference = (feedback - PERIOD * index).mean() - static + PERIOD * index
+    step_index = settle + held
+    if drift is not None:
+        count, size = drift
+        reference[step_index - count:step_index] -= size * np.arange(1, count + 1)
+    reference[step_index:] += step
+    changes = feedback[:cycles] + 0.4e-9
+    if skip is not None:
+        feedback = np.delete(feedback, skip)
+
+    grid = np.arange(0.0, reference[-1] + PERIOD, 50e-12)
+    ref_t, ref_v = _pulses(reference, PERIOD / 2)
+    fb_t, fb_v = _pulses(feedback, 2e-9)
+    clock_t, clock_v = _pulses(clock, ring_period / 2)
+    time = np.unique(np.concatenate([grid, ref_t, fb_t, clock_t]))
+    waves = {
+        "refclk": np.interp(time, ref_t, ref_v),
+        "fbclk": np.interp(time, fb_t, fb_v),
+        "clock": np.interp(time, clock_t, clock_v),
+        "supply": np.full(time.size, -3e-3),
+        "vctrl": np.full(time.size, 0.9),
+    }
+    ratio_now = np.array(ratios[:cycles + 1])[np.searchsorted(changes, time)]
+    waves["p"] = [VDD * ((ratio_now >> bit) & 1).astype(float) for bit in range(5)]
+    if pump is not None:
+        waves["vctrl"] = waves["vctrl"] + _pump_shape(time, reference[:step_index], feedback, pump)
+    return time, waves, reference[step_index] - PERIOD / 2
 
 
-def test_swapped_pump_is_caught():
-    errors = [0.5e-9, -0.8e-9, 1.2e-9, 0.1e-9, -0.4e-9]
-    assert correction_signs(*_pump(errors, -1)) == (4, 4)
+def _pump_shape(time, reference, feedback, current, reset=0.15e-9, r=12e3, c1=50e-12, c2=2.5e-12):
+    """VCTRL pulses of a detector with a reset overlap, each relaxing into C1 through R.
+
+    Up sinks from VCTRL, so a late feedback edge pulls VCTRL down. Each cycle's charge is taken
+    relative to the mean cycle's, as a pump mismatch balances it in lock.
+    """
+    errors = phase_errors(reference, feedback)
+    charges = -current * (errors - errors.mean())
+    shape = np.zeros_like(time)
+    tau = r * c1 * c2 / (c1 + c2)
+    for edge, error, charge in zip(reference, errors, charges):
+        begin = edge + min(error, 0.0)
+        end = edge + max(error, 0.0) + reset
+        during = (time >= begin) & (time < end)
+        after = time >= end
+        shape[during] += charge / c2 * (time[during] - begin) / (end - begin)
+        settled = charge / (c1 + c2)
+        shape[after] += settled + (charge / c2 - settled) * np.exp(-(time[after] - end) / tau)
+    return shape
 
 
-def test_corrections_need_one_error_an_edge():
-    time, vctrl, reference, errors = _pump([0.5e-9, -0.5e-9], +1)
+def test_locked_run_reads_its_figures():
+    time, waves, step_time = _loop_run()
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["locked"] == 1
+    assert figures["count_errors"] == 0
+    assert figures["cycles_counted"] > 60
+    assert figures["static_phase_error_ps"] == pytest.approx(100, abs=60)
+    assert 800 < figures["phase_error_max_ps"] < 1600
+    assert figures["power_mw"] == pytest.approx(5.4, rel=1e-6)
+    assert figures["vctrl_drift_mv"] == pytest.approx(0, abs=1e-9)
+    assert len(figures["response_errors"]) == 25
+
+
+def test_static_error_has_its_sign():
+    time, waves, step_time = _loop_run(static=400e-12)
+    late = closed_loop_figures(time, waves, VDD, step_time)
+    time, waves, step_time = _loop_run(static=-400e-12)
+    early = closed_loop_figures(time, waves, VDD, step_time)
+    assert late["static_phase_error_ps"] - early["static_phase_error_ps"] == pytest.approx(800, abs=1)
+
+
+def test_run_drifting_250_ps_a_cycle_is_not_locked():
+    time, waves, step_time = _loop_run(drift=(11, 250e-12))
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["phase_error_max_ps"] > 2600
+    assert figures["count_errors"] == 0
+    assert figures["locked"] == 0
+
+
+def test_phase_step_response_is_read_after_the_step():
+    time, waves, step_time = _loop_run(step=2e-9)
+    stepped = closed_loop_figures(time, waves, VDD, step_time)
+    time, waves, _ = _loop_run(step=0.0)
+    plain = closed_loop_figures(time, waves, VDD, step_time)
+    shift = np.asarray(stepped["response_errors"]) - np.asarray(plain["response_errors"])
+    assert shift == pytest.approx(np.full(25, -2e-9), abs=1e-12)
+    assert stepped["locked"] == plain["locked"] == 1
+
+
+def test_detector_pulses_are_not_drift():
+    time, waves, step_time = _loop_run(pump=240e-6)
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["locked"] == 1
+    assert figures["vctrl_drift_mv"] < 1
+    # a cycle 1.3 ns off the mean puts about 0.12 V on C2 for the length of its pulse
+    assert figures["vctrl_max_v"] - figures["vctrl_min_v"] > 0.1
+
+
+def test_missing_feedback_edge_is_not_locked():
+    time, waves, step_time = _loop_run(skip=40)
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["locked"] == 0
+    assert figures["count_errors"] >= 1
+
+
+def test_miscounted_cycle_is_not_locked():
+    time, waves, step_time = _loop_run(long_cycle=20)
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["count_errors"] >= 1
+    assert figures["locked"] == 0
+
+
+def test_run_too_short_for_its_windows_fails():
+    time, waves, step_time = _loop_run(settle=0, held=20)
     with pytest.raises(ValueError):
-        correction_signs(time, vctrl, reference, errors[:1])
+        closed_loop_figures(time, waves, VDD, step_time)
+    time, waves, step_time = _loop_run(response=10)
+    with pytest.raises(ValueError):
+        closed_loop_figures(time, waves, VDD, step_time)
 
 
-def test_relaxing_filter_is_not_read_as_a_correction():
-    errors = [0.5e-9, -0.8e-9, 1.2e-9, -0.4e-9]
-    time, vctrl, reference, errors = _pump(errors, +1)
-    vctrl = vctrl - 9e-3 * time / 1e-9  # falling 9 mV/ns between pulses
-    assert correction_signs(time, vctrl, reference, errors) == (0, 4)
+def test_garbled_pins_fail():
+    time, waves, step_time = _loop_run()
+    waves["p"][2] = np.full(time.size, VDD / 2)
+    with pytest.raises(ValueError):
+        closed_loop_figures(time, waves, VDD, step_time)
+
+
+# MODEL AGAINST TRANSISTORS
+def _response():
+    cycles = np.arange(25)
+    return -2e-9 * np.exp(-cycles / 6.0) * np.cos(cycles / 4.0) + 0.3e-9 * np.sin(2.1 * cycles)
+
+
+def test_equal_responses_agree():
+    baseline = 0.3e-9 * np.sin(2.1 * np.arange(-30, 0))
+    assert model_error_pct(_response(), _response(), baseline) == pytest.approx(0, abs=1e-9)
+
+
+def test_response_off_by_a_factor_of_two_fails():
+    transistor = _response()
+    baseline = np.full(30, 0.1e-9)
+    doubled = baseline.mean() + 2 * (transistor - baseline.mean())
+    halved = baseline.mean() + 0.5 * (transistor - baseline.mean())
+    assert model_error_pct(transistor, doubled, baseline) == pytest.approx(100, rel=1e-9)
+    assert model_error_pct(transistor, halved, baseline) == pytest.approx(50, rel=1e-9)
+    assert model_error_pct(transistor, doubled, baseline) > 20
+
+
+def test_model_error_is_relative_to_the_transistor_response():
+    transistor = _response()
+    baseline = np.zeros(30)
+    model = transistor * 1.1
+    forward = model_error_pct(transistor, model, baseline)
+    backward = model_error_pct(model, transistor, baseline)
+    assert forward == pytest.approx(10, rel=1e-9)
+    assert backward == pytest.approx(100 / 11, rel=1e-9)
+
+
+def test_model_one_cycle_late_fails():
+    transistor = _response()
+    assert model_error_pct(transistor, np.roll(transistor, 1), np.zeros(30)) > 20
+
+
+def test_model_error_needs_matching_finite_responses():
+    transistor = _response()
+    with pytest.raises(ValueError):
+        model_error_pct(transistor, transistor[:-1], np.zeros(30))
+    with pytest.raises(ValueError):
+        model_error_pct(transistor, np.where(np.arange(25) == 3, np.nan, transistor), np.zeros(30))
+    with pytest.raises(ValueError):
+        model_error_pct(np.zeros(25), transistor, np.zeros(30))
+    with pytest.raises(ValueError):
+        model_error_pct(transistor, transistor, [])

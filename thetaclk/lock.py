@@ -2,9 +2,12 @@
 
 import numpy as np
 
+from thetaclk.divcount import count_errors, decode_ratios, edge_counts
+from thetaclk.edges import crossings
+
 PHASE_LIMIT = 2e-9      # held cycle within this of its reference edge
 DRIFT_LIMIT = 5e-3      # cycle-averaged VCTRL drift over the held cycles
-HELD_CYCLES = 50
+HELD_CYCLES = 30
 
 
 def phase_errors(reference_edges, feedback_edges):
@@ -39,13 +42,13 @@ def cycle_means(time, value, edges):
 
 
 def settling_time(errors, reference_edges, limit=PHASE_LIMIT):
-    """Time of the first reference edge after which every error stays within LIMIT."""
+    """Time from the first reference edge to the one after which every error stays within LIMIT."""
     outside = np.nonzero(np.abs(errors) > limit)[0]
     if outside.size == 0:
-        return reference_edges[0]
+        return 0.0
     if outside[-1] + 1 >= len(reference_edges):
         return float("inf")
-    return reference_edges[outside[-1] + 1]
+    return reference_edges[outside[-1] + 1] - reference_edges[0]
 
 
 def lock_figures(time, vctrl, reference_edges, feedback_edges, held=HELD_CYCLES):
@@ -74,29 +77,68 @@ def lock_figures(time, vctrl, reference_edges, feedback_edges, held=HELD_CYCLES)
     }
 
 
-def correction_signs(time, vctrl, reference_edges, errors, least=250e-12):
-    """Cycles whose pump step has the wrong sign, and how many cycles were judged.
+def closed_loop_figures(time, waves, vdd, step_time, held=HELD_CYCLES, response=25):
+    """Lock, count, power and phase-step figures of a closed-loop run on transistors.
 
-    Kvco is negative, so a late feedback edge (positive error) must pull VCTRL down. The
-    step is read from 1 ns before the reference edge to 1 ns after the later of the two
-    edges, less the filter's relaxation, which is extrapolated from the 2 ns before.
-    Cycles with errors under LEAST move VCTRL too little to judge.
+    WAVES maps refclk, fbclk, vctrl, supply (current into the loop's supply), clock (the
+    divider input) and p (five bit waveforms, LSB first) onto the samples at TIME. The reference
+    phase step is applied at STEP_TIME. The held cycles are the last HELD reference cycles
+    before the step, and the run must hold RESPONSE reference cycles after it.
     """
     time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if reference_edges.shape != errors.shape or errors.size == 0:
-        raise ValueError("one phase error a reference edge is needed")
-    wrong = judged = 0
-    for edge, error in zip(reference_edges, errors):
-        before = edge - 1e-9
-        after = edge + max(error, 0.0) + 1e-9
-        if abs(error) < least or before - 2e-9 < time[0] or after > time[-1]:
-            continue
-        trend = (np.interp(before, time, vctrl) - np.interp(before - 2e-9, time, vctrl)) / 2e-9
-        step = np.interp(after, time, vctrl) - np.interp(before, time, vctrl) - trend * (after - before)
-        judged += 1
-        if step * error >= 0:
-            wrong += 1
-    return wrong, judged
+    half = vdd / 2
+    reference_edges = crossings(time, waves["refclk"], half)
+    feedback_edges = crossings(time, waves["fbclk"], half)
+    clock_edges = crossings(time, waves["clock"], half)
+    before = reference_edges[reference_edges < step_time]
+    after = reference_edges[reference_edges >= step_time]
+    if before.size < held + 2:
+        raise ValueError(f"{before.size} reference edges before the step, {held + 2} needed")
+    if after.size < response:
+        raise ValueError(f"{after.size} reference edges after the step, {response} needed")
+    figures = lock_figures(time, np.asarray(waves["vctrl"], dtype=float), before, feedback_edges, held)
+
+    # counts from the first reference edge, since the ring starts from a held phase
+    counted = feedback_edges[(feedback_edges > reference_edges[0]) & (feedback_edges < clock_edges[-1])]
+    lengths = edge_counts(clock_edges, counted)
+    ratios = decode_ratios(time, waves["p"], (counted[:-1] + counted[1:]) / 2, vdd)
+    figures["count_errors"] = count_errors(lengths, ratios)
+    figures["cycles_counted"] = int(lengths.size)
+
+    held_start, held_stop = before[-held - 1], before[-1]
+    inside = time[(time > held_start) & (time < held_stop)]
+    span = np.concatenate([[held_start], inside, [held_stop]])
+    supply = np.interp(span, time, np.asarray(waves["supply"], dtype=float))
+    figures["power_mw"] = float(-np.trapezoid(supply, span) / (held_stop - held_start) * vdd * 1e3)
+    figures["held_start"] = float(held_start)
+    figures["held_stop"] = float(held_stop)
+    figures["locked"] = int(figures["locked"] == 1 and figures["count_errors"] == 0)
+
+    errors = phase_errors(reference_edges, feedback_edges)
+    figures["pre_step_errors"] = errors[before.size - held:before.size]
+    figures["response_errors"] = errors[before.size:before.size + response]
+    figures["response_edges"] = after[:response]
+    return figures
+
+
+def model_error_pct(transistor, model, baseline):
+    """Model against transistors on a phase-step response, in percent.
+
+    TRANSISTOR and MODEL are the per-cycle phase errors of the same reference cycles after the
+    step, and BASELINE the transistor's errors over cycles before it. The error is the rms
+    difference of the two responses over the rms of the transistor response's deviation from
+    its pre-step mean.
+    """
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    baseline = np.asarray(baseline, dtype=float)
+    if transistor.ndim != 1 or transistor.size < 2 or transistor.shape != model.shape:
+        raise ValueError(f"{transistor.size} transistor cycles against {model.size} model cycles")
+    if baseline.size < 2:
+        raise ValueError("too few cycles before the step")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model)) and np.all(np.isfinite(baseline))):
+        raise ValueError("phase errors are not finite")
+    deviation = np.sqrt(np.mean((transistor - baseline.mean()) ** 2))
+    if deviation <= 0:
+        raise ValueError("the transistor response does not move")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / deviation)
