@@ -187,8 +187,11 @@ async def loss_of_lock_and_relock(bench):
     checks.check(status.locked, f"not locked: {status}")
     old_band = status.band
 
-    # a 6% drift of the ring, past what VCTRL can follow
-    bench.cosim.scale_ring(0.94)
+    # a drift of the ring that leaves the locked band 3% short of the target at any VCTRL
+    p = bench.parameters
+    reach = max(p.ring_frequency_at(status.pvt, status.band, level) for level in (0.0, p.vmid, p.vdd))
+    scale = 0.97 * 14.8 * p.reference_hz / reach
+    bench.cosim.scale_ring(scale)
     lost_at = now()
     status = await bench.wait_status(lambda s: s.loss_of_lock, 100e-6, poll=1e-6)
     checks.check(status.loss_of_lock and not status.locked, f"loss of lock not flagged: {status}")
@@ -196,7 +199,7 @@ async def loss_of_lock_and_relock(bench):
 
     status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT)
     checks.check(status.locked and status.loss_of_lock, f"no relock, or the sticky bit cleared: {status}")
-    check_codes(bench, status, 14.8, scale=0.94)
+    check_codes(bench, status, 14.8, scale=scale)
     checks.check(status.band != old_band, f"relocked in the same band {old_band}")
     await check_held_lock(bench, 14.8)
 
@@ -205,7 +208,7 @@ async def loss_of_lock_and_relock(bench):
     status = await bench.apb.status()
     checks.check(not status.loss_of_lock and status.locked, f"sticky bit not cleared by writing one: {status}")
     checks.check(int(dut.control.state.value) == LOCKED, "clearing the sticky bit disturbed the lock")
-    checks.record(band_before=old_band, band_after=status.band)
+    checks.record(band_before=old_band, band_after=status.band, ring_scale=scale)
 
 
 @case
