@@ -94,7 +94,7 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 
 ## Verification
 
-The logic bench (`benches/logic.py`) runs the Icarus reset test and then eleven cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a 6% drift of the ring, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
+The logic bench (`benches/logic.py`) runs the Icarus reset test and then eleven cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
 
 The figures below come from one `signoff sim` of the logic bench at tt, with the RTL in Icarus around the loop model. The model's parameters were still the plan's figures standing in for a tt fit, so the codes and voltages are the model's, not those of the transistors.
 
@@ -104,11 +104,11 @@ The figures below come from one `signoff sim` of the logic bench at tt, with the
 | cold start at 14.8 | locked 1.70 ms after enable (1 ms of it the start-up wait), PVT code 2, band 7, VCTRL 0.78 V, held edges within 0.83 ns of the reference |
 | spread | 5,017 ppm deep, 44 ppm rms profile error |
 | ratio write to 13.2 while locked | band 7 to band 12, spread off during the search and back on after lock |
-| 6% drift of the ring | loss of lock flagged 10.5 µs after the drift, relock in band 4 |
+| ring slowed by 7% (band 7 then 3% short at any VCTRL) | loss of lock flagged 10.5 µs after the drift, relock in band 3 |
 | ratio 17.6, beyond the fastest band | `cal_fail` at band 0, pump never enabled |
 | `fbclk` stops | fail reported 4.2 µs later while locked, 2.1 µs later during search |
 | off in mid-transfer | the off landed with the transfer two cycles in flight, and the loop relocked |
 | manual band far from the target | `lock_fail` after four attempts |
-| whole bench | 11 cases, no failed check, 157 s of CPU |
+| whole bench | 11 cases, no failed check, 139 s of CPU |
 
 The planted fault (band search keeping the farther neighbour) fails nine checks of the same bench. `make logic-synth` gives 4,803 generic cells with no latch.
