@@ -101,5 +101,4 @@ def run_cold_start(parameters_path, build_dir):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python3 benches/cocotb/harness.py PARAMETERS.json BUILD_DIR")
-    os.environ.setdefault("PYTHONHASHSEED", "0")
     print(json.dumps(run_cold_start(sys.argv[1], sys.argv[2]), indent=1))
