@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from thetaclk import ngspice  # noqa: E402
 from thetaclk import osc  # noqa: E402
+from thetaclk.spur import serving_gain_ratio  # noqa: E402
 
 # STAIRCASE
 VOLTS = np.round(np.linspace(0.5, 1.3, 9), 3)
@@ -28,7 +29,6 @@ POINT = SETTLE + MEASURE
 PVT_POINT = 18e-9        # the regulator recovers from each step of drive
 RAMP = 200e-12
 OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]
-VREG_RANGE = (1.0, 1.4)
 
 
 def bits(value, width):
@@ -158,13 +158,7 @@ def simulate(env, name, build):
 
 def check_supply(time, vreg):
     """Mean VREG after start-up. A regulator that settled elsewhere voids the run."""
-    settled = vreg[time >= START]
-    if settled.size == 0:
-        raise ngspice.SimulationError("no VREG samples after start-up")
-    low, high = float(settled.min()), float(settled.max())
-    if low < VREG_RANGE[0] or high > VREG_RANGE[1]:
-        raise ngspice.SimulationError(f"VREG between {low:.3f} and {high:.3f} V, outside {VREG_RANGE} V")
-    return float(settled.mean())
+    return ngspice.settled_vreg(time, vreg, START)
 
 
 def pick_stage(env):
@@ -245,6 +239,7 @@ def main():
     print(f"kvco_flatness = {flat.max():.4f}")
     print(f"pvt_code = {code}")
     print(f"kvco_mean_mhz_per_v = {gains[PICK_BAND].mean() / 1e6:.2f}")
+    print(f"kvco_ratio = {serving_gain_ratio(table, gains):.4f}")
     print(f"f_band8_mhz = {table[PICK_BAND, int(np.argmin(np.abs(VOLTS - PICK_VOLTS)))] / 1e6:.2f}")
     print(f"ireg_ma = {current * 1e3:.3f}")
     print(f"gate_cap_ff = {gate_cap * 1e15:.1f}")
