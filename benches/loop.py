@@ -16,7 +16,8 @@ from model.mash import Mash, fraction_code  # noqa: E402
 from thetaclk import ngspice  # noqa: E402
 from thetaclk.divcount import decode_ratios  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
-from thetaclk.lock import DRIFT_LIMIT, HELD_CYCLES, PHASE_LIMIT, closed_loop_figures, model_error_pct  # noqa: E402
+from thetaclk.lock import (DRIFT_LIMIT, HELD_CYCLES, PHASE_LIMIT, closed_loop_figures, lock_point,  # noqa: E402
+                           model_error_pct)
 
 # FREQUENCY PLAN
 REFERENCE_HZ = 50e6
@@ -48,8 +49,7 @@ FIRST_EDGE_STOP = 30e-9
 RESET_RELEASE = 5.1e-9    # the modulator's reset in loop_closed.sp
 MASH_RESET_RATIO = INTEGER
 EDGE_RISE = 80e-12
-VREF_RANGE = (1.0, 1.35)
-VREG_RANGE = (1.0, 1.4)
+VREF_RANGE = (1.1, 1.3)
 
 
 def bits(value, width):
@@ -94,7 +94,7 @@ def run_steps(env, steps, name):
     stop = STEP_LEAD + len(steps) * STEP_DWELL
     folder = run_deck(env, "loop_steps.sp", name, steps_stimulus(env["vdd"], steps), 1800, stop=stop)
     scale, (clock, feedback, vctrl, vref, vreg) = ngspice.read_wrdata(folder / "steps.dat", 5)
-    check_supplies(scale, vref, vreg, scale >= STEP_LEAD, name)
+    check_supplies(scale, vref, vreg, STEP_LEAD, name)
     half = env["vdd"] / 2
     clock_edges = crossings(scale, clock, half)
     feedback_edges = crossings(scale, feedback, half)
@@ -120,13 +120,12 @@ def run_steps(env, steps, name):
     return np.array(frequencies), np.array(controls), float(np.median(delays))
 
 
-def check_supplies(time, vref, vreg, window, name):
-    """VREF and VREG inside their windows over WINDOW; a bias in a wrong state voids the run."""
-    for label, wave, (low, high) in [("VREF", vref, VREF_RANGE), ("VREG", vreg, VREG_RANGE)]:
-        values = np.asarray(wave)[window]
-        if values.size == 0 or values.min() < low or values.max() > high:
-            raise ngspice.SimulationError(
-                f"{name}: {label} between {values.min():.3f} and {values.max():.3f} V, outside {low} to {high} V")
+def check_supplies(time, vref, vreg, start, name):
+    """Mean VREF and VREG from START on. A bias or regulator in a wrong state voids the run."""
+    settled = np.asarray(vref)[np.asarray(time) >= start]
+    if settled.size == 0 or settled.min() < VREF_RANGE[0] or settled.max() > VREF_RANGE[1]:
+        raise ngspice.SimulationError(f"{name}: VREF leaves {VREF_RANGE[0]} to {VREF_RANGE[1]} V")
+    return float(settled.mean()), ngspice.settled_vreg(time, vreg, start)
 
 
 def pick_codes(env):
@@ -138,20 +137,6 @@ def pick_codes(env):
     print(f"loop: PVT pick {np.round(pvt_frequencies / 1e6, 1)} MHz, band pick {np.round(band_frequencies / 1e6, 1)} MHz",
           file=sys.stderr)
     return {"band": band, "pvt": pvt}
-
-
-def lock_point(controls, frequencies, target):
-    """Control voltage where the fitted curve meets TARGET, and the curve's slope there."""
-    slopes = np.diff(frequencies) / np.diff(controls)
-    if np.any(slopes == 0) or np.any(np.sign(slopes) != np.sign(slopes[0])):
-        raise ngspice.SimulationError(f"the band's curve is not monotonic: {np.round(frequencies / 1e6, 2)} MHz")
-    for index in range(len(controls) - 1):
-        low, high = sorted(frequencies[index:index + 2])
-        if low <= target <= high:
-            vctrl = controls[index] + (target - frequencies[index]) / slopes[index]
-            return float(vctrl), float(slopes[index])
-    raise ngspice.SimulationError(
-        f"band reaches {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz, not {target / 1e6:.1f}")
 
 
 def fit_band(env, codes):
@@ -373,8 +358,8 @@ def transistor_loop(env, parameters, codes):
 
     step_time = first + (step_index - 0.5) * PERIOD
     figures = closed_loop_figures(scale, waves, vdd, step_time, HELD_CYCLES, RESPONSE_CYCLES)
+    check_supplies(scale, waves["vref"], waves["vreg"], first, "loop")
     held = (scale >= figures["held_start"]) & (scale <= figures["held_stop"])
-    check_supplies(scale, waves["vref"], waves["vreg"], held, "loop")
     figures["vref_v"] = float(np.mean(waves["vref"][held]))
     figures["vreg_v"] = float(np.mean(waves["vreg"][held]))
 

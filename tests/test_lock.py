@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.mash import Mash, fraction_code
-from thetaclk.lock import closed_loop_figures, lock_figures, model_error_pct, phase_errors, settling_time
+from thetaclk.lock import closed_loop_figures, lock_figures, lock_point, model_error_pct, phase_errors, settling_time
 
 PERIOD = 20e-9
 VDD = 1.8
@@ -68,6 +68,40 @@ def test_modulator_pattern_is_not_drift():
     figures = lock_figures(time, vctrl, reference, feedback)
     assert figures["vctrl_drift_mv"] < 0.5
     assert figures["locked"] == 1
+
+
+# LOCK POINT OF A FITTED BAND
+VOLTS = [0.5, 0.7, 0.9, 1.1, 1.3]
+
+
+def test_falling_band_reads_a_negative_gain():
+    frequencies = [764.6e6, 755.9e6, 745.7e6, 736.1e6, 728.5e6]
+    vctrl, kvco = lock_point(VOLTS, frequencies, 740e6)
+    assert vctrl == pytest.approx(0.9 + 0.2 * 5.7 / 9.6, abs=1e-6)
+    assert kvco == pytest.approx(-48e6, rel=1e-6)
+
+
+def test_rising_band_keeps_its_sign():
+    vctrl, kvco = lock_point(VOLTS, [720e6, 730e6, 740e6, 760e6, 780e6], 750e6)
+    assert vctrl == pytest.approx(1.0)
+    assert kvco == pytest.approx(100e6)
+    vctrl, kvco = lock_point(VOLTS, [720e6, 730e6, 740e6, 760e6, 780e6], 725e6)
+    assert vctrl == pytest.approx(0.6)
+    assert kvco == pytest.approx(50e6)
+
+
+def test_band_that_misses_the_target_fails():
+    with pytest.raises(ValueError):
+        lock_point(VOLTS, [764e6, 756e6, 746e6, 736e6, 728e6], 700e6)
+
+
+def test_bent_or_garbled_band_fails():
+    with pytest.raises(ValueError):
+        lock_point(VOLTS, [764e6, 756e6, 758e6, 736e6, 728e6], 740e6)
+    with pytest.raises(ValueError):
+        lock_point(VOLTS[:4], [764e6, 756e6, 746e6, 736e6, 728e6], 740e6)
+    with pytest.raises(ValueError):
+        lock_point(VOLTS[::-1], [764e6, 756e6, 746e6, 736e6, 728e6], 740e6)
 
 
 # WHOLE RUNS

@@ -121,6 +121,29 @@ def closed_loop_figures(time, waves, vdd, step_time, held=HELD_CYCLES, response=
     return figures
 
 
+def lock_point(controls, frequencies, target):
+    """Control voltage where a ring curve meets TARGET, and the curve's slope there.
+
+    The slope keeps its sign, so a ring whose frequency rises with control reads a positive
+    gain. A curve that is not monotonic, or that misses TARGET, fails.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.size < 2 or controls.shape != frequencies.shape:
+        raise ValueError("need one frequency for each of two or more control voltages")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))) or np.any(np.diff(controls) <= 0):
+        raise ValueError("control voltages must be finite and rising")
+    slopes = np.diff(frequencies) / np.diff(controls)
+    if np.any(slopes == 0) or np.any(np.sign(slopes) != np.sign(slopes[0])):
+        raise ValueError(f"the curve is not monotonic: {np.round(frequencies / 1e6, 2)} MHz")
+    for index in range(controls.size - 1):
+        low, high = sorted(frequencies[index:index + 2])
+        if low <= target <= high:
+            return float(controls[index] + (target - frequencies[index]) / slopes[index]), float(slopes[index])
+    raise ValueError(f"the curve spans {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz, "
+                     f"not {target / 1e6:.1f}")
+
+
 def model_error_pct(transistor, model, baseline):
     """Model against transistors on a phase-step response, in percent.
 
