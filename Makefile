@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending loop-tt loop-corners loop-behavioural loop-parameters clean
+.PHONY: all test unit signoff pending bias-mismatch loop-tt loop-corners loop-behavioural loop-parameters clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ signoff: all
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# VREF's sigma and the pump bias spread over 100 fixed-seed samples at tt, twice the sign-off run's
+bias-mismatch:
+	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 2 --out build/bias-mismatch
 
 test: unit
 	@$(MAKE) --no-print-directory pending

@@ -10,6 +10,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The first transistor loop never found its operating point (gmin and source stepping failed) and started from a state with VREG at 0.34 V and a dead ring. A ring has no stable operating point, and the search dragged the bandgap into its zero-current state on the way. The loop bench now holds the eight ring nodes in one phase of oscillation, VREF and VREG at 1.2 V and the filter at the preset VCTRL for the operating point only, and adds a 1 TΩ shunt on every node for the MIM bank's floating switch nodes. The bias and LDO alone solve without help.
 - The first full loop run passed the bench's 30 minutes. ngspice cuts trtol to 1 whenever XSPICE devices are present, which took 4,059 time points (1,263 rejected) for 30 ns of loop. The bench sets xtrtol to the analog default of 7, because the only XSPICE parts are the modulator's bridges, whose edges are breakpoints anyway. The same 30 ns then took 1,445 points and 23 s instead of 79 s.
 - The first loop started 7.7 ns from lock, and the 2.5 pF C2 took the pump's first 1.85 pC as a 0.57 V step on VCTRL. The reference edge is now placed 1.7 ns ahead of the divider's first edge at typical, in band 9, where the ring runs near 740 MHz at 0.8 V instead of at the top of band 8's control range.
+- The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
 
 ## Divider
 
@@ -17,6 +18,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - In a behavioural model of the chain, ratios 24 to 31 came out 8 short after a short cycle. Holding the bypassed fourth cell with both flops low is the wrong state, so the first long cycle lost that cell's extra period. The held cell now keeps its mod output and its p bit high, the state a running chain has just after fbclk.
 - The div bench's time step collapsed at 1.5 GHz on the source node, because a period that is not a whole number of picoseconds crowded the breakpoints. The bench runs at 909 ps with an 18 ps step.
 - Icarus's d_cosim shim prints "Error: time reversal" each time SPICE rejects a step that Icarus had already passed, then waits for SPICE. The runner passes that exact line and nothing else of its kind.
+- Band search drives the divider at up to 1,157 MHz at ff and -40 °C (PVT code 3 at band 8 and 0.9 V, in a run of the osc bench's deck), above the 1.1 GHz the div bench counted at. The bench now also counts every ratio at 1.25 GHz at ff and counted every cycle right there. At tt and ss band search stays below 900 MHz, so 1.1 GHz covers them.
 
 ## Bias and regulator
 
@@ -32,6 +34,14 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The first regulator crossed over at 2 to 5 MHz, rejected 28 dB at 5 MHz at ss and 105 °C with the ring, and pushed 0.13% per 1%. A 40 µA amplifier, wider natives, a gate RC zero, 10 pF at the output and a PTAT bias brought pushing to 0.015% per 1%.
 - `mult=` on a kit device does nothing, because the kit's subcircuits never read it, so a pnp with `mult=8` simulated as one device. Only `m=` multiplies.
 - A deck with bias, regulator and ring together can fail its operating point at -40 °C. ngspice then goes on from a transient operating point with VREF near 0.55 V and reports no error. The reg and loop benches fail such a run (the reg bench retries with another option set first).
+- The main core had a second stable state. Its amplifier tail was a copy of its own output g1, so a low g1 raised the tail, the nfet pair fell into triode and g1 stayed low. The bias bench on the old netlist, at tt with 50 mismatch samples (schematic), ended one start-up at 185 µA of ibias_cp, fell back to a transient operating point in another sample, and in a third the main core oscillated after start-up (ibias_cp 11.1 to 12.2 µA), so each of its runs took 4 minutes and the sample passed the bench's 10 minutes. The reference core had the same tail. The main core's tail now comes from a resistor on the switched supply and the reference core's tail is a copy of the main core, so no tail follows its own core. The same bench then passes all 50 samples, and hand-run start-ups with 50 mV on either amplifier load end in the right state at tt, at ss -40 °C 1.71 V and at ff 105 °C 1.71 V.
+- A tail from the supply resistor in both cores cut VREF's DC supply rejection from about 62 dB to 32 to 41 dB (hand-run operating points at ±1% supply) and raised pushing_dc to 0.041% per 1% at ff and -40 °C (reg bench). With the reference core's tail on the main core, VREF rejects 50 to 75 dB and the reg bench reads 0.008% per 1% there and 0.025% per 1% at ff and 105 °C.
+- The kit draws one unit's mismatch for a device with `m=`, so the matched devices of both cores and the regulator's input stage are repeated instances.
+- Under trap the current of a 0 V probe on a capacitive node alternates from step to step. In a settled start-up at ss and 105 °C the regulator bias read 9.5 and 12.3 µA on alternate steps, which looked like a second state. The bias bench reads its end values as 50 µs means.
+- The `.nodeset` lines of bias and regulator are gone. Their operating point converges alone at every corner at -40 and 105 °C, 1.71 and 1.89 V (bias bench), and the reg bench's ring deck still starts at ff at -40 and 105 °C.
+- VREF's sigma under mismatch is 94 mV (7.7%, 1.02 to 1.42 V) in the bias bench at tt over 50 samples, far above its goal of 1%. The reference core turns the current mismatch of its two branch mirrors into an input offset across the upper half of Rh, and Rh/R1 (9.7) multiplies it. In hand-run operating points with every other device matched (30 samples each), the mirrors alone give 81 mV, the amplifier loads 21 mV, the resistors 10 mV and the input pair 8 mV. Mirrors four times longer halve the sigma (37 mV) and move VREF by 20 mV. The rest alone is about 25 mV, so 1% needs a new reference design.
+- ibias_cp has a sigma of 7.9% (16.5 to 23.9 µA) in the same run. The main core's branch mirrors give 8% of it through the same lift resistors.
+- VREF takes 0.60 ms (ff, -40 °C) to 1.02 ms (ss, 105 °C) from the enable to come within 0.5 mV of its operating point (bias bench), because it sits behind 5 MΩ and 20 pF. The start-up wait of the sequencer must cover that.
 
 ## Loop run time
 
@@ -51,6 +61,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With the gate network on the pump side of the bench's current probe, 14% of the charge was hidden. The probe now sits between pump and network.
 - Trap ringing in the probe current at 50 ps steps gave ±5% charge errors. The pfdcp bench runs at reltol = 1e-4.
 - Hand-picked band and PVT codes for the loop went stale within the hour: band 9 with PVT code 3 reached only 616 to 643 MHz at ss, and a later trim of the ring moved typical by 30 MHz. The loop bench now picks the codes as band search will (the PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre at 0.9 V) from two staircases of the loop with its pump off, and fits that band.
+- A held control level stepped inside one charge run read wrong for many cycles. After a step from 0.5 to 1.3 V the first aligned cycle read -93 fC instead of about -9 fC, because the replica buffer must slew its 10 pF dummy node to the new level. Each held level now runs from its own operating point (pfdcp bench at tt).
+- A plain harmonic fit over a short run could not read the reference ripple under the modulator. Each cycle's net charge leaves a response on the filter that reaches over the next cycles, and in a Python model of the filter a 16-cycle fit read 1 to 3 mV for a ripple of 2 mV, depending on where the window sat. The bench now fits that response together with the harmonics and runs a stretch of the modulator whose mean square error matches the whole sequence's, which read within 7% in the same model.
 
 ## Oscillator
 
