@@ -35,9 +35,12 @@ loop-corners: all
 loop-behavioural: all
 	$(PYTHON) benches/behavioural_loop.py
 
-# the logic bench's loop parameters (plan figures until the model bench's tt fit replaces them)
-loop-parameters:
-	$(PYTHON) -m model.plan tests/cases/loop_parameters_tt.json
+# the logic bench's loop parameters, from the model bench's fits at tt
+LOOP_PARAMETERS_RUN := build/loop-parameters
+loop-parameters: all
+	rm -rf $(LOOP_PARAMETERS_RUN)
+	signoff sim $(CONFIG) model --corner tt --out $(LOOP_PARAMETERS_RUN)
+	$(PYTHON) -m model.case $(LOOP_PARAMETERS_RUN)/spec/model/tt/loop_parameters.json tests/cases/loop_parameters_tt.json
 
 clean:
 	rm -rf build spec

@@ -24,20 +24,19 @@ STEP = 27e-12              # 50 steps a cycle at 740 MHz
 START = 25e-9              # regulator, ladder and ring settle from the operating point
 PVT_POINT = 18e-9          # the regulator recovers from each step of drive
 PVT_MEASURE = 6e-9         # the codes away from the pick can run far slower
-BAND_POINT = 9e-9
+BAND_POINT = 7.5e-9
 BAND_MEASURE = 3.5e-9
 CURVE_VOLTS = np.round(np.arange(0.3, 1.5001, 0.15), 3)
-CURVE_SETTLE = 4.5e-9      # gates and ladder taps within about 1% of a step
-CURVE_MEASURE = 2.6e-9
+CURVE_SETTLE = 3e-9        # three time constants of the gate network behind its feeds
+CURVE_MEASURE = 2.2e-9     # a cycle and a third at 600 MHz
 RAMP = 200e-12
-SOURCE_RESISTANCE = 1e3    # rvctrl in the ring deck
+SOURCE_RESISTANCE = 100    # rvctrl in the ring deck
 OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]
-VREG_RANGE = (1.0, 1.4)
 GATE_WINDOW = (0.54, 1.26)
 
 # DETECTOR AND PUMP
 CHARGE_LEVEL = 0.9
-PUMP_LEVELS = [0.1, 0.25, 0.5, 0.7, 1.1, 1.3, 1.55, 1.7]
+PUMP_LEVELS = [0.1, 0.25, 0.55, 1.25, 1.55, 1.7]
 PUMP_PHASES = [1.5e-9, -1.5e-9]
 
 # FILTER
@@ -92,15 +91,18 @@ def run_ring(env, name, steps, stop):
     """Run the ring deck over STEPS, retrying with convergence aids when the operating point fails.
 
     A 1 ns run tries the operating point first, because after a failed one ngspice goes on from
-    a transient operating point that can hold the bandgap in its degenerate state.
+    a transient operating point that can hold the bandgap in its degenerate state. Once an option
+    set has worked, later runs start with it and skip the trial.
     """
     folder = env["dir"]
     failures = []
-    for options in OPTION_SETS:
+    tried = env.get("ring_options")
+    for options in ([tried] if tried is not None else []) + [item for item in OPTION_SETS if item != tried]:
         (folder / "stimulus.inc").write_text(ring_stimulus(env["vdd"], steps, options))
+        data = folder / "ring.txt"
         try:
-            ngspice.run(ngspice.deck_from_file(RING_DECK, env, stop=1e-9, step=STEP), folder, f"{name}_start")
-            data = folder / "ring.txt"
+            if options != tried:
+                ngspice.run(ngspice.deck_from_file(RING_DECK, env, stop=1e-9, step=STEP), folder, f"{name}_start")
             data.unlink(missing_ok=True)
             ngspice.run(ngspice.deck_from_file(RING_DECK, env, stop=float(stop), step=STEP), folder, name)
         except ngspice.OperatingPointError:
@@ -111,12 +113,15 @@ def run_ring(env, name, steps, stop):
         time, columns = ngspice.read_wrdata(kept, 9)
         if time[-1] < stop * (1 - 1e-6):
             raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s")
-        settled = columns[4][time >= START]
-        if settled.size == 0 or settled.min() < VREG_RANGE[0] or settled.max() > VREG_RANGE[1]:
-            failures.append(f"VREG between {settled.min():.3f} and {settled.max():.3f} V with options '{options}'")
+        try:
+            vreg = ngspice.settled_vreg(time, columns[4], START)
+        except ngspice.SimulationError as error:
+            failures.append(f"{error} with options '{options}'")
             continue
         for failure in failures:
             log(f"{name}: {failure}, repeated")
+        log(f"{name}: VREG {vreg:.4f} V")
+        env["ring_options"] = options
         return time, columns
     raise ngspice.SimulationError(f"{name}: " + "; ".join(failures))
 

@@ -21,7 +21,7 @@ xladder vreg 0 vb1 vb2 vb_ladder
 xpump_in ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CONTROL
-rvctrl vctrl_src vctrl 1k $ source impedance of the staircase
+rvctrl vctrl_src vctrl 100 $ source impedance of the staircase
 
 * OSCILLATOR AS IN THE LOOP
 xring vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b p0r n0r p1r n1r p2r n2r p3r n3r vreg 0 ring
