@@ -42,10 +42,10 @@ cserial_i clk_i 0 150f $ serializer
 cserial_q clk_q 0 150f $ serializer
 cw_fin clk_i 0 8f $ wire and the divider's first clock gates, estimate
 
-* The ring sits at its metastable point after the operating point, so a current kick
-* starts it.
-ikickp 0 p0 pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
-ikickn n0 0 pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
+* A strong current kick starts the ring. Under mismatch the operating point can hold the
+* stages with both outputs alike, a state that 100 uA for 0.6 ns did not leave.
+ikickp 0 p0 pwl(0 0 0.1n 1m 0.6n 1m 0.7n 0)
+ikickn n0 0 pwl(0 0 0.1n 1m 0.6n 1m 0.7n 0)
 
 .options method=trap
 .tran 27p {stop} 0 27p
