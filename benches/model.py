@@ -271,11 +271,8 @@ def cold_start(env, parameters_path):
     return record
 
 
-def main():
-    env = ngspice.environment()
-    env["dir"].mkdir(parents=True, exist_ok=True)
-
-    # FITS
+def fit_corner(env):
+    """Block fits at the corner of ENV; the loop parameters, saved beside the runs, and their figures."""
     filter_fit = filter_stage(env)
     log(f"filter: R {filter_fit['resistance'] / 1e3:.2f} kohm, C1 {filter_fit['c1'] * 1e12:.2f} pF, "
         f"C2 {filter_fit['c2'] * 1e12:.3f} pF")
@@ -305,16 +302,27 @@ def main():
     parameters.notes = {"force_resistance": "estimated from the replica buffer's output stage and the force switch"}
     parameters.check()
     parameters.save(env["dir"] / "loop_parameters.json")
+    return parameters, [
+        ("pvt_code", pvt),
+        ("vmid_v", vmid),
+        ("icp_up_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["up"]) * 1e6),
+        ("icp_dn_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["down"]) * 1e6),
+        ("gate_cap_ff", gate_capacitance * 1e15),
+        ("divider_delay_ps", delay * 1e12),
+        ("pfd_reset_ps", detector["reset_delay"] * 1e12),
+    ]
 
-    # BANDWIDTH AND PEAKING
+
+def model_rows(env, parameters):
+    """Bandwidth and peaking over the grid, spread after lock, and cold start through the logic."""
     points = bandwidth.sweep(parameters)
     lowest, highest, worst = bandwidth.extremes(points)
     log(f"lowest bandwidth at {lowest.describe()}")
     log(f"highest bandwidth at {highest.describe()}")
     log(f"worst peaking at {worst.describe()}")
 
-    # LOCK, SPREAD AND COLD START
-    lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, vmid) for band in range(BANDS)],
+    pvt = parameters.picked_pvt
+    lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, parameters.vmid) for band in range(BANDS)],
                               SPREAD_CENTRE)
     lock_vctrl, lock_error = runs.lock_check(parameters, lock_band)
     log(f"model lock at 740 MHz from VMID in band {lock_band}, no logic: VCTRL {lock_vctrl:.3f} V, "
@@ -326,25 +334,33 @@ def main():
     log(f"cold start through the logic: locked {start['locked']}, PVT code {start.get('pvt')}, "
         f"band {start.get('band')}, VCTRL {start.get('vctrl')}, lock {start.get('lock_time_s')} s after enable"
         + (f", failed checks: {start['failed']}" if start.get("failed") else ""))
-
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    results = [
+    return [
         ("bandwidth_mhz", lowest.bandwidth / 1e6),
         ("bandwidth_mhz", highest.bandwidth / 1e6),
         ("peaking_db", worst.peaking),
-        ("pvt_code", pvt),
-        ("vmid_v", vmid),
-        ("icp_up_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["up"]) * 1e6),
-        ("icp_dn_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["down"]) * 1e6),
-        ("gate_cap_ff", gate_capacitance * 1e15),
-        ("divider_delay_ps", delay * 1e12),
-        ("pfd_reset_ps", detector["reset_delay"] * 1e12),
         ("spread_ppm", depth),
         ("profile_error_ppm", residual),
         ("locked", start["locked"]),
         ("lock_vctrl_v", lock_vctrl),
-        ("model_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage)),
     ]
+
+
+# A second bench (the whole transistor loop and the comparison) can run the same fits as
+# another mode of this script.
+MODES = {"model": [model_rows]}
+
+
+def main(mode):
+    if mode not in MODES:
+        raise ValueError(f"no mode {mode!r}; modes are {', '.join(MODES)}")
+    env = ngspice.environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    parameters, results = fit_corner(env)
+    for stage in MODES[mode]:
+        results += stage(env, parameters)
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    results.append((f"{mode}_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage)))
     for name, value in results:
         if not np.isfinite(value):
             raise ngspice.SimulationError(f"{name} is not finite")
@@ -353,7 +369,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "model")
     except (ngspice.SimulationError, ValueError, OSError) as exc:
         log(str(exc))
         sys.exit(1)

@@ -11,7 +11,6 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The first full loop run passed the bench's 30 minutes. ngspice cuts trtol to 1 whenever XSPICE devices are present, which took 4,059 time points (1,263 rejected) for 30 ns of loop. The bench sets xtrtol to the analog default of 7, because the only XSPICE parts are the modulator's bridges, whose edges are breakpoints anyway. The same 30 ns then took 1,445 points and 23 s instead of 79 s.
 - The first loop started 7.7 ns from lock, and the 2.5 pF C2 took the pump's first 1.85 pC as a 0.57 V step on VCTRL. The reference edge is now placed 1.7 ns ahead of the divider's first edge at typical, in band 9, where the ring runs near 740 MHz at 0.8 V instead of at the top of band 8's control range.
 - The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
-- The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
 
 ## Divider
 
@@ -19,7 +18,6 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - In a behavioural model of the chain, ratios 24 to 31 came out 8 short after a short cycle. Holding the bypassed fourth cell with both flops low is the wrong state, so the first long cycle lost that cell's extra period. The held cell now keeps its mod output and its p bit high, the state a running chain has just after fbclk.
 - The div bench's time step collapsed at 1.5 GHz on the source node, because a period that is not a whole number of picoseconds crowded the breakpoints. The bench runs at 909 ps with an 18 ps step.
 - Icarus's d_cosim shim prints "Error: time reversal" each time SPICE rejects a step that Icarus had already passed, then waits for SPICE. The runner passes that exact line and nothing else of its kind.
-- Band search drives the divider at up to 1,157 MHz at ff and -40 °C (PVT code 3 at band 8 and 0.9 V, in a run of the osc bench's deck), above the 1.1 GHz the div bench counted at. The bench now also counts every ratio at 1.25 GHz at ff and counted every cycle right there. At tt and ss band search stays below 900 MHz, so 1.1 GHz covers them.
 - Band search drives the divider at up to 1,157 MHz at ff and -40 °C (PVT code 3 at band 8 and 0.9 V, in a run of the osc bench's deck), above the 1.1 GHz the div bench counted at. The bench now also counts every ratio at 1.25 GHz at ff and counted every cycle right there. At tt and ss band search stays below 900 MHz, so 1.1 GHz covers them.
 
 ## Bias and regulator
@@ -65,8 +63,6 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - Hand-picked band and PVT codes for the loop went stale within the hour: band 9 with PVT code 3 reached only 616 to 643 MHz at ss, and a later trim of the ring moved typical by 30 MHz. The loop bench now picks the codes as band search will (the PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre at 0.9 V) from two staircases of the loop with its pump off, and fits that band.
 - A held control level stepped inside one charge run read wrong for many cycles. After a step from 0.5 to 1.3 V the first aligned cycle read -93 fC instead of about -9 fC, because the replica buffer must slew its 10 pF dummy node to the new level. Each held level now runs from its own operating point (pfdcp bench at tt).
 - A plain harmonic fit over a short run could not read the reference ripple under the modulator. Each cycle's net charge leaves a response on the filter that reaches over the next cycles, and in a Python model of the filter a 16-cycle fit read 1 to 3 mV for a ripple of 2 mV, depending on where the window sat. The bench now fits that response together with the harmonics and runs a stretch of the modulator whose mean square error matches the whole sequence's, which read within 7% in the same model.
-- A held control level stepped inside one charge run read wrong for many cycles. After a step from 0.5 to 1.3 V the first aligned cycle read -93 fC instead of about -9 fC, because the replica buffer must slew its 10 pF dummy node to the new level. Each held level now runs from its own operating point (pfdcp bench at tt).
-- A plain harmonic fit over a short run could not read the reference ripple under the modulator. Each cycle's net charge leaves a response on the filter that reaches over the next cycles, and in a Python model of the filter a 16-cycle fit read 1 to 3 mV for a ripple of 2 mV, depending on where the window sat. The bench now fits that response together with the harmonics and runs a stretch of the modulator whose mean square error matches the whole sequence's, which read within 7% in the same model.
 
 ## Oscillator
 
@@ -77,6 +73,16 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With 100 kΩ feeds each control step took about 15 ns to settle and the bench 900 s. The feeds are 25 kΩ, which puts the gate network's pole near 140 MHz, still far above the loop.
 - The PVT pick window of 2.2 ns held less than a cycle at 390 MHz. The pick has its own 6 ns window.
 - An AC deck for the gate capacitance pulled VREG to 0.5 to 0.9 V, because the regulator can't feed a ring parked at mid-rail. The capacitance is now read from the charge VCTRL delivers on each step of the running ring.
+
+## Model
+
+Figures here are from the model bench under `signoff sim`, with the model fitted to the schematic at the named corner.
+
+- Pump currents read from the side slopes of charge curves whose held levels were stepped inside one run came out 193 to 252 µA at tt, because the replica node was still slewing after each step. The bench now reads each side on the flat top of ±1.5 ns pulses, each level from its own operating point, and gets 244.9 µA up and 247.4 µA down within 4 µA from 0.25 to 1.55 V at tt.
+- The ring staircases failed their operating point with the default options in one tt run. The bench retries with a 1 TΩ shunt on every node, as the osc bench does, and later runs of the bench start with the option set that worked.
+- The bench first took 597 CPU-seconds at ff, 300 of them in the control staircases of nine bands. The staircase source sat behind 1 kΩ, so the gates settled with about 1.6 ns and each point needed 4.5 ns. Behind 100 Ω they settle with about 1 ns, 3 ns a point is enough, and the bench takes 260 to 400 s a corner.
+- Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
+- The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 
 ## Logic
 
