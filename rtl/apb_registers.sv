@@ -45,13 +45,13 @@ module apb_registers #(
                            STARTUP = 8'h10, STATUS = 8'h14;
 
     // RESET VALUES
-    // Ratio 14.8, a 5,000 ppm triangle of 800 steps each way at that ratio, and 1 ms of
-    // start-up for VREF to settle.
+    // Ratio 14.8, a 5,000 ppm triangle of 800 steps each way at that ratio, and 1.31 ms of
+    // start-up, because VREF takes up to 1.02 ms to come within 0.5 mV (slow corner, 105 C).
     localparam logic [4:0]  RATIO_INTEGER_RESET  = 5'd14;
     localparam logic [23:0] RATIO_FRACTION_RESET = 24'd13421773;
     localparam logic [15:0] SPREAD_STEP_RESET    = 16'd1552;
     localparam logic [11:0] SPREAD_STEPS_RESET   = 12'd800;
-    localparam logic [19:0] STARTUP_WAIT_RESET   = 20'd50000;
+    localparam logic [19:0] STARTUP_WAIT_RESET   = 20'd65536;
 
     logic        known, access, write;
     logic        loss_of_lock;

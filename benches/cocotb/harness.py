@@ -83,7 +83,7 @@ def run_cases(parameters_path, build_dir, cases=CASES):
 def run_cold_start(parameters_path, build_dir):
     """Cold start through the logic around the model: locked, band, pvt, vctrl and lock_time_s.
 
-    lock_time_s runs from the enable write, so it holds the 1 ms start-up wait. The record's
+    lock_time_s runs from the enable write, so it holds the 1.31 ms start-up wait. The record's
     failed list names any check of the case that failed.
     """
     record = run_cases(parameters_path, build_dir, ["cold_start"])[0]

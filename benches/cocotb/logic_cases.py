@@ -104,7 +104,7 @@ async def cold_start(bench):
     # start-up wait at its reset value
     await bench.settle(0.95e-3)
     status = await bench.apb.status()
-    checks.check(status.state == START, f"state {status} before the 1 ms start-up wait ended")
+    checks.check(status.state == START, f"state {status} before the 1.31 ms start-up wait ended")
     checks.check(int(dut.bias_en.value) == 1 and int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0,
                  "bias off, force off or pump on during start-up")
 

@@ -17,7 +17,7 @@ The logic is SystemVerilog in `rtl/` with `thetaclk_logic` at the top. The regis
 
 ## Sequence
 
-Writing `enable` starts the bias and the regulator, and the sequencer waits a set number of `refclk` cycles (register STARTUP, 50,000 cycles or 1 ms at reset) for VREF to settle. Band search follows with VCTRL forced to VMID and the pump off. At release the ratio is handed to the `fbclk` domain, and only once it is there is the force dropped and the pump enabled. Acquire then counts lock windows, and eight good windows in a row declare lock. In lock, spread starts at the triangle's zero when it is enabled.
+Writing `enable` starts the bias and the regulator, and the sequencer waits a set number of `refclk` cycles (register STARTUP, 65,536 cycles or 1.31 ms at reset) for VREF to settle within 0.5 mV, which the bias bench measured at up to 1.02 ms (ss, 105 °C). Band search follows with VCTRL forced to VMID and the pump off. At release the ratio is handed to the `fbclk` domain, and only once it is there is the force dropped and the pump enabled. Acquire then counts lock windows, and eight good windows in a row declare lock. In lock, spread starts at the triangle's zero when it is enabled.
 
 | code | state | `bias_en` | `cal_force` | `cp_en` | `p` |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 | 0x04 | RATIO | [28:24] integer part, [23:0] fraction (LSB 2^-24) | 14.8 (0x0ECCCCCD) | read, write; a write restarts band search |
 | 0x08 | SPREAD | [15:0] step, [27:16] steps each way | 1,552 and 800 (0x03200610) | read, write |
 | 0x0C | MANUAL | [3:0] band, [9:8] PVT code | band 8, PVT 2 (0x208) | read, write |
-| 0x10 | STARTUP | [19:0] start-up wait in `refclk` cycles | 50,000 (0xC350) | read, write |
+| 0x10 | STARTUP | [19:0] start-up wait in `refclk` cycles | 65,536 (0x10000) | read, write |
 | 0x14 | STATUS | see below | 0x800 | read; bit 4 is cleared by writing one |
 
 | STATUS bits | field |
@@ -96,19 +96,19 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 
 The logic bench (`benches/logic.py`) runs the Icarus reset test and then eleven cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
 
-The figures below come from one `signoff sim` of the logic bench at tt, with the RTL in Icarus around the loop model. The model's parameters were still the plan's figures standing in for a tt fit, so the codes and voltages are the model's, not those of the transistors.
+The figures below come from one `signoff sim` of the logic bench at tt (run folder build/work/lead/logic1), with the RTL in Icarus around the loop model. The model's parameters are the model bench's fit at tt (`make loop-parameters`), so the codes and voltages are the model's estimate of the schematic, not transistor figures.
 
 | case | figure |
 |---|---|
 | reset test, `fbclk` held at 0 and at 1 | no output bit unknown, and the stopped `fbclk` ends in fail with `feedback_fail` |
-| cold start at 14.8 | locked 1.70 ms after enable (1 ms of it the start-up wait), PVT code 2, band 7, VCTRL 0.78 V, held edges within 0.83 ns of the reference |
-| spread | 5,017 ppm deep, 44 ppm rms profile error |
-| ratio write to 13.2 while locked | band 7 to band 12, spread off during the search and back on after lock |
-| ring slowed by 7% (band 7 then 3% short at any VCTRL) | loss of lock flagged 10.5 µs after the drift, relock in band 3 |
-| ratio 17.6, beyond the fastest band | `cal_fail` at band 0, pump never enabled |
+| cold start at 14.8 | locked 2.01 ms after enable (1.31 ms of it the start-up wait), PVT code 2, band 8, VCTRL 0.88 V, held edges within 0.87 ns of the reference |
+| spread | 5,013 ppm deep, 53 ppm rms profile error |
+| ratio write while locked | band 8 to band 14, spread off during the search and back on after lock |
+| ring slowed by 7.2% (the locked band then 3% short at any VCTRL) | loss of lock flagged 10.5 µs after the drift, relock in band 5 |
+| ratio 19.055, beyond the fastest band | `cal_fail` at band 0, pump never enabled |
 | `fbclk` stops | fail reported 4.2 µs later while locked, 2.1 µs later during search |
 | off in mid-transfer | the off landed with the transfer two cycles in flight, and the loop relocked |
 | manual band far from the target | `lock_fail` after four attempts |
-| whole bench | 11 cases, no failed check, 139 s of CPU |
+| whole bench | 11 cases, no failed check, 130 s of CPU |
 
 The planted fault (band search keeping the farther neighbour) fails nine checks of the same bench. `make logic-synth` gives 4,803 generic cells with no latch.
