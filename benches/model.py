@@ -146,22 +146,8 @@ def band_stage(env, pvt):
     frequencies = osc.window_frequencies(time, columns[:4], windows)
     settled = time >= START
     vmid = float(np.mean(columns[5][settled]))
-    delay = divider_delay(time, columns[7], columns[8], env["vdd"] / 2, START)
+    delay = fit.divider_delay(time, columns[7], columns[8], env["vdd"] / 2, START)
     return frequencies, vmid, delay
-
-
-def divider_delay(time, clock, feedback, level, start):
-    """Median delay from a clk_i rising edge to the fbclk rising edge it launches."""
-    clock_edges = crossings(time, clock, level)
-    feedback_edges = crossings(time, feedback, level)
-    delays = []
-    for edge in feedback_edges[feedback_edges > start]:
-        before = clock_edges[clock_edges < edge]
-        if before.size:
-            delays.append(edge - before[-1])
-    if len(delays) < 3:
-        raise ngspice.SimulationError(f"the divider gave {len(delays)} output edges")
-    return float(np.median(delays))
 
 
 def curve_stage(env, pvt, bands):
@@ -192,7 +178,7 @@ def curve_stage(env, pvt, bands):
     for begin, before, after in moves:
         if min(before, after) < GATE_WINDOW[0] or max(before, after) > GATE_WINDOW[1]:
             continue
-        capacitance, constant = step_network(axis, columns[6], begin, begin + point, after - before)
+        capacitance, constant = fit.step_network(axis, columns[6], begin, begin + point, after - before, RAMP)
         capacitances.append(capacitance)
         constants.append(constant)
     if not capacitances:
@@ -200,21 +186,6 @@ def curve_stage(env, pvt, bands):
     capacitance = float(np.mean(capacitances))
     resistance = float(np.mean(constants)) / capacitance - SOURCE_RESISTANCE
     return curves, capacitance, resistance
-
-
-def step_network(time, current, start, stop, step):
-    """Capacitance and time constant behind a source that steps by STEP at START.
-
-    The charge gives the capacitance. For one RC section the time-weighted charge over the
-    charge is the time constant, and the ring's ripple on the current averages out of both.
-    """
-    capacitance = osc.step_capacitance(time, current, start, stop, step)
-    inside = (time >= start) & (time <= stop)
-    weighted = -np.trapezoid((time[inside] - start) * current[inside], time[inside])
-    constant = weighted / (capacitance * step) - RAMP / 2
-    if not 0 < constant < stop - start:
-        raise ngspice.SimulationError(f"the step at {start:g} s has a time constant of {constant:g} s")
-    return capacitance, constant
 
 
 # DETECTOR, PUMP AND FILTER

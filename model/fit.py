@@ -3,6 +3,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
 from model.loop import BANDS, PVT_CODES, LoopParameters
+from thetaclk.edges import crossings
 
 PICK_BAND = 8
 PICK_VCTRL = 0.9
@@ -82,6 +83,55 @@ def ring_table(pvt_frequencies, picked_pvt, band_frequencies, curves, grid=GRID)
             table[pvt] = table[picked_pvt] * pvt_frequencies[pvt] / pvt_frequencies[picked_pvt]
             flags[pvt, PICK_BAND] = MEASURED_POINT
     return table, flags
+
+
+def step_network(time, current, start, stop, step, ramp=0.0):
+    """Capacitance and time constant behind a source that steps by STEP at START over RAMP.
+
+    CURRENT is the source's branch current, which ngspice counts into its positive terminal. The
+    charge delivered since the step is fitted by a single RC section's rise, because the ring's
+    ripple on the current integrates to a few femtocoulombs there.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ValueError("time and current must be finite arrays of one length")
+    if step == 0:
+        raise ValueError("a zero step has no capacitance")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"fewer than 10 samples between {start:g} and {stop:g} s")
+    span = time[inside] - start
+    charge = -np.concatenate(([0.0], np.cumsum(0.5 * (current[inside][1:] + current[inside][:-1]) * np.diff(span))))
+    origin = ramp / 2
+
+    def residual(values):
+        total, constant = values
+        rise = np.where(span > origin, 1 - np.exp(-(span - origin) / constant), 0.0)
+        return (total * rise - charge) / abs(charge[-1])
+
+    guess = [charge[-1], (stop - start) / 5]
+    result = least_squares(residual, guess, bounds=([-np.inf, 1e-12], [np.inf, stop - start]))
+    total, constant = result.x
+    capacitance = total / step
+    if not (capacitance > 0 and constant < (stop - start) / 2) or np.sqrt(np.mean(result.fun ** 2)) > 0.05:
+        raise ValueError(f"the step at {start:g} s does not fit one RC section ({capacitance:g} F, {constant:g} s)")
+    return float(capacitance), float(constant)
+
+
+# DIVIDER
+def divider_delay(time, clock, feedback, level, start):
+    """Median delay from a clk_i rising edge to the fbclk rising edge it launches."""
+    clock_edges = crossings(time, clock, level)
+    feedback_edges = crossings(time, feedback, level)
+    delays = []
+    for edge in feedback_edges[feedback_edges > start]:
+        before = clock_edges[clock_edges < edge]
+        if before.size:
+            delays.append(edge - before[-1])
+    if len(delays) < 3:
+        raise ValueError(f"the divider gave {len(delays)} output edges")
+    return float(np.median(delays))
 
 
 # PUMP
@@ -174,7 +224,7 @@ def filter_values(frequency, impedance):
 
 
 # PARAMETER SET
-def parameters(corner, ring, pump, detector, filter_fit, gates, divider_delay, vmid, vdd, reference_hz=50e6):
+def parameters(corner, ring, pump, detector, filter_fit, gates, delay, vmid, vdd, reference_hz=50e6):
     """LoopParameters from the fitted pieces (dicts from the functions above and the bench)."""
     table, flags = ring_table(ring["pvt_frequencies"], ring["picked_pvt"], ring["band_frequencies"], ring["curves"])
     grid, up, down = pump_table(pump["levels"], pump["up"], pump["down"], vdd)
@@ -203,7 +253,7 @@ def parameters(corner, ring, pump, detector, filter_fit, gates, divider_delay, v
         gate_resistance=gates["resistance"],
         gate_capacitance=gates["capacitance"],
         force_resistance=gates["force_resistance"],
-        divider_delay=divider_delay,
+        divider_delay=delay,
         picked_pvt=ring["picked_pvt"],
         notes=dict(ring["notes"]) if "notes" in ring else {},
     )

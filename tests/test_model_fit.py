@@ -142,3 +142,48 @@ def test_extremes_refuse_an_empty_or_broken_grid():
         extremes([])
     with pytest.raises(ValueError):
         extremes([point(float("nan"), 1.0, 0.9)])
+
+
+# GATE NETWORK AND DIVIDER
+def rc_step(capacitance=650e-15, constant=1.2e-9, step=0.15, ripple=0.0):
+    """Branch current of a source stepping into R and C (ngspice's sign: charging reads negative)."""
+    time = np.arange(0.0, 12e-9, 2e-12)
+    current = -step * capacitance / constant * np.exp(-(time - 1e-9) / constant) * (time >= 1e-9)
+    current += ripple * np.sin(2 * np.pi * 740e6 * time)
+    return time, current
+
+
+def test_step_network_reads_charge_and_time_constant():
+    time, current = rc_step()
+    capacitance, constant = fit.step_network(time, current, 1e-9, 11e-9, 0.15)
+    assert capacitance == pytest.approx(650e-15, rel=0.01)
+    assert constant == pytest.approx(1.2e-9, rel=0.02)
+    time, current = rc_step(capacitance=1.3e-12, constant=0.6e-9, step=-0.15, ripple=20e-6)
+    capacitance, constant = fit.step_network(time, current, 1e-9, 11e-9, -0.15)
+    assert capacitance == pytest.approx(1.3e-12, rel=0.02)
+    assert constant == pytest.approx(0.6e-9, rel=0.05)
+
+
+def test_step_network_refuses_a_wrong_sign():
+    time, current = rc_step()
+    with pytest.raises(ValueError):
+        fit.step_network(time, -current, 1e-9, 11e-9, 0.15)
+
+
+def square(time, period, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, 1.8, 0.0)
+
+
+def test_divider_delay_from_launching_edge():
+    time = np.arange(0.0, 200e-9, 5e-12)
+    clock = square(time, 1.35e-9)
+    feedback = square(time, 15 * 1.35e-9, delay=0.63e-9)
+    assert fit.divider_delay(time, clock, feedback, 0.9, 10e-9) == pytest.approx(0.63e-9, abs=10e-12)
+    feedback = square(time, 15 * 1.35e-9, delay=0.2e-9)
+    assert fit.divider_delay(time, clock, feedback, 0.9, 10e-9) == pytest.approx(0.2e-9, abs=10e-12)
+
+
+def test_divider_without_output_fails():
+    time = np.arange(0.0, 50e-9, 5e-12)
+    with pytest.raises(ValueError):
+        fit.divider_delay(time, square(time, 1.35e-9), np.zeros_like(time), 0.9, 10e-9)
