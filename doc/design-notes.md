@@ -7,9 +7,11 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The behavioural divider miscounted by 32 whenever the modulator lowered the ratio. It loaded the new ratio two counts before the terminal count, so the terminal compare already used the smaller value and the counter wrapped. The ratio is now sampled mid-cycle into a holding register and takes effect at the terminal count, as in the transistor chain.
 - A second Icarus image in one ngspice run crashed it ("This VVP simulation has already run and can not be reused"). ngspice loads one Icarus simulation a process, so the behavioural loop builds divider and modulator into one image.
 - A fitted slope of the cycle-averaged VCTRL read 8 mV of drift in a loop that had settled. The modulator's pattern at a fraction of 0.8 repeats every five cycles with a 100 mV spread of cycle means, and a slope fitted to a pattern that is not symmetric in time is not zero. Drift is now the difference of the mean over the two halves of the held cycles (0.02 mV on the same run).
-- The first transistor loop never found its operating point (gmin and source stepping failed) and started from a state with VREG at 0.34 V and a dead ring. A ring has no stable operating point, and the search dragged the bandgap into its zero-current state on the way. The loop bench now holds the eight ring nodes in one phase of oscillation, VREF and VREG at 1.2 V and the filter at the preset VCTRL for the operating point only, and adds a 1 TΩ shunt on every node for the MIM bank's floating switch nodes. The bias and LDO alone solve without help.
+- The first transistor loop never found its operating point (gmin and source stepping failed) and started from a state with VREG at 0.34 V and a dead ring. A ring has no stable operating point, and the search dragged the bandgap into its zero-current state on the way. The loop decks now hold the eight ring nodes in one phase of oscillation for the operating point only and add a 1 TΩ shunt on every node for the MIM bank's floating switch nodes. The bias and LDO alone solve without help.
 - The first full loop run passed the bench's 30 minutes. ngspice cuts trtol to 1 whenever XSPICE devices are present, which took 4,059 time points (1,263 rejected) for 30 ns of loop. The bench sets xtrtol to the analog default of 7, because the only XSPICE parts are the modulator's bridges, whose edges are breakpoints anyway. The same 30 ns then took 1,445 points and 23 s instead of 79 s.
-- The first loop started 7.7 ns from lock, and the 2.5 pF C2 took the pump's first 1.85 pC as a 0.57 V step on VCTRL. The reference edge is now placed 1.7 ns ahead of the divider's first edge at typical, in band 9, where the ring runs near 740 MHz at 0.8 V instead of at the top of band 8's control range.
+- The loop decks also held VREF and VREG at 1.2 V by initial condition. VREF sits behind 5 MΩ and 20 pF (100 µs), so every transistor loop ran at 1.2 V rather than at its corner's own bias. Now only the ring nodes, the filter, the varactor gates and the detector are held, and the operating point reaches the bias and regulator of the corner by source stepping after gmin stepping fails. The loop bench read VREF at 1.2095 V at tt, 1.2053 V at ff and 1.1992 V at tt before the bias block's tail change (signoff sim of the loop bench, schematic).
+- Ten transistor cycles judged on their count and the sign of each pump step let a run drifting 250 ps a cycle read as locked, and the settling run started 3 ns from lock at the fitted lock voltage. The loop bench now runs the whole transistor loop from VCTRL 50 mV off the fitted lock voltage and the first divider edge 4.5 ns after the first reference edge, and judges 30 held cycles. The first pump pulse throws VCTRL from 0.97 V down to 0.35 V at tt and 0.32 V at ff, still inside the pump's 0.25 to 1.55 V.
+- The phase error is inside 2 ns within six cycles, but the filter zero's slow tail sets the run's length. The model needed 41 to 43 cycles at tt before 30 held cycles drift less than 2.5 mV, and the bench sizes its run from that prediction with 20% added. With VCTRL preset on the ring's slow side and the feedback late, the tails of the two errors partly cancel (70 cycles against 82 for the other side in the plan's loop).
 - The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
 
 ## Divider
@@ -45,9 +47,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 
 ## Loop run time
 
-- The whole transistor loop (about 560 MOSFETs, 3,230 equations) runs at about 0.8 s of CPU a nanosecond at typical. Its 70 reference cycles (20 to settle, 50 held) took 21 minutes alone on the machine and passed the bench's 30 minutes twice under `signoff` while other benches ran. The loop bench therefore uses the specification's two-run form: a fit of the ring and divider at the corner, a settling run with a digital oscillator and divider fitted to it around the transistor detector, pump, filter and bias, and ten reference cycles of the whole transistor loop started in lock, which must count every cycle right and correct every judged phase error with the right sign. The whole transistor loop stays as `make loop-full-tt`, whose result is recorded in the README.
-- The analog `square` oscillator model stalled the settling run's time step at its edges (time step 3e-23 s). ngspice's digital `d_osc` feeds the divider image directly and runs 100 ns in 16 s.
-- The first ten-cycle run failed its count because the ring's first nanoseconds, started from a held phase, are irregular. The count starts 5 ns before the first reference edge.
+- The whole transistor loop (about 560 MOSFETs, 3,230 equations) ran at about 0.8 s of CPU a nanosecond at typical with ngspice's default SPARSE solver. Its 70 reference cycles took 21 minutes alone on the machine and passed the bench's 30 minutes twice under `signoff` beside other benches, so the loop bench first used the specification's two-run form (a settling run with a digital oscillator and divider, and ten transistor cycles started in lock).
+- With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took SS_CPU s of CPU at ss, 932 s at tt and 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other engineers' benches).
+- The two-run form's settling run stalled its time step at the edges of the analog `square` oscillator model (3e-23 s). ngspice's digital `d_osc` fed the divider image directly and ran 100 ns in 16 s.
+- The first ten-cycle run failed its count because the ring's first nanoseconds, started from a held phase, are irregular. Cycles are counted from the first reference edge.
 
 ## Detector and pump
 
@@ -80,9 +83,10 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 
 - Pump currents read from the side slopes of charge curves whose held levels were stepped inside one run came out 193 to 252 µA at tt, because the replica node was still slewing after each step. The bench now reads each side on the flat top of ±1.5 ns pulses, each level from its own operating point, and gets 244.9 µA up and 247.4 µA down within 4 µA from 0.25 to 1.55 V at tt.
 - The ring staircases failed their operating point with the default options in one tt run. The bench retries with a 1 TΩ shunt on every node, as the osc bench does, and later runs of the bench start with the option set that worked.
-- The bench first took 597 CPU-seconds at ff, 300 of them in the control staircases of nine bands. The staircase source sat behind 1 kΩ, so the gates settled with about 1.6 ns and each point needed 4.5 ns. Behind 100 Ω they settle with about 1 ns, 3 ns a point is enough, and the bench takes 260 to 400 s a corner.
+- The bench first took 597 CPU-seconds at ff, 300 of them in the control staircases of nine bands. The staircase source sat behind 1 kΩ, so the gates settled with about 1.6 ns and each point needed 4.5 ns. Behind 100 Ω they settle with about 1 ns, 3 ns a point is enough, and the bench takes 240 to 400 s a corner.
 - Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
+- Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff, so the fix is in the ring or the filter (for example switched varactor units that follow the bank) and is not made here.
 - With the band, PVT and enable pins driven from logic on the disturbed supply, as on chip, pushing at 5 MHz rose to 0.051% per 1% at ss and -40 °C, over the 0.05 limit, and pushing at DC to 0.044 at ss and 105 °C (reg bench, schematic). With the pins on clean sources the same bench had read 0.008 to 0.026. The PVT legs' switch gates follow the supply, so the legs' drive moves with it. With only the PVT drivers on a clean rail, the ss -40 °C run read 0.024 at 5 MHz and 0.003 at DC. Not fixed yet: the legs' gates need a high level that does not follow the supply, for example drivers on VREG.
 - In three of ten mismatch samples at tt a kick of 100 µA for 0.6 ns did not start the ring from its operating point at any PVT code (pfdcp bench, first mismatch run). The stages sat with both outputs alike. A 1 mA kick starts them, as the reg bench had found. No bench starts the ring from a supply ramp yet, so it is open whether the chip can power up into that state.
 
