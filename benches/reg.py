@@ -134,8 +134,12 @@ def tone_run(env, vdd, code):
     return pushing, rejection_db(vreg_swing, supply_swing)
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
 def main():
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
@@ -146,8 +150,7 @@ def main():
     psrr_dc = rejection_db(abs(reg_high - reg_low), v_high - v_low)
     pushing_5mhz, psrr_5mhz = tone_run(env, vdd, code)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (usage.ru_utime - start.ru_utime) + (usage.ru_stime - start.ru_stime)
+    cpu = cpu_seconds()
     figures = {
         "pushing_dc": pushing_dc,
         "pushing_5mhz": pushing_5mhz,
