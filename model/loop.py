@@ -542,6 +542,20 @@ class Loop:
         self._catch_up(time)
         self._state[REF_OFFSET] += delay
 
+    def preset(self, time, vctrl=None, zero=None, gate=None, counted=None):
+        """Set the filter's nodes (VCTRL, the C1 node, the gates) and the ring cycles COUNTED since the
+        divider's last boundary, for a start taken from a transistor run."""
+        self._catch_up(time)
+        s = self._state
+        for index, value in ((V2, vctrl), (V1, zero), (VG, gate)):
+            if value is not None:
+                s[index] = float(value)
+        if counted is not None:
+            if not 0 <= counted < self._controls[RATIO]:
+                raise ValueError(f"{counted!r} cycles counted is outside the ratio {self._controls[RATIO]}")
+            s[LAST_BOUNDARY] = s[PHASE] - counted
+            s[NEXT_BOUNDARY] = s[LAST_BOUNDARY] + self._controls[RATIO]
+
     def scale_ring(self, time, factor):
         """Every ring frequency moves by FACTOR from TIME on (a drift past the hold range)."""
         if not (math.isfinite(factor) and factor > 0):

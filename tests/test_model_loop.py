@@ -165,3 +165,14 @@ def test_scaled_ring_runs_faster(parameters):
     assert np.diff(edges)[-1] == pytest.approx(12 / (1.01 * before), rel=1e-6)
     with pytest.raises(ValueError):
         loop.scale_ring(2e-6, 0.0)
+
+
+def test_preset_places_the_next_edge(parameters):
+    loop = Loop(parameters, vctrl=0.9)
+    loop.set_controls(0.0, enable=1, band=8, pvt=2, cp_en=0, force=1)
+    loop.set_ratio(0.0, 12)
+    loop.preset(0.0, vctrl=0.9, zero=0.9, gate=0.9, counted=10)
+    # two ring cycles to the boundary, then the divider's delay
+    assert loop.next_feedback_edge() == pytest.approx(2 / 720e6 + parameters.divider_delay, rel=1e-6)
+    with pytest.raises(ValueError):
+        loop.preset(0.0, counted=12)
