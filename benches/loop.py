@@ -11,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.loop import V1, VG, PHASE, LAST_BOUNDARY, NEXT_BOUNDARY, Loop, LoopParameters  # noqa: E402
+from model.fit import pick_band, pick_pvt  # noqa: E402
+from model.loop import Loop, LoopParameters  # noqa: E402
 from model.mash import Mash, fraction_code  # noqa: E402
 from thetaclk import ngspice  # noqa: E402
 from thetaclk.divcount import decode_ratios  # noqa: E402
@@ -49,7 +50,6 @@ FIRST_EDGE_STOP = 30e-9
 RESET_RELEASE = 5.1e-9    # the modulator's reset in loop_closed.sp
 MASH_RESET_RATIO = INTEGER
 EDGE_RISE = 80e-12
-VREF_RANGE = (1.1, 1.3)
 
 
 def bits(value, width):
@@ -121,19 +121,20 @@ def run_steps(env, steps, name):
 
 
 def check_supplies(time, vref, vreg, start, name):
-    """Mean VREF and VREG from START on. A bias or regulator in a wrong state voids the run."""
+    """Mean VREF and VREG from START on. VREG follows VREF, so both keep VREG's window."""
     settled = np.asarray(vref)[np.asarray(time) >= start]
-    if settled.size == 0 or settled.min() < VREF_RANGE[0] or settled.max() > VREF_RANGE[1]:
-        raise ngspice.SimulationError(f"{name}: VREF leaves {VREF_RANGE[0]} to {VREF_RANGE[1]} V")
+    low, high = ngspice.VREG_WINDOW
+    if settled.size == 0 or settled.min() < low or settled.max() > high:
+        raise ngspice.SimulationError(f"{name}: VREF leaves {low} to {high} V")
     return float(settled.mean()), ngspice.settled_vreg(time, vreg, start)
 
 
 def pick_codes(env):
     """PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre."""
     pvt_frequencies, _, _ = run_steps(env, [(PICK_BAND, code, PICK_VCTRL) for code in range(4)], "pvt_pick")
-    pvt = int(np.argmin(np.abs(pvt_frequencies - PVT_TARGET)))
+    pvt = pick_pvt(pvt_frequencies, PVT_TARGET)
     band_frequencies, _, _ = run_steps(env, [(band, pvt, PICK_VCTRL) for band in range(16)], "band_pick")
-    band = int(np.argmin(np.abs(band_frequencies - SPREAD_CENTRE)))
+    band = pick_band(band_frequencies, SPREAD_CENTRE)
     print(f"loop: PVT pick {np.round(pvt_frequencies / 1e6, 1)} MHz, band pick {np.round(band_frequencies / 1e6, 1)} MHz",
           file=sys.stderr)
     return {"band": band, "pvt": pvt}
@@ -267,9 +268,8 @@ def model_from_state(parameters, codes, scale, waves, vdd, start, ratios):
     """The model started from the transistor run's state at START.
 
     VCTRL and the filter's zero node are read at START, the gates as their mean over the last
-    ring cycle (the coupling capacitors put the ring's swing on them), and the ring's phase from
-    the clock edges since the one that launched the last divider edge. Loop offers no call to
-    set those states, so they are written into its state vector.
+    ring cycle (the coupling capacitors put the ring's swing on them), and the ring cycles
+    counted from the clock edge that launched the last divider edge.
     """
     half = vdd / 2
     clock_edges = crossings(scale, waves["clock"], half)
@@ -277,20 +277,14 @@ def model_from_state(parameters, codes, scale, waves, vdd, start, ratios):
     last_feedback = feedback_edges[feedback_edges < start][-1]
     launch = clock_edges[clock_edges < last_feedback][-1]
     since = clock_edges[(clock_edges >= launch) & (clock_edges <= start)]
-    ring_period = since[-1] - since[-2]
-    cycles = since.size - 1 + (start - since[-1]) / ring_period
-    gate_window = (scale >= since[-2]) & (scale <= since[-1])
+    counted = since.size - 1 + (start - since[-1]) / (since[-1] - since[-2])
+    gates = (scale >= since[-2]) & (scale <= since[-1])
 
-    loop = Loop(parameters, vctrl=float(np.interp(start, scale, waves["vctrl"])), time=start)
-    ratio = next(ratios)
-    loop.set_ratio(start, ratio)
+    loop = Loop(parameters, time=start)
+    loop.set_ratio(start, next(ratios))
     loop.set_controls(start, enable=1, band=codes["band"], pvt=codes["pvt"], cp_en=1, force=0)
-    state = loop._state
-    state[V1] = float(np.interp(start, scale, waves["zero"]))
-    state[VG] = float(np.mean(waves["gate"][gate_window]))
-    state[PHASE] = cycles
-    state[LAST_BOUNDARY] = 0.0
-    state[NEXT_BOUNDARY] = float(ratio)
+    loop.preset(start, vctrl=np.interp(start, scale, waves["vctrl"]), zero=np.interp(start, scale, waves["zero"]),
+                gate=np.mean(waves["gate"][gates]), counted=counted)
     return loop
 
 
@@ -340,7 +334,11 @@ def band_lock(parameters, codes):
 
 
 def transistor_loop(env, parameters, codes):
-    """The whole transistor loop from the preset, held, stepped and compared with the model."""
+    """The whole transistor loop from the preset, held, stepped and compared with the model.
+
+    PARAMETERS are the corner's loop parameters and CODES the PVT code and band as
+    {"pvt": code, "band": band}. The lock voltage and Kvco come from that band's curve.
+    """
     vdd = env["vdd"]
     vctrl_lock, kvco = band_lock(parameters, codes)
     slow_side = -1.0 if kvco > 0 else 1.0
@@ -382,14 +380,12 @@ def transistor_loop(env, parameters, codes):
     return figures
 
 
-def print_figures(figures):
-    formats = [("locked", "d"), ("static_phase_error_ps", ".1f"), ("phase_error_max_ps", ".1f"),
-               ("settling_ns", ".1f"), ("vctrl_min_v", ".4f"), ("vctrl_max_v", ".4f"), ("vctrl_drift_mv", ".2f"),
-               ("count_errors", "d"), ("cycles_counted", "d"), ("initial_phase_error_ps", ".0f"),
-               ("power_mw", ".3f"), ("vref_v", ".4f"), ("vreg_v", ".4f"), ("band", "d"), ("pvt_code", "d"),
-               ("preset_v", ".4f"), ("vctrl_lock_v", ".4f"), ("kvco_mhz_per_v", ".2f"), ("model_error_pct", ".1f")]
-    for name, form in formats:
-        print(f"{name} = {figures[name]:{form}}")
+def loop_rows(figures):
+    """The bench's figures as (name, value) pairs, in print order."""
+    names = ["locked", "static_phase_error_ps", "phase_error_max_ps", "settling_ns", "vctrl_min_v", "vctrl_max_v",
+             "vctrl_drift_mv", "count_errors", "cycles_counted", "initial_phase_error_ps", "power_mw", "vref_v",
+             "vreg_v", "band", "pvt_code", "preset_v", "vctrl_lock_v", "kvco_mhz_per_v", "model_error_pct"]
+    return [(name, figures[name]) for name in names]
 
 
 def cpu_seconds():
@@ -402,9 +398,10 @@ def main():
     env = ngspice.environment()
     codes = pick_codes(env)
     parameters = standalone_parameters(codes, fit_band(env, codes))
-    figures = transistor_loop(env, parameters, codes)
-    print_figures(figures)
-    print(f"loop_cpu_s = {cpu_seconds() - started:.0f}")
+    rows = loop_rows(transistor_loop(env, parameters, codes))
+    rows.append(("loop_cpu_s", cpu_seconds() - started))
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

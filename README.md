@@ -32,40 +32,39 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | ref_spur | at most -35 dBc | -85 dBc (tt), -92 dBc (ss) | pfdcp bench; no value at ff, where VREG leaves 0.8 to 1.6 V in the bench's oscillator run (pending) |
 | ref_spur_mismatch | at most -35 dBc | -70 to -92 dBc | pfdcp bench, ten fixed-seed samples at tt |
 | divider_counts | 0 cycles | 0 | div bench, tt, ss and ff at 1.1 GHz |
-| lock_typical | locked | locked | loop bench, tt, two-run form |
-| lock | locked | locked at tt and ss | loop bench; at ff the settling run's operating point fails (pending) |
-| power | at most 20 mW | 6.14 mW | loop bench, tt, ten reference cycles of the whole transistor loop |
-| static_phase_error (stretch) | none | -108 ps (tt), -90 ps (ss) | loop bench, settling run (detector, pump, filter and bias on transistors) |
+| lock_typical | locked | locked | loop bench, tt, whole transistor loop, `signoff sim` at commit 86794a0 |
+| lock | locked | locked at tt, ss and ff | loop bench, whole transistor loop, same runs |
+| model_agreement | at most 20% | 10.3% (tt), 19.6% (ss), 5.4% (ff) | loop bench, same runs; the model has the plan's pump, detector and filter figures and the bench's own fit of the band until the model bench's fits take over |
+| power | at most 20 mW | 6.22 mW | loop bench, tt, 30 held cycles of the whole transistor loop, same run |
+| static_phase_error (stretch) | none | -131 ps (tt), -172 ps (ss), -95 ps (ff) | loop bench, held cycles of the whole transistor loop, same runs |
 
-The loop bench at tt, in the specification's two-run form:
+The loop bench runs the whole transistor loop in one transient at each corner, with every analog block on transistors through `analog/pll.spice`, the MASH RTL in d_cosim and the serializer loads. The bias and regulator start from their own operating point at the corner. The bench picks the PVT code and band as band search will, from staircases of the loop with its pump off, and fits that band. It presets the filter and the varactor gates 50 mV from the fitted lock voltage on the ring's slow side and puts the divider's first edge 4.5 ns after the first reference edge. The model sizes the settling part of the run. Then come 30 held cycles, a 2 ns reference phase step and 26 cycles of response, which the model repeats from the run's state three cycles before the step. Figures of `signoff sim` at commit 86794a0, schematic, each run beside one other loop run and other benches:
 
-| figure | value |
-|---|---|
-| codes picked as band search will | PVT code 2, band 7 |
-| settling run, 20 settling and 50 held cycles | locked, held cycles within 1.33 ns, VCTRL drift 2.4 mV |
-| VCTRL at the pump output over the held cycles | 0.919 to 1.081 V (window 0.25 to 1.55 V) |
-| ten reference cycles on transistors, started in lock | 10 cycles counted right, 8 of 8 judged corrections of the right sign |
-| fitted Kvco of the band, lock VCTRL | -45.1 MHz/V, 0.996 V |
-| CPU time of the bench (code picks, fit, settling run, ten transistor cycles) | 1,249 s in the CI run |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PVT code, band | 2, 8 | 3, 2 | 0, 5 |
+| fitted lock VCTRL, Kvco | 0.917 V, -43.6 MHz/V | 0.967 V, -48.3 MHz/V | 0.922 V, -49.1 MHz/V |
+| VREF, VREG over the held cycles | 1.2095 V, 1.2092 V | 1.2079 V, 1.2073 V | 1.2053 V, 1.2052 V |
+| first phase error | 4.38 ns | 4.37 ns | 4.39 ns |
+| settling cycles run, settling time | 52, 120 ns | 46, 120 ns | 47, 100 ns |
+| largest held phase error | 1.29 ns | 1.33 ns | 1.28 ns |
+| VCTRL drift over the held cycles | 0.37 mV | 1.90 mV | 2.46 mV |
+| VCTRL at the pump output over the held cycles | 0.859 to 1.018 V | 0.937 to 1.051 V | 0.818 to 1.040 V |
+| divider cycles counted, miscounted | 107, 0 | 101, 0 | 102, 0 |
+| power from the 1.8 V supply | 6.22 mW | 5.38 mW | 6.63 mW |
+| model against transistors on the phase step | 10.3% | 19.6% | 5.4% |
+| CPU time of the whole bench | 932 s | 724 s | 1,137 s |
 
 The whole `.ci/run` on a clean clone with an empty HOME took 41 minutes (2,488 s), most of it the whole sign-off run, which ended SIGNOFF OPEN.
-
-The whole transistor loop at typical runs outside sign-off as a make target, because under sign-off, beside the other benches, it ran past the 30 minutes a corner twice. It ran before the ring's last trim, at band 9 and PVT code 2:
-
-| figure | value | run, source |
-|---|---|---|
-| whole transistor loop, 20 settling and 50 held reference cycles | locked, every held cycle within 1.47 ns of its reference edge, VCTRL drift 0.15 mV | `make loop-full-tt`, schematic |
-| VCTRL over the held cycles (whole transistor loop) | 0.772 to 0.933 V, inside the pump's 0.25 to 1.55 V | `make loop-full-tt`, schematic |
-| static phase error (whole transistor loop) | -190 ps | `make loop-full-tt`, schematic |
-| wall time of that run | 18 minutes (1,079 s), alone on the machine | `make loop-full-tt` |
 
 ## Set-up
 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog 13, Yosys, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make loop-tt     # the closed loop on transistors at the typical corner
-make test        # unit tests, the pending list, then signoff run on every configuration
+make loop-tt       # the whole transistor loop at the typical corner
+make loop-corners  # the same at tt, ss and ff, one corner at a time
+make test          # unit tests, the pending list, then signoff run on every configuration
 ```
 
 `make loop-behavioural` runs the quick loop with behavioural oscillator, divider, detector and pump around the same modulator RTL. It is a design aid, not a sign-off bench.

@@ -48,7 +48,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 ## Loop run time
 
 - The whole transistor loop (about 560 MOSFETs, 3,230 equations) ran at about 0.8 s of CPU a nanosecond at typical with ngspice's default SPARSE solver. Its 70 reference cycles took 21 minutes alone on the machine and passed the bench's 30 minutes twice under `signoff` beside other benches, so the loop bench first used the specification's two-run form (a settling run with a digital oscillator and divider, and ten transistor cycles started in lock).
-- With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took SS_CPU s of CPU at ss, 932 s at tt and 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other engineers' benches).
+- With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took 932 s of CPU at tt, 724 s at ss and 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other engineers' benches).
 - The two-run form's settling run stalled its time step at the edges of the analog `square` oscillator model (3e-23 s). ngspice's digital `d_osc` fed the divider image directly and ran 100 ns in 16 s.
 - The first ten-cycle run failed its count because the ring's first nanoseconds, started from a held phase, are irregular. Cycles are counted from the first reference edge.
 
