@@ -74,10 +74,12 @@ module sequencer #(
     logic [1:0]              bank_bit;
     logic [3:0]              bank_result;
     logic [1:0]              best_pvt;
+    logic                    retried;        // the bank was searched again at the next PVT code
     logic [COUNT_WIDTH-1:0]  best_error, count_low;
     logic [GOOD_WIDTH-1:0]   good;
     logic [WINDOW_WIDTH-1:0] windows;
     logic [SEARCH_WIDTH-1:0] searches;
+    logic signed [2:0]       slip;           // fbclk edges gained on refclk since lock
 
     // SEARCH TARGET
     // The search window is the search ratio times 2^COUNT_SHIFT reference cycles, so the
@@ -103,7 +105,10 @@ module sequencer #(
     logic                   lock_good, too_few_counts, faster_than_target;
     logic [3:0]             bank_trial, pair_low_code, picked_band;
     logic [COUNT_WIDTH-1:0] picked_distance;
-    logic                   pick_low;
+    logic                   pick_low, target_missed, target_below, retry_possible;
+    logic [1:0]             retry_pvt;
+    logic signed [2:0]      window_error, slip_next;
+    logic                   slip_good;
 
     assign pvt_error = (window_count > COUNT_WIDTH'(PVT_TARGET_COUNT)) ?
                        window_count - COUNT_WIDTH'(PVT_TARGET_COUNT) :
@@ -112,6 +117,13 @@ module sequencer #(
     assign faster_than_target = window_count > target;
     assign lock_good = (window_count >= COUNT_WIDTH'(LOCK_WINDOW - 1)) &&
                        (window_count <= COUNT_WIDTH'(LOCK_WINDOW + 1));
+
+    // In lock the phase error stays under half a reference period, so fbclk and refclk never
+    // differ by more than one edge. A running sum of the window errors beyond one count is a
+    // slow cycle slip that every window alone would pass.
+    assign window_error = lock_good ? 3'(window_count - COUNT_WIDTH'(LOCK_WINDOW)) : '0;
+    assign slip_next    = slip + window_error;
+    assign slip_good    = slip_next >= -3'sd1 && slip_next <= 3'sd1;
 
     // Higher bank codes add capacitance, so the ring slows as the code rises. BANK_RESULT is
     // the highest code found faster than the target, and the pair measured last is that code
@@ -126,6 +138,14 @@ module sequencer #(
     assign pick_low      = distance_low <= distance_high;
     assign picked_band   = pick_low ? band - 1'b1 : band;
     assign picked_distance = pick_low ? distance_low : distance_high;
+
+    // A target beyond the pair by more than half its spacing is one that no band of this PVT
+    // code reaches. More PVT legs make the ring faster, so the retry takes the next code down
+    // for a target below the slower code and the next code up for one above the faster.
+    assign target_missed  = {picked_distance, 1'b0} > {1'b0, spacing};
+    assign target_below   = target < window_count;
+    assign retry_possible = target_below ? pvt != 2'd0 : pvt != 2'd3;
+    assign retry_pvt      = target_below ? pvt - 1'b1 : pvt + 1'b1;
 
     // OUTPUTS OF STATE
     assign mash_enable = state == RELEASE || state == ACQUIRE || state == LOCKED;
@@ -144,11 +164,13 @@ module sequencer #(
             bank_bit      <= '0;
             bank_result   <= '0;
             best_pvt      <= '0;
+            retried       <= 1'b0;
             best_error    <= '0;
             count_low     <= '0;
             good          <= '0;
             windows       <= '0;
             searches      <= '0;
+            slip          <= '0;
             fb_domain_on  <= 1'b0;
             locked        <= 1'b0;
             lock_lost     <= 1'b0;
@@ -229,6 +251,7 @@ module sequencer #(
                                 state <= RELEASE;
                             end else if (config_settled) begin
                                 search_step <= PVT_STEP;
+                                retried     <= 1'b0;
                                 band        <= 4'd8;
                                 pvt         <= 2'd0;
                                 settle      <= SETTLE_WIDTH'(SETTLE_CYCLES);
@@ -291,15 +314,22 @@ module sequencer #(
                                     end
 
                                     default: begin
-                                        // A target beyond the pair by more than half its spacing
-                                        // is one that no band reaches.
-                                        band      <= picked_band;
-                                        measuring <= 1'b0;
-                                        if ({picked_distance, 1'b0} > {1'b0, spacing}) begin
-                                            state    <= FAIL;
-                                            cal_fail <= 1'b1;
+                                        if (target_missed && !retried && retry_possible) begin
+                                            pvt         <= retry_pvt;
+                                            retried     <= 1'b1;
+                                            search_step <= BANK;
+                                            bank_result <= 4'd0;
+                                            bank_bit    <= 2'd3;
+                                            band        <= 4'd8;
                                         end else begin
-                                            state <= RELEASE;
+                                            band      <= picked_band;
+                                            measuring <= 1'b0;
+                                            if (target_missed) begin
+                                                state    <= FAIL;
+                                                cal_fail <= 1'b1;
+                                            end else begin
+                                                state <= RELEASE;
+                                            end
                                         end
                                     end
                                 endcase
@@ -338,6 +368,7 @@ module sequencer #(
                                 state    <= LOCKED;
                                 locked   <= 1'b1;
                                 searches <= '0;
+                                slip     <= '0;
                             end else if (windows == WINDOW_WIDTH'(ACQUIRE_WINDOWS - 1)) begin
                                 window_run <= 1'b0;
                                 cp_en      <= 1'b0;
@@ -356,7 +387,7 @@ module sequencer #(
 
                     // LOCKED
                     LOCKED: begin
-                        if (window_missing || (window_done && !lock_good)) begin
+                        if (window_missing || (window_done && !(lock_good && slip_good))) begin
                             state       <= SEARCH;
                             search_step <= SYNC;
                             locked      <= 1'b0;
@@ -364,6 +395,8 @@ module sequencer #(
                             window_run  <= 1'b0;
                             cp_en       <= 1'b0;
                             cal_force   <= 1'b1;
+                        end else if (window_done) begin
+                            slip <= slip_next;
                         end
                     end
 

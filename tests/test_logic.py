@@ -1,6 +1,7 @@
 import importlib.util
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,9 @@ def _load(name, path):
 
 bench = _load("logic_bench", ROOT / "benches" / "logic.py")
 harness = _load("logic_harness", ROOT / "benches" / "cocotb" / "harness.py")
+cosim = _load("logic_cosim", ROOT / "benches" / "cocotb" / "cosim.py")
+sys.path.insert(0, str(ROOT / "benches" / "cocotb"))
+cases = _load("logic_cases_module", ROOT / "benches" / "cocotb" / "logic_cases.py")
 
 
 def _need_icarus():
@@ -120,3 +124,45 @@ def test_harness_refuses_a_missing_parameter_file(tmp_path):
 def test_harness_refuses_an_unknown_case(tmp_path):
     with pytest.raises(harness.HarnessError):
         harness.run_cases(CASES / "loop_parameters_tt.json", tmp_path, ["cold_start", "no_such_case"])
+
+
+# LOCK SLIP AND SEARCHED CODES
+
+ACQUIRE, LOCKED, SEARCH = cosim.ACQUIRE, cosim.LOCKED, cosim.SEARCH
+
+
+def test_lock_slip_sums_window_errors_from_each_lock():
+    windows = [(0, ACQUIRE, 513), (1, LOCKED, 511), (2, LOCKED, 512), (3, LOCKED, 511), (4, LOCKED, 511),
+               (5, SEARCH, 1800), (6, ACQUIRE, 512), (7, LOCKED, 513), (8, LOCKED, 513)]
+    assert cosim.lock_slip(windows) == [(1, -1), (2, -1), (3, -2), (4, -3), (7, 1), (8, 2)]
+
+
+def test_lock_slip_of_a_held_lock_stays_within_one():
+    windows = [(time, LOCKED, 512 + (-1) ** time) for time in range(20)]
+    assert {total for _, total in cosim.lock_slip(windows)} == {0, 1}
+
+
+@pytest.mark.parametrize("windows", [
+    [(0, LOCKED, 512), (1, 9, 512)],
+    [(0, LOCKED, -1)],
+    [(0, LOCKED, "512")],
+    [(0, LOCKED)],
+])
+def test_garbled_windows_fail(windows):
+    with pytest.raises((ValueError, TypeError)):
+        cosim.lock_slip(windows)
+
+
+def _controls(pvt, band, force=1, enable=1):
+    return {"enable": enable, "band": band, "pvt": pvt, "cp_en": 1 - force, "force": force}
+
+
+def test_searched_codes_keep_the_forced_codes_in_order():
+    history = [(0, _controls(0, 8, enable=0)), (1, _controls(2, 8)), (2, _controls(2, 8)), (3, _controls(2, 12)),
+               (4, _controls(1, 8)), (5, _controls(1, 9, force=0)), (6, _controls(1, 9))]
+    assert cases.searched_codes(history) == [(2, 8), (2, 12), (1, 8), (1, 9)]
+
+
+def test_searched_codes_refuse_a_garbled_history():
+    with pytest.raises(KeyError):
+        cases.searched_codes([(0, {"pvt": 2, "band": 8})])

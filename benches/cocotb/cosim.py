@@ -25,10 +25,29 @@ ENABLE, SPREAD_ENABLE, MANUAL_MODE = 1, 2, 4
 OFF, START, SEARCH, RELEASE, ACQUIRE, LOCKED, FAIL = range(7)
 STATE_NAMES = ["off", "start", "search", "release", "acquire", "locked", "fail"]
 SEARCH_RATIO = 24
+LOCK_WINDOW = 512          # refclk cycles of a lock window
 RESET_VALUES = {CONTROL: 0x0000_0000, RATIO: 0x0ECC_CCCD, SPREAD: 0x0320_0610, MANUAL: 0x0000_0208,
                 STARTUP: 0x0001_0000}
 WRITABLE = {CONTROL: 0x0000_0007, RATIO: 0x1FFF_FFFF, SPREAD: 0x0FFF_FFFF, MANUAL: 0x0000_030F,
             STARTUP: 0x000F_FFFF}
+
+
+def lock_slip(windows, expected=LOCK_WINDOW):
+    """Running sum of count less EXPECTED over the windows judged in lock, from (time, state, count).
+
+    The sum starts again at each entry into lock. Returns (time, sum) for each window judged in lock.
+    """
+    sums = []
+    total = 0
+    previous = None
+    for time, state, count in windows:
+        if state not in range(len(STATE_NAMES)) or count < 0:
+            raise ValueError(f"window at {time!r} s has state {state!r} and count {count!r}")
+        if state == LOCKED:
+            total = total + count - expected if previous == LOCKED else count - expected
+            sums.append((time, total))
+        previous = state
+    return sums
 
 
 def now():
@@ -203,11 +222,7 @@ class LoopCosim:
 
     def scale_ring(self, factor):
         """Every ring frequency moves by FACTOR from now on, as a drift past the hold range would."""
-        self.loop.advance(self._time())
-        table = getattr(self.loop, "_ring_table", None)
-        if table is None:
-            raise RuntimeError("the loop model no longer keeps its ring table where the bench scales it")
-        table *= factor
+        self.loop.scale_ring(self._time(), factor)
         self._wake.set()
 
     # FIGURES
@@ -278,6 +293,23 @@ class Bench:
         self.cosim = LoopCosim(dut, self.parameters)
         await Timer(1, "step")
         self.cosim.start()
+
+    def watch_windows(self):
+        """Start recording every count window as (time, sequencer state, count); returns the list.
+
+        The state is the one the sequencer judges the window in, since it reacts a cycle later.
+        """
+        windows = []
+
+        async def watch():
+            done = self.dut.counter.done
+            while True:
+                await RisingEdge(done)
+                await ReadOnly()
+                windows.append((now(), int(self.dut.control.state.value), int(self.dut.counter.count.value)))
+
+        cocotb.start_soon(watch())
+        return windows
 
     def finish(self):
         if self.cosim:

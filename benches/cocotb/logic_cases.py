@@ -4,9 +4,9 @@ import statistics
 import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
-from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCKED, MANUAL, MANUAL_MODE, OFF, RATIO, RELEASE, RESET_VALUES,
-                   SEARCH, SEARCH_RATIO, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
-                   Bench, now, ratio_word)
+from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCK_WINDOW, LOCKED, MANUAL, MANUAL_MODE, OFF, RATIO, RELEASE,
+                   RESET_VALUES, SEARCH, SEARCH_RATIO, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
+                   Bench, lock_slip, now, ratio_word)
 from thetaclk.spread import DEPTH_PPM, spread_figures, within_limits
 
 SHORT_START = 500           # refclk cycles, where the case is not about start-up
@@ -15,6 +15,10 @@ PHASE_LIMIT = 2e-9          # a held feedback edge from its reference edge
 COUNT_TOLERANCE = 0.002     # a search count is good to 0.1%, so codes this close are a tie
 SPREAD_PERIOD = 1600        # reference cycles
 PUMP_WINDOW = (0.25, 1.55)
+SLIP_ERROR = 0.0012         # the locked band's shortfall at the rail after the drift
+DRIFT_STEPS = 100
+DRIFT_TIME = 60e-6
+SLIP_WINDOWS = 8            # lock windows from the end of the drift to the loss of lock
 
 
 def case(function):
@@ -48,6 +52,20 @@ async def lock_up(bench, ratio=None, spread=False, startup=SHORT_START):
     return status, started
 
 
+async def lock_manual(bench, ratio=14.8):
+    """Lock at the model's codes for RATIO without a search, then leave manual mode, so any
+    later search is a real one; returns the status at lock."""
+    apb = bench.apb
+    pvt, band, _, _ = bench.expected_codes(ratio)
+    await apb.write(MANUAL, (pvt << 8) | band)
+    await apb.write(STARTUP, SHORT_START)
+    await apb.write(RATIO, ratio_word(ratio))
+    await apb.write(CONTROL, ENABLE | MANUAL_MODE)
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, 300e-6)
+    await apb.write(CONTROL, ENABLE)
+    return status
+
+
 async def wait_rise(signal, limit):
     """Time at which SIGNAL rises, or None after LIMIT seconds."""
     if int(signal.value) == 1:
@@ -56,19 +74,34 @@ async def wait_rise(signal, limit):
     return now() if not isinstance(fired, Timer) else None
 
 
-def check_codes(bench, status, ratio, scale=1.0):
-    """The search's codes against the model's: nearest 700 MHz, then nearest the target."""
+def check_codes(bench, status, ratio, scale=1.0, pvt=None):
+    """The search's codes against the model's: PVT (nearest 700 MHz unless given), then the band nearest the target."""
     checks = bench.checks
     p = bench.parameters
     frequency = lambda pvt, band: scale * p.ring_frequency_at(pvt, band, p.vmid)  # noqa: E731
     pvt_errors = [abs(frequency(code, 8) - 700e6) for code in range(4)]
-    checks.check(pvt_errors[status.pvt] <= min(pvt_errors) + COUNT_TOLERANCE * 700e6,
-                 f"PVT code {status.pvt} is not the one nearest 700 MHz ({[round(e / 1e6, 1) for e in pvt_errors]} MHz off)")
+    if pvt is None:
+        checks.check(pvt_errors[status.pvt] <= min(pvt_errors) + COUNT_TOLERANCE * 700e6,
+                     f"PVT code {status.pvt} is not the one nearest 700 MHz "
+                     f"({[round(e / 1e6, 1) for e in pvt_errors]} MHz off)")
+    else:
+        checks.check(status.pvt == pvt, f"PVT code {status.pvt}, not {pvt}")
     target = ratio * p.reference_hz
     band_errors = [abs(frequency(status.pvt, band) - target) for band in range(16)]
     checks.check(band_errors[status.band] <= min(band_errors) + COUNT_TOLERANCE * target,
                  f"band {status.band} is {band_errors[status.band] / 1e6:.1f} MHz from the target, "
                  f"band {band_errors.index(min(band_errors))} {min(band_errors) / 1e6:.1f} MHz")
+
+
+def searched_codes(history):
+    """PVT and band codes in the order the logic set them while VCTRL was forced, from the
+    (time, controls) HISTORY of the model's pins, repeats dropped."""
+    codes = []
+    for _, controls in history:
+        code = (controls["pvt"], controls["band"])
+        if controls["enable"] and controls["force"] and (not codes or codes[-1] != code):
+            codes.append(code)
+    return codes
 
 
 def check_pins(bench, status):
@@ -125,6 +158,7 @@ async def cold_start(bench):
 @case
 async def spread_profile(bench):
     checks, dut = bench.checks, bench.dut
+    windows = bench.watch_windows()
     status, _ = await lock_up(bench, spread=True)
     checks.check(status.locked, f"not locked: {status}")
     centre = 14.8 * (1 - DEPTH_PPM * 1e-6 / 2)
@@ -141,7 +175,10 @@ async def spread_profile(bench):
     checks.check(set(ratios) <= {13, 14, 15, 16}, f"p left 13 to 16: {sorted(set(ratios))}")
     status = await bench.apb.status()
     checks.check(status.locked and not status.loss_of_lock, f"lock lost under spread: {status}")
-    checks.record(spread_ppm=depth, profile_error_ppm=residual)
+    sums = [total for _, total in lock_slip(windows)]
+    checks.check(len(sums) >= 5 * SPREAD_PERIOD // LOCK_WINDOW, f"{len(sums)} lock windows under spread")
+    checks.record(spread_ppm=depth, profile_error_ppm=residual, lock_windows=len(sums),
+                  slip_sum_max=max(abs(total) for total in sums) if sums else -1)
 
 
 @case
@@ -183,7 +220,7 @@ async def ratio_write_while_locked(bench):
 @case
 async def loss_of_lock_and_relock(bench):
     checks, dut = bench.checks, bench.dut
-    status, _ = await lock_up(bench)
+    status = await lock_manual(bench)
     checks.check(status.locked, f"not locked: {status}")
     old_band = status.band
 
@@ -212,18 +249,104 @@ async def loss_of_lock_and_relock(bench):
 
 
 @case
+async def slow_slip_loses_lock(bench):
+    checks, dut = bench.checks, bench.dut
+    windows = bench.watch_windows()
+    status = await lock_manual(bench)
+    checks.check(status.locked, f"not locked: {status}")
+    band = status.band
+
+    # a slow drift that rails VCTRL with the locked band SLIP_ERROR short of the target
+    p = bench.parameters
+    target = 14.8 * p.reference_hz
+    reach = max(p.ring_frequency_at(status.pvt, status.band, level) for level in (0.0, p.vdd))
+    scale = (1 - SLIP_ERROR) * target / reach
+    for _ in range(DRIFT_STEPS):
+        bench.cosim.scale_ring(scale ** (1 / DRIFT_STEPS))
+        await bench.settle(DRIFT_TIME / DRIFT_STEPS)
+    drifted = now()
+    vctrl = bench.cosim.loop.vctrl
+    checks.check(int(dut.control.state.value) == LOCKED, "lock lost while the loop still followed the drift")
+    checks.check(min(vctrl, p.vdd - vctrl) < 0.1, f"VCTRL {vctrl:.3f} V is not at a rail after the drift")
+
+    window = LOCK_WINDOW / p.reference_hz
+    status = await bench.wait_status(lambda s: s.loss_of_lock, (SLIP_WINDOWS + 1) * window, poll=1e-6)
+    checks.check(status.loss_of_lock and not status.locked, f"a slipping loop kept lock: {status}")
+
+    # every window of the lock was good on its own, and lock ended at the first sum outside one count
+    held = [count for _, state, count in windows if state == LOCKED]
+    checks.check(held and all(abs(count - LOCK_WINDOW) <= 1 for count in held),
+                 f"a lock window left 511 to 513: {sorted(set(held))}")
+    sums = lock_slip(windows)
+    outside = [time for time, total in sums if abs(total) > 1]
+    checks.check(outside and outside[0] == sums[-1][0] and int(dut.control.state.value) != LOCKED,
+                 f"lock did not end at the first running sum outside one count: {[total for _, total in sums[-12:]]}")
+    lost = outside[0] if outside else float("inf")
+    checks.check(lost - drifted < SLIP_WINDOWS * window,
+                 f"loss of lock {(lost - drifted) / window:.1f} windows after the drift")
+    checks.check(status.state == SEARCH and int(dut.cal_force.value) == 1 and int(dut.cp_en.value) == 0,
+                 f"band search did not restart with the pump parked: {status}")
+
+    # fbclk frequency from the end of the drift to the loss, the MASH's ratio taken out
+    edges, ratios = bench.cosim.edges_since(drifted)
+    edges = [edge for edge in edges if edge <= lost]
+    cycles = sum(ratios[:len(edges) - 1])
+    slip = (cycles / 14.8 / (edges[-1] - edges[0]) / p.reference_hz - 1) if len(edges) > 2 else 0.0
+    checks.record(slip_ppm=slip * 1e6, vctrl_railed=vctrl, loss_windows_after_drift=(lost - drifted) / window,
+                  ring_scale=scale, band=band)
+
+
+@case
+async def pvt_retry_reaches_target(bench):
+    checks = bench.checks
+    p = bench.parameters
+    frequency = lambda pvt, band: p.ring_frequency_at(pvt, band, p.vmid)  # noqa: E731
+
+    # the neighbour's band nearest two band steps past the picked code's slow end (its fast end for code 0)
+    picked, _, _, _ = bench.expected_codes(14.8)
+    if picked > 0:
+        retry, edge, inner = picked - 1, 15, 14
+    else:
+        retry, edge, inner = picked + 1, 0, 1
+    step = frequency(picked, inner) - frequency(picked, edge)
+    band = min(range(16), key=lambda code: abs(frequency(retry, code) - frequency(picked, edge) + 2 * step))
+    target = frequency(retry, band)
+    if (frequency(picked, edge) - target) / step < 1:
+        raise ValueError(f"band {band} of PVT code {retry} is within a band step of code {picked}'s bank")
+    ratio = round(target / p.reference_hz, 3)
+
+    status, _ = await lock_up(bench, ratio=ratio)
+    checks.check(status.locked and not (status.cal_fail or status.lock_fail or status.feedback_fail),
+                 f"no lock at ratio {ratio}: {status}")
+    check_codes(bench, status, ratio, pvt=retry)
+    check_pins(bench, status)
+    codes = searched_codes(bench.cosim.controls)
+    checks.check([pvt for pvt, _ in codes].count(picked) > 1 and codes[-1][0] == retry,
+                 f"the bank was not searched at code {picked} and then {retry}: {codes}")
+    await check_held_lock(bench, ratio)
+    checks.record(ratio=ratio, picked_pvt=picked, pvt=status.pvt, band=status.band)
+
+
+@case
 async def target_no_band_reaches(bench):
     checks, dut = bench.checks, bench.dut
     p = bench.parameters
-    pvt = min(range(4), key=lambda code: abs(p.ring_frequency_at(code, 8, p.vmid) - 700e6))
-    fastest = p.ring_frequency_at(pvt, 0, p.vmid)
-    step = fastest - p.ring_frequency_at(pvt, 1, p.vmid)
+
+    # two band steps past the fastest band of the next faster PVT code, which the retry takes
+    picked, _, _, _ = bench.expected_codes(14.8)
+    retry = min(picked + 1, 3)
+    fastest = p.ring_frequency_at(retry, 0, p.vmid)
+    step = fastest - p.ring_frequency_at(retry, 1, p.vmid)
     ratio = round((fastest + 2 * step) / p.reference_hz, 3)
 
     status, _ = await lock_up(bench, ratio=ratio)
     checks.check(status.state == FAIL and status.cal_fail, f"no cal_fail at ratio {ratio}: {status}")
     checks.check(not status.locked and not status.lock_fail and not status.feedback_fail, f"wrong flags: {status}")
-    checks.check(status.band == 0, f"band {status.band}, not the fast end of the bank")
+    checks.check(status.band == 0 and status.pvt == retry,
+                 f"band {status.band}, PVT code {status.pvt}, not band 0 of code {retry}")
+    codes = searched_codes(bench.cosim.controls)
+    checks.check([pvt for pvt, _ in codes].count(picked) > 1 and codes[-1][0] == retry,
+                 f"the bank was not searched at code {picked} and then {retry}: {codes}")
     attempts = [time for time, controls in bench.cosim.controls
                 if controls["enable"] and (controls["cp_en"] or not controls["force"])]
     checks.check(not attempts, "the pump was released after a failed search")
@@ -240,7 +363,7 @@ async def target_no_band_reaches(bench):
 @case
 async def feedback_stops_while_locked(bench):
     checks, dut = bench.checks, bench.dut
-    status, _ = await lock_up(bench)
+    status = await lock_manual(bench)
     checks.check(status.locked, f"not locked: {status}")
 
     bench.cosim.stall()
@@ -315,9 +438,13 @@ async def registers(bench):
 async def off_in_mid_transfer(bench):
     checks, dut = bench.checks, bench.dut
     crossing = dut.crossing
+
+    # manual codes reach release at once, and the relock below runs the search
+    pvt, band, _, _ = bench.expected_codes(14.8)
+    await bench.apb.write(MANUAL, (pvt << 8) | band)
     await bench.apb.write(STARTUP, SHORT_START)
-    await bench.apb.write(CONTROL, ENABLE)
-    checks.check(await bench.wait_state(RELEASE, LOCK_LIMIT), "release never reached")
+    await bench.apb.write(CONTROL, ENABLE | MANUAL_MODE)
+    checks.check(await bench.wait_state(RELEASE, 50e-6), "release never reached")
 
     # off while the release's configuration is on its way to fbclk
     busy = []
