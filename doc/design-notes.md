@@ -86,7 +86,7 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - The bench first took 597 CPU-seconds at ff, 300 of them in the control staircases of nine bands. The staircase source sat behind 1 kΩ, so the gates settled with about 1.6 ns and each point needed 4.5 ns. Behind 100 Ω they settle with about 1 ns, 3 ns a point is enough, and the bench takes 240 to 400 s a corner.
 - Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
-- Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff, so the fix is in the ring or the filter (for example switched varactor units that follow the bank) and is not made here.
+- Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
 - With the band, PVT and enable pins driven from logic on the disturbed supply, as on chip, pushing at 5 MHz rose to 0.051% per 1% at ss and -40 °C, over the 0.05 limit, and pushing at DC to 0.044 at ss and 105 °C (reg bench, schematic). With the pins on clean sources the same bench had read 0.008 to 0.026. The PVT legs' switch gates follow the supply, so the legs' drive moves with it. With only the PVT drivers on a clean rail, the ss -40 °C run read 0.024 at 5 MHz and 0.003 at DC. Not fixed yet: the legs' gates need a high level that does not follow the supply, for example drivers on VREG.
 - In three of ten mismatch samples at tt a kick of 100 µA for 0.6 ns did not start the ring from its operating point at any PVT code (pfdcp bench, first mismatch run). The stages sat with both outputs alike. A 1 mA kick starts them, as the reg bench had found. No bench starts the ring from a supply ramp yet, so it is open whether the chip can power up into that state.
 

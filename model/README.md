@@ -52,20 +52,20 @@ For every target from 640 to 760 MHz in 5 MHz steps, the band is the one whose f
 
 ## Results
 
-From `signoff sim` of the model bench, with the model fitted to the schematic at each corner.
+From `signoff sim` of the model bench, with the model fitted to the schematic at each corner, after the pump went to 11 units and the filter to 12.7 kΩ and 60 pF.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PVT code picked | 2 | 3 | 0 |
-| pump current up, down at 0.9 V (µA) | 244.9, 247.4 | 208.9, 211.0 | 289.6, 293.2 |
-| R, C1, C2 | 11.98 kΩ, 50.0 pF, 2.50 pF | 14.04 kΩ, 56.2 pF, 2.81 pF | 10.10 kΩ, 44.2 pF, 2.21 pF |
+| pump current up, down at 0.9 V (µA) | 224.5, 226.9 | 191.5, 193.6 | 265.5, 268.9 |
+| R, C1, C2 | 12.67 kΩ, 60.0 pF, 2.50 pF | 14.84 kΩ, 67.4 pF, 2.81 pF | 10.68 kΩ, 53.0 pF, 2.21 pF |
 | gate network | 657 fF behind 1.55 kΩ | 752 fF behind 1.73 kΩ | 578 fF behind 1.37 kΩ |
-| reset delay, divider delay (ps) | 205, 631 | 263, 839 | 168, 493 |
+| reset delay, divider delay (ps) | 205, 631 | 263, 839 | 169, 493 |
 | local Kvco over the grid (MHz/V) | -24.3 to -52.4 | -26.8 to -58.0 | -26.9 to -55.4 |
-| bandwidth (MHz) | 1.41 to 2.61 | 1.50 to 2.79 | 1.59 to 2.81 |
-| worst peaking (dB) | 1.91 | 1.55 | 2.20 |
-| spread, profile error (ppm) | 5009, 43 | 5017, 53 | 5003, 53 |
+| bandwidth (MHz) | 1.34 to 2.52 | 1.44 to 2.70 | 1.50 to 2.70 |
+| worst peaking (dB) | 1.59 | 1.31 | 1.83 |
+| spread, profile error (ppm) | 5013, 41 | 5021, 51 | 5006, 50 |
 | cold start through the logic | locked | locked | locked |
-| bench CPU time (s) | 319 | 241 | 393 |
+| bench CPU time (s) | 413 | 277 | 488 |
 
-At ff the highest bandwidth sits in band 5 at 0.84 V for a 735 MHz target (Kvco -54.5 MHz/V) and the worst peaking in band 11 at 1.26 V for a 650 MHz target (Kvco -27.3 MHz/V). Kvco moves about 2.1 times over the grid at every corner, and in the model no single pump current holds both rows at ff: 1.2 times the current brings the peaking to 1.98 dB but the bandwidth to 3.41 MHz.
+The lowest bandwidth sits at the bottom of the range, in band 14 at 1.26 V for a 650 MHz target at tt (Kvco -24.8 MHz/V), and the worst peaking at ff in band 11 at 1.26 V (Kvco -27.3 MHz/V). Kvco moves about 2.1 times over the grid at every corner. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff.
