@@ -92,7 +92,11 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 
 ## Logic
 
-These notes come from RTL runs in Icarus around the loop model with the plan's parameters, not from transistors.
+These notes come from RTL runs in Icarus around the loop model, with the plan's parameters or the model bench's tt fit as each note says, not from transistors.
 
 - A stopped `fbclk` during band search took 86 µs to report (logic bench, case feedback_stops_during_search, a development run before the fix). The window that the stop cut short still held a few hundred counts and passed as a real count, so only the next, empty window failed. The count window now flags `fbclk` as missing when its sampled count has not moved for 64 `refclk` cycles, and the same case reports in 2.1 µs.
 - The spread fit read a 4,000 ppm triangle as -4,019 ppm (unit test of the spread measurement). A triangle half a period on is the same curve turned over, so the least-squares fit can land on either. The depth is now taken from the fitted curve's top and bottom.
+- Lock detection kept lock on a loop slipping 0.18% with VCTRL at its rail (the logic bench's slow_slip_loses_lock case run through its harness on the earlier RTL, tt fit, build/work/logic2/old). Every window read 511 or 512, while the running sum of the window errors reached -9 in 12 windows. Lock now also ends when that sum leaves ±1 since lock was declared, and the same case loses lock 1.8 windows after the drift (build/work/logic2/run3).
+- A target of 615 MHz (ratio 12.293) ended in `cal_fail` at PVT code 2, band 15, although code 1 reaches it (same earlier-RTL run). Band search now searches the bank once more at the adjacent PVT code towards the target before it declares `cal_fail`, and the retry case locks at code 1.
+- The first retry case put its target halfway between two bands of the retry code, so the planted farther-band fault passed it (a copy of the tree with the fault patch, build/work/logic2/fault). The case now takes a band of the retry code as its target.
+- With the two new cases the bench took 203 s of CPU (build/work/logic2/run1), over its three-minute budget. The cases that are not about the search now reach their first lock with manual codes, and the bench took 148 s (build/work/logic2/run3).

@@ -32,7 +32,7 @@ Writing `enable` starts the bias and the regulator, and the sequencer waits a se
 Leaving the normal path:
 
 - After 16 windows in acquire without lock, the sequencer goes back to band search. The fourth acquire that fails ends in fail with `lock_fail`.
-- One bad window in lock clears lock, sets the sticky loss-of-lock bit and restarts band search.
+- One bad window in lock, or a slip of more than one `fbclk` edge since lock was declared, clears lock, sets the sticky loss-of-lock bit and restarts band search.
 - A ratio write in any state after start stops spread, clears the failure flags and restarts band search. A ratio write is also the way out of fail.
 - Clearing `enable` goes to off from any state.
 - Manual mode skips the search and takes the manual band and PVT codes, which are read when a search would start.
@@ -45,11 +45,21 @@ During the search the MASH is off and `p` holds the search ratio of 24, so `fbcl
 2. The bank is searched bit by bit for the highest code that is still faster than the target, because each bank unit adds capacitance and slows the ring.
 3. That code and the next (14 and 15 at the top of the bank) are counted once more, and the one nearer the target is kept.
 
-The target is the spread centre, the ratio less half of step times steps when spread is enabled, and the ratio itself otherwise. When the kept code is further from the target than half the difference between the pair, the target lies more than half a band step beyond the end of the bank. The search then stops in fail with `cal_fail`, and no lock is attempted. A search takes ten windows, about 0.62 ms.
+The target is the spread centre, the ratio less half of step times steps when spread is enabled, and the ratio itself otherwise. When the kept code is further from the target than half the difference between the pair, the target lies more than half a band step beyond the end of the bank. A PVT code picked near 700 MHz can leave a target near the ends of the range (640 or 760 MHz) just outside its bank while the next code would reach it. Steps 2 and 3 are therefore run once more at the adjacent PVT code towards the target, the next lower code for a target below the bank and the next higher for one above it, because each PVT leg makes the ring faster. Only when that second bank also misses, or when there is no adjacent code (code 0 below, code 3 above), does the search stop in fail with `cal_fail`, and no lock is attempted. The status then shows the codes of the last bank searched.
+
+A search takes ten windows (0.62 ms), or sixteen (0.98 ms) with the retry.
 
 ## Lock detection
 
 The lock detector compares `fbclk` with `refclk` over windows of 512 `refclk` cycles (10.24 µs). A window is good when it holds 511 to 513 `fbclk` cycles, because each locked `fbclk` edge sits within about 1.35 ns of its reference edge. A frequency error above 0.4% gives two counts.
+
+A window check alone passes a slow cycle slip. A loop whose VCTRL sits at a rail with 0.1% of frequency error left loses about half a count a window and reads 511 and 512 in turn. In lock the phase error stays under half a reference period, so the `fbclk` and `refclk` edge counts never differ by more than one. The sequencer therefore keeps a running sum of the window errors (count less 512) from the window that declared lock, and a sum outside ±1 is a loss of lock, handled as a bad window is. Spread does not disturb the sum, because the modulator moves single `fbclk` edges by about ±1.35 ns and the triangle moves the ring, not `fbclk`. The sum is cleared each time lock is declared.
+
+| check in lock | loss of lock when |
+|---|---|
+| window count | outside 511 to 513 |
+| running sum of count less 512 since lock | outside ±1 |
+| `fbclk` activity | no count for 64 `refclk` cycles |
 
 `fbclk` is counted in a 13-bit Gray counter on `fbclk`, which is sampled through two flops on `refclk`. A window's count is the difference of two samples, so no handshake is needed for it. When the sampled count has not moved for 64 `refclk` cycles (1.28 µs), `fbclk` is taken as stopped. This is a missing count:
 
@@ -85,7 +95,7 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 | [2:0] | state, as in the sequence table |
 | [3] | locked |
 | [4] | loss of lock, sticky, cleared by writing one (a new loss in the same cycle wins) |
-| [5] | `cal_fail`, no band reaches the target |
+| [5] | `cal_fail`, no band of the picked PVT code or the adjacent one reaches the target |
 | [6] | `lock_fail`, four searches without lock |
 | [7] | `feedback_fail`, `fbclk` missing |
 | [11:8] | band |
@@ -94,21 +104,25 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 
 ## Verification
 
-The logic bench (`benches/logic.py`) runs the Icarus reset test and then eleven cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
+The logic bench (`benches/logic.py`) runs the Icarus reset test and then thirteen cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a slow slip, a target that only the adjacent PVT code reaches, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. Cases that are not about the search (loss of lock, slip, stopped `fbclk`, the off) reach their first lock, or release for the off, with manual codes to save time, and each of them that relocks does so through a search. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
 
-The figures below come from one `signoff sim` of the logic bench at tt (run folder build/work/lead/logic1), with the RTL in Icarus around the loop model. The model's parameters are the model bench's fit at tt (`make loop-parameters`), so the codes and voltages are the model's estimate of the schematic, not transistor figures.
+The slip case drifts the ring over 60 µs in 100 steps until the locked band's frequency at VCTRL = 0 V is 0.12% short of the target, so VCTRL rails and the loop slips while every window still reads 511 or 512. It requires lock to end at the first window whose running sum leaves ±1, within eight windows of the end of the drift. The retry case takes as its target the band of the next lower PVT code nearest two band steps below the picked code's slowest band. The no-reach case puts its target two band steps above the fastest band of the next higher code.
+
+The figures below come from one `signoff sim` of the logic bench at tt (run folder build/work/logic2/run3), with the RTL in Icarus around the loop model. The model's parameters are the model bench's fit at tt (`make loop-parameters`), so the codes and voltages are the model's estimate of the schematic, not transistor figures.
 
 | case | figure |
 |---|---|
 | reset test, `fbclk` held at 0 and at 1 | no output bit unknown, and the stopped `fbclk` ends in fail with `feedback_fail` |
-| cold start at 14.8 | locked 2.01 ms after enable (1.31 ms of it the start-up wait), PVT code 2, band 8, VCTRL 0.88 V, held edges within 0.87 ns of the reference |
-| spread | 5,013 ppm deep, 53 ppm rms profile error |
+| cold start at 14.8 | locked 2.01 ms after enable (1.31 ms of it the start-up wait), PVT code 2, band 8, VCTRL 0.89 V, held edges within 0.87 ns of the reference |
+| spread | 5,017 ppm deep, 51 ppm rms profile error, lock kept over 17 windows with the running sum within ±1 |
 | ratio write while locked | band 8 to band 14, spread off during the search and back on after lock |
-| ring slowed by 7.2% (the locked band then 3% short at any VCTRL) | loss of lock flagged 10.5 µs after the drift, relock in band 5 |
-| ratio 19.055, beyond the fastest band | `cal_fail` at band 0, pump never enabled |
+| ring slowed by 7.2% (the locked band then 3% short at any VCTRL) | loss of lock flagged 7.3 µs after the drift, relock in band 5 |
+| slow slip, ring slowed by 4.4% (VCTRL 14 mV at the end of the drift) | ring 0.153% slow from the end of the drift to the loss, every lock window 511 to 513, loss of lock 1.8 windows after the drift, band search restarted |
+| ratio 12.171 (609 MHz), below PVT code 2's slowest band | bank searched at code 2, then at code 1, locked at code 1, band 9, held edges within 1.62 ns |
+| ratio 21.809 (1,090 MHz), beyond code 3's fastest band | `cal_fail` at code 3, band 0, after the retry, pump never enabled |
 | `fbclk` stops | fail reported 4.2 µs later while locked, 2.1 µs later during search |
 | off in mid-transfer | the off landed with the transfer two cycles in flight, and the loop relocked |
 | manual band far from the target | `lock_fail` after four attempts |
-| whole bench | 11 cases, no failed check, 130 s of CPU |
+| whole bench | 13 cases, no failed check, 148 s of CPU |
 
-The planted fault (band search keeping the farther neighbour) fails nine checks of the same bench. `make logic-synth` gives 4,803 generic cells with no latch.
+The planted fault (band search keeping the farther neighbour) fails five checks in five cases of the same bench, in a copy of the tree with the patch applied (build/work/logic2/fault2). `make logic-synth` gives 4,886 generic cells with no latch, and every flop has an asynchronous reset.
