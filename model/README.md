@@ -8,7 +8,7 @@ The model is an edge-by-edge time-domain loop. Between two events (a reference e
 - The ring frequency is read at the gate voltage from the table of its PVT code and band. The divider counts whole ring cycles, so a feedback edge comes a fixed divider delay after every p-th cycle, and a new ratio applies to the cycle that its feedback edge started.
 - The modulator is `model/mash.py` and the spread profile `model/spread.py`, both bit-exact with the RTL and clocked on the model's feedback edges.
 
-Not modelled: device noise (the total-jitter row needs the jitter bench's sources), supply pushing, and the start-up of VREF and the regulator. The sequencer's counted start-up wait (1 ms) is far longer than VREF's settling (about 100 µs in the bias block's notes), so the ring runs at its fitted frequencies from enable on.
+Not modelled: device noise (the total-jitter row needs the jitter bench's sources), supply pushing, and the start-up of VREF and the regulator. The sequencer's counted start-up wait (65,536 reference cycles, 1.31 ms) covers VREF's settling (up to 1.02 ms to within 0.5 mV, from the bias bench), and band search starts only after it, so the model's ring runs at its fitted frequencies from enable on.
 
 ## Interface
 
