@@ -83,3 +83,9 @@ def test_settled_vreg_without_samples_fails():
         settled_vreg(time, np.full_like(time, 1.2), 50e-9)
     with pytest.raises(SimulationError):
         settled_vreg(time, np.full_like(time, np.nan), 10e-9)
+
+
+def test_title_echo_is_not_an_error():
+    check_log("Circuit: * pfdcp charge against phase error\n")
+    with pytest.raises(SimulationError):
+        check_log("Error: phase error vector missing\n")

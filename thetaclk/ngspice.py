@@ -156,7 +156,8 @@ def check_log(log, name="deck"):
     for line in log.splitlines():
         if _TRANSIENT_OP.search(line):
             raise OperatingPointError(f"{name}: the operating point failed and ngspice fell back to a transient one")
-        if _SHIM_REVERSAL.match(line.strip()):
+        # ngspice echoes the deck's title line as "Circuit: * title"
+        if _SHIM_REVERSAL.match(line.strip()) or line.startswith("Circuit: *"):
             continue
         lowered = line.lower()
         if "failed" in lowered and ("meas" in lowered or "measure" in lowered):
