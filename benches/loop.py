@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -146,25 +147,26 @@ def fit_band(env, codes):
     return {"vctrl": controls, "frequency": frequencies, "divider_delay": delay}
 
 
-def standalone_parameters(codes, fit):
-    """Loop parameters for the model until the model bench's fits take over.
+def band_parameters(base, codes, fit):
+    """BASE with the picked band's curve and the divider's delay from this bench's own fit.
 
-    The picked band's curve and the divider's delay are this bench's own fit at the corner.
-    Pump, detector, filter and gate network keep the plan's figures.
+    The comparison with the model needs the ring as it runs inside the whole loop. The model
+    bench's ring deck ran 0.1 to 0.4% slower than the same band in the loop, which moved the
+    model's lock voltage by up to 60 mV at ss and its phase by 0.8 ns over the response.
     """
-    parameters = LoopParameters.plan()
+    parameters = LoopParameters.from_dict(asdict(base), "loop bench parameters")
     grid = np.asarray(parameters.ring_vctrl)
-    curve = np.interp(grid, fit["vctrl"], fit["frequency"])
-    low = (grid - fit["vctrl"][0]) * (fit["frequency"][1] - fit["frequency"][0]) / (fit["vctrl"][1] - fit["vctrl"][0])
-    high = (grid - fit["vctrl"][-1]) * (fit["frequency"][-1] - fit["frequency"][-2]) / (fit["vctrl"][-1] - fit["vctrl"][-2])
-    curve = np.where(grid < fit["vctrl"][0], fit["frequency"][0] + low, curve)
-    curve = np.where(grid > fit["vctrl"][-1], fit["frequency"][-1] + high, curve)
+    controls, frequencies = fit["vctrl"], fit["frequency"]
+    curve = np.interp(grid, controls, frequencies)
+    low = frequencies[0] + (grid - controls[0]) * (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+    high = frequencies[-1] + (grid - controls[-1]) * (frequencies[-1] - frequencies[-2]) / (controls[-1] - controls[-2])
+    curve = np.where(grid < controls[0], low, np.where(grid > controls[-1], high, curve))
     table = np.asarray(parameters.ring_frequency)
     table[codes["pvt"], codes["band"]] = np.maximum(curve, 1e6)
     parameters.ring_frequency = table.tolist()
-    parameters.picked_pvt = codes["pvt"]
     parameters.divider_delay = fit["divider_delay"]
-    parameters.source = "plan figures with the loop bench's own fit of the picked band and the divider delay"
+    parameters.source = f"{base.source}; band {codes['band']} at PVT code {codes['pvt']} and the divider delay " \
+                        "from the loop bench's own fit"
     parameters.check("loop bench parameters")
     return parameters
 
@@ -397,7 +399,9 @@ def main():
     started = cpu_seconds()
     env = ngspice.environment()
     codes = pick_codes(env)
-    parameters = standalone_parameters(codes, fit_band(env, codes))
+
+    # the plan's pump, detector and filter until the model bench's fits are joined here
+    parameters = band_parameters(LoopParameters.plan(), codes, fit_band(env, codes))
     rows = loop_rows(transistor_loop(env, parameters, codes))
     rows.append(("loop_cpu_s", cpu_seconds() - started))
     for name, value in rows:
