@@ -32,28 +32,28 @@ Every figure below is from the schematic (no layout is drawn yet) and comes from
 | ref_spur | at most -35 dBc | -85 dBc (tt), -92 dBc (ss) | pfdcp bench; no value at ff, where VREG leaves 0.8 to 1.6 V in the bench's oscillator run (pending) |
 | ref_spur_mismatch | at most -35 dBc | -70 to -92 dBc | pfdcp bench, ten fixed-seed samples at tt |
 | divider_counts | 0 cycles | 0 | div bench, tt, ss and ff at 1.1 GHz |
-| lock_typical | locked | locked | loop bench, tt, whole transistor loop, `signoff sim` at commit 86794a0 |
-| lock | locked | locked at tt, ss and ff | loop bench, whole transistor loop, same runs |
-| model_agreement | at most 20% | 10.3% (tt), 19.6% (ss), 5.4% (ff) | loop bench, same runs; the model has the plan's pump, detector and filter figures and the bench's own fit of the band until the model bench's fits take over |
-| power | at most 20 mW | 6.22 mW | loop bench, tt, 30 held cycles of the whole transistor loop, same run |
-| static_phase_error (stretch) | none | -131 ps (tt), -172 ps (ss), -95 ps (ff) | loop bench, held cycles of the whole transistor loop, same runs |
+| lock_typical | locked | locked | loop bench, tt, whole transistor loop, `signoff sim` at commit 4b1f060 |
+| lock | locked | locked at tt, ss and ff | loop bench, whole transistor loop, `signoff sim` at commits 4b1f060 (tt) and 56a2a79 (ss, ff), whose circuits and bench are the same |
+| model_agreement | at most 20% | 14.4% (tt), 24.7% (ss, missed), 3.3% (ff) | loop bench, same runs; the model has the plan's pump, detector and filter figures and the loop's own curve of the band until the model bench's fits are joined (pending) |
+| power | at most 20 mW | 6.18 mW | loop bench, tt, 30 held cycles of the whole transistor loop, same run |
+| static_phase_error (stretch) | none | -142 ps (tt), -170 ps (ss), -106 ps (ff) | loop bench, held cycles of the whole transistor loop, same runs |
 
-The loop bench runs the whole transistor loop in one transient at each corner, with every analog block on transistors through `analog/pll.spice`, the MASH RTL in d_cosim and the serializer loads. The bias and regulator start from their own operating point at the corner. The bench picks the PVT code and band as band search will, from staircases of the loop with its pump off, and fits that band. It presets the filter and the varactor gates 50 mV from the fitted lock voltage on the ring's slow side and puts the divider's first edge 4.5 ns after the first reference edge. The model sizes the settling part of the run. Then come 30 held cycles, a 2 ns reference phase step and 26 cycles of response, which the model repeats from the run's state three cycles before the step. Figures of `signoff sim` at commit 86794a0, schematic, each run beside one other loop run and other benches:
+The loop bench runs the whole transistor loop in one transient at each corner, with every analog block on transistors through `analog/pll.spice`, the MASH RTL in d_cosim and the serializer loads. The bias and regulator start from their own operating point at the corner. The bench picks the PVT code and band as band search will, from staircases of the loop with its pump off, and fits that band. It presets the filter and the varactor gates 50 mV from the fitted lock voltage on the ring's slow side and puts the divider's first edge 4.5 ns after the first reference edge. The model sizes the settling part of the run. Then come 30 held cycles, a 2 ns reference phase step and 26 cycles of response, which the model repeats from the run's state three cycles before the step. Figures of the same `signoff sim` runs, schematic, each beside one other loop run and other benches:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PVT code, band | 2, 8 | 3, 2 | 0, 5 |
-| fitted lock VCTRL, Kvco | 0.917 V, -43.6 MHz/V | 0.967 V, -48.3 MHz/V | 0.922 V, -49.1 MHz/V |
+| fitted lock VCTRL, Kvco | 0.917 V, -43.3 MHz/V | 0.966 V, -48.9 MHz/V | 0.931 V, -51.6 MHz/V |
 | VREF, VREG over the held cycles | 1.2095 V, 1.2092 V | 1.2079 V, 1.2073 V | 1.2053 V, 1.2052 V |
-| first phase error | 4.38 ns | 4.37 ns | 4.39 ns |
-| settling cycles run, settling time | 52, 120 ns | 46, 120 ns | 47, 100 ns |
-| largest held phase error | 1.29 ns | 1.33 ns | 1.28 ns |
-| VCTRL drift over the held cycles | 0.37 mV | 1.90 mV | 2.46 mV |
-| VCTRL at the pump output over the held cycles | 0.859 to 1.018 V | 0.937 to 1.051 V | 0.818 to 1.040 V |
-| divider cycles counted, miscounted | 107, 0 | 101, 0 | 102, 0 |
-| power from the 1.8 V supply | 6.22 mW | 5.38 mW | 6.63 mW |
-| model against transistors on the phase step | 10.3% | 19.6% | 5.4% |
-| CPU time of the whole bench | 932 s | 724 s | 1,137 s |
+| first phase error | 4.38 ns | 4.37 ns | 4.38 ns |
+| settling cycles run, settling time | 53, 120 ns | 45, 120 ns | 47, 120 ns |
+| largest held phase error | 1.30 ns | 1.30 ns | 1.28 ns |
+| VCTRL drift over the held cycles | 0.10 mV | 2.32 mV | 1.59 mV |
+| VCTRL at the pump output over the held cycles | 0.867 to 1.008 V | 0.940 to 1.045 V | 0.827 to 1.029 V |
+| divider cycles counted, miscounted | 108, 0 | 100, 0 | 102, 0 |
+| power from the supply | 6.18 mW | 5.35 mW | 6.59 mW |
+| model against transistors on the phase step | 14.4% | 24.7% | 3.3% |
+| CPU time of the whole bench | 1,190 s | 696 s | 1,056 s |
 
 The whole `.ci/run` on a clean clone with an empty HOME took 41 minutes (2,488 s), most of it the whole sign-off run, which ended SIGNOFF OPEN.
 

@@ -12,6 +12,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The loop decks also held VREF and VREG at 1.2 V by initial condition. VREF sits behind 5 MΩ and 20 pF (100 µs), so every transistor loop ran at 1.2 V rather than at its corner's own bias. Now only the ring nodes, the filter, the varactor gates and the detector are held, and the operating point reaches the bias and regulator of the corner by source stepping after gmin stepping fails. The loop bench read VREF at 1.2095 V at tt, 1.2053 V at ff and 1.1992 V at tt before the bias block's tail change (signoff sim of the loop bench, schematic).
 - Ten transistor cycles judged on their count and the sign of each pump step let a run drifting 250 ps a cycle read as locked, and the settling run started 3 ns from lock at the fitted lock voltage. The loop bench now runs the whole transistor loop from VCTRL 50 mV off the fitted lock voltage and the first divider edge 4.5 ns after the first reference edge, and judges 30 held cycles. The first pump pulse throws VCTRL from 0.97 V down to 0.35 V at tt and 0.32 V at ff, still inside the pump's 0.25 to 1.55 V.
 - The phase error is inside 2 ns within six cycles, but the filter zero's slow tail sets the run's length. The model needed 41 to 43 cycles at tt before 30 held cycles drift less than 2.5 mV, and the bench sizes its run from that prediction with 20% added. With VCTRL preset on the ring's slow side and the feedback late, the tails of the two errors partly cancel (70 cycles against 82 for the other side in the plan's loop).
+- The model, started from the transistor run's state three cycles before the reference step, walked 0.8 ns away from the transistor response at ss with the model bench's fitted ring (49% model error). That ring deck ran the picked band 0.4% slower than the same band inside the whole loop, so the model put the lock voltage at 0.908 V against the loop's 0.966 V. With the loop's own curve of the band over the model bench's fits the error is 17% at ss and 3% at ff (the loop bench's ss and ff runs, model bench fits of the same circuit). The loop bench therefore gives the model its own curve of the picked band.
 - The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
 
 ## Divider
@@ -48,7 +49,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 ## Loop run time
 
 - The whole transistor loop (about 560 MOSFETs, 3,230 equations) ran at about 0.8 s of CPU a nanosecond at typical with ngspice's default SPARSE solver. Its 70 reference cycles took 21 minutes alone on the machine and passed the bench's 30 minutes twice under `signoff` beside other benches, so the loop bench first used the specification's two-run form (a settling run with a digital oscillator and divider, and ten transistor cycles started in lock).
-- With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took 932 s of CPU at tt, 724 s at ss and 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other engineers' benches).
+- With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took 932 to 1,190 s of CPU at tt, 696 to 724 s at ss and 1,056 to 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other benches), so no corner needs the two-run form.
 - The two-run form's settling run stalled its time step at the edges of the analog `square` oscillator model (3e-23 s). ngspice's digital `d_osc` fed the divider image directly and ran 100 ns in 16 s.
 - The first ten-cycle run failed its count because the ring's first nanoseconds, started from a held phase, are irregular. Cycles are counted from the first reference edge.
 
