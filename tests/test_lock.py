@@ -33,9 +33,12 @@ def test_settled_run_is_locked_with_its_static_error():
 
 
 def test_held_error_over_limit_is_not_locked():
-    time, vctrl, reference, feedback = _run(0)
-    feedback[-5] += 2.5e-9
-    assert lock_figures(time, vctrl, reference, feedback)["locked"] == 0
+    for shift in (2.5e-9, -2.5e-9):
+        time, vctrl, reference, feedback = _run(0)
+        feedback[-5] += shift
+        figures = lock_figures(time, vctrl, reference, feedback)
+        assert figures["locked"] == 0
+        assert figures["phase_error_max_ps"] == pytest.approx(2500, abs=1)
 
 
 def test_drifting_vctrl_is_not_locked():
