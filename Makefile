@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending bias-mismatch loop-tt loop-corners loop-behavioural loop-parameters clean
+.PHONY: all test unit signoff pending bias-mismatch loop-tt loop-corners loop-parameters clean
 
 all: rtl
 
@@ -31,9 +31,6 @@ loop-tt: all
 
 loop-corners: all
 	signoff sim $(CONFIG) loop --corner tt,ss,ff -j 1 --out build/loop-corners
-
-loop-behavioural: all
-	$(PYTHON) benches/behavioural_loop.py
 
 # the logic bench's loop parameters, from the model bench's fits at tt
 LOOP_PARAMETERS_RUN := build/loop-parameters

@@ -1,9 +1,6 @@
-#!/usr/bin/env python3
 import math
-import os
 import subprocess
 import sys
-import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -12,7 +9,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.fit import pick_band, pick_pvt  # noqa: E402
 from model.loop import Loop, LoopParameters  # noqa: E402
 from model.mash import Mash, fraction_code  # noqa: E402
 from thetaclk import ngspice  # noqa: E402
@@ -27,10 +23,6 @@ PERIOD = 1 / REFERENCE_HZ
 INTEGER = 14
 FRACTION = 0.8
 RATIO = INTEGER + FRACTION
-PVT_TARGET = 700e6
-SPREAD_CENTRE = 738.15e6
-PICK_BAND = 8
-PICK_VCTRL = 0.9
 FIT_VCTRL = [0.5, 0.7, 0.9, 1.1, 1.3]
 
 # STAIRCASES
@@ -128,17 +120,6 @@ def check_supplies(time, vref, vreg, start, name):
     if settled.size == 0 or settled.min() < low or settled.max() > high:
         raise ngspice.SimulationError(f"{name}: VREF leaves {low} to {high} V")
     return float(settled.mean()), ngspice.settled_vreg(time, vreg, start)
-
-
-def pick_codes(env):
-    """PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre."""
-    pvt_frequencies, _, _ = run_steps(env, [(PICK_BAND, code, PICK_VCTRL) for code in range(4)], "pvt_pick")
-    pvt = pick_pvt(pvt_frequencies, PVT_TARGET)
-    band_frequencies, _, _ = run_steps(env, [(band, pvt, PICK_VCTRL) for band in range(16)], "band_pick")
-    band = pick_band(band_frequencies, SPREAD_CENTRE)
-    print(f"loop: PVT pick {np.round(pvt_frequencies / 1e6, 1)} MHz, band pick {np.round(band_frequencies / 1e6, 1)} MHz",
-          file=sys.stderr)
-    return {"band": band, "pvt": pvt}
 
 
 def fit_band(env, codes):
@@ -388,25 +369,3 @@ def loop_rows(figures):
              "vctrl_drift_mv", "count_errors", "cycles_counted", "initial_phase_error_ps", "power_mw", "vref_v",
              "vreg_v", "band", "pvt_code", "preset_v", "vctrl_lock_v", "kvco_mhz_per_v", "model_error_pct"]
     return [(name, figures[name]) for name in names]
-
-
-def cpu_seconds():
-    times = os.times()
-    return time.process_time() + times.children_user + times.children_system
-
-
-def main():
-    started = cpu_seconds()
-    env = ngspice.environment()
-    codes = pick_codes(env)
-
-    # the plan's pump, detector and filter until the model bench's fits are joined here
-    parameters = band_parameters(LoopParameters.plan(), codes, fit_band(env, codes))
-    rows = loop_rows(transistor_loop(env, parameters, codes))
-    rows.append(("loop_cpu_s", cpu_seconds() - started))
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main()

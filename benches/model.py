@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block fits at the corner, then the loop model's rows."""
+"""Block fits at the corner, then the loop model's rows (model) or the whole transistor loop (loop)."""
 
 import json
 import resource
@@ -11,12 +11,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
 from model import bandwidth, fit, runs  # noqa: E402
 from model.loop import BANDS, PVT_CODES  # noqa: E402
 from thetaclk import charge, ngspice, osc, spur  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
 from thetaclk.spread import spread_figures  # noqa: E402
+import loop as transistor  # noqa: E402
 
 # RING STAIRCASES
 RING_DECK = ROOT / "benches/model_ring.sp"
@@ -242,8 +244,13 @@ def cold_start(env, parameters_path):
     return record
 
 
-def fit_corner(env):
-    """Block fits at the corner of ENV; the loop parameters, saved beside the runs, and their figures."""
+def fit_corner(env, lock_bands_only=False):
+    """Block fits at the corner of ENV; the loop parameters, saved beside the runs, and their figures.
+
+    With LOCK_BANDS_ONLY the control curves are measured for the band nearest the spread centre
+    and its two neighbours only, which is all the transistor loop needs, since it fits its own
+    band inside the loop.
+    """
     filter_fit = filter_stage(env)
     log(f"filter: R {filter_fit['resistance'] / 1e3:.2f} kohm, C1 {filter_fit['c1'] * 1e12:.2f} pF, "
         f"C2 {filter_fit['c2'] * 1e12:.3f} pF")
@@ -260,6 +267,9 @@ def fit_corner(env):
         log(f"PVT code {code} at band {fit.PICK_BAND}, {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz")
     band_frequencies, vmid, delay = band_stage(env, pvt)
     serving = fit.serving_bands(band_frequencies)
+    if lock_bands_only:
+        centre = fit.pick_band(band_frequencies, SPREAD_CENTRE)
+        serving = [band for band in (centre - 1, centre, centre + 1) if 0 <= band < BANDS]
     for band, value in enumerate(band_frequencies):
         log(f"band {band:2d} at {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz" + (", curve" if band in serving else ""))
     curves, gate_capacitance, gate_resistance = curve_stage(env, pvt, serving)
@@ -316,9 +326,19 @@ def model_rows(env, parameters):
     ]
 
 
-# A second bench (the whole transistor loop and the comparison) can run the same fits as
-# another mode of this script.
-MODES = {"model": [model_rows]}
+def loop_rows(env, parameters):
+    """The whole transistor loop from the codes the logic's band search picks on the fitted model."""
+    start = cold_start(env, env["dir"] / "loop_parameters.json")
+    if start["locked"] != 1 or start.get("band") is None or start.get("pvt") is None:
+        raise ngspice.SimulationError(f"band search around the fitted model gave no lock to start from: {start}")
+    codes = {"band": int(start["band"]), "pvt": int(start["pvt"])}
+    log(f"band search through the logic on the fitted model: PVT code {codes['pvt']}, band {codes['band']}")
+    band_fit = transistor.fit_band(env, codes)
+    figures = transistor.transistor_loop(env, transistor.band_parameters(parameters, codes, band_fit), codes)
+    return transistor.loop_rows(figures)
+
+
+MODES = {"model": model_rows, "loop": loop_rows}
 
 
 def main(mode):
@@ -326,9 +346,8 @@ def main(mode):
         raise ValueError(f"no mode {mode!r}; modes are {', '.join(MODES)}")
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    parameters, results = fit_corner(env)
-    for stage in MODES[mode]:
-        results += stage(env, parameters)
+    parameters, results = fit_corner(env, lock_bands_only=mode == "loop")
+    results += MODES[mode](env, parameters)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     results.append((f"{mode}_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage)))
