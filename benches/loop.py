@@ -38,7 +38,10 @@ PHASE_STEP = 2e-9         # reference delay
 RESPONSE_CYCLES = 25
 MODEL_LEAD_CYCLES = 3     # model starts this many cycles before the step
 SETTLE_MARGIN = 1.2
-SETTLE_LEAST, SETTLE_MOST = 20, 90
+# The transistor loop's filter zero leaves a slow tail that the model, started 50 mV from a
+# lock point it knows exactly, underrates: at ss a run of 20 settling cycles still drifted
+# 7.1 mV over the held cycles. 45 cycles is about one zero time constant.
+SETTLE_LEAST, SETTLE_MOST = 45, 90
 FIRST_EDGE_STOP = 30e-9
 RESET_RELEASE = 5.1e-9    # the modulator's reset in loop_closed.sp
 MASH_RESET_RATIO = INTEGER
