@@ -13,7 +13,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - Ten transistor cycles judged on their count and the sign of each pump step let a run drifting 250 ps a cycle read as locked, and the settling run started 3 ns from lock at the fitted lock voltage. The loop bench now runs the whole transistor loop from VCTRL 50 mV off the fitted lock voltage and the first divider edge 4.5 ns after the first reference edge, and judges 30 held cycles. The first pump pulse throws VCTRL from 0.97 V down to 0.35 V at tt and 0.32 V at ff, still inside the pump's 0.25 to 1.55 V.
 - The phase error is inside 2 ns within six cycles, but the filter zero's slow tail sets the run's length. The model needed 41 to 43 cycles at tt before 30 held cycles drift less than 2.5 mV, and the bench sizes its run from that prediction with 20% added. With VCTRL preset on the ring's slow side and the feedback late, the tails of the two errors partly cancel (70 cycles against 82 for the other side in the plan's loop).
 - The model, started from the transistor run's state three cycles before the reference step, walked 0.8 ns away from the transistor response at ss with the model bench's fitted ring (49% model error). That ring deck ran the picked band 0.4% slower than the same band inside the whole loop, so the model put the lock voltage at 0.908 V against the loop's 0.966 V. With the loop's own curve of the band over the model bench's fits the error is 17% at ss and 3% at ff (the loop bench's ss and ff runs, model bench fits of the same circuit). The loop bench therefore gives the model its own curve of the picked band.
-- The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. Deck titles avoid the word.
+- The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. The log check now passes ngspice's echo of the title line.
+- With the model bench's fitted pump and filter, the model predicted the loop settled after 13 cycles at ss, and the bench ran the floor of 20. The transistor loop then drifted 7.1 mV over its 30 held cycles and read unlocked, with the filter's zero node still rising about 0.2 mV a cycle (signoff sim of the loop bench at ss, build/work/lead/loop_ss). The transistor loop's true lock voltage sat about 20 mV above the fitted 0.966 V, and the tail of the zero (about one microsecond with R of 14.8 kΩ and C1 of 67 pF at ss) is longer than the model shows for that start. The floor is now 45 cycles, about one zero time constant.
 
 ## Divider
 
