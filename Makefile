@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending bias-mismatch loop-tt loop-corners loop-parameters clean
+.PHONY: all test unit signoff pending bias-mismatch ring-start loop-tt loop-corners loop-parameters clean
 
 all: rtl
 
@@ -20,6 +20,12 @@ pending:
 # VREF's sigma and the pump bias spread over 100 fixed-seed samples at tt, twice the sign-off run's
 bias-mismatch:
 	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 2 --out build/bias-mismatch
+
+# ring start-up at every corner and temperature end, then 20 fixed-seed samples at tt
+RING_START_RUN := build/ring-start
+ring-start:
+	signoff sim $(CONFIG) ring_start --corner tt,ss,ff --at temp=-40,105 -j 2 --out $(RING_START_RUN)/corners
+	signoff sim $(CONFIG) ring_start --corner tt --samples 20 -j 2 --out $(RING_START_RUN)/mismatch
 
 test: unit
 	@$(MAKE) --no-print-directory pending

@@ -1,11 +1,14 @@
 .subckt ring vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b p0 n0 p1 n1 p2 n2 p3 n3 vreg vss
 
+* PVT CODE ON VREG
+xcode pvt1 pvt0 pvt1b pvt0b pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss pvt_driver
+
 * STAGES
 * the first stage takes the last outputs crossed, which makes the one inversion of the loop
-X0 n3 p3 p0 n0 vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b vreg vss ring_stage
-X1 p0 n0 p1 n1 vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b vreg vss ring_stage
-X2 p1 n1 p2 n2 vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b vreg vss ring_stage
-X3 p2 n2 p3 n3 vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b vreg vss ring_stage
+X0 n3 p3 p0 n0 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X1 p0 n0 p1 n1 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X2 p1 n1 p2 n2 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X3 p2 n2 p3 n3 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
 
 * WIRE LOADS
 C0 p0 vss 4f $ wire load estimate
@@ -17,4 +20,8 @@ C5 n2 vss 4f $ wire load estimate
 C6 p3 vss 4f $ wire load estimate
 C7 n3 vss 4f $ wire load estimate
 C8 vctrl vss 10f $ wire load estimate, control net to all 16 feed resistors
+C9 pvt1_reg vss 5f $ wire load estimate, code nets to all four stages
+C10 pvt0_reg vss 5f $ wire load estimate
+C11 pvt1b_reg vss 5f $ wire load estimate
+C12 pvt0b_reg vss 5f $ wire load estimate
 .ends ring

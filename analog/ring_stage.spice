@@ -4,17 +4,19 @@
 * drivers
 Xmp_p outp inn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ lvt at its 0.35 um minimum, a regular pfet is far too slow at 1.2 V
 Xmn_p outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ minimum L, at 0.3 um the loaded ring stays below 740 MHz
-Xlp_p outp outn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ latch at 3/8 of the driver
-Xln_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Xlp_p outp outn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* The latch nfet is nearly as wide as the driver nfet. At 3/8 of it the ring could hold a
+* static state with both outputs of each stage alike, high and low in turn along the ring.
+Xln_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * PVT legs
 Xpe0_p tp0_p pvt0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ switch twice the signal device
 Xps0_p outp inn tp0_p vreg sky130_fd_pr__pfet_01v8_lvt w=3.74 l=0.35 ad=1.0846 as=1.0846 pd=8.06 ps=8.06 $ a third of the driver a unit, 14 to 22% a code
 Xns0_p outp inn tn0_p vss sky130_fd_pr__nfet_01v8_lvt w=1.86 l=0.15 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
-Xne0_p tn0_p pvt0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 1.8 V gate
+Xne0_p tn0_p pvt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gate at VREG from the code driver, about 210 to 420 ohm on over the corners
 Xpe1_p tp1_p pvt1b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 Xps1_p outp inn tp1_p vreg sky130_fd_pr__pfet_01v8_lvt w=7.48 l=0.35 ad=2.1692 as=2.1692 pd=15.54 ps=15.54
 Xns1_p outp inn tn1_p vss sky130_fd_pr__nfet_01v8_lvt w=3.72 l=0.15 ad=1.0788 as=1.0788 pd=8.02 ps=8.02
-Xne1_p tn1_p pvt1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+Xne1_p tn1_p pvt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * varactors
 Xcc1_p outp g1_p sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 26.6 fF, a little above the inverted varactor
 Xmv1_p vb1 g1_p vb1 vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.6 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ long L keeps the overlap share of C small
@@ -59,24 +61,22 @@ Xcb34_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb35_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb36_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb37_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* trim
-Xcf_p outp vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 17 fF, sets 720 MHz at PVT code 2, band 8
 
 * NEGATIVE HALF, sized as the positive half
 * drivers
 Xmp_n outn inp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 Xmn_n outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 Xlp_n outn outp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
-Xln_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+Xln_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * PVT legs
 Xpe0_n tp0_n pvt0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
 Xps0_n outn inp tp0_n vreg sky130_fd_pr__pfet_01v8_lvt w=3.74 l=0.35 ad=1.0846 as=1.0846 pd=8.06 ps=8.06
 Xns0_n outn inp tn0_n vss sky130_fd_pr__nfet_01v8_lvt w=1.86 l=0.15 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
-Xne0_n tn0_n pvt0 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+Xne0_n tn0_n pvt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Xpe1_n tp1_n pvt1b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
 Xps1_n outn inp tp1_n vreg sky130_fd_pr__pfet_01v8_lvt w=7.48 l=0.35 ad=2.1692 as=2.1692 pd=15.54 ps=15.54
 Xns1_n outn inp tn1_n vss sky130_fd_pr__nfet_01v8_lvt w=3.72 l=0.15 ad=1.0788 as=1.0788 pd=8.02 ps=8.02
-Xne1_n tn1_n pvt1 vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+Xne1_n tn1_n pvt1 vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * varactors
 Xcc1_n outn g1_n sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 Xmv1_n vb1 g1_n vb1 vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.6 ad=0.493 as=0.493 pd=3.98 ps=3.98
@@ -119,6 +119,4 @@ Xcb34_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb35_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb36_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb37_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* trim
-Xcf_n outn vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 .ends ring_stage
