@@ -14,7 +14,7 @@ from thetaclk.ring_start import oscillation_start  # noqa: E402
 DECK = ROOT / "benches" / "ring_start.sp"
 
 STEP_AT = 2e-9
-STEP_STOP = 40e-9
+STEP_STOP = 80e-9  # the regulator sags at the step and recovers within about 35 ns
 HELD_STOP = 60e-9  # a sample with VREF near 1 V sags VREG at release and needs about 45 ns
 THRESHOLD = 0.25  # of VREG, on each differential output
 HIGH, LOW = 1.1, 0.0
