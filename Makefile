@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 
-.PHONY: all test unit signoff pending bias-mismatch ring-start loop-tt loop-corners loop-parameters clean
+.PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ pending:
 # VREF's sigma and the pump bias spread over 100 fixed-seed samples at tt, twice the sign-off run's
 bias-mismatch:
 	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 2 --out build/bias-mismatch
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results go into the README
+crossings: all
+	signoff sim benches/crossings.toml bias reg pfdcp div -j 2 --out build/crossings
 
 # ring start-up at every corner and temperature end, then 20 fixed-seed samples at tt
 RING_START_RUN := build/ring-start
