@@ -24,14 +24,14 @@ xmpbc vbpc vbpc rxp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd
 xrxp vdd rxp vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * SINK
-xmns xn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=11 $ 11 units, 220 uA, which centres the bandwidth on the measured Kvco
+xmns xn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ 10 units, 200 uA, which centres the bandwidth on the measured Kvco
 xmnc sn gcn xn vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so it stays saturated through a pulse near 0.4 V
 xmnsu vctrl up sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 mV at 0.25 V, hot
 xmnsd dum upb sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SOURCE
 * the units run in triode at 0.075 V, so the amplifier must hold yp on yr within a few mV
-xmps yp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=11 $ 11 units, 220 uA
+xmps yp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 10 units, 200 uA
 xmpc sp gcp yp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ triode at 1.55 V and 1.71 V supply
 xmpsd vctrl dnb sp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 25 mV at 1.55 V, hot
 xmpsx dum dn sp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
