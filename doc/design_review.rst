@@ -73,3 +73,141 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - Bandwidth and peaking were checked at one lock point, while the flatness limit allows half the design gain elsewhere in the window (1.0 MHz and 2.2 dB at 0.55 V).
      - The model bench will report the worst bandwidth and peaking over lock points from 0.54 to 1.26 V and targets from 640 to 760 MHz, with the local Kvco of the osc bench.
      - Not covered yet: the rule stands in the pending list with the model rows.
+
+.. list-table:: Review of the first loop
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The bias main core had a second stable state. Its amplifier tail was copied from its own output, so a low output raised the tail current, the input pair fell into triode and the output stayed low (about 2 mA of pump current in one mismatch sample at tt). The reference core had the same tail, and decks with this core failed their operating point, which is how the loop at ff failed.
+     - high
+     - The main core's tail takes about 2.5 µA from a res_high_po on the enable-switched supply, and the reference core's tail is a copy of the main core's current, so no tail depends on its own core. Matched devices are repeated instances instead of ``m=``, and the nodesets are gone.
+     - bias bench: rows bias_startup (1 and 10 µs supply ramps, enable with the supply and 2 µs after it, at tt, ss and ff, both temperatures and both supply ends, which holds both crossings) and bias_state_mismatch (50 fixed-seed samples at tt). Every loop, pfdcp, reg and osc run fails on a transient operating point.
+   * - 13
+     - VREF moved far too much under mismatch (a sigma near 0.15 V over 100 samples at tt), because the reference core gains its amplifier offset by Rh/R1, about 9.7. The ring's supply gain near 1 GHz/V makes that more than a PVT step.
+     - high
+     - Measured with the devices drawn as they will be: VREF's sigma is 91 mV (7.5%) and ibias_cp's 7.7% over 100 samples at tt, mostly from the reference core's branch mirrors. A reference with a sigma of at most 1% is the next change to the bias block, with a row of its own.
+     - ``make bias-mismatch`` (100 samples at tt). Open, in the pending list.
+   * - 14
+     - The loop benches held VREF and VREG at 1.2 V by initial condition behind a 100 µs filter, so no transistor run was at its corner's own bias, and the settling run's gate network was typical at every corner.
+     - high
+     - Every run starts from the bias and regulator operating point solved at its own corner. The whole transistor loop replaces the settling run. VREF settles within 0.5 mV 0.60 ms (ff) to 1.02 ms (ss, 105 °C) after enable, so the sequencer waits 65,536 reference cycles (1.31 ms).
+     - loop bench (prints VREF and VREG over the held cycles), bias bench (``vref_settle_us``), logic bench (cold start through the wait).
+   * - 15
+     - The loop bench proved less than its row. The ten transistor cycles were judged on count and pump sign only (a run drifting 250 ps a cycle out to 2.8 ns read locked), the settling run started 3 ns from lock at the fitted lock voltage, and the sign of Kvco was assumed.
+     - high
+     - The whole transistor loop at every corner, preset 50 mV from the fitted lock voltage and over 4 ns from lock, with every held cycle within ±2 ns, drift under 5 mV, every divider cycle counted, and the Kvco sign and lock voltage from the fit of the band.
+     - loop bench (rows lock_typical, lock), tests of the lock figures with a drifting run that must fail. Acquisition from VMID through band search is the model bench's cold start through the logic (row cold_start).
+   * - 16
+     - The reference spur was measured in integer-N balance only (-85 dBc at tt). With the modulator on, the held phase errors reach ±1.33 ns and the ripple at each reference edge is about Icp·E[e²]/(2·C2), near 2 mV or -60 dBc by estimate.
+     - medium
+     - The pfdcp bench also runs the modulator's feedback edge sequence at 14.8 and at the spread centre, with the Kvco of the lock band at its lock voltage, and judges the worse spur.
+     - pfdcp bench, rows ref_spur and ref_spur_mismatch (the fractional spur decides at every corner).
+   * - 17
+     - Nothing measured the detector and pump's charge against phase error near zero, while the modulator moves the feedback edge by ±1.3 ns. Only ±0.3 and ±1.5 ns pulses were measured, and +0.3 ns gave -79.9 fC against 67.3 fC for -0.3 ns at tt.
+     - medium
+     - The charge curve from -1.5 to +1.5 ns, with fine steps near zero, at the lock voltage and at 0.5 and 1.3 V. The two sides overlap by about 15 ps, so there is no dead zone. The model takes the curve.
+     - pfdcp bench (dead zone, gain and offset at each corner and in the mismatch samples), model bench.
+   * - 18
+     - Bench fidelity. pfdcp had no check for the transient operating point fallback and accepted VREG from 0.8 to 1.6 V. The reg bench drove the code pins from clean sources, and the div bench clocked the chain from a small inverter with 5 fF instead of outbuf with its 150 fF.
+     - medium
+     - One operating-point check in the shared ngspice runner, one VREG window of 0.9 to 1.5 V (from the present reference's spread, to narrow with the new reference), code pins from logic drivers on the disturbed supply in the reg bench, and the divider clocked through outbuf beside the serializer load.
+     - The benches themselves. The truer reg bench found pushing at 5 MHz over its limit at ss and -40 °C (finding 30).
+   * - 19
+     - CI cost. The clean-clone run took 29 min 53 s and 149 CPU-minutes, 84 of them in the six osc runs, and the rest of the specification would about double it.
+     - medium
+     - Each bench prints its CPU time, and the README records them with the CI run's wall time and CPU-minutes. The osc bench is rebuilt when the stage is drawn.
+     - README, from the clean-clone CI run.
+   * - 20
+     - The pending list kept four oscillator rows that the clean-clone run met, and the README showed the integer-N spur as the loop's.
+     - low
+     - The pending list holds only what fails, and each figure in the README names its run.
+     - ``signoff run`` (a pending row under which nothing fails is an error).
+   * - 21
+     - Kvco halves across the bank (-58.7 to -28.8 MHz/V at ff and -40 °C), about 1.4 times over the bands that serve 640 to 760 MHz, which one pump current must absorb.
+     - medium
+     - The model bench judges bandwidth and peaking over every target and lock point. With the first pump and filter, ff read 2.81 MHz and 2.20 dB. Eleven pump units (220 µA), R of 12.7 kΩ and C1 of 60 pF centred both rows on the measured Kvco; after the ring's changes of finding 30 the ladder was retapped and the pump and filter moved again (finding 31). Switched varactor units that follow the bank stay the next step if the ring's Kvco spreads further.
+     - model bench (rows bandwidth and peaking), osc bench (``kvco_ratio``, 1.61 at ff and -40 °C).
+   * - 22
+     - Band search counts whatever the ring gives, and at ff and -40 °C the PVT pick's code 3 ran at 1,137 MHz, above the div bench's 1.1 GHz. A divider that miscounts there reads as a slow ring and sends the search the wrong way.
+     - medium
+     - The div bench also counts every ratio at 1.25 GHz at ff, above the fastest band-search clock measured there (1,157 MHz at -40 °C). At tt and ss the fastest is 894 and 845 MHz, under the 1.1 GHz run.
+     - div bench (row divider_counts).
+
+Review of the project's plan
+----------------------------
+
+The project's own plan (the architecture note in this folder), with the new bias tails, the logic as built and the benches, was read by a reviewer with no part in it, given only the specification and that plan. The faults it could show continue the numbering.
+
+.. list-table:: Review of the project's plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Run time. By the reviewer's estimate the whole transistor loop at 10 ps steps needs about an hour a corner, the osc grid 1.8 h and the bias rows 47 minutes of model loading, all past the 30-minute aim.
+     - high
+     - Measured instead of estimated: the whole transistor loop runs in one transient at 50 steps a ring cycle in 12 to 19 CPU-minutes a corner, the osc bench sweeps each temperature in one transient, and a bias run takes 6 to 11 s. No corner needs the two-run form.
+     - CPU time of every bench in the README, from the clean-clone CI run.
+   * - 24
+     - VREF's mismatch uses up the PVT range. With a sigma of 7.5%, VREG spans 0.94 to 1.48 V at ±3 sigma, which the four PVT codes can't absorb on top of process and temperature, and the high end leaves too little headroom for the follower at 1.71 V.
+     - high
+     - The reference with a sigma of at most 1% comes before the PVT legs are sized again and the stage is drawn.
+     - Open, in the pending list with finding 13.
+   * - 25
+     - The PVT pick aims at 700 MHz while the window of band 8 that covers both ends is centred near 681 MHz, so with large PVT steps a 640 MHz target can fall just outside the picked code's bank and end in ``cal_fail``.
+     - medium
+     - Before declaring ``cal_fail``, band search retries the bank once at the next PVT code towards the target. The measured cover at the picked code reaches past both ends of 640 to 760 MHz at every corner and temperature.
+     - logic bench (case ``pvt_retry_reaches_target``, and the no-reach case still ends in ``cal_fail``), osc bench (rows range_low, range_high).
+   * - 26
+     - The flatness row does not secure the bandwidth row. A local Kvco of 0.6 of its band's mean, which the flatness limit allows, gives 1.0 MHz and 2.34 dB.
+     - medium
+     - The model bench judges the measured local Kvco at every target and lock point, and the filter was re-centred on it (finding 21). A ring target on local Kvco over the lock window comes with the ring's next step.
+     - model bench (rows bandwidth and peaking).
+   * - 27
+     - A loop whose VCTRL rails with a 0.1% frequency error gains half a count a window and reads 512 and 513 in turn, so the ±1 window test keeps reporting lock on a slipping clock.
+     - medium
+     - In lock the running sum of the signed window errors must stay within ±1, because the feedback and reference edge counts can differ by at most one edge. A sum outside it is a loss of lock. The hold range after a calibration (the drift item of the budget) is not measured yet.
+     - logic bench (case ``slow_slip_loses_lock``: lost 1.8 windows after a 0.15% slip, while the spread case keeps lock). The hold range is open.
+   * - 28
+     - The control-voltage budget is worked at 740 MHz only. At 640 MHz the lock point spans about 0.53 to 1.27 V, past the 0.54 to 1.26 V grid of the bandwidth row.
+     - low
+     - Not taken yet. On the tt fit with the re-centred filter, a grid of 0.52 to 1.28 V reads a lowest bandwidth of 1.28 MHz (at band 14, the low-Kvco end), under the 1.3 MHz limit, so the wider grid waits for the ring's Kvco work.
+     - Open. The model bench's grid stays 0.54 to 1.26 V.
+
+Cases found by the benches
+--------------------------
+
+.. list-table:: Cases found while building the benches of the first loop's review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At ss the pump's down current falls 10% from 0.9 V to 1.55 V (211 to 190 µA) and to 17 µA at 1.7 V, against the plan's 5% up to 1.55 V at the slow corner.
+     - medium
+     - Open. The lock window with the modulator's kicks ends near 1.39 V, and the model takes the measured currents at every control voltage.
+     - model bench fits (pump currents against VCTRL at each corner).
+   * - 30
+     - Once the reg bench drove the band, PVT and enable pins from logic on the disturbed supply, pushing at 5 MHz read 0.051% per % at ss and -40 °C, over its limit: the PVT legs' switch gates followed the supply. The ring also held a static state, with each stage's latch holding it against its driver, in 3 of 10 mismatch samples.
+     - high
+     - A code driver inside the ring drives the PVT switch gates from VREG, the latch nfet is 5 µm wide so no static state holds down to about 1.05 V of VREG, and the trim capacitor is dropped. The band switches stay on the supply, where their on-resistance barely moves the frequency.
+     - reg bench (rows pushing_5mhz and pushing_dc), ring_start bench (``make ring-start``: supply step, operating point and release from both static states at three corners and two temperatures; outside CI, as no row of the specification uses it).
+   * - 31
+     - Once the trim capacitor was dropped (finding 30), the clean-clone CI run read the bandwidth from 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff. Within a band Kvco was bell-shaped, peaking near 0.8 V of control and falling to half at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, and the filter was centred on the old ring.
+     - high
+     - The ladder's taps move to 2/16 and 9/16 of VREG, so the two groups turn on about 0.53 V apart and Kvco stays within about 1.4 times over 0.54 to 1.26 V in a band. The pump goes to ten units (200 µA) and the filter to 12.9 kΩ and 75 pF, centring both rows on the new Kvco: 1.38 to 2.34 MHz and 1.24 dB at tt, 1.51 to 2.55 MHz and 1.49 dB at ff on the way (12.4 kΩ), from the model bench fitted to the schematic.
+     - model bench (rows bandwidth and peaking at every corner), fault pump_mirror_half (half the pump current must read the bandwidth low).

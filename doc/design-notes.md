@@ -78,6 +78,27 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With 100 kΩ feeds each control step took about 15 ns to settle and the bench 900 s. The feeds are 25 kΩ, which puts the gate network's pole near 140 MHz, still far above the loop.
 - The PVT pick window of 2.2 ns held less than a cycle at 390 MHz. The pick has its own 6 ns window.
 - An AC deck for the gate capacitance pulled VREG to 0.5 to 0.9 V, because the regulator can't feed a ring parked at mid-rail. The capacitance is now read from the charge VCTRL delivers on each step of the running ring.
+- With the band, PVT and enable pins driven from logic on the disturbed supply, as on chip, pushing at 5 MHz rose to 0.051% per 1% at ss and -40 °C, over the 0.05 limit, and pushing at DC to 0.044 at ss and 105 °C (reg bench, schematic). With the pins on clean sources the same bench had read 0.008 to 0.026. The nfet switches of the PVT legs had their gates at the supply, so the legs' drive followed it, and with only the PVT drivers on a clean rail the ss -40 °C run read 0.024 at 5 MHz and 0.003 at DC. The switch gates now come from a code driver on VREG inside the ring (`pvt_driver`, one inverter a gate net, fed from the opposite logic pin), and the nfet switches are lvt at 4.5 and 9 µm, which keeps their on-resistance with a 1.2 V gate. The reg bench then read 0.0067 to 0.022 at 5 MHz and 0.00002 to 0.010 at DC over its six runs, worst at ss -40 °C and ff -40 °C (run build/work/ring/fix1_reg, schematic, with the latch change below).
+- The band switches also have their gates at the supply. A copy of the reg deck with only the band drivers on a clean rail read 0.026 at 5 MHz and 0.008 at DC at ss -40 °C, and 0.014 and 0.010 at ss 105 °C (run build/work/ring/fix1_regclean), against 0.022 and 0.00002, and 0.012 and 0.003 with all drivers on the supply. The band switches move pushing by at most 0.008% per 1%, against the sign of the rest, so they stay on the logic supply.
+- In three of ten mismatch samples at tt a kick of 100 µA for 0.6 ns did not start the ring from its operating point (pfdcp bench, first mismatch run). The single-ended paths of the four stages form one loop of eight inverters, which can latch with both outputs of each stage alike, high and low in turn along the ring. The high pairs were held by the driver pfets and the PVT legs' pfets against a latch nfet of 3/8 of the driver nfet. Put into either state by initial conditions and released, the ring stayed there at tt, ss -40 °C and ff -40 °C at PVT codes 0 and 3, and its operating point landed there in 6 of 10 samples at tt (hand runs, and the first ring_start run build/work/ring/base_mc, schematic).
+- Attempts, each released from both states in hand runs (schematic), with the ring at tt, band 8 and 0.9 V against 509 MHz at code 0 and 847 MHz at code 3 before:
+
+  | change | static state | code 0, code 3 |
+  |---|---|---|
+  | latch nfet 3 µm | held at code 3 | 487, 820 MHz |
+  | latch nfet 3.5 µm | held at code 3 | 475, 805 MHz |
+  | latch nfet 4.2 µm | none held at tt | 459, 785 MHz |
+  | series nfet pair from each output, gates on both outputs, 2.8 and 5.6 µm | held at code 3 | 453 to 480, 756 to 799 MHz |
+  | latch units on the PVT legs' switched nodes, in step with the legs | none held | 416, 698 MHz |
+  | latch nfet 4.2 µm, no trim capacitor | held at ff 105 °C code 3, and at tt code 3 with VREG at 1.3 V | 504, 859 MHz |
+  | latch nfet 5 µm, no trim capacitor (kept) | none held | 486, 835 MHz |
+
+  The kept change held no state at tt, ss and ff at -40 and 105 °C, codes 0 to 3, with VREG at 1.1 and 1.3 V (80 runs, VREG set by an ideal reference at the regulator's input). The ring runs 0 to 6% slower than before over the corners, and the PVT pick keeps its code at every reg and osc run.
+- Below about 1.05 V of VREG at tt, a second static state appears in which each stage's latch holds it against its driver pfet, with both outputs apart. Every latch width tried holds it at 0.95 V, the first 2.1 µm included. VREF's spread under mismatch reaches that range (0.98 V in one of 20 samples).
+- An ngspice transient has silent devices, so a ring at a symmetric unstable point stays there until rounding moves it (over 100 ns at tt). The ring_start deck adds 0.02 fC every 2 ns into stage 0, about the kT/C noise of a ring node, in place of device noise.
+- After the regulator's enable, VREG reaches about 0.67 V within 30 ns and then climbs about 0.17 V/µs at tt, because the regulator's cascode gate, which xms pulls to about 0.41 V while it is disabled, recharges through its RC. The ring runs near 50 MHz there at tt, and at -40 °C VREG held at 0.56 V for 150 ns with the ring not yet started (hand runs). The ring_start bench therefore steps the ring's supply from the running regulator through a bench header, where the unloaded regulator sits at 1.46 to 1.6 V and sags to about 0.68 V at the step before it recovers.
+- The osc rows with both changes: range 525 to 597 MHz up to 817 to 915 MHz, overlap at least 0.431, flatness at most 0.218 over the six runs (runs build/work/ring/fix1_osc_ssff and build/work/ring/fix1_osc_tt, schematic).
+- With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
 
 ## Model
 
@@ -89,8 +110,7 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 - Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
-- With the band, PVT and enable pins driven from logic on the disturbed supply, as on chip, pushing at 5 MHz rose to 0.051% per 1% at ss and -40 °C, over the 0.05 limit, and pushing at DC to 0.044 at ss and 105 °C (reg bench, schematic). With the pins on clean sources the same bench had read 0.008 to 0.026. The PVT legs' switch gates follow the supply, so the legs' drive moves with it. With only the PVT drivers on a clean rail, the ss -40 °C run read 0.024 at 5 MHz and 0.003 at DC. Not fixed yet: the legs' gates need a high level that does not follow the supply, for example drivers on VREG.
-- In three of ten mismatch samples at tt a kick of 100 µA for 0.6 ns did not start the ring from its operating point at any PVT code (pfdcp bench, first mismatch run). The stages sat with both outputs alike. A 1 mA kick starts them, as the reg bench had found. No bench starts the ring from a supply ramp yet, so it is open whether the chip can power up into that state.
+- Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread in the model bench. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff. Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic; ss and ff with the final filter come from the clean-clone CI run.
 
 ## Logic
 

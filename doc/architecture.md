@@ -1,0 +1,133 @@
+# Architecture
+
+thetaclk is a fractional-N charge-pump PLL on SKY130 that makes the 740 MHz clock of a serial-link transmitter with a triangular down-spread of 5,000 ppm at 31.25 kHz. It runs from the chip's shared 1.8 V supply (1.71 to 1.89 V) over -40 to 105 °C. The ring oscillator is tuned by two groups of MOS varactors whose back plates sit at two voltages, so their steep C(V) regions fall at different control voltages, Kvco stays flat across the control range, and one pump current serves every band.
+
+This is the project's own plan. It follows the first plan and its review, and records the changes made since the first loop locked on transistors. Every change that touches the architecture is read by a reviewer with no part in it before it is built on, and the findings go into the design review.
+
+```
+                 +-----+  up   +----------+ vctrl  +---------------------------+  i,q  +----------+
+ refclk 50 MHz ->| pfd |------>| cp       |---+--->| ring: 4 x ring_stage      |------>| lvlshift |-> outbuf -> clk_i, clk_q
+            +--->|     |  dn   | replica  |   |    | varactors, bank, PVT legs |       | x4       |   clk_i -> divider
+            |    +-----+------>| buffer   |  lpf   +---------------------------+       +----------+
+            |                  +----------+   |        ^ vreg      ^ vb1, vb2
+            |                     ^ ibias     |    +-------+   +-----------+
+            | fbclk               | vmid      |    |  ldo  |   | vb_ladder |
+            |    +-------------------------+  |    +-------+   +-----------+
+            +----| divider: 4 x tspc23,    |<-- clk_i  ^ vref, ibias from bias
+                 | div_ext, range 8 to 31  |
+                 +-------------------------+
+                      ^ p[4:0]          band[3:0], pvt[1:0], cp_en, cal_force, bias_en
+                 +-------------------------------------------------------------+
+                 | thetaclk_logic: registers, sequencer, band search, lock     |<- APB (pclk = refclk)
+                 | detect on refclk; spread profile and MASH 1-1 on fbclk      |
+                 +-------------------------------------------------------------+
+```
+
+## Frequency plan
+
+| quantity | value |
+|---|---|
+| reference | 50 MHz |
+| nominal output and ratio | 740 MHz, 14.8 |
+| bottom of the spread | 736.3 MHz, 14.726 |
+| spread centre, where band search aims | 738.15 MHz, 14.763 |
+| output range | 640 to 760 MHz, ratios 12.8 to 15.2 |
+| modulator output | 13 to 16 at nominal, 11 to 17 over the range |
+| divider | 8 to 31, the fourth 2/3 cell held in its start state below 16 |
+| band search ratio | 24 (fbclk at most 52 MHz from a 1.25 GHz ring) |
+
+## Oscillator
+
+Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). Every stage output carries two varactor groups (nfet_01v8 behind a cap_mim_m3_1, gate fed from VCTRL through 25 kΩ of res_high_po, back plate at VB1 or VB2 of a res_high_po ladder on VREG), a four-bit bank of identical unit MIMs and two binary PVT drive legs. Raising VCTRL inverts the varactors and slows the ring, so Kvco is negative and `up` sinks current from VCTRL.
+
+- The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band. Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
+- The PVT code is picked at band 8 and VMID as the code nearest 700 MHz, and the bank then spans the output range with adjacent bands overlapping by about half a band.
+- The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. Their flicker noise is decided by the jitter bench before the stage is drawn.
+
+## Control-voltage budget
+
+| item | V at 40 MHz/V |
+|---|---|
+| half a band step | 0.20 |
+| count error of band search (0.06% a count) | 0.01 |
+| half the spread | 0.05 |
+| drift after calibration (0.5%) | 0.09 |
+| lock point, from 0.9 V | 0.54 to 1.26 V |
+| modulator kick (±1 ring period on C2) | 0.41 to 1.39 V |
+
+The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
+
+## Loop design
+
+| quantity | value |
+|---|---|
+| pump current | 200 µA, ten units of ibias_cp (20 µA) |
+| R, C1, C2 | 12.9 kΩ, 75 pF, 2.5 pF, all kit devices; C2 is at least three times the varactor gate network (16 gates of about 45 fF behind 25 kΩ) |
+| zero | 0.16 MHz |
+| closed-loop bandwidth and peaking | 1.38 to 2.34 MHz and at most 1.24 dB over every target and lock point at tt, with the detector's sampling delay (model bench fitted to the schematic, `signoff sim` of the model bench at tt on the tree of this change) |
+
+## Bias and regulator
+
+The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core gives VREF for the regulator, as its amplifier-forced node, so VREF does not depend on a mirror ratio and rejects the supply at DC. A 5 MΩ, 20 pF filter follows VREF for the core's noise.
+
+The amplifier tails are biased so that no tail depends on its own core's output:
+
+- The main core's tail takes about 2.5 µA (2.0 to 3.0 µA over the corners) from a res_high_po of about 440 kΩ, fed from the supply through a pfet that the enable closes, mirrored into a 5 µA tail.
+- The reference core's tail is a copy of the main core's current (one unit of the main mirror into a diode, doubled).
+
+The dependence runs one way, from the main core to the reference core, so no loop can hold a high-current state. The first cores copied each tail from its own output, and a low output then raised the tail, pushed the pair into triode and held the output low (about 2 mA of pump current in one mismatch sample). Because the reference tail follows a current that barely moves with the supply, VREF keeps 50 to 75 dB of DC supply rejection, where a resistor-fed reference tail gave only 32 to 41 dB.
+
+Matched devices are drawn as repeated instances rather than `m=`, because the kit draws one unit's mismatch for all the units of an `m=` device.
+
+VREF settles within 0.5 mV of its final value 0.60 ms (ff) to 1.02 ms (ss, 105 °C) after enable, because of its filter. The sequencer's start-up wait is 65,536 reference cycles (1.31 ms). A fast-start switch across the filter resistor would shorten it to about 50 µs and is not built.
+
+VREF's spread under mismatch is still about 7.5% (sigma) at tt, mostly from the reference core's branch mirrors, whose offset the core multiplies by Rh/R1. A reference with a sigma of at most 1% is the next change to this block.
+
+The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of at least 40 dB from DC to 10 MHz, and VREG = VREF.
+
+## Blocks
+
+| block | ports | at typical |
+|---|---|---|
+| bias | vdd vss en vbg vref vmid ibias_cp ibias_ldo | two bandgap cores with start-up, VREF about 1.21 V, VMID 0.9 V, 20 µA to the pump, 10 µA to the LDO |
+| ldo | vdd vss en vref ibias vreg | VREG = VREF, 1 to 5 mA |
+| vb_ladder | vreg vss vb1 vb2 | taps at 2/16 and 9/16 of VREG, decoupled |
+| ring_stage | inp inn outp outn vctrl vb1 vb2 band3..band0 pvt1 pvt0 pvt1b pvt0b vreg vss | the drawn block |
+| lvlshift | inp inn out vdd vreg vss | VREG swing to 1.8 V CMOS |
+| outbuf | in out vdd vss | 150 fF of serializer load |
+| tspc23, div_ext | | 2/3 cells and the range extension, to 1.25 GHz at ff |
+| pfd | ref fb up upb dn dnb vdd vss | tri-state, reset overlap about 210 ps |
+| cp | up upb dn dnb vctrl ibias en force vmid vdd vss | regulated cascodes, replica buffer, force switch |
+| lpf | vctrl vss | R, C1, C2 |
+
+Power from the 1.8 V supply is about 6 mW for the analog loop, within the 20 mW limit with the logic added.
+
+## Logic
+
+SystemVerilog in `rtl/`, top `thetaclk_logic`. Registers, sequencer, band search and lock detection run on `refclk`, which is also the APB clock. The spread profile and the MASH 1-1 run on `fbclk`. Details and the register map are in the logic note.
+
+- Sequencer: off, start (counted wait), search (`cal_force` holds VCTRL at VMID, pump off, ratio 24), release, acquire, locked (spread starts at the triangle's zero), fail. A ratio write restarts band search with spread off. Acquire returns to band search after 16 windows without lock, and the fourth failed acquire ends in fail.
+- Band search counts `fbclk` over 3,072 `refclk` cycles at ratio 24, so one count is 0.061% at 640 MHz and the target count is the ratio with seven fraction bits. It picks the PVT code at band 8, searches the bank bit by bit for the spread centre, compares the code found with the next one and keeps the nearer. A target beyond the bank's reach by more than half a band step ends in `cal_fail` with no lock attempt.
+- Lock detection compares counts over 512-cycle windows and accepts ±1 count. Lock needs eight good windows and is lost on one bad one, which restarts band search. A count that stops moving for 64 cycles is a missing `fbclk`, which is a bad window and ends in a reported failure.
+- Crossings: `fbclk` is counted in Gray code and sampled on `refclk`. The configuration reaches `fbclk` as one word under a toggle handshake with a time-out, and the `fbclk` domain is held in reset from `refclk` while the loop is off, so neither side needs an `fbclk` edge to clear.
+
+## Model
+
+`model/` is an edge-by-edge loop in numpy, scipy and numba. Its parameters come from block simulations at the corner it runs at: the ring's frequency against VCTRL for the codes band search visits, the pump's up and down currents against VCTRL, the detector and pump's charge against phase error, R, C1, C2 and the gate network, the divider's delay and the detector's reset overlap. Its MASH and spread profile are bit-exact with the RTL. The logic runs around it in cocotb with Icarus.
+
+Bandwidth and peaking are taken from the reference-to-output phase transfer with the detector's sampling delay, at every target from 640 to 760 MHz in the band that band search picks, and at every lock point from 0.54 to 1.26 V with the local Kvco. The spread is measured on frequency averaged over 50 reference cycles against the ideal triangle averaged the same way.
+
+## Benches
+
+A command bench runs plain ngspice decks from `benches/`, filling in a few parameters, and prints its figures. Benches share no results. Every run starts from the bias and regulator operating point of its own corner, and a run that falls back to a transient operating point fails.
+
+| bench | what it runs |
+|---|---|
+| osc | PVT pick and nine control points in each of the 16 bands, at both temperatures |
+| reg | pushing at DC and for 20 mV at 5 MHz, with the bias and the code drivers on the disturbed supply |
+| pfdcp | pump currents, pulse charges, the charge curve, the integer and the fractional reference spur with the lock band's Kvco, ten mismatch samples |
+| div | every ratio and the modulator's runs at 1.1 GHz and at the fastest band search clock of the corner, clocked through outbuf |
+| bias | start-up from supply ramps at both temperatures and supply ends, fifty mismatch samples |
+| model | the fits, cold start through the logic, bandwidth and peaking, spread |
+| loop | the model bench's fits, then the whole transistor loop from the codes band search picks, preset 50 mV and over 4 ns from lock, held cycles, a reference phase step and the model's response to it |
+| logic | the Icarus reset test and the cocotb cases around the model |
