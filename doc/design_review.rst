@@ -211,3 +211,8 @@ Cases found by the benches
      - high
      - The ladder's taps move to 2/16 and 9/16 of VREG, so the two groups turn on about 0.53 V apart and Kvco stays within about 1.4 times over 0.54 to 1.26 V in a band. The pump goes to ten units (200 µA) and the filter to 12.9 kΩ and 75 pF, centring both rows on the new Kvco: 1.38 to 2.34 MHz and 1.24 dB at tt, 1.51 to 2.55 MHz and 1.49 dB at ff on the way (12.4 kΩ), from the model bench fitted to the schematic.
      - model bench (rows bandwidth and peaking at every corner), fault pump_mirror_half (half the pump current must read the bandwidth low).
+   * - 32
+     - The crossing runs read pushing_dc at 0.060% per % (ff, 105 °C, 1.71 V) and 0.091 (ff with high passives), over the limit. The band bank's switch terminals sit between two MIMs with no DC path, so the solver's operating point sets their voltage and with it the on-resistance; with 100 MΩ to ground on each terminal the second case reads 0.0032.
+     - medium
+     - Not taken yet: the switch terminals get a DC bias (to ground when on, to VREG when off) in the ring stage's next step, before it is drawn.
+     - ``make crossings`` (reg bench at the four crossings). Open, in the pending list.

@@ -99,6 +99,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - After the regulator's enable, VREG reaches about 0.67 V within 30 ns and then climbs about 0.17 V/µs at tt, because the regulator's cascode gate, which xms pulls to about 0.41 V while it is disabled, recharges through its RC. The ring runs near 50 MHz there at tt, and at -40 °C VREG held at 0.56 V for 150 ns with the ring not yet started (hand runs). The ring_start bench therefore steps the ring's supply from the running regulator through a bench header, where the unloaded regulator sits at 1.46 to 1.6 V and sags to about 0.68 V at the step before it recovers.
 - The osc rows with both changes: range 525 to 597 MHz up to 817 to 915 MHz, overlap at least 0.431, flatness at most 0.218 over the six runs (runs build/work/ring/fix1_osc_ssff and build/work/ring/fix1_osc_tt, schematic).
 - With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
+- The crossing runs (`make crossings`, schematic, on the tree with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
 
 ## Model
 
