@@ -121,8 +121,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - 19
      - CI cost. The clean-clone run took 29 min 53 s and 149 CPU-minutes, 84 of them in the six osc runs, and the rest of the specification would about double it.
      - medium
-     - Each bench prints its CPU time, and the README records them with the CI run's wall time and CPU-minutes. The osc bench is rebuilt when the stage is drawn.
-     - README, from the clean-clone CI run.
+     - Each bench prints its CPU time, and the README records them with the CI run's wall time and CPU-minutes. The osc bench is rebuilt when the stage is drawn. The clean-clone run on commit b357125 took 38 min 41 s and 164 CPU-minutes, over the 30-minute aim and within the 200 CPU-minutes; the six osc runs took 25.7 CPU-minutes there, and the longest path is now the loop bench at ff (1,195 CPU-seconds), followed by the faults (610 s).
+     - README, from the clean-clone CI run. The 30-minute aim is open.
    * - 20
      - The pending list kept four oscillator rows that the clean-clone run met, and the README showed the integer-N spur as the loop's.
      - low
@@ -200,7 +200,7 @@ Cases found by the benches
      - At ss the pump's down current falls 10% from 0.9 V to 1.55 V (211 to 190 µA) and to 17 µA at 1.7 V, against the plan's 5% up to 1.55 V at the slow corner.
      - medium
      - Open. The lock window with the modulator's kicks ends near 1.39 V, and the model takes the measured currents at every control voltage.
-     - model bench fits (pump currents against VCTRL at each corner).
+     - model bench fits (pump currents against VCTRL at each corner). With ten units the clean-clone CI run on commit b357125 read 176.2 to 161.0 µA, 8.6%. Open, in the pending list.
    * - 30
      - Once the reg bench drove the band, PVT and enable pins from logic on the disturbed supply, pushing at 5 MHz read 0.051% per % at ss and -40 °C, over its limit: the PVT legs' switch gates followed the supply. The ring also held a static state, with each stage's latch holding it against its driver, in 3 of 10 mismatch samples.
      - high
@@ -209,7 +209,7 @@ Cases found by the benches
    * - 31
      - Once the trim capacitor was dropped (finding 30), the clean-clone CI run read the bandwidth from 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff. Within a band Kvco was bell-shaped, peaking near 0.8 V of control and falling to half at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, and the filter was centred on the old ring.
      - high
-     - The ladder's taps move to 2/16 and 9/16 of VREG, so the two groups turn on about 0.53 V apart and Kvco stays within about 1.4 times over 0.54 to 1.26 V in a band. The pump goes to ten units (200 µA) and the filter to 12.9 kΩ and 75 pF, centring both rows on the new Kvco: 1.38 to 2.34 MHz and 1.24 dB at tt, 1.51 to 2.55 MHz and 1.49 dB at ff on the way (12.4 kΩ), from the model bench fitted to the schematic.
+     - The ladder's taps move to 2/16 and 9/16 of VREG, so the two groups turn on about 0.53 V apart and Kvco stays within about 1.4 times over 0.54 to 1.26 V in a band. The pump goes to ten units (200 µA) and the filter to 12.9 kΩ and 75 pF, centring both rows on the new Kvco: 1.38 to 2.34 MHz and 1.24 dB at tt, 1.47 to 2.43 MHz and 1.01 dB at ss, 1.57 to 2.66 MHz and 1.41 dB at ff, from the model bench fitted to the schematic in the clean-clone CI run on commit b357125.
      - model bench (rows bandwidth and peaking at every corner), fault pump_mirror_half (half the pump current must read the bandwidth low).
    * - 32
      - The crossing runs read pushing_dc at 0.060% per % (ff, 105 °C, 1.71 V) and 0.091 (ff with high passives), over the limit. The band bank's switch terminals sit between two MIMs with no DC path, so the solver's operating point sets their voltage and with it the on-resistance; with 100 MΩ to ground on each terminal the second case reads 0.0032.

@@ -64,7 +64,7 @@ The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
 | pump current | 200 µA, ten units of ibias_cp (20 µA) |
 | R, C1, C2 | 12.9 kΩ, 75 pF, 2.5 pF, all kit devices; C2 is at least three times the varactor gate network (16 gates of about 45 fF behind 25 kΩ) |
 | zero | 0.16 MHz |
-| closed-loop bandwidth and peaking | 1.38 to 2.34 MHz and at most 1.24 dB over every target and lock point at tt, with the detector's sampling delay (model bench fitted to the schematic, `signoff sim` of the model bench at tt on the tree of this change) |
+| closed-loop bandwidth and peaking | 1.38 to 2.66 MHz and at most 1.41 dB over every target and lock point at tt, ss and ff, with the detector's sampling delay (model bench fitted to the schematic, clean-clone CI run on commit b357125) |
 
 ## Bias and regulator
 

@@ -99,7 +99,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - After the regulator's enable, VREG reaches about 0.67 V within 30 ns and then climbs about 0.17 V/µs at tt, because the regulator's cascode gate, which xms pulls to about 0.41 V while it is disabled, recharges through its RC. The ring runs near 50 MHz there at tt, and at -40 °C VREG held at 0.56 V for 150 ns with the ring not yet started (hand runs). The ring_start bench therefore steps the ring's supply from the running regulator through a bench header, where the unloaded regulator sits at 1.46 to 1.6 V and sags to about 0.68 V at the step before it recovers.
 - The osc rows with both changes: range 525 to 597 MHz up to 817 to 915 MHz, overlap at least 0.431, flatness at most 0.218 over the six runs (runs build/work/ring/fix1_osc_ssff and build/work/ring/fix1_osc_tt, schematic).
 - With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
-- The crossing runs (`make crossings`, schematic, on the tree with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
+- The crossing runs (`make crossings` on commit 5bc3616, schematic, with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
 
 ## Model
 
@@ -111,7 +111,7 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 - Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
-- Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread in the model bench. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff. Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic; ss and ff with the final filter come from the clean-clone CI run.
+- Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread in the model bench. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff. Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic. With the final filter the clean-clone CI run on commit b357125 read 1.47 to 2.43 MHz and 1.01 dB at ss and 1.57 to 2.66 MHz and 1.41 dB at ff.
 
 ## Logic
 

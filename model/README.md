@@ -52,20 +52,21 @@ For every target from 640 to 760 MHz in 5 MHz steps, the band is the one whose f
 
 ## Results
 
-From `signoff sim` of the model bench, with the model fitted to the schematic at each corner, after the pump went to 11 units and the filter to 12.7 kΩ and 60 pF.
+From the model bench in the clean-clone CI run on commit b357125 (`signoff run`), with the model fitted to the schematic at each corner, after the ladder's taps moved to 2/16 and 9/16 of VREG, the pump to ten units and the filter to 12.9 kΩ and 75 pF.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PVT code picked | 2 | 3 | 0 |
-| pump current up, down at 0.9 V (µA) | 224.5, 226.9 | 191.5, 193.6 | 265.5, 268.9 |
-| R, C1, C2 | 12.67 kΩ, 60.0 pF, 2.50 pF | 14.84 kΩ, 67.4 pF, 2.81 pF | 10.68 kΩ, 53.0 pF, 2.21 pF |
-| gate network | 657 fF behind 1.55 kΩ | 752 fF behind 1.73 kΩ | 578 fF behind 1.37 kΩ |
-| reset delay, divider delay (ps) | 205, 631 | 263, 839 | 169, 493 |
-| local Kvco over the grid (MHz/V) | -24.3 to -52.4 | -26.8 to -58.0 | -26.9 to -55.4 |
-| bandwidth (MHz) | 1.34 to 2.52 | 1.44 to 2.70 | 1.50 to 2.70 |
-| worst peaking (dB) | 1.59 | 1.31 | 1.83 |
-| spread, profile error (ppm) | 5013, 41 | 5021, 51 | 5006, 50 |
+| pump current up, down at 0.9 V (µA) | 204.1, 206.5 | 174.1, 176.2 | 241.4, 244.7 |
+| R, C1, C2 | 12.87 kΩ, 75.0 pF, 2.50 pF | 15.07 kΩ, 84.3 pF, 2.81 pF | 10.84 kΩ, 66.2 pF, 2.21 pF |
+| gate network (16 gates) | 40.6 fF behind 24.8 kΩ each | 46.5 fF behind 27.7 kΩ | 35.7 fF behind 21.8 kΩ |
+| reset delay, divider delay (ps) | 206, 631 | 263, 837 | 169, 494 |
+| bandwidth (MHz) | 1.38 to 2.34 | 1.47 to 2.43 | 1.57 to 2.66 |
+| lowest bandwidth at | 640 MHz, band 14, 0.54 V, -28.3 MHz/V | 645 MHz, band 7, 1.26 V, -29.3 MHz/V | 640 MHz, band 9, 0.66 V, -32.3 MHz/V |
+| highest bandwidth at | 740 MHz, band 7, 0.96 V, -52.1 MHz/V | 725 MHz, band 3, 0.84 V, -54.9 MHz/V | 750 MHz, band 2, 1.08 V, -58.8 MHz/V |
+| worst peaking (dB) | 1.24 | 1.01 | 1.41 |
+| spread, profile error (ppm) | 5020, 38 | 5027, 48 | 5012, 46 |
 | cold start through the logic | locked | locked | locked |
-| bench CPU time (s) | 413 | 277 | 488 |
+| bench CPU time (s) | 305 | 235 | 360 |
 
-The lowest bandwidth sits at the bottom of the range, in band 14 at 1.26 V for a 650 MHz target at tt (Kvco -24.8 MHz/V), and the worst peaking at ff in band 11 at 1.26 V (Kvco -27.3 MHz/V). Kvco moves about 2.1 times over the grid at every corner. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff.
+The worst peaking falls where the bandwidth is lowest, at the low-Kvco ends of the bands that serve 640 MHz. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff, and with eleven units, 12.7 kΩ and 60 pF on the ring without its trim capacitor the CI run on commit f713201 read up to 3.19 MHz at ff.
