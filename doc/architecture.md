@@ -40,7 +40,7 @@ This is the project's own plan. It follows the first plan and its review, and re
 
 Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). Every stage output carries two varactor groups (nfet_01v8 behind a cap_mim_m3_1, gate fed from VCTRL through 25 kΩ of res_high_po, back plate at VB1 or VB2 of a res_high_po ladder on VREG), a four-bit bank of identical unit MIMs and two binary PVT drive legs. Raising VCTRL inverts the varactors and slows the ring, so Kvco is negative and `up` sinks current from VCTRL.
 
-- The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band. Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
+- The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp). Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
 - The PVT code is picked at band 8 and VMID as the code nearest 700 MHz, and the bank then spans the output range with adjacent bands overlapping by about half a band.
 - The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. Their flicker noise is decided by the jitter bench before the stage is drawn.
 
@@ -81,7 +81,7 @@ Matched devices are drawn as repeated instances rather than `m=`, because the ki
 
 VREF settles within 0.5 mV of its final value 0.60 ms (ff) to 1.02 ms (ss, 105 °C) after enable, because of its filter. The sequencer's start-up wait is 65,536 reference cycles (1.31 ms). A fast-start switch across the filter resistor would shorten it to about 50 µs and is not built.
 
-VREF's spread under mismatch is still about 7.5% (sigma) at tt, mostly from the reference core's branch mirrors, whose offset the core multiplies by Rh/R1. A reference with a sigma of at most 1% is the next change to this block.
+VREF's spread under mismatch is still about 7.5% (sigma) at tt (`make bias-mismatch`, 100 fixed-seed samples, schematic), mostly from the reference core's branch mirrors, whose offset the core multiplies by Rh/R1. A reference with a sigma of at most 1% is the next change to this block.
 
 The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of at least 40 dB from DC to 10 MHz, and VREG = VREF.
 

@@ -111,7 +111,7 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - Control points 0.2 V apart read the worst peaking at tt as 1.96 dB and points 0.15 V apart as 1.91 dB, because the local Kvco at 1.26 V comes from the slope between points. The bench keeps the 0.15 V spacing.
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 - Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
-- Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V, because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread in the model bench. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff. Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic. With the final filter the clean-clone CI run on commit b357125 read 1.47 to 2.43 MHz and 1.01 dB at ss and 1.57 to 2.66 MHz and 1.41 dB at ff.
+- Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp), because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread of Kvco in the same hand runs. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff (`signoff sim`, build/work/lead/model_ss.vb and model_ff.vb). Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These last three are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic (build/signoff/thetaclk.sim.model). With the final filter the clean-clone CI run on commit b357125 read 1.47 to 2.43 MHz and 1.01 dB at ss and 1.57 to 2.66 MHz and 1.41 dB at ff.
 
 ## Logic
 
