@@ -27,12 +27,21 @@ Xrg2_p g2_p vctrl vss sky130_fd_pr__res_high_po w=0.35 l=25
 * band bank
 * A unit is two minimum MIMs with the switch between them. A single 2 x 2 um MIM
 * as the unit would double the node capacitance and with it the ring power.
+* Each switch terminal leaks to ground through an off lvt nfet. Without a DC path the
+* terminals floated between two MIMs and the operating point set the switch's
+* on-resistance. The leak must stay far above the smallest unit's 27 kohm reactance at
+* 740 MHz: switched pull-downs and pull-ups of a few tens of kohm made the lowest bit
+* read as a whole MIM and broke the bank's binary weights.
 Xct00_p outp d0_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw0_p d0_p band0 s0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit
+Xld0_p d0_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off lvt nfet, 0.05 to 700 Gohm at 10 mV over the corners
+Xls0_p s0_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb00_p s0_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct10_p outp d1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct11_p outp d1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw1_p d1_p band1 s1_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xld1_p d1_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls1_p s1_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb10_p s1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb11_p s1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct20_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -40,6 +49,8 @@ Xct21_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct22_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct23_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw2_p d2_p band2 s2_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xld2_p d2_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls2_p s2_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb20_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb21_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb22_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -53,6 +64,8 @@ Xct35_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct36_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct37_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw3_p d3_p band3 s3_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xld3_p d3_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls3_p s3_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb30_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb31_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb32_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -87,10 +100,14 @@ Xrg2_n g2_n vctrl vss sky130_fd_pr__res_high_po w=0.35 l=25
 * band bank
 Xct00_n outn d0_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw0_n d0_n band0 s0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xld0_n d0_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls0_n s0_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb00_n s0_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct10_n outn d1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct11_n outn d1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw1_n d1_n band1 s1_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xld1_n d1_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls1_n s1_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb10_n s1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb11_n s1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct20_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -98,6 +115,8 @@ Xct21_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct22_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct23_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw2_n d2_n band2 s2_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xld2_n d2_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls2_n s2_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb20_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb21_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb22_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -111,6 +130,8 @@ Xct35_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct36_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct37_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw3_n d3_n band3 s3_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xld3_n d3_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xls3_n s3_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb30_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb31_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb32_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
