@@ -214,5 +214,5 @@ Cases found by the benches
    * - 32
      - The crossing runs read pushing_dc at 0.060% per % (ff, 105 °C, 1.71 V) and 0.091 (ff with high passives), over the limit. The band bank's switch terminals sit between two MIMs with no DC path, so the solver's operating point sets their voltage and with it the on-resistance; with 100 MΩ to ground on each terminal the second case reads 0.0032.
      - medium
-     - Not taken yet: the switch terminals get a DC bias (to ground when on, to VREG when off) in the ring stage's next step, before it is drawn.
-     - ``make crossings`` (reg bench at the four crossings). Open, in the pending list.
+     - Each switch terminal leaks to ground through an off lvt nfet (0.05 to 700 GΩ over the corners), far above the smallest unit's reactance, so the bank's weights hold. A first try with switched pull-downs and pull-ups of a few tens of kΩ broke the weights and was dropped. The crossings then read 0.0138 (ff, 105 °C, 1.71 V) and 0.0048 (ff with high passives), from ``signoff sim benches/crossings.toml reg`` on the schematic before the stage was drawn.
+     - reg bench (row pushing_dc at every corner and temperature), ``make crossings`` (outside CI), osc bench (row band_overlap catches broken weights).

@@ -101,6 +101,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
 - The crossing runs (`make crossings` on commit 5bc3616, schematic, with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
 
+- The first DC path for the bank's switch terminals (a pull-down nfet on the grounded side with its gate on the band bit, and two pfets to VREG with their gates on the bit, each 0.42 by 0.5 µm) broke the bank's binary weights: the osc bench at tt read an overlap of 0.136 with band 7 above band 8 (`signoff sim`, schematic, not kept). Each device is a few tens of kΩ, while the smallest unit's MIM is about 27 kΩ of reactance at 740 MHz, so the closed lowest bit read as a whole MIM instead of two in series. The terminals now leak to ground through off lvt nfets (gate at ground, 0.42 by 0.15 µm), between 0.05 and 700 GΩ at 10 mV over tt, ss and ff at -40 and 105 °C (operating-point runs of the one device). The crossing runs of the reg bench then read pushing_dc at 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg`, schematic, build/lead/reg-ffhl and build/lead/reg-ffph, 75 and 90 CPU-seconds), and the osc bench at tt read 575.2 and 830.4 MHz, an overlap of 0.417 and a flatness of 0.118 over its two temperatures with every band in order (build/lead/osc-tt, 267 and 229 CPU-seconds).
+
 ## Model
 
 Figures here are from the model bench under `signoff sim`, with the model fitted to the schematic at the named corner.
