@@ -72,22 +72,66 @@ xm1c7 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 xm1c8 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE CORE
-* Opamp bandgap for vref alone. The forced node h2a sits at Vbe + (Rh/R1) dVbe,
-* so vref does not depend on any mirror ratio and rejects the supply at DC.
-* Rh/R1 sets the slope of vref and the R2 tap its level.
-xm2a1 h2a g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.5 uA, both drains at h
-xm2a2 h2a g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2a3 h2a g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2b1 h2b g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2b2 h2b g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2b3 h2b g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2ha h2a m2a vss sky130_fd_pr__res_high_po_0p69 l=140 $ Rh, tapped halfway for the amplifier
-xr2ha2 m2a a2 vss sky130_fd_pr__res_high_po_0p69 l=140
-xr2hb h2b m2b vss sky130_fd_pr__res_high_po_0p69 l=140
-xr2hb2 m2b b2 vss sky130_fd_pr__res_high_po_0p69 l=140
+* Resistor-fed bandgap for vref alone. Both branches hang from vtop through equal resistors,
+* so no mirror ratio enters vref, and the amplifier's offset is the main error left. The core
+* gains that offset by about 7 (1 + Rs/R1) and the taps by 1/0.6.
+xr2a1 vtop ra1 vss sky130_fd_pr__res_high_po_2p85 l=36 $ Rs, 25 units of 4.2 kohm, wide so that a branch matches the other to 0.05%
+xr2a2 ra1 ra2 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a3 ra2 ra3 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a4 ra3 ra4 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a5 ra4 ra5 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a6 ra5 ra6 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a7 ra6 ra7 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a8 ra7 ra8 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a9 ra8 ra9 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a10 ra9 ra10 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a11 ra10 ra11 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a12 ra11 ra12 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a13 ra12 ra13 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a14 ra13 ra14 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a15 ra14 m2a vss sky130_fd_pr__res_high_po_2p85 l=36 $ amplifier tap 10 units up, lifts the inputs about 0.2 V for an nfet pair
+xr2a16 m2a ra16 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a17 ra16 ra17 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a18 ra17 ra18 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a19 ra18 ra19 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a20 ra19 ra20 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a21 ra20 ra21 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a22 ra21 ra22 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a23 ra22 ra23 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a24 ra23 ra24 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2a25 ra24 a2 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b1 vtop rb1 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b2 rb1 rb2 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b3 rb2 rb3 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b4 rb3 rb4 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b5 rb4 rb5 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b6 rb5 rb6 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b7 rb6 rb7 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b8 rb7 rb8 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b9 rb8 rb9 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b10 rb9 rb10 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b11 rb10 rb11 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b12 rb11 rb12 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b13 rb12 rb13 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b14 rb13 rb14 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b15 rb14 m2b vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b16 m2b rb16 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b17 rb16 rb17 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b18 rb17 rb18 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b19 rb18 rb19 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b20 rb19 rb20 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b21 rb20 rb21 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b22 rb21 rb22 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b23 rb22 rb23 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b24 rb23 rb24 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr2b25 rb24 b2 vss sky130_fd_pr__res_high_po_2p85 l=36
 xq2a vss vss a2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr21 b2 e2 vss sky130_fd_pr__res_high_po_0p69 l=29 $ R1, slope of vref
-xq2b1 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xr211 b2 rc1 vss sky130_fd_pr__res_high_po_2p85 l=36 $ R1, four units
+xr212 rc1 rc2 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr213 rc2 rc3 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr214 rc3 rc4 vss sky130_fd_pr__res_high_po_2p85 l=36
+xr21t rc4 e2 vss sky130_fd_pr__res_high_po_2p85 l=1.4 $ slope trim, sets vref's drift near +19 uV/K from -40 to 105 C
+xq2b1 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 1:24, a 5 x 5 array around xq2a, lowers the offset gain of 1:8 from 10 to 7
 xq2b2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b3 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b4 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -95,10 +139,22 @@ xq2b5 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b6 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b7 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b8 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr22t h2a vraw vss sky130_fd_pr__res_high_po_0p35 l=10 $ R2 top, level of vref
-xr22b vraw vss vss sky130_fd_pr__res_high_po_0p35 l=490
-xr22c h2b wraw vss sky130_fd_pr__res_high_po_0p35 l=10 $ same load on h2b
-xr22d wraw vss vss sky130_fd_pr__res_high_po_0p35 l=490
+xq2b9 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b10 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b11 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b12 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b13 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b14 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b15 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b16 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b17 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b18 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b19 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b20 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b21 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b22 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b23 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b24 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * reference core amplifier
 * Its tail follows the main core's current, which hardly moves with the supply. A tail
@@ -107,17 +163,37 @@ xm2bp n2 g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xm2bn n2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2t1 t2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA tail
 xm2t2 t2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2p1 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ large, its flicker is gained up tenfold
-xm2p2 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2n1 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2n2 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2d d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2o g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2 vdd g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xm2p1 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 400 um2 a side, the kit's best matched device
+xm2p2 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2p3 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2p4 d2 m2b t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2n1 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2n2 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2n3 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2n4 g2 m2a t2 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2d1 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long and strongly inverted, so a third of their offset reaches the input
+xm2d2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2d3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2d4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2o1 g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2o2 g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2o3 g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2o4 g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xc2 vdd g2 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 60 degrees of margin at worst, past the pole of the large loads
+
+* reference core output
+xm2h1 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.5 uA, both branches and the divider
+xm2h2 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2h3 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2h4 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2h5 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2h6 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2dt vtop vraw vss sky130_fd_pr__res_high_po_0p35 l=11.3 $ level of vref
+xr2db vraw vss vss sky130_fd_pr__res_high_po_0p35 l=490
 
 * reference core start-up
 xm2s0 s2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2s1 s2 h2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2s1 s2 vtop vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2s2 s2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm2s3 g2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm2off g2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,9 +210,5 @@ xm2l5 ibias_ldo g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 p
 * reference filter
 xr2f vraw vref vss sky130_fd_pr__res_high_po_0p35 l=5000 $ 5 Mohm, pole near 1.6 kHz for the core noise
 xc2f vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* The filter draws current from h2a while it charges, which unbalances the
-* core. A dummy filter on h2b keeps both branches loaded alike.
-xr2g wraw wref vss sky130_fd_pr__res_high_po_0p35 l=5000
-xc2g wref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends bias

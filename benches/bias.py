@@ -25,9 +25,7 @@ END = 50e-6  # end state, averaged
 
 # RIGHT STATE
 # Each core's wrong states show in its output current, at zero or many times the design value.
-# VREF's window is wide because it must hold the present reference's spread under mismatch
-# (sigma near 90 mV at tt), which is not a wrong state.
-VREF_WINDOW = (0.8, 1.6)
+VREF_WINDOW = ngspice.VREG_WINDOW  # VREG follows VREF, so both hold one window
 VREG_FROM_VREF = 0.03
 IBIAS_CP_WINDOW = (10e-6, 40e-6)  # half to twice the design's 20 uA
 IBIAS_LDO_WINDOW = (5e-6, 20e-6)  # the same around 10 uA

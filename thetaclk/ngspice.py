@@ -42,11 +42,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # VREG WINDOW
 # A run whose regulator settles outside this window is void, whatever it measured. VREG
 # follows VREF within 30 mV. Over the corners it sat at 1.196 to 1.215 V in the pfdcp bench's
-# ring runs, but under mismatch VREF has a sigma of 94 mV at tt (1.02 to 1.42 V over the bias
-# bench's 50 samples), so the window holds about three sigma either side of 1.2 V. It still
-# voids the wrong states seen so far (VREG at 0.34 V, VREF at 0.55 V), and it must narrow to
-# about 1.13 to 1.27 V once the reference reaches its 1% goal.
-VREG_WINDOW = (0.9, 1.5)
+# ring runs, and under mismatch it has a sigma of 5.2 mV at tt (1.198 to 1.218 V over the bias
+# bench's 50 samples, schematic, run build/reference/new_mc50b). The window is about six sigma
+# of the reference's 1% goal either side of 1.2 V.
+VREG_WINDOW = (1.13, 1.27)
 
 
 def settled_vreg(time, vreg, start):
