@@ -19,6 +19,7 @@ from thetaclk import charge, ngspice, osc, spur  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
 from thetaclk.spread import spread_figures  # noqa: E402
 import loop as transistor  # noqa: E402
+import jitter as jitter_bench  # noqa: E402
 
 # RING STAIRCASES
 RING_DECK = ROOT / "benches/model_ring.sp"
@@ -311,6 +312,9 @@ def model_rows(env, parameters):
     edges, ratios = runs.spread_run(parameters, lock_band)
     depth, residual = spread_figures(edges, parameters.reference_hz, cycles=ratios)
     log(f"spread over two triangles after lock in band {lock_band}: {depth:.0f} ppm, {residual:.1f} ppm rms")
+    total, quantization = jitter_bench.total_jitter(env, parameters, lock_band)
+    log(f"total jitter with the modulator on at 14.8 in band {lock_band}: {total * 1e12:.2f} ps, "
+        f"{quantization * 1e12:.2f} ps of it from the modulator alone")
     start = cold_start(env, env["dir"] / "loop_parameters.json")
     log(f"cold start through the logic: locked {start['locked']}, PVT code {start.get('pvt')}, "
         f"band {start.get('band')}, VCTRL {start.get('vctrl')}, lock {start.get('lock_time_s')} s after enable"
@@ -323,6 +327,7 @@ def model_rows(env, parameters):
         ("profile_error_ppm", residual),
         ("locked", start["locked"]),
         ("lock_vctrl_v", lock_vctrl),
+        ("tj_ps", total * 1e12),
     ]
 
 
