@@ -14,6 +14,8 @@ from thetaclk import ngspice  # noqa: E402
 from thetaclk import osc  # noqa: E402
 from thetaclk.spur import serving_gain_ratio  # noqa: E402
 
+DECK = ROOT / "benches" / "osc_ring.sp"
+
 # STAIRCASE
 VOLTS = np.round(np.linspace(0.5, 1.3, 9), 3)
 BANDS = 16
@@ -22,129 +24,50 @@ PICK_VOLTS = 0.9
 PICK_TARGET = 700e6
 STEP = 27e-12            # 50 steps a cycle at 740 MHz
 START = 25e-9            # regulator, ladder and ring settle from the operating point
-SETTLE = 4.5e-9          # varactor gates and ladder taps within about 1% of a step
+SETTLE = 3.5e-9          # the varactor gates' 25 kohm feeds settle with a time constant of about 1.2 ns
 MEASURE = 2.6e-9         # one cycle and an eighth at 430 MHz
-PICK_MEASURE = 6e-9      # the codes away from the pick can run far slower
 POINT = SETTLE + MEASURE
-PVT_POINT = 18e-9        # the regulator recovers from each step of drive
-RAMP = 200e-12
+AHEAD = 7.1e-9           # the unmeasured step ahead of a band, where the bank's switches settle
+PVT_POINT = 12e-9        # the regulator recovers from each step of drive within about 0.1% in 7 ns
+PICK_MEASURE = 5e-9      # a cycle and an eighth at 225 MHz, as code 0 of the drawn stage runs slow
 OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def pwl(name, node, points):
-    """Piecewise-linear source that holds each (start, level) until the next start."""
-    pairs = [f"0 {points[0][1]:.4g}"]
-    for (start, level), (_, previous) in zip(points[1:], points[:-1]):
-        pairs.append(f"{start:.6g} {previous:.4g} {start + RAMP:.6g} {level:.4g}")
-    return f"{name} {node} 0 pwl({' '.join(pairs)})"
-
-
-def code_drivers(vdd, band_steps, pvt_steps):
-    """Band and PVT codes from the logic through standard-cell-like drivers."""
-    lines = []
-    for index in range(4):
-        levels = [(start, vdd * bits(code, 4)[index]) for start, code in band_steps]
-        lines.append(pwl(f"vband{index}", f"band{index}_src", levels))
-        lines.append(f"xband{index} band{index}_src band{index} vdd 0 logic_driver")
-    for index in range(2):
-        levels = [(start, vdd * bits(code, 2)[index]) for start, code in pvt_steps]
-        lines.append(pwl(f"vpvt{index}", f"pvt{index}_src", levels))
-        lines.append(f"xpvt{index} pvt{index}_src pvt{index} vdd 0 logic_driver")
-        levels = [(start, vdd - level) for start, level in levels]
-        lines.append(pwl(f"vpvt{index}b", f"pvt{index}b_src", levels))
-        lines.append(f"xpvt{index}b pvt{index}b_src pvt{index}b vdd 0 logic_driver")
-    return "\n".join(lines)
-
-
-def deck(env, title, band_steps, pvt_steps, vctrl_steps, stop, data, options=""):
-    vdd = env["vdd"]
-    head = ngspice.deck_head(env, title, ROOT / "analog/ring.spice", ROOT / "benches/drivers.spice")
-    return head + f"""
-* SUPPLY AND REFERENCES
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.5
-xbias vdd 0 vdd vbg vref vmid ibias_cp ibias_ldo bias
-xldo vdd 0 vdd vref ibias_ldo vreg_out ldo
-* zero-volt probe, reads the ring current alone
-vprobe vreg_out vreg 0
-xladder vreg_out 0 vb1 vb2 vb_ladder
-* pump input that takes the bias current
-xpump_in ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* CONTROL AND CODES
-{pwl("vvctrl", "vctrl_src", vctrl_steps)}
-rvctrl vctrl_src vctrl 1k
-{code_drivers(vdd, band_steps, pvt_steps)}
-
-* RING AND ITS LOADS
-xring vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b p0 n0 p1 n1 p2 n2 p3 n3 vreg 0 ring
-xls0 p0 n0 c0 vdd vreg_out 0 lvlshift
-xls1 p1 n1 c1 vdd vreg_out 0 lvlshift
-xls2 p2 n2 c2 vdd vreg_out 0 lvlshift
-xls3 p3 n3 c3 vdd vreg_out 0 lvlshift
-xbuf_i c0 clk_i vdd 0 outbuf
-xbuf_q c2 clk_q vdd 0 outbuf
-* serializer load
-cload_i clk_i 0 150f
-cload_q clk_q 0 150f
-* divider input
-xdiv c0 div vdd 0 divider_input
-
-.subckt divider_input in out vdd vss
-* first 2/3 cell's clock input and its own load
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-* the ring sits at its metastable point after the operating point, so kick it
-ikick_p 0 p0 pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
-ikick_n n0 0 pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
-
-.options method=trap {options}
-.control
-set num_threads=1
-tran {STEP:.4g} {stop:.6g}
-let d0 = v(p0) - v(n0)
-let d1 = v(p1) - v(n1)
-let d2 = v(p2) - v(n2)
-let d3 = v(p3) - v(n3)
-wrdata {data} d0 d1 d2 d3 i(vprobe) v(vreg) i(vvctrl)
-.endc
-.end
-"""
-
-
-def simulate(env, name, build):
-    """Run the deck that BUILD(options) writes, retrying with convergence aids.
+def simulate(env, name, text, stop):
+    """Run the deck on the staircases in TEXT, retrying with convergence aids.
 
     When the operating point fails, ngspice goes on from a transient operating point in which
     the bandgap can sit in its degenerate state. So a 1 ns run tries the operating point first,
     and on failure the deck gets shunt conductances on every node, which the ring does not notice.
     """
+    folder = env["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.inc").write_text(text)
     failures = []
     for options in OPTION_SETS:
-        text = build(options)
-        head = text.split(".control", 1)[0]
+        decks = []
+        for length in (1e-9, stop):
+            deck = ngspice.deck_from_file(DECK, env, step=STEP, stop=length)
+            if options:
+                head, control = deck.split("\n.control\n", 1)
+                deck = f"{head}\n.options {options}\n.control\n{control}"
+            decks.append(deck)
         try:
-            ngspice.run(head + f".control\nset num_threads=1\ntran {STEP:.4g} 1n\n.endc\n.end\n", env["dir"], f"{name}_start")
+            ngspice.run(decks[0], folder, f"{name}_start")
         except ngspice.OperatingPointError:
             failures.append(f"operating point failed with options '{options}'")
             continue
 
-        data = env["dir"] / f"{name}.txt"
+        data = folder / "osc.txt"
         data.unlink(missing_ok=True)
         try:
-            ngspice.run(text, env["dir"], name)
+            ngspice.run(decks[1], folder, name)
         except ngspice.OperatingPointError:
             failures.append(f"operating point failed with options '{options}'")
             continue
         time, columns = ngspice.read_wrdata(data, 7)
+        if time[-1] < stop * (1 - 1e-6):
+            raise ngspice.SimulationError(f"{data} stops at {time[-1]:g} s")
         try:
             supply = check_supply(time, columns[5])
         except ngspice.SimulationError as error:
@@ -165,8 +88,8 @@ def pick_stage(env):
     """Frequency of the four PVT codes at band 8 and 0.9 V, and the code band search picks."""
     pvt_steps = [(0.0, 0)] + [(START + code * PVT_POINT, code) for code in range(1, 4)]
     stop = START + 4 * PVT_POINT
-    time, columns, _ = simulate(env, "osc_pick", lambda options: deck(
-        env, "osc PVT pick", [(0.0, PICK_BAND)], pvt_steps, [(0.0, PICK_VOLTS)], stop, "osc_pick.txt", options))
+    text = osc.staircase_sources(env["vdd"], [(0.0, PICK_BAND)], pvt_steps, [(0.0, PICK_VOLTS)])
+    time, columns, _ = simulate(env, "pick", text, stop)
     windows = [(START + (code + 1) * PVT_POINT - PICK_MEASURE, START + (code + 1) * PVT_POINT) for code in range(4)]
     frequencies = osc.window_frequencies(time, columns[:4], windows)
     return frequencies, osc.pick_pvt(frequencies, PICK_TARGET)
@@ -185,14 +108,14 @@ def sweep_stage(env, code):
         ahead = volts[0] - (volts[1] - volts[0])
         band_steps.append((0.0 if band == 0 else time, band))
         vctrl_steps.append((0.0 if band == 0 else time, ahead))
-        time += POINT
+        time += AHEAD
         for level in volts:
             vctrl_steps.append((time, level))
             steps.append((band, time, vctrl_steps[-2][1], level))
             time += POINT
             windows.append((time - MEASURE, time))
-    time_axis, columns, supply = simulate(env, "osc_sweep", lambda options: deck(
-        env, "osc band sweep", band_steps, [(0.0, code)], vctrl_steps, time, "osc_sweep.txt", options))
+    text = osc.staircase_sources(env["vdd"], band_steps, [(0.0, code)], vctrl_steps)
+    time_axis, columns, supply = simulate(env, "sweep", text, time)
     frequencies = osc.window_frequencies(time_axis, columns[:4], windows)
     current = columns[4]
 

@@ -119,3 +119,59 @@ def step_capacitance(time, current, start, stop, step):
         raise ValueError(f"fewer than 3 samples between {start:.4g} and {stop:.4g} s")
     charge = -np.trapezoid(current[inside], time[inside])
     return charge / step
+
+
+def quadrature_error(i_edges, q_edges, cycles=20):
+    """Mean spacing of each rising clk_q edge after its clk_i edge, less a quarter period.
+
+    Returns the error and the mean period of clk_i, both in seconds. Every clk_i edge but a last
+    one with no clk_q edge after it is paired. A spacing more than an eighth of a period from the
+    quarter means a clk_q edge is missing or the two are not in quadrature, so the run fails.
+    """
+    i_edges = np.asarray(i_edges, dtype=float)
+    q_edges = np.asarray(q_edges, dtype=float)
+    for name, edges in (("clk_i", i_edges), ("clk_q", q_edges)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+            raise ValueError(f"{name} needs a finite list of two edges or more")
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} edges must rise in time")
+    period = (i_edges[-1] - i_edges[0]) / (i_edges.size - 1)
+    periods = np.concatenate([np.diff(i_edges), np.diff(q_edges)])
+    if np.any(np.abs(periods / period - 1) > 0.1):
+        raise ValueError("clk_i and clk_q periods differ by more than 10%")
+
+    following = np.searchsorted(q_edges, i_edges, side="right")
+    paired = following < q_edges.size
+    if not np.all(paired[:-1]):
+        raise ValueError("clk_q stops before clk_i")
+    spacing = q_edges[following[paired]] - i_edges[paired]
+    if spacing.size < cycles:
+        raise ValueError(f"{spacing.size} clk_i edges paired, {cycles} needed")
+    if np.any(np.abs(spacing - period / 4) >= period / 8):
+        raise ValueError(f"clk_q edges {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps after clk_i, "
+                         f"not in quadrature at a period of {period * 1e12:.1f} ps")
+    return float(spacing.mean() - period / 4), float(period)
+
+
+def pwl(name, node, points, ramp=200e-12):
+    """Piecewise-linear source that holds each (start, level) until the next start."""
+    pairs = [f"0 {points[0][1]:.4g}"]
+    for (start, level), (_, previous) in zip(points[1:], points[:-1]):
+        pairs.append(f"{start:.6g} {previous:.4g} {start + ramp:.6g} {level:.4g}")
+    return f"{name} {node} 0 pwl({' '.join(pairs)})"
+
+
+def staircase_sources(vdd, band_steps, pvt_steps, vctrl_steps):
+    """Sources of the control voltage and the code pins, from (start, value) steps.
+
+    The code sources swing from 0 to VDD ahead of the decks' logic drivers.
+    """
+    lines = [pwl("vvctrl", "vctrl_src", vctrl_steps)]
+    for index in range(4):
+        lines.append(pwl(f"vband{index}", f"band{index}_src",
+                         [(start, vdd * ((code >> index) & 1)) for start, code in band_steps]))
+    for index in range(2):
+        levels = [(start, vdd * ((code >> index) & 1)) for start, code in pvt_steps]
+        lines.append(pwl(f"vpvt{index}", f"pvt{index}_src", levels))
+        lines.append(pwl(f"vpvt{index}b", f"pvt{index}b_src", [(start, vdd - level) for start, level in levels]))
+    return "\n".join(lines) + "\n"
