@@ -25,6 +25,10 @@ TONE = 5e6
 TONE_PEAK = 0.01  # 20 mV peak to peak
 FIT_START = 30e-9
 FIT_STOP = FIT_START + 1 / TONE + 5e-9
+LOAD_STEP = 0.5e-3  # drawn from VREG on top of the ring, for the output impedance
+LOAD_AT = 40e-9
+LOAD_SETTLE = 15e-9
+LOAD_STOP = 75e-9
 
 # The operating point of bias, regulator and ring together fails now and then, and
 # ngspice then goes on from a transient operating point with vref far off. Each set
@@ -134,6 +138,15 @@ def tone_run(env, vdd, code):
     return pushing, rejection_db(vreg_swing, supply_swing)
 
 
+def output_impedance(env, vdd, code):
+    """VREG's DC output impedance, from a small load step with the ring running."""
+    step = f"iload vreg 0 pwl(0 0 {LOAD_AT:.4g} 0 {LOAD_AT + 100e-12:.4g} {LOAD_STEP:.4g})\n"
+    time, _, _, vreg = simulate(env, "load", supply(vdd) + static_pvt(code) + step, LOAD_STOP)
+    before = np.mean(vreg[(time >= SETTLE) & (time < LOAD_AT)])
+    after = np.mean(vreg[time >= LOAD_AT + LOAD_SETTLE])
+    return float((before - after) / LOAD_STEP)
+
+
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
@@ -149,6 +162,7 @@ def main():
     pushing_dc = pushing_static(f_low, f_high, v_low, v_high)
     psrr_dc = rejection_db(abs(reg_high - reg_low), v_high - v_low)
     pushing_5mhz, psrr_5mhz = tone_run(env, vdd, code)
+    zout = output_impedance(env, vdd, code)
 
     cpu = cpu_seconds()
     figures = {
@@ -159,6 +173,7 @@ def main():
         "psrr_db_5mhz": psrr_5mhz,
         "pvt_code": code,
         "f_pick_mhz": frequency / 1e6,
+        "zout_ohm": zout,
         "reg_cpu_s": cpu,
     }
     for name, value in figures.items():

@@ -1,7 +1,8 @@
 * reg regulated ring on a disturbed supply
 * stimulus.inc holds the supply source (vsupply on vdd, dc or with a tone) and the PVT code
 * sources (vpvt0, vpvt0b, vpvt1, vpvt1b on pvt0src and so on). Every code and enable pin comes
-* from a logic driver on the same supply, as it does from the logic on chip. ring.txt gets
+* from a logic driver on the same supply, as it does from the logic on chip. For the output
+* impedance it also holds a load step (iload) drawn from VREG. ring.txt gets
 * one stage output pair, the supply and VREG.
 .include header.spice
 .include netlist.spice
