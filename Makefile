@@ -1,16 +1,25 @@
 PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
+STAGE_CONFIG := signoff/ring_stage.toml
 
-.PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters clean
+.PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters jitter-check clean
 
-all: rtl
+all: rtl build/gds/ring_stage.gds
 
 include rtl/Makefile.inc
+
+# the drawn ring stage, by the first python that has klayout when PYTHON_EXE is unset
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell for python in python3 python; do $$python -c "import klayout.db" 2>/dev/null && echo $$python && break; done))
+
+build/gds/ring_stage.gds: layout/ring_stage.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/ring_stage.py
 
 unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run $(STAGE_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -31,8 +40,10 @@ ring-start:
 	signoff sim $(CONFIG) ring_start --corner tt,ss,ff --at temp=-40,105 -j 2 --out $(RING_START_RUN)/corners
 	signoff sim $(CONFIG) ring_start --corner tt --samples 20 -j 2 --out $(RING_START_RUN)/mismatch
 
+# the drawn stage's own configuration first, then the PLL; both must end OPEN or PASS
 test: unit
 	@$(MAKE) --no-print-directory pending
+	signoff run $(STAGE_CONFIG)
 	signoff run $(CONFIG)
 
 # one corner at a time, so that each run records its own CPU time
@@ -48,6 +59,10 @@ loop-parameters: all
 	rm -rf $(LOOP_PARAMETERS_RUN)
 	signoff sim $(CONFIG) model --corner tt --out $(LOOP_PARAMETERS_RUN)
 	$(PYTHON) -m model.case $(LOOP_PARAMETERS_RUN)/spec/model/tt/loop_parameters.json tests/cases/loop_parameters_tt.json
+
+# the jitter bench's estimate against a transient with seeded noise at tt, outside CI
+jitter-check: all
+	signoff sim benches/jitter_check.toml jitter_check --corner tt -j 1 --out build/jitter-check
 
 clean:
 	rm -rf build spec

@@ -91,8 +91,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - 13
      - VREF moved far too much under mismatch (a sigma near 0.15 V over 100 samples at tt), because the reference core gains its amplifier offset by Rh/R1, about 9.7. The ring's supply gain near 1 GHz/V makes that more than a PVT step.
      - high
-     - Measured with the devices drawn as they will be: VREF's sigma is 91 mV (7.5%) and ibias_cp's 7.7% over 100 samples at tt, mostly from the reference core's branch mirrors. A reference with a sigma of at most 1% is the next change to the bias block, with a row of its own.
-     - ``make bias-mismatch`` (100 samples at tt). Open, in the pending list.
+     - The reference core is a resistor-fed bandgap: equal res_high_po chains from the amplifier-driven node feed both branches, the pnp ratio is 1:24, and the amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, every device a repeated instance. VREF's sigma is 4.55 mV (0.376%) over 50 samples at tt, from 93.7 mV (7.7%), with its nominal and its +19 µV/K slope kept (schematic, build/reference/new_mc50b). The main core's VBG, VMID and ibias_cp still spread 7.3 to 7.9%, open in the pending list.
+     - bias bench, row ``vref_mismatch`` (sigma over mean at most 1%, 50 fixed-seed samples at tt), with bias_state_mismatch and bias_startup on the same core; ``make bias-mismatch`` (100 samples, 0.382%); tests/test_bias_netlist.py (no ``m=`` in the bias block, both reference branches built alike).
    * - 14
      - The loop benches held VREF and VREG at 1.2 V by initial condition behind a 100 µs filter, so no transistor run was at its corner's own bias, and the settling run's gate network was typical at every corner.
      - high
@@ -122,7 +122,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - CI cost. The clean-clone run took 29 min 53 s and 149 CPU-minutes, 84 of them in the six osc runs, and the rest of the specification would about double it.
      - medium
      - Each bench prints its CPU time, and the README records them with the CI run's wall time and CPU-minutes. The osc bench is rebuilt when the stage is drawn. The clean-clone run on commit b357125 took 38 min 41 s and 164 CPU-minutes, over the 30-minute aim and within the 200 CPU-minutes; the six osc runs took 25.7 CPU-minutes there, and the longest path is now the loop bench at ff (1,195 CPU-seconds), followed by the faults (610 s).
-     - README, from the clean-clone CI run. The 30-minute aim is open.
+     - README, from the clean-clone CI run. The osc bench's deck is now a file (benches/osc_ring.sp) and its cost was cut by about a quarter at tt with every frequency within 0.07% on the same netlists (KLU, a 100 Ω control source with 3.5 ns a point, a shorter PVT pick). The jitter and quad benches and the reg bench's output impedance add to the run. The 30-minute aim is open, in the pending list.
    * - 20
      - The pending list kept four oscillator rows that the clean-clone run met, and the README showed the integer-N spur as the loop's.
      - low
@@ -161,8 +161,8 @@ The project's own plan (the architecture note in this folder), with the new bias
    * - 24
      - VREF's mismatch uses up the PVT range. With a sigma of 7.5%, VREG spans 0.94 to 1.48 V at ±3 sigma, which the four PVT codes can't absorb on top of process and temperature, and the high end leaves too little headroom for the follower at 1.71 V.
      - high
-     - The reference with a sigma of at most 1% comes before the PVT legs are sized again and the stage is drawn.
-     - Open, in the pending list with finding 13.
+     - The new reference (finding 13) puts VREG at 1.198 to 1.218 V over 50 samples at tt, so the PVT legs can be sized against process and temperature alone, and the shared runner's VREG window narrows to 1.13 to 1.27 V.
+     - bias bench, row vref_mismatch; every transistor bench through the VREG window.
    * - 25
      - The PVT pick aims at 700 MHz while the window of band 8 that covers both ends is centred near 681 MHz, so with large PVT steps a 640 MHz target can fall just outside the picked code's bank and end in ``cal_fail``.
      - medium
@@ -216,3 +216,123 @@ Cases found by the benches
      - medium
      - Each switch terminal leaks to ground through an off lvt nfet (0.05 to 700 GΩ over the corners), far above the smallest unit's reactance, so the bank's weights hold. A first try with switched pull-downs and pull-ups of a few tens of kΩ broke the weights and was dropped. The crossings then read 0.0138 (ff, 105 °C, 1.71 V) and 0.0048 (ff with high passives), from ``signoff sim benches/crossings.toml reg`` on the schematic before the stage was drawn.
      - reg bench (row pushing_dc at every corner and temperature), ``make crossings`` (outside CI), osc bench (row band_overlap catches broken weights).
+
+.. list-table:: The ring finished and drawn
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The drawn stage runs at 0.75 of its schematic: each ring node carries about 40 fF of drawn wiring against the 4 fF estimate, and four extracted stages at band 8 and 0.9 V read 618.3 MHz at tt and 469.3 MHz at ss at the fastest PVT code, against 640 to 760 MHz. The schematic stage alone reads 622.7 MHz at ss, its PVT steps are uneven (1.24 to 1.15), and the osc rows miss on the extracted stage (range_high 695.4 MHz at tt, band_overlap 0.018 at tt).
+     - high
+     - Open. The stage needs more drive, PVT steps of about 1.15 to 1.17 and a compact drawing with two rows a half. Until then the models configuration keeps the schematic stage for the loop's benches, and the stage's own configuration judges the drawing.
+     - ``signoff run signoff/ring_stage.toml``: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, row ring_centre at tt, ss and ff (the stage bench, which also prints the schematic's frequency at the picked code), and the layout fault varactor_plate_swapped, which LVS must catch. In the pending list.
+   * - 34
+     - Quadrature spacing under mismatch reads 12.65 ps rms over 20 samples at tt against the stretch row's 2 ps, with 1.14 ps at the ring's own outputs, so the level shifters and output buffers carry it.
+     - medium
+     - Open: matched, larger shifter devices or a shifter whose delay depends less on its threshold.
+     - quad bench (stretch row quadrature, 20 fixed-seed samples, each at its own lock point); tests/test_quad.py (spacing measure, sign, unequal edge sets, garbled input). In the pending list.
+   * - 35
+     - The jitter estimate leaves out the detector's, divider's, level shifters' and output buffers' timing noise (3 ps in the plan's budget), and its check against a transient with seeded noise read 1.8 times the estimate in period jitter.
+     - medium
+     - Open. random_jitter reads 5.35 to 7.46 ps without those sources, so the row holds with the budget's 3 ps and the check's factor.
+     - jitter bench (row random_jitter at tt, ss and ff); tests/test_jitter.py (a flat -100 dBc/Hz from 10 kHz to 25 MHz, one-sided against two-sided densities, the impulse sensitivity from synthetic kicks with drift, the white-noise result with a sine, flicker through the DC term only, garbled inputs that must fail); ``make jitter-check`` outside CI. In the pending list.
+   * - 36
+     - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
+     - high
+     - Off lvt nfets leak each terminal to ground, 0.05 to 700 GΩ over the corners.
+     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc).
+
+.. list-table:: Review of the new reference and the drawn stage's plan, by a reviewer given only the specification and the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The extracted stage's 40 fF of wiring dilutes Kvco and the bank's step as well as the frequency, so drive alone brings the frequency back with Kvco and the bank's span near 0.75 of the schematic's. By hand the bandwidth would fall to about 1.04 to 2.0 MHz, under the 1.3 MHz floor, and the bank's span from about 1.39 to 1.29.
+     - high
+     - Open, with finding 33. The resize must put the measured wiring into the schematic's estimate, resize the varactor groups and bank units with the node capacitance or re-centre the pump and filter, and keep C2 three times the gate network.
+     - Not covered yet: the osc and model benches run on the extracted stage only once the models configuration takes its layout (pending item ring_stage_in_loop).
+   * - 38
+     - The main core's 7.5% spread in VMID and ibias_cp moves the lock window (about ±0.2 V of VMID at 3 sigma) past the control range and the pump's window, and moves the bandwidth by more than the corners' margin.
+     - high
+     - Open. Derive VMID and ibias_cp from the new reference core, or give the main core the same resistor-fed branches.
+     - bias bench prints VMID and the pump bias in each of its 50 samples; pfdcp bench's ten samples. In the pending list (bias_main_spread).
+   * - 39
+     - A four-stage pseudo-differential ring can hold a static state with each stage's outputs alike, and a slow VREG ramp from the filter starts the ring from symmetric nodes.
+     - high
+     - The latch nfet is 5 µm wide so no static state holds down to about 1.05 V of VREG (finding 30). A start-up run from a supply ramp with every node at 0 V, at both extreme crossings and at PVT codes 0 and 3 and bank codes 0 and 15, is not built.
+     - ``make ring-start`` (supply step, operating point and release from both static states at three corners and two temperatures, 20 samples at tt), outside CI. The ramp case from 0 V is not covered yet.
+   * - 40
+     - The drawn stage's own configuration checks one point (band 8, 0.9 V), not coverage, overlap and flatness on the extracted stage.
+     - medium
+     - The locked configuration holds one row. Coverage, overlap and flatness stay the osc bench's, on the extracted stage once the models configuration takes its layout.
+     - Not covered yet on the extracted stage: the osc bench's hand runs on it are in the design notes (Oscillator).
+   * - 41
+     - The PVT step window of about 1.15 to 1.17 has no stated derivation or corners, and the bank's span is not given.
+     - medium
+     - The window comes from four codes that must place the code nearest 700 MHz within 640 to 760 MHz over about 1.8 times between ss and ff (design notes, Oscillator). The bank's span and the steps at every corner come with the resize.
+     - stage bench prints every PVT code's frequency at each corner; osc bench prints each band's range.
+   * - 42
+     - With a bit off, the leak and switch nfets conduct on the node's negative swing, so the off terminals self-bias by rectification, and the leak's current spans decades over the corners.
+     - medium
+     - Open. A positive DC bias of the open switch's terminals needs the bit's complement or a resistor far above the unit's reactance; switched devices of a few tens of kΩ broke the weights (finding 36). A bench that steps a bank bit and records frequency and the terminals' minimum voltage over 2 ms at the crossings is not built.
+     - osc bench (band_overlap, the weights after a staircase of bands), reg bench (pushing_dc). The long-time case is not covered yet.
+   * - 43
+     - VREF's settling (about 7.8 filter time constants) is shown at the transistor corners only, with 28% margin to the 1.31 ms wait, and high-R, high-C passives are not run.
+     - medium
+     - Open. Run the bias bench at the passives crossings, or double the wait, or build the fast-start switch.
+     - bias bench (``vref_settle_us`` at each corner); ``make crossings`` runs the bias bench with passives against transistors, outside CI.
+   * - 44
+     - The reference core's phase margin of about 60° is stated without its method, corners or load in a bench.
+     - medium
+     - The margin comes from hand AC runs with the loop broken at the amplifier's output at every corner and both temperature ends (design notes, Bias and regulator). A bench row is not built.
+     - bias_startup (every start-up settles to the operating point); not covered by a margin row yet.
+   * - 45
+     - VREF behind 5 MΩ is a high-impedance node, and its coupling to the supply and substrate is not estimated, while the 5 MHz pushing row leaves room for about 0.25 to 0.45 pF of it.
+     - medium
+     - Open: draw the filter resistor over a quiet well, or split the filter so the capacitor sits at the regulator's input, and add an estimated parasitic to the reg bench before the bias block is drawn.
+     - reg bench (pushing_5mhz) without the coupling; not covered yet.
+   * - 46
+     - The jitter split predates the new reference, the leak devices and the drawn stage.
+     - low
+     - The jitter bench runs on the tree as committed in every CI run, so its split in the README comes from the new reference and the leak devices; the drawn stage enters with the models configuration's layout key.
+     - jitter bench (row random_jitter at every corner).
+   * - 47
+     - The VREF spread is quoted at tt only, and whether the 1% is on sigma or on the worst sample is unclear.
+     - low
+     - The project's row is on sigma over mean (statistic sigma/mean, at most 0.01, 50 samples at tt).
+     - bias bench, row vref_mismatch.
+   * - 48
+     - The plan said the divider's short resistor sets the slope, while the deck trims the slope with a short resistor in series with R1 (under half a square, not a unit of the matched chain).
+     - low
+     - The plan is corrected. The trim is not yet built from unit segments of the R1 chain.
+     - Not covered yet.
+   * - 49
+     - The reference tail comes only from the main core, so the start-up order (a late main core at ss, -40 °C, 1.71 V, enable after the supply) can surge VREF and ibias_ldo.
+     - low
+     - The bias bench starts with enable with the supply and 2 µs after it, from 1 and 10 µs ramps, at both temperatures and supply ends. Peak VREF and ibias_ldo on the way are not limited.
+     - bias bench (row bias_startup); peaks not covered yet.
+   * - 50
+     - The reference core's area is not stated, and the 5,000 µm filter resistor is one schematic instance.
+     - low
+     - By hand about 0.035 to 0.04 mm². The block is not drawn yet.
+     - Not covered yet.
+   * - 51
+     - The plan's Kvco flatness claim rests on hand runs whose folder is named for a role.
+     - low
+     - The osc bench's kvco_flatness at every corner and temperature is the measure (0.105 to 0.161 in the clean-clone CI run on commit b357125).
+     - osc bench (row kvco_flatness).
+   * - 52
+     - The 0.5% drift after calibration has no stated temperature change, and VREF's slope has no stated purpose.
+     - low
+     - Open, with the hold range after a calibration (pending item hold_range).
+     - Not covered yet.

@@ -42,7 +42,9 @@ Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). 
 
 - The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp). Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
 - The PVT code is picked at band 8 and VMID as the code nearest 700 MHz, and the bank then spans the output range with adjacent bands overlapping by about half a band.
-- The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. Their flicker noise is decided by the jitter bench before the stage is drawn.
+- The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. The jitter bench puts the ring's own devices at 1.2 to 1.9 ps of the random jitter and VREG's noise at 5.0 to 7.1 ps (schematic), so no device grows longer.
+- Each bank switch's terminals leak to ground through an off lvt nfet, so they have a DC path while the leak stays far above the smallest unit's reactance.
+- The stage is drawn by `layout/ring_stage.py` and judged alone by its own configuration (four extracted stages at band 8 and 0.9 V, within 640 to 760 MHz at every corner). The first drawing carries about 40 fF of wiring on each ring node and runs at 0.75 of the schematic, so the stage must gain drive and a compact drawing, and its PVT steps must lie between about 1.15 and 1.17, before the loop's benches take the extracted stage.
 
 ## Control-voltage budget
 
@@ -68,7 +70,7 @@ The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
 
 ## Bias and regulator
 
-The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core gives VREF for the regulator, as its amplifier-forced node, so VREF does not depend on a mirror ratio and rejects the supply at DC. A 5 MΩ, 20 pF filter follows VREF for the core's noise.
+The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core is a resistor-fed bandgap that gives VREF for the regulator. Its amplifier drives a node (vtop) through a pfet, and both branches hang from vtop through equal res_high_po chains onto pnp devices of ratio 1:24, so no mirror ratio reaches VREF. The amplifier reads taps 10 of 25 units above the emitters, which lifts its input pair into the supply's range at ss and -40 °C. A short trim resistor in series with R1 sets VREF's temperature slope, and VREF is taken from a divider on vtop, whose short resistor sets its level, through a 5 MΩ, 20 pF filter for the core's noise. The amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, compensated by a 70 x 70 µm MIM for about 60° of phase margin.
 
 The amplifier tails are biased so that no tail depends on its own core's output:
 
@@ -81,7 +83,7 @@ Matched devices are drawn as repeated instances rather than `m=`, because the ki
 
 VREF settles within 0.5 mV of its final value 0.60 ms (ff) to 1.02 ms (ss, 105 °C) after enable, because of its filter. The sequencer's start-up wait is 65,536 reference cycles (1.31 ms). A fast-start switch across the filter resistor would shorten it to about 50 µs and is not built.
 
-VREF's spread under mismatch is still about 7.5% (sigma) at tt (`make bias-mismatch`, 100 fixed-seed samples, schematic), mostly from the reference core's branch mirrors, whose offset the core multiplies by Rh/R1. A reference with a sigma of at most 1% is the next change to this block.
+VREF's spread under mismatch is 0.38% (sigma) at tt over 50 and over 100 fixed-seed samples (bias bench and `make bias-mismatch`, schematic), against 7.5% from the first reference core, whose branch mirrors' offset the core multiplied by Rh/R1. The project's row vref_mismatch holds it at most 1%. The main core still spreads about 7.5% in VBG, VMID and ibias_cp, from the same kind of branch mirrors.
 
 The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of at least 40 dB from DC to 10 MHz, and VREG = VREF.
 
@@ -130,4 +132,6 @@ A command bench runs plain ngspice decks from `benches/`, filling in a few param
 | bias | start-up from supply ramps at both temperatures and supply ends, fifty mismatch samples |
 | model | the fits, cold start through the logic, bandwidth and peaking, spread |
 | loop | the model bench's fits, then the whole transistor loop from the codes band search picks, preset 50 mV and over 4 ns from lock, held cycles, a reference phase step and the model's response to it |
+| jitter | the lock point, the ring's impulse sensitivity from charge kicks against an unkicked run, `.noise` at 12 held phases of the cycle, VREG and VREF through the measured supply gain, pump, filter and reference through the linear loop |
+| quad | each mismatch sample's own lock point, then the spacing of clk_q after clk_i through the level shifters and output buffers |
 | logic | the Icarus reset test and the cocotb cases around the model |

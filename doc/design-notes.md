@@ -47,6 +47,11 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - ibias_cp has a sigma of 7.9% (16.5 to 23.9 µA) in the same run. The main core's branch mirrors give 8% of it through the same lift resistors.
 - VREF takes 0.60 ms (ff, -40 °C) to 1.02 ms (ss, 105 °C) from the enable to come within 0.5 mV of its operating point (bias bench), because it sits behind 5 MΩ and 20 pF. The start-up wait of the sequencer must cover that.
 
+- The reference core was replaced because of its spread. Its two branches are fed by equal res_high_po chains from the amplifier-driven node vtop instead of pfet mirrors, so no mirror ratio reaches VREF. The pnp ratio is 1:24 instead of 1:8, and the amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side. VREF's sigma over 50 samples at tt went from 94 mV (7.7%) to 4.55 mV (0.376%), and 0.382% over 100 samples, with 0 wrong states. Nominal VREF is 1.2093 V at tt and 27 °C, and its slope from -40 to 105 °C is +19.0 µV/K against +19.4 µV/K before (bias bench and hand operating points, schematic, build/reference/new_mc50b and mc100). The attempts, at tt on the schematic: four units of R1 with a divider of 10/490 gave 0.33% but 1.2219 V and +48.7 µV/K; slope trims of 2.4, 1.8 and 1.4 µm moved the slope to +7.4, +14.3 and +19.0 µV/K, and the last is kept.
+- A pfet pair reading the emitter nodes directly does not fit the supply. An lvt pair's source would sit at 1.65 V at ss and -40 °C, where the supply can be 1.71 V. The amplifier reads taps 10 of 25 units above the emitters instead, which lifts its inputs about 0.2 V and costs 1/0.6 on the offset gain.
+- The first version of the new core had only 9 to 30° of phase margin, and VREF's noise ahead of the filter peaked four times near 1 MHz. The cause was the pole of the large lvt loads (about 4.5 pF of gate on about 20 µS) below the unity-gain frequency. A 70 x 70 µm compensation MIM instead of 30 x 30 µm gives 60 to 61° at every corner and both temperature ends, and the peak is gone (hand AC runs with the loop broken at the amplifier's output, schematic; no bench measures the margin).
+- The main core (VBG, VMID, ibias_cp) still spreads 7.3 to 7.9% under mismatch, with VMID from 0.73 to 1.05 V over 50 samples at tt (build/reference/new_mc50b), from branch mirrors of the same kind. A fix moves the pump current and so the loop, and is left for later.
+
 ## Loop run time
 
 - The whole transistor loop (about 560 MOSFETs, 3,230 equations) ran at about 0.8 s of CPU a nanosecond at typical with ngspice's default SPARSE solver. Its 70 reference cycles took 21 minutes alone on the machine and passed the bench's 30 minutes twice under `signoff` beside other benches, so the loop bench first used the specification's two-run form (a settling run with a digital oscillator and divider, and ten transistor cycles started in lock).
@@ -101,7 +106,14 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
 - The crossing runs (`make crossings` on commit 5bc3616, schematic, with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
 
-- The first DC path for the bank's switch terminals (a pull-down nfet on the grounded side with its gate on the band bit, and two pfets to VREG with their gates on the bit, each 0.42 by 0.5 µm) broke the bank's binary weights: the osc bench at tt read an overlap of 0.136 with band 7 above band 8 (`signoff sim`, schematic, not kept). Each device is a few tens of kΩ, while the smallest unit's MIM is about 27 kΩ of reactance at 740 MHz, so the closed lowest bit read as a whole MIM instead of two in series. The terminals now leak to ground through off lvt nfets (gate at ground, 0.42 by 0.15 µm), between 0.05 and 700 GΩ at 10 mV over tt, ss and ff at -40 and 105 °C (operating-point runs of the one device). The crossing runs of the reg bench then read pushing_dc at 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg`, schematic, build/lead/reg-ffhl and build/lead/reg-ffph, 75 and 90 CPU-seconds), and the osc bench at tt read 575.2 and 830.4 MHz, an overlap of 0.417 and a flatness of 0.118 over its two temperatures with every band in order (build/lead/osc-tt, 267 and 229 CPU-seconds).
+- The first DC path for the bank's switch terminals (a pull-down nfet on the grounded side with its gate on the band bit, and two pfets to VREG with their gates on the bit, each 0.42 by 0.5 µm) broke the bank's binary weights: the osc bench at tt read an overlap of 0.136 with band 7 above band 8 (`signoff sim`, schematic, not kept). Each device is a few tens of kΩ, while the smallest unit's MIM is about 27 kΩ of reactance at 740 MHz, so the closed lowest bit read as a whole MIM instead of two in series. The terminals now leak to ground through off lvt nfets (gate at ground, 0.42 by 0.15 µm), between 0.05 and 700 GΩ at 10 mV over tt, ss and ff at -40 and 105 °C (operating-point runs of the one device). The crossing runs of the reg bench then read pushing_dc at 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg`, schematic, build/hand/reg-ffhl and build/hand/reg-ffph, 75 and 90 CPU-seconds), and the osc bench at tt read 575.2 and 830.4 MHz, an overlap of 0.417 and a flatness of 0.118 over its two temperatures with every band in order (build/hand/osc-tt, 267 and 229 CPU-seconds).
+
+- The first drawing of the stage (`layout/ring_stage.py`, one transistor row a half with met2 channels above and below and the MIM columns over them) is DRC and LVS clean, 8,615 µm² with 436 fF of wiring, but each ring node carries about 40 fF of drawn wiring (outp 31.4 fF and the next stage's inp 8.9 fF) against the schematic's 4 fF estimate. Four extracted stages ran at 0.75 of the schematic at tt, ss and ff: 618.3, 469.3 and 729.9 MHz against 823.2, 622.7 and 964.6 MHz at the picked code (`signoff run signoff/ring_stage.toml`, extracted layout, build/signoff/ring_stage). The drawing was tried four ways, each measured with `signoff extract`: the first clean drawing (outp 38.9 fF, 616.8 MHz at tt), more space around the output tracks with the output devices at the axis (32.2 fF), the varactors under their feeds (g1 from 17.1 to 5.8 fF, 614.1 MHz, since the gate node sits behind the coupling MIM), and one met4 bar joining the output's MIM tops (31.4 fF). A trial extraction without the MIM top layers left outp at 15.1 fF, so about half of the output's wiring sits on the MIM side and half in the long row's tracks.
+- The schematic stage itself misses ring_centre at ss: 622.7 MHz at PVT code 3, the fastest (same bench, schematic). Hand runs of the stage bench at ss with every driver, latch and PVT device widened read 729.0 MHz at code 3 for 1.5 times and 794.0 MHz for 2 times (schematic, build/hand/try, 37 and 35 CPU-seconds), so with the 0.75 of extraction even twice the drive stays near 600 MHz at ss. Its PVT steps are also uneven (1.24, 1.20 and 1.15 at tt, extracted): for the code nearest 700 MHz to land within 640 to 760 MHz at every corner, with about 1.8 times between ss and ff at a fixed code, four codes must step between about 1.15 and 1.17. The resize (more drive, even PVT steps, two rows a half so the output tracks halve) is the next step, and the loop's benches keep the schematic stage until it is made.
+- On the extracted stage the osc bench read range_high 695.4 MHz and band_overlap 0.018 at tt, range_low 684.7 MHz and band_overlap 0.088 at ff, and found no band within 640 to 760 MHz at ss and -40 °C (build/layout/osc-tt, osc-ff, osc-ss). Magic's extraction adds about 0.15 fF/µm² over every MIM's area, and the bank's d and s nodes carry 16 to 20 fF of wiring for bit 3, which moves the bank's weights. The reg bench on the extracted stage read pushing_dc 0.073% per % at ff and -40 °C (build/layout/reg-ff).
+- The quad bench's first 20 samples held every sample at the tt lock point typed in (PVT code 2, band 7, 0.97 V) and ran from 665 to 972 MHz, so 18 of 20 fell outside 5% of 740 MHz. Each sample now finds its own lock point. The spacing error of clk_q after clk_i from T/4 then reads 12.65 ps rms over 20 samples at tt against the stretch row's 2 ps, while at the ring's stage outputs it is 1.14 ps rms (build/quad/quad-mc20b, schematic), so the level shifters and output buffers carry nearly all of it. The nominal offset of about -4 ps comes from the divider input that only clk_i drives. Matched, larger shifter devices (about 41 times the area by area alone) or a shifter whose delay depends less on its threshold are the fixes, not made yet.
+- The osc bench's kvco_flatness at tt and -40 °C is partly a settling error: with 10 ns of settling a point instead of 3.5 ns, band 8's first point (0.5 V, right after all four bank bits flip) reads 661.8 MHz instead of 661.1 and the flatness falls from 0.149 to 0.1125 (build/quad/osc-ref, same netlists). A longer step ahead of bands 4, 8 and 12 is the likely fix, not yet tried.
+- The osc bench took 292.6 and 265.1 CPU-seconds at tt (-40 and 105 °C). KLU, 100 Ω of VCTRL source resistance with 3.5 ns of settling a point, and a 10 ns PVT pick point took 232.4 and 192.9 s with all 144 frequencies within 0.07% on the same netlists (build/quad/osc-before against osc-cut3). A 3.5 ns step ahead of each band read band 8's first point 0.14% low, and 36 ps time steps read up to 0.28% low and saved nothing, so neither was kept.
 
 ## Model
 
@@ -114,6 +126,17 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 - Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
 - Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp), because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread of Kvco in the same hand runs. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff (`signoff sim`, build/work/lead/model_ss.vb and model_ff.vb). Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These last three are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic (build/signoff/thetaclk.sim.model). With the final filter the clean-clone CI run on commit b357125 read 1.47 to 2.43 MHz and 1.01 dB at ss and 1.57 to 2.66 MHz and 1.41 dB at ff.
+
+## Jitter
+
+These notes come from the jitter bench on the schematic, at tt unless a note says otherwise.
+
+- The first kick fit solved the period and every kick's delay from one kicked transient. The free ring's period drifts by about 1.3 ps over 200 ns with VREG steady, and the fit turned that drift into equal delays for every kick: the output node's impulse sensitivity read a DC of 0.496 and an rms of 0.689 (build/jitter/tt1). The bench now runs the same deck without kicks and fits the edge-by-edge difference, which reads a DC of 0.014 and an rms of 0.356 with a residual of 32 fs against 185 fs (build/jitter/tt2).
+- The kick trains are timed from 740 MHz, and the free ring in the kick deck runs 0.05 to 0.2% off it. A walk of 0.55 cycles a kick put 20 kicks in 10 pairs (build/jitter/tt2), and a golden-ratio walk put them in 8 clusters with gaps of 0.75 rad (build/jitter/tt4, ss1, ff1). The trains now walk 1/24 of a cycle a kick, which covers the cycle evenly for period errors up to about 0.5%.
+- With bias and regulator in the held-phase deck, the noise current into a node held high read 10.6 nA/√Hz at 1 kHz, the regulator's flicker through the pfet in triode. The supply path already counts it, so the held-phase deck holds VREG with a source at its settled value.
+- The supply gain comes from VREG's recovery after a load step is released. With 2 mA the overshoot reached 1.288 V, outside the VREG window of 1.13 to 1.27 V, and the run failed (build/jitter/tt3). The step is now 1 mA and the window is checked up to the release.
+- Random jitter reads 5.98 ps at tt, 7.46 at ss and 5.35 at ff, against 18 ps. VREG's noise through the ring's supply gain (1.12 to 1.18 GHz/V) gives 5.0 to 7.1 ps of it and the ring's own devices 1.2 to 1.9 ps (build/jitter/tt4, ss1, ff1), so no stage lever was tried. The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet.
+- The check of the method (`make jitter-check`: the free ring with seeded white noise currents on its eight output nodes, sized from the impulse sensitivity function for 100 fs of period jitter) read 179.6 fs over 235 cycles at tt, 1.8 times the estimate (build/jitter-check). The cause is not found. A noiseless run of the same deck for the solver's own floor, a finer kick grid and longer runs are the next checks. If the estimate is low by that factor, the worst random jitter rises to about 8.1 ps.
 
 ## Logic
 
