@@ -136,7 +136,7 @@ These notes come from the jitter bench on the schematic, at tt unless a note say
 - With bias and regulator in the held-phase deck, the noise current into a node held high read 10.6 nA/√Hz at 1 kHz, the regulator's flicker through the pfet in triode. The supply path already counts it, so the held-phase deck holds VREG with a source at its settled value.
 - The supply gain comes from VREG's recovery after a load step is released. With 2 mA the overshoot reached 1.288 V, outside the VREG window of 1.13 to 1.27 V, and the run failed (build/jitter/tt3). The step is now 1 mA and the window is checked up to the release.
 - Random jitter reads 5.98 ps at tt, 7.46 at ss and 5.35 at ff, against 18 ps. VREG's noise through the ring's supply gain (1.12 to 1.18 GHz/V) gives 5.0 to 7.1 ps of it and the ring's own devices 1.2 to 1.9 ps (build/jitter/tt4, ss1, ff1), so no stage lever was tried. The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet.
-- The check of the method (`make jitter-check`: the free ring with seeded white noise currents on its eight output nodes, sized from the impulse sensitivity function for 100 fs of period jitter) read 179.6 fs over 235 cycles at tt, 1.8 times the estimate (build/jitter-check). The cause is not found. A noiseless run of the same deck for the solver's own floor, a finer kick grid and longer runs are the next checks. If the estimate is low by that factor, the worst random jitter rises to about 8.1 ps.
+- The check of the method (`make jitter-check`: the free ring with seeded white noise currents on its eight output nodes, sized from the impulse sensitivity function for 100 fs of period jitter) read 179.6 fs over 235 cycles at tt, 1.8 times the estimate (build/jitter-check), and 171.6 fs once the kicks were spaced evenly over the cycle (build/jitter-check2), so the kick spacing is not the cause. The first suspect is the fit: a kick on the output node also moves the varactor gates, and that slow part may be credited to the next kick. A noiseless run of the same deck for the solver's own floor and longer runs are the next checks. If the estimate is low by that factor, the worst random jitter rises to about 8.1 ps.
 
 ## Logic
 
