@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/thetaclk.toml
 STAGE_CONFIG := signoff/ring_stage.toml
 
-.PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters jitter-check clean
+.PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters jitter-check total-jitter clean
 
 all: rtl build/gds/ring_stage.gds
 
@@ -63,6 +63,10 @@ loop-parameters: all
 # the jitter bench's estimate against a transient with seeded noise at tt, outside CI
 jitter-check: all
 	signoff sim benches/jitter_check.toml jitter_check --corner tt -j 1 --out build/jitter-check
+
+# the stretch row total_jitter at each corner, outside CI for its cost
+total-jitter: all
+	signoff sim benches/total_jitter.toml model --corner tt,ss,ff -j 3 --out build/total-jitter
 
 clean:
 	rm -rf build spec

@@ -312,9 +312,6 @@ def model_rows(env, parameters):
     edges, ratios = runs.spread_run(parameters, lock_band)
     depth, residual = spread_figures(edges, parameters.reference_hz, cycles=ratios)
     log(f"spread over two triangles after lock in band {lock_band}: {depth:.0f} ppm, {residual:.1f} ppm rms")
-    total, quantization = jitter_bench.total_jitter(env, parameters, lock_band)
-    log(f"total jitter with the modulator on at 14.8 in band {lock_band}: {total * 1e12:.2f} ps, "
-        f"{quantization * 1e12:.2f} ps of it from the modulator alone")
     start = cold_start(env, env["dir"] / "loop_parameters.json")
     log(f"cold start through the logic: locked {start['locked']}, PVT code {start.get('pvt')}, "
         f"band {start.get('band')}, VCTRL {start.get('vctrl')}, lock {start.get('lock_time_s')} s after enable"
@@ -327,8 +324,18 @@ def model_rows(env, parameters):
         ("profile_error_ppm", residual),
         ("locked", start["locked"]),
         ("lock_vctrl_v", lock_vctrl),
-        ("tj_ps", total * 1e12),
     ]
+
+
+def total_rows(env, parameters):
+    """Total jitter with the modulator on, in the band that band search aims at."""
+    pvt = parameters.picked_pvt
+    lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, parameters.vmid) for band in range(BANDS)],
+                              SPREAD_CENTRE)
+    total, quantization = jitter_bench.total_jitter(env, parameters, lock_band)
+    log(f"total jitter with the modulator on at 14.8 in band {lock_band}: {total * 1e12:.2f} ps, "
+        f"{quantization * 1e12:.2f} ps of it from the modulator alone")
+    return [("tj_ps", total * 1e12), ("tj_modulator_ps", quantization * 1e12)]
 
 
 def loop_rows(env, parameters):
@@ -343,7 +350,7 @@ def loop_rows(env, parameters):
     return transistor.loop_rows(figures)
 
 
-MODES = {"model": model_rows, "loop": loop_rows}
+MODES = {"model": model_rows, "loop": loop_rows, "total": total_rows}
 
 
 def main(mode):
@@ -351,7 +358,7 @@ def main(mode):
         raise ValueError(f"no mode {mode!r}; modes are {', '.join(MODES)}")
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    parameters, results = fit_corner(env, lock_bands_only=mode == "loop")
+    parameters, results = fit_corner(env, lock_bands_only=mode in ("loop", "total"))
     results += MODES[mode](env, parameters)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
