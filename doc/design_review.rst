@@ -244,8 +244,8 @@ Cases found by the benches
    * - 36
      - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
      - high
-     - Off lvt nfets leak each terminal to ground, 0.05 to 700 GΩ over the corners.
-     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc).
+     - Off lvt nfets leak each terminal to ground, 0.05 to 700 GΩ over the corners. The clean-clone CI run on commit 528ae34 then read pushing_dc at 0.170% per % at ss and 105 °C, because the open units' terminals charge by rectification during the run (finding 42). Open.
+     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc). In the pending list (thetaclk:spec:pushing_dc).
 
 .. list-table:: Review of the new reference and the drawn stage's plan, by a reviewer given only the specification and the plan
    :header-rows: 1

@@ -111,7 +111,7 @@ The faults add a model run at each corner, the div bench at each corner and the 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus's libvvp), Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`, Python with the packages of `requirements.txt`, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that what did not pass is listed in `signoff/pending`.
 
 ```
-make test            # unit tests, the pending list, then signoff run on the configuration (the CI command)
+make test            # unit tests, the pending list, then signoff run on the drawn stage's configuration and on the PLL's (the CI command)
 make loop-tt         # the whole transistor loop at tt
 make loop-corners    # the same at tt, ss and ff, one corner at a time
 make loop-parameters # the model bench at tt, copied into the logic bench's loop parameters
@@ -119,7 +119,11 @@ make logic-synth     # the logic through Yosys, failing on any latch
 make bias-mismatch   # VREF and pump bias spread over 100 fixed-seed samples at tt
 make ring-start      # ring start-up at every corner and temperature end, then 20 samples at tt
 make crossings       # each block's shortest bench at the crossings of the ranges
+make jitter-check    # the jitter bench's estimate against the free ring with seeded noise at tt
+make total-jitter    # the stretch row total_jitter at tt, ss and ff
 ```
+
+The GDS of the drawn stage is built by `make all` into `build/gds/` and is never committed.
 
 ## Layout of the project
 
@@ -130,6 +134,7 @@ make crossings       # each block's shortest bench at the crossings of the range
 | `benches/` | the command benches that `signoff` runs, one a bench |
 | `thetaclk/` | measurement code shared by the benches |
 | `model/` | the edge-by-edge loop model, its fits and the bandwidth sweep (see its README) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the klayout.db script that draws `ring_stage`, and the script that plots it |
+| `signoff/` | the PLL's configuration, the drawn stage's configuration, the locked limits and the pending list |
 | `doc/` | the project's architecture, the logic, the design review and the design notes |
 | `tests/` | unit tests of the measurement code, the model and the logic; `tests/cases/` holds the project's own test inputs and `tests/faults/` the planted faults |

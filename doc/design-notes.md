@@ -108,6 +108,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 
 - The first DC path for the bank's switch terminals (a pull-down nfet on the grounded side with its gate on the band bit, and two pfets to VREG with their gates on the bit, each 0.42 by 0.5 µm) broke the bank's binary weights: the osc bench at tt read an overlap of 0.136 with band 7 above band 8 (`signoff sim`, schematic, not kept). Each device is a few tens of kΩ, while the smallest unit's MIM is about 27 kΩ of reactance at 740 MHz, so the closed lowest bit read as a whole MIM instead of two in series. The terminals now leak to ground through off lvt nfets (gate at ground, 0.42 by 0.15 µm), between 0.05 and 700 GΩ at 10 mV over tt, ss and ff at -40 and 105 °C (operating-point runs of the one device). The crossing runs of the reg bench then read pushing_dc at 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg`, schematic, build/hand/reg-ffhl and build/hand/reg-ffph, 75 and 90 CPU-seconds), and the osc bench at tt read 575.2 and 830.4 MHz, an overlap of 0.417 and a flatness of 0.118 over its two temperatures with every band in order (build/hand/osc-tt, 267 and 229 CPU-seconds).
 
+- The leak devices then failed pushing_dc at a sign-off corner: 0.170% per % at ss and 105 °C in the clean-clone CI run on commit 528ae34 (reg bench, schematic), where the floating terminals of commit 2f738f4 read 0.0115 on the same tree otherwise (`signoff sim` of the reg bench at ss and 105 °C on both ring stages, build/hand/pushss). In the run at VDD + 1% the ring's frequency falls about 6% from the first half of the 60 ns window to the second. With a bit open, the terminal swings with the ring node, and on the negative swing the switch and leak junctions and channels conduct, so the terminal charges up by rectification over many cycles and the open unit's capacitance moves while the bench measures. The leak only sets where the charging starts. A positive DC bias of the open units' terminals that keeps the swing above ground, while staying far above the smallest unit's reactance, is the fix still to make (review finding 42).
 - The first drawing of the stage (`layout/ring_stage.py`, one transistor row a half with met2 channels above and below and the MIM columns over them) is DRC and LVS clean, 8,615 µm² with 436 fF of wiring, but each ring node carries about 40 fF of drawn wiring (outp 31.4 fF and the next stage's inp 8.9 fF) against the schematic's 4 fF estimate. Four extracted stages ran at 0.75 of the schematic at tt, ss and ff: 618.3, 469.3 and 729.9 MHz against 823.2, 622.7 and 964.6 MHz at the picked code (`signoff run signoff/ring_stage.toml`, extracted layout, build/signoff/ring_stage). The drawing was tried four ways, each measured with `signoff extract`: the first clean drawing (outp 38.9 fF, 616.8 MHz at tt), more space around the output tracks with the output devices at the axis (32.2 fF), the varactors under their feeds (g1 from 17.1 to 5.8 fF, 614.1 MHz, since the gate node sits behind the coupling MIM), and one met4 bar joining the output's MIM tops (31.4 fF). A trial extraction without the MIM top layers left outp at 15.1 fF, so about half of the output's wiring sits on the MIM side and half in the long row's tracks.
 - The schematic stage itself misses ring_centre at ss: 622.7 MHz at PVT code 3, the fastest (same bench, schematic). Hand runs of the stage bench at ss with every driver, latch and PVT device widened read 729.0 MHz at code 3 for 1.5 times and 794.0 MHz for 2 times (schematic, build/hand/try, 37 and 35 CPU-seconds), so with the 0.75 of extraction even twice the drive stays near 600 MHz at ss. Its PVT steps are also uneven (1.24, 1.20 and 1.15 at tt, extracted): for the code nearest 700 MHz to land within 640 to 760 MHz at every corner, with about 1.8 times between ss and ff at a fixed code, four codes must step between about 1.15 and 1.17. The resize (more drive, even PVT steps, two rows a half so the output tracks halve) is the next step, and the loop's benches keep the schematic stage until it is made.
 - On the extracted stage the osc bench read range_high 695.4 MHz and band_overlap 0.018 at tt, range_low 684.7 MHz and band_overlap 0.088 at ff, and found no band within 640 to 760 MHz at ss and -40 °C (build/layout/osc-tt, osc-ff, osc-ss). Magic's extraction adds about 0.15 fF/µm² over every MIM's area, and the bank's d and s nodes carry 16 to 20 fF of wiring for bit 3, which moves the bank's weights. The reg bench on the extracted stage read pushing_dc 0.073% per % at ff and -40 °C (build/layout/reg-ff).
