@@ -23,36 +23,72 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the whole `signoff run signoff/thetaclk.toml` that `.ci/run` made on a clean clone of commit b357125 with an empty HOME, on 8 cores, unless its line names another run. That run ended SIGNOFF OPEN: every row it measured is met, and the rows and parts still open stand in `signoff/pending` with their reasons. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too.
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 528ae34 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF OPEN, and then on the PLL's, which ended SIGNOFF FAIL: pushing_dc at ss and 105 °C and model_agreement at ss missed and were not yet in `signoff/pending`. Both stand there now with their figures and causes (commit 6407b74), and nothing else changed in what CI runs. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads, because the drawn stage is still too slow (see below).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
-| range_low | at most 640 MHz | 597.1 MHz; 526.2 to 597.1 | transistors | osc bench, six runs |
-| range_high | at least 760 MHz | 816.9 MHz; 816.9 to 915.1 | transistors | osc bench, six runs |
-| band_overlap | at least 0.333 | 0.399; 0.399 to 0.526 | transistors | osc bench, six runs |
-| kvco_flatness | at most 0.3 | 0.161; 0.105 to 0.161 | transistors | osc bench, six runs |
-| pushing_dc | at most 0.05% per % | 0.0062; 0.0006 to 0.0062 | transistors | reg bench, six runs, code pins from logic drivers on the disturbed supply |
-| pushing_5mhz | at most 0.05% per % | 0.0207; 0.0061 to 0.0207 | transistors | reg bench, six runs |
-| ref_spur | at most -35 dBc | -59.0 dBc; -63.6 to -59.0 | transistors | pfdcp bench, the worse of the integer (-93.8 to -96.8 dBc) and the fractional spur |
-| ref_spur_mismatch | at most -35 dBc | -60.0 dBc; -63.2 to -60.0 | transistors | pfdcp bench, ten fixed-seed samples at tt |
-| divider_counts | 0 cycles | 0 | transistors | div bench, 1.1 GHz at tt and ss, 1.25 GHz at ff |
-| bias_startup | 0 failures | 0 | transistors | bias bench, 12 corner runs with 1 and 10 µs ramps |
+| range_low | at most 640 MHz | 595.1 MHz; 524.8 to 595.1 | transistors | osc bench, six runs |
+| range_high | at least 760 MHz | 810.6 MHz; 810.6 to 905.3 | transistors | osc bench, six runs |
+| band_overlap | at least 0.333 | 0.358; 0.358 to 0.493 | transistors | osc bench, six runs |
+| kvco_flatness | at most 0.3 | 0.137; 0.107 to 0.137 | transistors | osc bench, six runs |
+| pushing_dc | at most 0.05% per % | 0.170 at ss and 105 °C, missed; 0.0078 to 0.0149 elsewhere | transistors | reg bench, six runs; in the pending list |
+| pushing_5mhz | at most 0.05% per % | 0.0222; 0.0031 to 0.0222 | transistors | reg bench, six runs |
+| ref_spur | at most -35 dBc | -59.9 dBc; -64.1 to -59.9 | transistors | pfdcp bench, the worse of the integer and the fractional spur |
+| ref_spur_mismatch | at most -35 dBc | -60.3 dBc; -63.8 to -60.3 | transistors | pfdcp bench, ten fixed-seed samples at tt |
+| divider_counts | 0 cycles | 0 | transistors | div bench |
+| random_jitter | at most 18 ps rms | 7.46 ps at ss; 5.15 to 7.46 | transistors and the linear loop | jitter bench at tt, ss and ff |
+| bias_startup | 0 failures | 0 | transistors | bias bench, 12 corner runs |
 | bias_state_mismatch | 0 | 0 in 50 samples | transistors | bias bench, fixed seeds at tt |
+| vref_mismatch (project's row) | sigma at most 1% of the mean | 0.376% | transistors | bias bench, 50 fixed-seed samples at tt |
 | lock_typical, lock | locked | locked at tt, ss and ff | transistors | loop bench, the whole transistor loop |
-| model_agreement | at most 20% | 17.8%; 2.5 to 17.8 | model against transistors | loop bench, phase-step response |
+| model_agreement | at most 20% | 20.2% at ss, missed; 13.9 at tt, 15.9 at ff | model against transistors | loop bench; in the pending list |
 | power | at most 20 mW | 6.21 mW at tt | transistors | loop bench, held cycles |
-| static_phase_error (stretch) | none | -169 ps at tt; -184 to -163 | transistors | loop bench |
+| static_phase_error (stretch) | none | -190 ps at tt; -243 to -167 | transistors | loop bench |
 | cold_start | locked | locked at tt, ss and ff | model, fitted to the schematic | model bench, through the logic in Icarus |
-| bandwidth | 1.3 to 2.8 MHz | 1.38 to 2.66 MHz | model, fitted to the schematic | model bench, every target and lock point |
+| bandwidth | 1.3 to 2.8 MHz | 1.37 to 2.63 MHz | model, fitted to the schematic | model bench, every target and lock point |
 | peaking | at most 2 dB | 1.41 dB | model, fitted to the schematic | model bench |
-| spread | 4,500 to 5,500 ppm | 5,012 to 5,027 ppm | model, fitted to the schematic | model bench |
-| spread_profile | at most 200 ppm rms | 48.3 ppm rms | model, fitted to the schematic | model bench |
+| spread | 4,500 to 5,500 ppm | 5,015 to 5,028 ppm | model, fitted to the schematic | model bench |
+| spread_profile | at most 200 ppm rms | 46.3 ppm rms | model, fitted to the schematic | model bench |
+| quadrature (stretch) | at most 2 ps rms | 12.6 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
+| total_jitter (stretch) | at most 45 ps rms | 20.6 ps at ss, 24.1 ps at ff | model with the jitter bench's sources | outside CI (`make total-jitter`), hand runs of the model bench on commit 5d621c7 before the figure moved to its own target; the target itself has not been run |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 13 cases | RTL around the model fitted at tt | logic bench |
 | reset_unknowns | 0 | 0 | RTL | logic bench, Icarus |
 
-Not measured yet, and listed in `signoff/pending`: random_jitter and the stretch rows total_jitter and quadrature (the jitter and quadrature benches), setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
+Not measured yet, and listed in `signoff/pending`: setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
 
-The faults of the run: divider_hold_free (div bench), logic_farther_band (logic bench) and pump_mirror_half (model bench's bandwidth) were each caught, 3 of 3, in 610 s.
+The faults of the run: divider_hold_free (div bench), logic_farther_band (logic bench) and pump_mirror_half (model bench's bandwidth) were each caught, 3 of 3, in 766 s.
+
+### Random jitter
+
+The jitter bench finds the lock point at 740 MHz from the model bench's staircases, measures the ring's impulse sensitivity from 24 charge kicks on each of three node types (the output node and both varactor gates) against the same run without kicks, takes each node's noise from `.noise` at 12 held phases of the cycle, and adds VREG's and VREF's noise through the ring's measured supply gain and the pump's, the filter's and the reference's through the linear loop. The reference is assumed at a crystal's -150 dBc/Hz floor. Same CI run, schematic, ps rms:
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| total (rj_ps) | 6.04 | 7.46 | 5.15 |
+| VREG and VREF through the supply gain (1.12 to 1.19 GHz/V) | 5.81 | 7.15 | 4.86 |
+| ring devices (output nodes) | 1.25 | 1.76 | 1.38 |
+| pump and its bias | 1.04 | 1.16 | 0.92 |
+| varactor feeds, filter resistor, reference | 0.24 or less each | 0.23 or less each | 0.22 or less each |
+
+The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet, and `make jitter-check` (the free ring with seeded noise currents) read 1.7 times the estimate's period jitter at tt; both stand in the pending list. `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss on commit 5d621c7's tree (build/jitter/ss2, schematic).
+
+### The drawn stage
+
+`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches 120 devices and 17 ports, extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 161.15 by 53.46 µm, 8,615.1 µm², with 436 fF of wiring (extracted layout, run build/signoff/ring_stage on commit cbdfad9's tree).
+
+Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance:
+
+| corner | PVT code picked | extracted | schematic at that code | ratio | ring_centre (640 to 760 MHz) |
+|---|---|---|---|---|---|
+| tt | 3 | 618.3 MHz | 823.2 MHz | 0.751 | missed |
+| ss | 3 | 469.3 MHz | 622.7 MHz | 0.754 | missed |
+| ff | 2 | 729.9 MHz | 964.6 MHz | 0.757 | met |
+
+Each ring node carries about 40 fF of drawn wiring against the schematic's 4 fF estimate, and the schematic stage alone reaches only 622.7 MHz at ss at its fastest code. The stage needs more drive, PVT steps of about 1.15 to 1.17 and a compact drawing before the loop's benches take the extracted stage; until then the models configuration keeps the schematic (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, design notes under Oscillator).
+
+### The reference
+
+The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is 4.55 mV (0.376%) over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). The main core's VBG, VMID and pump bias still spread about 7.5%.
 
 ### The whole transistor loop
 
@@ -60,18 +96,20 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| PVT code, band | 2, 7 | 3, 3 | 0, 3 |
-| fitted lock VCTRL, Kvco | 1.050 V, -50.7 MHz/V | 0.813 V, -52.3 MHz/V | 0.888 V, -45.3 MHz/V |
+| PVT code, band | 2, 7 | 3, 2 | 0, 3 |
+| fitted lock VCTRL, Kvco | 1.006 V, -48.9 MHz/V | 1.165 V, -43.6 MHz/V | 0.813 V, -44.2 MHz/V |
 | pump current up, down | 204.1, 206.5 µA | 174.1, 176.2 µA | 241.4, 244.7 µA |
-| VREF, VREG over the held cycles | 1.2096 V, 1.2092 V | 1.2079 V, 1.2073 V | 1.2053 V, 1.2053 V |
+| VREF, VREG over the held cycles | 1.2093 V, 1.2090 V | 1.2074 V, 1.2068 V | 1.2049 V, 1.2049 V |
 | first phase error | 4.38 ns | 4.37 ns | 4.39 ns |
-| settling time | 160 ns | 200 ns | 200 ns |
-| largest held phase error | 1.32 ns | 1.31 ns | 1.37 ns |
-| VCTRL drift over the held cycles | 1.00 mV | 2.55 mV | 1.70 mV |
-| VCTRL at the pump output over the held cycles | 1.005 to 1.130 V | 0.792 to 0.891 V | 0.809 to 0.991 V |
+| settling time | 200 ns | 200 ns | 200 ns |
+| largest held phase error | 1.35 ns | 1.28 ns | 1.47 ns |
+| VCTRL drift over the held cycles | 1.17 mV | 3.14 mV | 0.51 mV |
+| VCTRL at the pump output over the held cycles | 0.968 to 1.093 V | 1.139 to 1.235 V | 0.768 to 0.949 V |
 | divider cycles counted, miscounted | 100, 0 | 100, 0 | 100, 0 |
-| power from the supply | 6.21 mW | 5.40 mW | 6.66 mW |
-| model against transistors on the phase step | 12.2% | 17.8% | 2.5% |
+| power from the supply | 6.21 mW | 5.34 mW | 6.64 mW |
+| model against transistors on the phase step | 13.9% | 20.2%, missed | 15.9% |
+
+At ss band search on the fitted model now picks band 2, with the lock near the top of the control window, where the pump's down current droops; the run on commit b357125 locked in band 3 at 0.813 V and read 17.8%.
 
 The model bench's own figures at each corner are in the model's README.
 
@@ -87,24 +125,27 @@ The model bench's own figures at each corner are in the model's README.
 | ref_spur | -61.2 dBc | -62.1 dBc | -61.3 dBc | -62.9 dBc |
 | divider_counts | 0 | 0 | 0 | 0 |
 
-The two pushing_dc misses come from the band bank's switch terminals, which have no DC path, so the solver's operating point sets their on-resistance (0.0032% per % at the second crossing with 100 MΩ to ground on each terminal, a hand run). Their DC bias comes with the ring stage's next step; the miss stands in `signoff/pending` until then.
+The two pushing_dc misses came from the band bank's switch terminals, which had no DC path, so the solver's operating point set their on-resistance. With each terminal leaking to ground through an off lvt nfet, the reg bench read 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg` on commit 90ad4f8's ring stage, schematic). The same devices then missed at ss and 105 °C in the sign-off run (0.170), because the open units' terminals charge by rectification during the run; that miss stands in `signoff/pending`. The whole `make crossings` was not run again.
 
 ### Run time
 
-The whole `.ci/run` on a clean clone with an empty HOME took 38 min 41 s (2,321 s) of wall time and 164 CPU-minutes on 8 cores (161.6 user, 2.4 system), over the 30-minute aim and within the 200 CPU-minutes. Of the sign-off run, the rows took 1,694 s and the faults 610 s. The rows' longest path is the loop bench at ff, which fits the model and then runs the transistor loop. On a machine with 2 cores the CPU time alone would take about 82 minutes.
+The whole `.ci/run` on a clean clone of commit 528ae34 with an empty HOME took 47 min 47 s of wall time and 240 CPU-minutes on 8 cores (14,230 s user, 206 s system), over both the 30-minute and the 200 CPU-minute aims (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 2,012 s and its faults 766 s. The rows' longest path is the loop bench at ff, which starts about 10 minutes in, after the osc, reg, pfdcp, div and jitter runs ahead of it. On a machine with 2 cores the CPU time alone would take about 120 minutes.
 
 | bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all |
 |---|---|---|---|
-| osc | 6 | 197 to 437 (ngspice only) | 25.7 |
-| reg | 6 | 60 to 87 | 7.1 |
-| pfdcp | 13 | 128 to 155 | 30.0 |
-| div | 3 | 68 to 171 | 5.3 |
-| bias | 62 | 5.6 to 8.7 | 6.3 |
-| model | 3 | 235 to 360 | 15.0 |
-| loop | 3 | 795 to 1,195 (model fit and transistor loop) | 48.7 |
-| logic | 1 | 129 | 2.2 |
+| osc | 6 | 189 to 423 (ngspice only) | 24.9 |
+| reg | 6 | 97 to 143 | 11.4 |
+| pfdcp | 13 | 156 to 195 | 36.9 |
+| div | 3 | 73 to 195 | 5.8 |
+| jitter | 3 | 427 to 532 | 23.7 |
+| bias | 62 | 7.0 to 10.7 | 8.4 |
+| model | 3 | 285 to 418 | 18.2 |
+| loop | 3 | 996 to 1,418 (model fit and transistor loop) | 59.9 |
+| quad | 20 | 48 to 55 | 17.2 |
+| logic | 1 | 140 | 2.3 |
+| stage (drawn stage's configuration) | 3 | 66 to 71 | 3.4 |
 
-The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, and a `make crossings` run about 6 to 190 s a bench and corner.
+The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 744 s, and the model bench with total_jitter 694 to 889 s a corner.
 
 ## Set-up
 
