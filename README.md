@@ -109,7 +109,7 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 | power from the supply | 6.21 mW | 5.34 mW | 6.64 mW |
 | model against transistors on the phase step | 13.9% | 20.2%, missed | 15.9% |
 
-At ss band search on the fitted model now picks band 2, with the lock near the top of the control window, where the pump's down current droops; the run on commit b357125 locked in band 3 at 0.813 V and read 17.8%.
+At ss band search on the fitted model now picks band 2, with the lock near the top of the control window, where the pump's down current droops; the run on commit b357125 locked in band 3 at 0.813 V and read 17.8%, and a `signoff sim` run of the loop bench at ss with the bank's floating terminals of commit 2f738f4 and the new reference picked band 3 again and read 19.1% (build/hand/pushss/loop-old, schematic).
 
 The model bench's own figures at each corner are in the model's README.
 
