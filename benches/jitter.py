@@ -4,7 +4,6 @@
 import importlib.util
 import json
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -489,8 +488,7 @@ def main(mode):
     else:
         raise ValueError(f"no mode {mode!r}; modes are estimate and check")
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    results.append((f"{'jitter' if mode == 'estimate' else mode}_cpu_s", sum(item.ru_utime + item.ru_stime for item in usage)))
+    results.append((f"{'jitter' if mode == 'estimate' else mode}_cpu_s", ngspice.cpu_seconds()))
     for name, value in results:
         if not np.isfinite(value):
             raise ngspice.SimulationError(f"{name} is not finite")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -44,10 +43,6 @@ def simulate(env, name, code, zout):
     return ring_frequency(ngspice.run(deck, folder, name, expect=MEASURES))
 
 
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
-
 
 def main():
     env = ngspice.environment()
@@ -69,7 +64,7 @@ def main():
     figures["schematic_mhz"] = schematic / 1e6
     figures["extracted_ratio"] = frequencies[code] / schematic
     figures["zout_ohm"] = zout
-    figures["stage_cpu_s"] = cpu_seconds()
+    figures["stage_cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -46,6 +47,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # bench's 50 samples, schematic, run build/reference/new_mc50b). The window is about six sigma
 # of the reference's 1% goal either side of 1.2 V.
 VREG_WINDOW = (1.13, 1.27)
+
+
+def cpu_seconds():
+    """CPU time of the bench and of every simulation it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def settled_vreg(time, vreg, start):
