@@ -11,7 +11,7 @@ include rtl/Makefile.inc
 # the drawn ring stage, by the first python that has klayout when PYTHON_EXE is unset
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell for python in python3 python; do $$python -c "import klayout.db" 2>/dev/null && echo $$python && break; done))
 
-build/gds/ring_stage.gds: layout/ring_stage.py
+build/gds/ring_stage.gds: layout/ring_stage.py analog/ring_stage.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ring_stage.py
 
@@ -61,8 +61,9 @@ loop-parameters: all
 	$(PYTHON) -m model.case $(LOOP_PARAMETERS_RUN)/spec/model/tt/loop_parameters.json tests/cases/loop_parameters_tt.json
 
 # the jitter bench's estimate against a transient with seeded noise at tt, outside CI
+JITTER_CHECK_RUN := build/jitter-check
 jitter-check: all
-	signoff sim benches/jitter_check.toml jitter_check --corner tt -j 1 --out build/jitter-check
+	signoff sim benches/jitter_check.toml jitter_check --corner tt -j 1 --out $(JITTER_CHECK_RUN)
 
 # the stretch row total_jitter at each corner, outside CI for its cost
 total-jitter: all

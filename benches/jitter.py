@@ -35,12 +35,12 @@ KVCO_SPAN = 0.05
 ISF_DECK = ROOT / "benches/jitter_isf.sp"
 STEPS_PER_CYCLE = 200
 SETTLE = 25e-9
-KICKS = 24                 # for each node type
+KICKS = 12                 # for each node type
 KICK_CURRENT = 200e-6
 KICK_CHARGE = KICK_CURRENT * 15e-12   # 10 ps flat top and two 5 ps edges
 KICK_CENTRE = 10e-12       # from the pulse's start
-# A train's kicks walk a KICKS-th of a cycle each, so they cover the cycle evenly while the
-# ring's period stays within about 0.5% of 740 MHz.
+# A train's kicks walk a KICKS-th of a cycle each. The free ring settles to about 0.25% above
+# 740 MHz during the trains, so a train spans about 1.2 cycles and a few kicks fall close together.
 TRAIN_CYCLES = 6 + 1 / KICKS
 HOLD_CYCLES = 1.0          # edges left out after a kick while the amplitude recovers
 SINK_CURRENT = 1e-3
@@ -170,9 +170,11 @@ def kick_isf(plan, kicked, unkicked):
     if before.size < 5:
         raise ngspice.SimulationError("fewer than five cycles before the first kick")
     period = float(np.mean(np.diff(before)))
+    # the kicked run's window is wider, so an edge that the kicks moved across an end still pairs
     window = (SETTLE, plan["end"] + plan["gap"] / 2)
+    wider = (window[0] - period / 4, window[1] + period / 4)
     pairs = [jitter.match_edges(moved, still, period / 4)
-             for moved, still in zip(ring_edges(*kicked, *window), ring_edges(time, columns, *window))]
+             for moved, still in zip(ring_edges(*kicked, *wider), ring_edges(time, columns, *window))]
     edges = np.concatenate([pair[0] for pair in pairs])
     reference_edges = np.concatenate([pair[1] for pair in pairs])
     kicks, labels = [], []
@@ -198,7 +200,7 @@ def kick_isf(plan, kicked, unkicked):
     result = {}
     for name in TRAINS:
         chosen = labels == name
-        result[name] = (jitter.cycle_phase(kicks[chosen], reference, period), delays[chosen])
+        result[name] = (jitter.local_phase(kicks[chosen], rising), delays[chosen])
     return period, reference, result, residual
 
 
@@ -324,31 +326,35 @@ def check(env):
     density = slope * 4 * np.pi ** 2 / (NODES["out"] * rms ** 2)
     sample = period / CHECK_SAMPLES_PER_CYCLE
     stop = SETTLE + CHECK_CYCLES * period
-    folder = env["dir"] / "jitter_check"
-    folder.mkdir(parents=True, exist_ok=True)
-    noise_sources(folder / "noise_sources.inc", density, sample, stop, SETTLE)
-    (folder / "check.txt").unlink(missing_ok=True)
-    deck = ngspice.deck_from_file(CHECK_DECK, env, stop=stop, step=period / STEPS_PER_CYCLE, vctrl=lock["vctrl"],
-                                  sink_current=SINK_CURRENT, **code_params(lock["pvt"], lock["band"]))
-    ngspice.run(deck, folder, "jitter_check")
-    axis, traces = ngspice.read_wrdata(folder / "check.txt", 5)
-    ngspice.settled_vreg(axis, traces[4], SETTLE)
-    edges = crossings(axis, traces[0], 0.0)
-    edges = edges[edges > SETTLE + 5 * period]
-    if edges.size < 100:
-        raise ngspice.SimulationError(f"{edges.size} cycles in the check run")
-    count = np.arange(edges.size)
-    # a cubic takes out the ring's slow drift, which the short lags below hardly see
-    residual = edges - np.polyval(np.polyfit(count, edges, 3), count)
-    spread = np.array([np.mean((residual[lag:] - residual[:-lag]) ** 2) for lag in CHECK_LAGS])
-    growth, floor = np.polyfit(CHECK_LAGS, spread, 1)
-    if growth <= 0:
-        raise ngspice.SimulationError("the accumulated jitter does not grow with the lag")
-    measured = math.sqrt(growth)
+
+    # The quiet run has the same PWL sources at zero, so the same breakpoints and time steps.
+    # The ring's period settles by about 1 ps over the run, which no low-order polynomial
+    # takes out, so the noise is read from the edge-by-edge difference of the two runs.
+    edges = {}
+    for name, level in (("jitter_check", density), ("jitter_check_quiet", 0.0)):
+        folder = env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        noise_sources(folder / "noise_sources.inc", level, sample, stop, SETTLE)
+        (folder / "check.txt").unlink(missing_ok=True)
+        deck = ngspice.deck_from_file(CHECK_DECK, env, stop=stop, step=period / STEPS_PER_CYCLE,
+                                      vctrl=lock["vctrl"], sink_current=SINK_CURRENT,
+                                      **code_params(lock["pvt"], lock["band"]))
+        ngspice.run(deck, folder, "jitter_check")
+        axis, traces = ngspice.read_wrdata(folder / "check.txt", 5)
+        if axis[-1] < stop * (1 - 1e-6):
+            raise ngspice.SimulationError(f"{name} stopped at {axis[-1]:g} s")
+        ngspice.settled_vreg(axis, traces[4], SETTLE)
+        found = crossings(axis, traces[0], 0.0)
+        edges[name] = found[found > SETTLE]
+    quiet = edges["jitter_check_quiet"]
+    quiet = quiet[(quiet > SETTLE + 5 * period) & (quiet < stop - period / 2)]
+    if quiet.size < 100:
+        raise ngspice.SimulationError(f"{quiet.size} cycles in the check run")
+    measured, intercept = jitter.period_jitter(edges["jitter_check"], quiet, period / 4, CHECK_LAGS)
     log(f"check: {NODES['out']} output nodes at {math.sqrt(density) * 1e12:.3f} pA/rtHz each, (Gamma/qmax) rms "
-        f"{rms * 1e-15:.4f} rad/fC, {edges.size} cycles, timing floor {math.sqrt(max(floor, 0)) * 1e15:.1f} fs")
+        f"{rms * 1e-15:.4f} rad/fC, {quiet.size} cycles, lag fit intercept {intercept * 1e30:.0f} fs^2")
     return [("check_predicted_fs", CHECK_PERIOD_JITTER * 1e15), ("check_measured_fs", measured * 1e15),
-            ("check_ratio", measured / CHECK_PERIOD_JITTER), ("check_cycles", float(edges.size))]
+            ("check_ratio", measured / CHECK_PERIOD_JITTER), ("check_cycles", float(quiet.size))]
 
 
 # ALL SOURCES

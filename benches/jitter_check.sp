@@ -1,7 +1,8 @@
 * thetaclk jitter check: the free-running ring at its lock point with seeded noise currents on its output nodes
 * noise_sources.inc holds one PWL current source on each of the eight output nodes, drawn from a
-* seeded generator with the density the check asks for. The ring carries the same 1 mA load on
-* VREG as in the kick runs. check.txt gets the four stage differences and VREG.
+* seeded generator with the density the check asks for, or at zero in the quiet run. The ring
+* carries the same 1 mA load on VREG as in the kick runs. check.txt gets the four stage
+* differences and VREG.
 .include header.spice
 .include netlist.spice
 .include analog/ring.spice

@@ -93,6 +93,16 @@ def test_missing_edge_fails():
         jitter.match_edges(kicked[:-1], reference, 0.1 * period)
 
 
+def test_edge_moved_across_window_end_pairs():
+    period = 1.35e-9
+    kicks = np.array([20e-9])
+    kicked, reference = synthetic_edges(period, kicks, [2e-12], [0.0], 30e-9)
+    end = reference[reference > 25e-9][0] + 1e-12
+    found, still = jitter.match_edges(kicked[kicked <= end + period / 4], reference[reference <= end], 0.1 * period)
+    assert still.size == np.count_nonzero(reference <= end)
+    assert found - still == pytest.approx(np.where(still > kicks[0], 2e-12, 0.0), abs=1e-18)
+
+
 def test_isf_sign_and_scale():
     # a 1 ps delay on a 1.35 ns cycle is a lag of 4.654 mrad; 3 fC against 300 fC gives Gamma -0.4654
     gamma = jitter.isf_from_delays([1e-12], 1.35e-9, 3e-15, 300e-15)
@@ -112,6 +122,65 @@ def test_isf_figures_of_offset_sine():
 def test_isf_phases_outside_cycle_fail():
     with pytest.raises(jitter.JitterError):
         jitter.isf_figures(np.array([0.0, 1.0, 2.0, 7.0]), np.ones(4))
+
+
+def test_local_phase_follows_a_drifting_period():
+    # the period settles from 1351 to 1349 ps; kicks at 0.3 of cycles 10, 60 and 110
+    periods = 1349e-12 + 2e-12 * np.exp(-np.arange(150) / 50)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    cycles = np.array([10, 60, 110])
+    kicks = edges[cycles] + 0.3 * periods[cycles]
+    assert jitter.local_phase(kicks, edges) == pytest.approx(np.full(3, 0.6 * np.pi), abs=1e-9)
+    # counted from the first edge with the mean period, they read up to 0.15 rad off
+    counted = jitter.cycle_phase(kicks, edges[0], float(np.mean(periods)))
+    assert np.max(np.abs(counted - 0.6 * np.pi)) > 0.1
+
+
+def test_local_phase_outside_edges_fails():
+    edges = np.arange(10) * 1.35e-9
+    with pytest.raises(jitter.JitterError):
+        jitter.local_phase([20e-9], edges)
+    with pytest.raises(jitter.JitterError):
+        jitter.local_phase([1e-9], edges[::-1])
+
+
+# PERIOD JITTER OF A NOISY TRANSIENT
+def noisy_pair(sigma, cycles=4000, seed=7):
+    """Edges of a settling ring, quiet and with white period noise of SIGMA."""
+    periods = 1349e-12 + 1.2e-12 * np.exp(-np.arange(cycles) / 300)
+    quiet = 30e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    walk = np.concatenate([[0.0], np.cumsum(np.random.default_rng(seed).normal(0.0, sigma, cycles))])
+    return quiet + walk, quiet
+
+
+def test_period_jitter_known_answer():
+    noisy, quiet = noisy_pair(100e-15)
+    sigma, _ = jitter.period_jitter(noisy, quiet, 0.3e-9)
+    assert sigma == pytest.approx(100e-15, rel=0.1)
+    # the settling alone, read after a cubic detrend as the check once did, reads as jitter
+    count = np.arange(quiet.size)
+    residual = quiet - np.polyval(np.polyfit(count, quiet, 3), count)
+    spread = [np.mean((residual[lag:] - residual[:-lag]) ** 2) for lag in range(1, 9)]
+    assert math.sqrt(np.polyfit(np.arange(1, 9), spread, 1)[0]) > 50e-15
+
+
+def test_period_jitter_of_a_quiet_pair_fails():
+    _, quiet = noisy_pair(100e-15)
+    with pytest.raises(jitter.JitterError):
+        jitter.period_jitter(quiet, quiet, 0.3e-9)
+
+
+def test_period_jitter_garbled_edges_fail():
+    noisy, quiet = noisy_pair(100e-15)
+    dropped = np.delete(noisy, 500)
+    with pytest.raises(jitter.JitterError):
+        jitter.period_jitter(dropped, quiet, 0.3e-9)
+    broken = noisy.copy()
+    broken[100] = np.nan
+    with pytest.raises(jitter.JitterError):
+        jitter.period_jitter(broken, quiet, 0.3e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.period_jitter(noisy[:50], quiet[:50], 0.3e-9)
 
 
 # RING

@@ -118,20 +118,41 @@ def kick_fit(times, reference, kick_times, kick_decays, hold):
 
 
 def match_edges(times, reference, tolerance):
-    """Pair each reference edge with the kicked run's edge within TOLERANCE of it, in order."""
-    times = _finite(times, "kicked edge times", 2)
-    reference = _finite(reference, "reference edge times", 2)
-    if times.size != reference.size:
-        raise JitterError(f"the kicked run has {times.size} edges where the reference has {reference.size}")
-    times, reference = np.sort(times), np.sort(reference)
-    if np.max(np.abs(times - reference)) > tolerance:
-        raise JitterError("a kicked edge moved by more than the tolerance from its reference edge")
-    return times, reference
+    """Pair each reference edge with the nearest of TIMES, which must lie within TOLERANCE of it.
+
+    TIMES may hold more edges than REFERENCE at either end, because an edge close to a window's
+    end can move across it. Returns the paired (times, reference) in order.
+    """
+    times = np.sort(_finite(times, "kicked edge times", 2))
+    reference = np.sort(_finite(reference, "reference edge times", 2))
+    index = np.clip(np.searchsorted(times, reference), 1, times.size - 1)
+    nearest = np.where(np.abs(times[index - 1] - reference) <= np.abs(times[index] - reference), index - 1, index)
+    if np.any(np.diff(nearest) <= 0):
+        raise JitterError("two reference edges pair with one kicked edge")
+    if np.max(np.abs(times[nearest] - reference)) > tolerance:
+        raise JitterError("a reference edge has no kicked edge within the tolerance")
+    return times[nearest], reference
 
 
 def cycle_phase(times, reference, period):
     """Phase (rad, 0 to 2 pi) of TIMES in the cycle that starts at REFERENCE."""
     return 2 * np.pi * np.mod((np.asarray(times, dtype=float) - reference) / period, 1.0)
+
+
+def local_phase(times, edges):
+    """Phase (rad, 0 to 2 pi) of TIMES within the cycle between the two rising EDGES around each.
+
+    The free ring's period drifts by about 1 ps over a kick train, so a phase counted from one
+    edge with the mean period is off by up to half a radian by the train's end.
+    """
+    times = _finite(times, "times")
+    edges = _finite(edges, "edges", 2)
+    if np.any(np.diff(edges) <= 0):
+        raise JitterError("edges must rise in time")
+    index = np.searchsorted(edges, times, side="right") - 1
+    if np.any(index < 0) or np.any(index >= edges.size - 1):
+        raise JitterError("a time falls outside the edges given")
+    return 2 * np.pi * (times - edges[index]) / (edges[index + 1] - edges[index])
 
 
 def isf_from_delays(delays, period, charge, qmax):
@@ -160,6 +181,29 @@ def isf_figures(phases, gamma):
     """RMS and DC (mean) of Gamma over the cycle."""
     _, values = uniform_isf(phases, gamma)
     return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+# PERIOD JITTER OF A NOISY TRANSIENT
+def period_jitter(noisy, quiet, tolerance, lags=np.arange(1, 9)):
+    """Period jitter (s) of a run with noise sources against the same run with them at zero.
+
+    NOISY and QUIET are the edges of one kind from both runs. The quiet run carries the ring's
+    own drift and the solver's errors, so the edge-by-edge difference holds only what the noise
+    did. Its mean square change over n cycles grows as n sigma^2, fitted over LAGS by a line.
+    Returns (sigma, the line's intercept in s^2).
+    """
+    lags = np.asarray(lags, dtype=int)
+    if lags.size < 2 or lags.min() < 1:
+        raise JitterError("need two or more lags of at least one cycle")
+    if np.size(quiet) < 10 * lags.max():
+        raise JitterError(f"{np.size(quiet)} edges are too few for lags up to {lags.max()}")
+    noisy, quiet = match_edges(noisy, quiet, tolerance)
+    difference = noisy - quiet
+    spread = np.array([np.mean((difference[lag:] - difference[:-lag]) ** 2) for lag in lags])
+    growth, intercept = np.polyfit(lags, spread, 1)
+    if not growth > 0:
+        raise JitterError("the accumulated difference does not grow with the lag")
+    return math.sqrt(growth), float(intercept)
 
 
 # RING PHASE NOISE
