@@ -38,9 +38,11 @@ vprobe vctrl hold 0
 .ic v(xpfd.bu)={vdd} v(xpfd.bd)={vdd}
 
 * The probe sits between capacitive nodes and its current rings under trap, so a tight
-* reltol keeps the cycle charges within 0.5 fC of a run with 10 ps steps.
+* reltol keeps the cycle charges within 0.5 fC of a run with 10 ps steps. Steps of up to
+* 200 ps between the pulses hold that too (0.33 fC at tt, schematic, hand runs in build/cost/exp)
+* and take half the time.
 .options method=trap reltol=1e-4 rshunt=1e12
-.tran 5p {stop} 0 50p
+.tran 5p {stop} 0 200p
 
 .control
 set num_threads=1

@@ -55,9 +55,11 @@ xmg2 taptwo gtwo taptwo 0 sky130_fd_pr__nfet_01v8 w=1.7 l=1.6 ad=0.493 as=0.493 
 .ic v(xpfd.bu)={vdd} v(xpfd.bd)={vdd}
 
 * The probe sits between capacitive nodes and its current rings under trap, so a tight
-* reltol keeps the cycle charges within 0.5 fC of a run with 10 ps steps.
+* reltol keeps the cycle charges within 0.5 fC of a run with 10 ps steps. Steps of up to
+* 200 ps between the pulses take a third less time and left the reference spur at -61.95 dBc
+* at tt (schematic, signoff sim runs build/cost/before-pfdcp-head and after-pfdcp-head).
 .options method=trap reltol=1e-4 rshunt=1e12
-.tran 5p {stop} 0 50p
+.tran 5p {stop} 0 200p
 
 .control
 set num_threads=1

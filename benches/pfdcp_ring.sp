@@ -47,7 +47,10 @@ cw_fin clk_i 0 8f $ wire and the divider's first clock gates, estimate
 ikickp 0 p0 pwl(0 0 0.1n 1m 0.6n 1m 0.7n 0)
 ikickn n0 0 pwl(0 0 0.1n 1m 0.6n 1m 0.7n 0)
 
-.options method=trap
+* KLU runs the ring 10 to 20% faster than the default solver, and its frequencies moved by
+* 2e-4 or less (tt, schematic, signoff sim runs build/cost/before-pfdcp-head against
+* after-pfdcp-head and before-quad-head against after-quad-head).
+.options method=trap klu
 .tran 27p {stop} 0 27p
 
 .control

@@ -63,7 +63,10 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 ikickp 0 p0 pwl(0 0 100p 0 150p 1m 600p 1m 650p 0)
 ikickn n0 0 pwl(0 0 100p 0 150p 1m 600p 1m 650p 0)
 
-.options method=trap
+* KLU runs the ring 10 to 20% faster than the default solver, and its frequencies moved by
+* 2e-4 or less (tt, schematic, signoff sim runs build/cost/before-pfdcp-head against
+* after-pfdcp-head and before-quad-head against after-quad-head).
+.options method=trap klu
 .tran 27p {stop} 0 27p
 
 .control

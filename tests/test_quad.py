@@ -72,3 +72,43 @@ def test_garbled_input_fails(garbled):
         osc.quadrature_error(garbled, edges(PERIOD / 4))
     with pytest.raises(ValueError):
         osc.quadrature_error(edges(0), garbled)
+
+
+# BAND SCAN OF THE QUAD BENCH
+def _quad_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "quad.py"
+    spec = importlib.util.spec_from_file_location("quad_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_scan_centres_on_the_expected_band():
+    quad = _quad_bench()
+    at_band_8 = quad.TARGET / quad.BAND_STEP   # band 7 runs at the target
+    assert quad.expected_bands(at_band_8) == [5, 6, 7, 8, 9]
+    assert quad.expected_bands(quad.TARGET * quad.BAND_STEP ** 20) == [11, 12, 13, 14, 15]
+    assert quad.expected_bands(quad.TARGET / quad.BAND_STEP ** 20) == [0, 1, 2, 3, 4]
+
+
+def test_a_nearest_band_on_the_edge_asks_for_every_band():
+    quad = _quad_bench()
+    bands = [5, 6, 7, 8, 9]
+    falling = quad.TARGET * quad.BAND_STEP ** (7 - np.array(bands))
+    assert quad.nearest_band(bands, falling) == 2
+    assert quad.nearest_band(bands, falling * quad.BAND_STEP ** 2) is None
+    assert quad.nearest_band(bands, falling / quad.BAND_STEP ** 2) is None
+    assert quad.nearest_band([0, 1, 2, 3, 4], quad.TARGET * quad.BAND_STEP ** -np.arange(5.0)) == 0
+
+
+def test_bands_that_do_not_fall_ask_for_every_band():
+    quad = _quad_bench()
+    bands = [5, 6, 7, 8, 9]
+    frequencies = quad.TARGET * quad.BAND_STEP ** (7 - np.array(bands))
+    frequencies[4] = quad.TARGET * 1.15
+    assert quad.nearest_band(bands, frequencies) is None
+    everything = quad.TARGET * quad.BAND_STEP ** (7 - np.arange(16.0))
+    everything[8] = quad.TARGET * 1.15
+    assert quad.nearest_band(list(range(16)), everything) == 7
