@@ -138,6 +138,10 @@ These notes come from the jitter bench on the schematic, at tt unless a note say
 - The supply gain comes from VREG's recovery after a load step is released. With 2 mA the overshoot reached 1.288 V, outside the VREG window of 1.13 to 1.27 V, and the run failed (build/jitter/tt3). The step is now 1 mA and the window is checked up to the release.
 - Random jitter reads 5.98 ps at tt, 7.46 at ss and 5.35 at ff, against 18 ps. VREG's noise through the ring's supply gain (1.12 to 1.18 GHz/V) gives 5.0 to 7.1 ps of it and the ring's own devices 1.2 to 1.9 ps (build/jitter/tt4, ss1, ff1), so no stage lever was tried. The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet.
 - The check of the method (`make jitter-check`: the free ring with seeded white noise currents on its eight output nodes, sized from the impulse sensitivity function for 100 fs of period jitter) read 179.6 fs over 235 cycles at tt, 1.8 times the estimate (build/jitter-check), and 171.6 fs once the kicks were spaced evenly over the cycle (build/jitter-check2), so the kick spacing is not the cause. The first suspect is the fit: a kick on the output node also moves the varactor gates, and that slow part may be credited to the next kick. A noiseless run of the same deck for the solver's own floor and longer runs are the next checks. If the estimate is low by that factor, the worst random jitter rises to about 8.1 ps.
+- That factor was the check's own error. The free ring's period settles by about 1.2 ps over the 240-cycle run (1349.8 to 1348.6 ps at tt) with VREG steady, and the cubic detrend left enough of it to read as 112 fs of period jitter in the same deck with every noise value at zero (build/jitter2/hand/f_quiet). The check now also runs that quiet twin and reads the noise from the edge-by-edge difference. On the old run's data this gives 101.0 fs against 100 fs (build/jitter-check2 with build/jitter2/hand/f_quiet). The fit's slow part was not the cause: isolated output-node kicks settle within four cycles, and refits with a slow term move the sensitivity's rms by 1 to 6% (build/jitter2/hand/k_kicked, k2_kicked).
+- Kick phases were counted from one edge before the first kick with the mean period, and the ring's drift along a train labelled the last kicks up to 0.52 rad off. The sensitivity's rms hardly moved, but its DC did, and with it the flicker term: the ring's share at tt fell from 1.60 to 1.27 ps (build/jitter2/tt-before, tt-after). Each kick is now placed in its own cycle of the unkicked run.
+- With 12 kicks a train instead of 24, the ring's share at tt reads 1.265 ps against 1.267 ps, and the bench's CPU time at tt fell from 588 to 357 s. Held phases stay at 12, because 6 moved the ring's share by up to 16%. In the first ss run with 12 kicks one kicked edge moved across the window's end and the edge counts differed (build/jitter2/ss-after), so kicked edges are now paired with the nearest edge of a wider window.
+- On the netlist of build/jitter2/tt-before the corrected check reads 122.2 fs against 100 fs, 1.22 inside its 0.8 to 1.25 (build/jitter2/check-frozen), with about 20% of excess whose cause is open.
 
 ## Logic
 
