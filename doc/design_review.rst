@@ -244,8 +244,8 @@ Cases found by the benches
    * - 36
      - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
      - high
-     - Off lvt nfets leak each terminal to ground, 0.05 to 700 GΩ over the corners. The clean-clone CI run on commit 528ae34 then read pushing_dc at 0.170% per % at ss and 105 °C, because the open units' terminals charge by rectification during the run (finding 42). Open.
-     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc). In the pending list (thetaclk:spec:pushing_dc).
+     - Off lvt nfets leaked each terminal to ground, 0.05 to 700 GΩ over the corners, and the clean-clone CI run on commit 528ae34 then read pushing_dc at 0.170% per % at ss and 105 °C, because the open units' terminals charged by rectification during the run (finding 42). Each terminal now has a weak inverter driven by its bit, sized with the bit so that R stays at least about four times the bit's reactance and the time constant a few ns (finding 53).
+     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc).
 
 .. list-table:: Review of the new reference and the drawn stage's plan, by a reviewer given only the specification and the plan
    :header-rows: 1
@@ -259,8 +259,8 @@ Cases found by the benches
    * - 37
      - The extracted stage's 40 fF of wiring dilutes Kvco and the bank's step as well as the frequency, so drive alone brings the frequency back with Kvco and the bank's span near 0.75 of the schematic's. By hand the bandwidth would fall to about 1.04 to 2.0 MHz, under the 1.3 MHz floor, and the bank's span from about 1.39 to 1.29.
      - high
-     - Open, with finding 33. The resize must put the measured wiring into the schematic's estimate, resize the varactor groups and bank units with the node capacitance or re-centre the pump and filter, and keep C2 three times the gate network.
-     - Not covered yet: the osc and model benches run on the extracted stage only once the models configuration takes its layout (pending item ring_stage_in_loop).
+     - Open. The stage was resized with its varactor groups and bank units (finding 54), and the extracted stage meets ring_centre, but on it the bank spans only 1.23 to 1.27 against the schematic's 1.32, and the osc bench misses range_high and kvco_flatness at ss (finding 56).
+     - stage bench (ring_centre, extracted); osc bench on the extracted stage by hand at ss (build/stage/osc-ss). The loop's benches stay on the schematic stage (pending item ring_stage_in_loop).
    * - 38
      - The main core's 7.5% spread in VMID and ibias_cp moves the lock window (about ±0.2 V of VMID at 3 sigma) past the control range and the pump's window, and moves the bandwidth by more than the corners' margin.
      - high
@@ -279,12 +279,12 @@ Cases found by the benches
    * - 41
      - The PVT step window of about 1.15 to 1.17 has no stated derivation or corners, and the bank's span is not given.
      - medium
-     - The window comes from four codes that must place the code nearest 700 MHz within 640 to 760 MHz over about 1.8 times between ss and ff (design notes, Oscillator). The bank's span and the steps at every corner come with the resize.
+     - The window comes from four codes that must place the code nearest 700 MHz within 640 to 760 MHz over about 1.8 times between ss and ff (design notes, Oscillator). Two binary legs cannot give equal steps: legs of 0.28 and 0.62 of the driver give 1.20, 1.20 and 1.13 at every corner on the extracted stage, and even steps need a third leg.
      - stage bench prints every PVT code's frequency at each corner; osc bench prints each band's range.
    * - 42
      - With a bit off, the leak and switch nfets conduct on the node's negative swing, so the off terminals self-bias by rectification, and the leak's current spans decades over the corners.
      - medium
-     - Open. A positive DC bias of the open switch's terminals needs the bit's complement or a resistor far above the unit's reactance; switched devices of a few tens of kΩ broke the weights (finding 36). A bench that steps a bank bit and records frequency and the terminals' minimum voltage over 2 ms at the crossings is not built.
+     - An open switch's terminals now sit at VREG through a weak pfet driven by the bit, so its junctions stay reversed over the swing (finding 53). A bench that steps a bank bit and records frequency and the terminals' minimum voltage over 2 ms at the crossings is not built.
      - osc bench (band_overlap, the weights after a staircase of bands), reg bench (pushing_dc). The long-time case is not covered yet.
    * - 43
      - VREF's settling (about 7.8 filter time constants) is shown at the transistor corners only, with 28% margin to the 1.31 ms wait, and high-R, high-C passives are not run.

@@ -115,6 +115,13 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The quad bench's first 20 samples held every sample at the tt lock point typed in (PVT code 2, band 7, 0.97 V) and ran from 665 to 972 MHz, so 18 of 20 fell outside 5% of 740 MHz. Each sample now finds its own lock point. The spacing error of clk_q after clk_i from T/4 then reads 12.65 ps rms over 20 samples at tt against the stretch row's 2 ps, while at the ring's stage outputs it is 1.14 ps rms (build/quad/quad-mc20b, schematic), so the level shifters and output buffers carry nearly all of it. The nominal offset of about -4 ps comes from the divider input that only clk_i drives. Matched, larger shifter devices (about 41 times the area by area alone) or a shifter whose delay depends less on its threshold are the fixes, not made yet.
 - The osc bench's kvco_flatness at tt and -40 °C is partly a settling error: with 10 ns of settling a point instead of 3.5 ns, band 8's first point (0.5 V, right after all four bank bits flip) reads 661.8 MHz instead of 661.1 and the flatness falls from 0.149 to 0.1125 (build/quad/osc-ref, same netlists). A longer step ahead of bands 4, 8 and 12 is the likely fix, not yet tried.
 - The osc bench took 292.6 and 265.1 CPU-seconds at tt (-40 and 105 °C). KLU, 100 Ω of VCTRL source resistance with 3.5 ns of settling a point, and a 10 ns PVT pick point took 232.4 and 192.9 s with all 144 frequencies within 0.07% on the same netlists (build/quad/osc-before against osc-cut3). A 3.5 ns step ahead of each band read band 8's first point 0.14% low, and 36 ps time steps read up to 0.28% low and saved nothing, so neither was kept.
+- The bank's switch terminals are now biased by a weak inverter on each terminal, driven by its bit: at ground when the unit is in, at VREG when it is out, so an open switch sits at -1.2 V of gate drive and its junctions stay reversed over the swing. The first sizes (0.42 by 4 µm for both devices) were wrong twice. The nfets read 24 to 64 kΩ on over tt, ss and ff at -40 and 105 °C (operating points of one device), too close to the lowest unit's reactance, and nfet_01v8 longer than 18 µm fails the model's parameter check at ss and 105 °C. With long nfets, the pfets' 350 to 600 kΩ into up to 130 fF of a large bit settled for tens of ns, and in the osc bench the bands entered by a bit flip drifted through their sweep (Kvco -2.2 and -1.0 MHz/V in bands 8 and 12 at tt and -40 °C, flatness 8.88, build/stage/osc-tt, schematic). The devices now scale with their bit (pfets 0.42/0.6 to 3.36/0.6, nfets 0.42/9 to 0.84/2.2), so R is at least about four times the bit's reactance and the time constant a few ns, and the same bench read every band in order (overlap at least 0.371, build/stage/osc-tt2, schematic). The reg bench at ss read pushing_dc 0.0248 and 0.0344% per % at -40 and 105 °C against 0.170 with the leak nfets (build/stage/reg-ss-sch, schematic). Those runs were on the resized stage below.
+- The stage was resized for the drawing in hand runs of the stage deck at band 8 and 0.9 V, on the schematic with a capacitor on each ring node standing for the drawn wiring (build/stage/hand, about 120 runs). Drive alone buys little, because each device's own drain and gate capacitance grows with it: 1.6 times the drive raised ss code 3 from 570 to 697 MHz with 15 fF a node, and 2.7 times with the bank 1.8 times and the varactors 1.9 times gave 720 MHz. The bank's span and the frequency trade through the bank's share of the node, so at ss and 105 °C on 1.2 V a span near the old 1.49 keeps band 8 near 600 MHz whatever the scale. With two binary PVT legs the code steps cannot be equal: legs of 0.28 and 0.62 of the driver give 1.20, 1.20 and 1.13, and 1.15 to 1.17 on every step needs a third leg.
+- The first drawing on the resized stage (48.2 fF a ring node) ran at 0.87 of the schematic with 40 fF added, below the wiring's own share: ss code 3 625.8 MHz and ff code 0 597.1 MHz (hand runs of the stage deck on the extracted stage, build/stage/hand/runs). The sizes were raised once more (drivers 45.7 and 22.85 µm, latch 18.14 and 21.6 µm, 5.6 µm varactor MIMs), and four extracted stages then read 747.55 MHz at tt (code 2), 649.74 at ss (code 3) and 694.64 at ff (code 0), 0.816 to 0.818 of the schematic, which meets ring_centre with about 1.5% to spare at tt and ss (`signoff sim signoff/ring_stage.toml stage`, extracted layout, build/stage/stage-tt, stage-ss, stage-ff, 278, 258 and 256 CPU-seconds). The ring draws about 4.8 mA from VREG at tt, against about 2.0 mA before.
+- The drawing was redone as two output rows a half, nfets below the output track and pfets above, with the output MIMs over the pfet row and the bank beside them, and the script now reads every W, L and net from the schematic. On the old sizes it carries 27.8 fF a ring node against 40.3 fF. Joining the latch gates by one met1 line across the output track took outp from 29.5 to 28.1 fF, and the g plates stacked on the d3 columns to 27.5 fF. Met4 over a MIM's bottom plate counts as wiring in Magic's extraction, with no shielding by the capm between them, so each unit has one via3 and a short met4 finger to a strap instead of a full met4 plate; the straps still cost 9.6 fF on outp. On the present sizes each ring node carries 53.1 fF (outp 30.7, inp 22.4), 9,345 µm² in all (build/signoff/ring_stage). Failures met while drawing: 18 µm leakers made the bank row 19 µm tall and failed Magic's latch-up rule until taps went up the row every 8 µm, a gate contact 0.215 µm from p-diffusion failed licon.9 with psdm.5a, a row tap pushed the output devices past the in link's place and shorted in to tp0 and tp1 in LVS, and two drains at nearly the same x gave via1s 0.17 µm apart until they shared one.
+- On the extracted resized stage the osc bench at ss read 633.80 to 807.13 MHz at -40 °C and 600.21 to 739.81 MHz at 105 °C, overlap at least 0.455, and a flatness of 1.05 and 1.46 (build/stage/osc-ss, 1,091 and 988 CPU-seconds). The bank spans only 1.23 to 1.27 there, against the 1.32 of the schematic and about 1.43 that PVT steps of 1.2 need, because the drawing's parasitics on the bank side add capacitance to every band. The odd bands, entered by switching bit 0, still drift while its terminals settle through the weak inverters with the drawn wiring on them. A third PVT leg, so that the span needed falls to about 1.35, and stronger bias devices on the low bits are the next steps. The osc sweep takes about four times the CPU of the schematic, so the loop's benches stay on the schematic stage.
+- The resized stage did not survive the loop's benches on the schematic with the old 4 fF estimates, where it runs about 1.2 times faster than drawn. The osc bench at ss read range_low 678.46 MHz at -40 °C and a flatness of 0.3805 (tt met every row), and the loop bench found no lock to start from at any corner: at tt band search took PVT code 1 where code 0 was nearer 700 MHz (43 against 88.5 MHz off), at ss it ended 30.6 MHz from the target in band 9 of code 2, and at ff it flagged cal_fail with band 15 of code 0 still too fast (`signoff sim` of each bench at one corner, build/probe-resized, schematic). With PVT steps of 1.2 the bank's span of about 1.3 leaves 740 MHz uncovered at some codes. The resized stage is kept on the branch stage-resize. The next resize needs a third PVT leg or a wider bank, and its wire estimate from the extraction.
+- The weak inverters were then tried on the old stage's 2 µm units, which have about 0.55 of the capacitance. With devices 1.8 times longer than on the resized stage (pfets 0.42/1.1 to 3.36/1.1, nfets 0.42/16 to 0.84/4), meant for the same time constants, the osc bench read a flatness of 8 to 13 and negative overlap at tt and ss (build/probe-oldunits-long). With the resized stage's own devices the reg bench at ss read pushing_dc 0.0114% per % at 105 °C, but the osc bench read band_overlap 0.248, 0.158 and 0.288 and kvco_flatness 0.53, 0.75 and 0.19 at tt, ss and ff (build/probe-oldunits, schematic). On those units the devices are only two to four times the lowest unit's reactance, and the bands entered by a bit flip still move. The stage therefore keeps its leak nfets, and pushing_dc at ss and 105 °C stays open. A bias network that is weak at the ring's frequency but settles fast, for example a resistor of a few hundred kΩ in series with each switched device, is the next thing to try.
 
 ## Model
 
