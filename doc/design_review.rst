@@ -244,8 +244,8 @@ Cases found by the benches
    * - 36
      - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
      - high
-     - Off lvt nfets leaked each terminal to ground, 0.05 to 700 GΩ over the corners, and the clean-clone CI run on commit 528ae34 then read pushing_dc at 0.170% per % at ss and 105 °C, because the open units' terminals charged by rectification during the run (finding 42). Each terminal now has a weak inverter driven by its bit, sized with the bit so that R stays at least about four times the bit's reactance and the time constant a few ns (finding 53).
-     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc).
+     - Off lvt nfets leaked each terminal to ground, 0.05 to 700 GΩ over the corners, and the clean-clone CI run on commit 528ae34 then read pushing_dc at 0.170% per % at ss and 105 °C, because the open units' terminals charged by rectification during the run (finding 42). Weak inverters driven by each bit were tried next (finding 53). Open.
+     - osc bench (band_overlap), reg bench and ``make crossings`` (pushing_dc). In the pending list (thetaclk:spec:pushing_dc).
 
 .. list-table:: Review of the new reference and the drawn stage's plan, by a reviewer given only the specification and the plan
    :header-rows: 1
@@ -259,8 +259,8 @@ Cases found by the benches
    * - 37
      - The extracted stage's 40 fF of wiring dilutes Kvco and the bank's step as well as the frequency, so drive alone brings the frequency back with Kvco and the bank's span near 0.75 of the schematic's. By hand the bandwidth would fall to about 1.04 to 2.0 MHz, under the 1.3 MHz floor, and the bank's span from about 1.39 to 1.29.
      - high
-     - Open. The stage was resized with its varactor groups and bank units (finding 54), and the extracted stage meets ring_centre, but on it the bank spans only 1.23 to 1.27 against the schematic's 1.32, and the osc bench misses range_high and kvco_flatness at ss (finding 56).
-     - stage bench (ring_centre, extracted); osc bench on the extracted stage by hand at ss (build/stage/osc-ss). The loop's benches stay on the schematic stage (pending item ring_stage_in_loop).
+     - Open. A resize with the varactor groups and bank units (finding 54) met ring_centre on the extracted stage, but there the bank spanned only 1.23 to 1.27 against the schematic's 1.32, and the osc bench missed range_high and kvco_flatness at ss.
+     - stage bench (ring_centre, extracted); osc bench on the extracted resized stage at ss (build/stage/osc-ss). The loop's benches stay on the schematic stage (pending item ring_stage_in_loop).
    * - 38
      - The main core's 7.5% spread in VMID and ibias_cp moves the lock window (about ±0.2 V of VMID at 3 sigma) past the control range and the pump's window, and moves the bandwidth by more than the corners' margin.
      - high
@@ -279,12 +279,12 @@ Cases found by the benches
    * - 41
      - The PVT step window of about 1.15 to 1.17 has no stated derivation or corners, and the bank's span is not given.
      - medium
-     - The window comes from four codes that must place the code nearest 700 MHz within 640 to 760 MHz over about 1.8 times between ss and ff (design notes, Oscillator). Two binary legs cannot give equal steps: legs of 0.28 and 0.62 of the driver give 1.20, 1.20 and 1.13 at every corner on the extracted stage, and even steps need a third leg.
+     - The window comes from four codes that must place the code nearest 700 MHz within 640 to 760 MHz over about 1.8 times between ss and ff (design notes, Oscillator). Two binary legs cannot give equal steps: in the resize of finding 54, legs of 0.28 and 0.62 of the driver gave 1.20, 1.20 and 1.13 at every corner on the extracted stage, and even steps need a third leg.
      - stage bench prints every PVT code's frequency at each corner; osc bench prints each band's range.
    * - 42
      - With a bit off, the leak and switch nfets conduct on the node's negative swing, so the off terminals self-bias by rectification, and the leak's current spans decades over the corners.
      - medium
-     - An open switch's terminals now sit at VREG through a weak pfet driven by the bit, so its junctions stay reversed over the swing (finding 53). A bench that steps a bank bit and records frequency and the terminals' minimum voltage over 2 ms at the crossings is not built.
+     - Open. Weak inverters that hold an open switch's terminals at VREG were tried (finding 53). A bench that steps a bank bit and records frequency and the terminals' minimum voltage over 2 ms at the crossings is not built.
      - osc bench (band_overlap, the weights after a staircase of bands), reg bench (pushing_dc). The long-time case is not covered yet.
    * - 43
      - VREF's settling (about 7.8 filter time constants) is shown at the transistor corners only, with 28% margin to the 1.31 ms wait, and high-R, high-C passives are not run.
@@ -336,3 +336,34 @@ Cases found by the benches
      - low
      - Open, with the hold range after a calibration (pending item hold_range).
      - Not covered yet.
+
+.. list-table:: Cases found while resizing and drawing the stage
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - Weak inverters on each bank switch terminal, driven by the bit, hold an open switch at -1.2 V of gate drive and end the rectification of finding 42, but they load the units. On the resized stage's 2.7 µm units, devices sized with each bit (pfets 0.42/0.6 to 3.36/0.6, nfets 0.42/9 to 0.84/2.2) met pushing_dc at ss and 105 °C (0.0344). On the present 2 µm units the same devices broke the weights (band_overlap 0.158 to 0.290, kvco_flatness up to 0.75), and 1.8 times longer ones settled too slowly (flatness 8 to 13).
+     - high
+     - Not taken: the stage keeps its leak nfets. A network that is weak at the ring's frequency but settles in a few ns is the next step.
+     - osc and reg benches by ``signoff sim`` at each corner (build/probe-oldunits, build/probe-oldunits-long, build/stage/reg-ss-sch, build/stage/osc-tt2). In the pending list (thetaclk:spec:pushing_dc).
+   * - 54
+     - Drive alone cannot bring the drawn stage back: each device's own capacitance grows with it, so twice the drive gave about a quarter more frequency, and the bank's span trades against the frequency through its share of the node. A resize of drivers, legs, bank and varactors together (drivers about four times, 2.7 µm units) met ring_centre on the extracted stage at tt, ss and ff (747.55, 649.74 and 694.64 MHz) with about 1.5% to spare.
+     - high
+     - Kept on the branch stage-resize, not on the main line: on the schematic with the 4 fF estimates the loop bench found no lock to start from at any corner, because with PVT steps of 1.2 a span of about 1.3 leaves 740 MHz uncovered at some codes.
+     - stage bench (build/stage/stage-tt, stage-ss, stage-ff, extracted); loop and osc benches by ``signoff sim`` (build/probe-resized, schematic). In the pending list (ring_stage:spec:ring_centre, ring_stage_in_loop).
+   * - 55
+     - The drawing's output track ran the length of one transistor row, so each ring node carried about 40 fF. Two output rows a half, the output MIMs over the pfet row and the latch gates joined across the output track brought it to 27.8 fF on the present sizes, and Magic counts met4 over a MIM's bottom plate as wiring, so full met4 top plates cost about 0.6 fF a unit.
+     - medium
+     - Kept with the resize on the branch stage-resize, whose script reads every W and L from the schematic. The main line keeps the first drawing.
+     - ``signoff run signoff/ring_stage.toml --only drc,lvs,pex`` on that branch (DRC and LVS clean, 53.1 fF a ring node on the resized sizes).
+   * - 56
+     - The jitter bench's check read 1.72 times the estimate because the free ring's period settles by about 1.2 ps over the run, and the check's cubic detrend left 112 fs of it as jitter. The estimate also counted kick phases from one edge with the mean period, up to 0.52 rad off by a train's end.
+     - medium
+     - The check reads the noisy run against a quiet twin edge by edge (1.01 on the old data, 1.22 on a new run), and each kick's phase is taken in its own cycle, which moves the ring's share at tt from 1.60 to 1.27 ps. The remaining 20% of the check is open.
+     - ``make jitter-check`` (build/jitter2/check-frozen, tt); jitter bench (row random_jitter); tests/test_jitter.py. In the pending list (jitter_check).
+
