@@ -58,6 +58,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With `.options klu` the whole loop runs at about 0.37 s of CPU a nanosecond at tt (2,158 ns of loop in 13 minutes), and 40 ns of the pump-off staircase took 24.6 s against 35.9 s with SPARSE. The loop bench now runs the whole transistor loop in one transient at every corner. The whole bench took 932 to 1,190 s of CPU at tt, 696 to 724 s at ss and 1,056 to 1,137 s at ff (signoff sim of the loop bench, each beside one other loop run and other benches), so no corner needs the two-run form.
 - The two-run form's settling run stalled its time step at the edges of the analog `square` oscillator model (3e-23 s). ngspice's digital `d_osc` fed the divider image directly and ran 100 ns in 16 s.
 - The first ten-cycle run failed its count because the ring's first nanoseconds, started from a held phase, are irregular. Cycles are counted from the first reference edge.
+- The pump, detector and filter decks ran at a 50 ps largest step, so the 16 ns of quiet in each 20 ns reference cycle cost about 320 steps. At 200 ps the charge deck keeps its cycle charges within 0.33 fC of a 10 ps run (0.32 fC at 50 ps) and runs in about half the time, and the pfdcp bench at tt took 108 s against 151 s with ref_spur unchanged at -61.951 dBc (build/cost/before-pfdcp-head, after-pfdcp-head).
+- KLU in the pfdcp and quad ring decks runs 10 to 20% faster and moves their frequencies by 2e-4 or less. In the model and loop benches' ring deck it read the control curves 0.15 to 0.30% lower than the default solver, against 3e-4 for a change of reltol, which moved the model's lock voltage by 30 mV, so it stays off there (build/cost/exp).
+- The quad bench scanned all 16 bands for each of its 20 samples. It now scans five bands around the nominal pick and all 16 when the pick lands on the edge of the five or they do not fall in frequency, a third less CPU a sample (52.9 to 32.4 s). The bands read about 1 MHz lower after the shorter history, because the bank's open switch terminals charge during a run, so the lock voltage moved 16 to 20 mV and each sample's spacing error by 0.35 to 0.42 ps (build/cost/before-quad-head, after-quad-head, two samples at tt).
+- About 70% of each loop corner is the closed-loop transient (45 settling, 30 held and 26 response cycles at 27 ps steps). A 25-cycle settling window would save about 14% of a corner, but the static phase error then reads -251 ps against -190 ps at tt, still moving about 3 ps a cycle on the filter zero's tail, so the window stays (build/cost/after2-loop-head).
 
 ## Detector and pump
 
