@@ -23,7 +23,7 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 528ae34 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF OPEN, and then on the PLL's, which ended SIGNOFF FAIL: pushing_dc at ss and 105 °C and model_agreement at ss missed and were not yet in `signoff/pending`. Both stand there now with their figures and causes (commit 6407b74), and nothing else changed in what CI runs. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads, because the drawn stage is still too slow (see below).
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 90d76ec with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration and then on the PLL's, and both ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads, because the drawn stage is still too slow (see below).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | ref_spur | at most -35 dBc | -59.9 dBc; -64.1 to -59.9 | transistors | pfdcp bench, the worse of the integer and the fractional spur |
 | ref_spur_mismatch | at most -35 dBc | -60.3 dBc; -63.8 to -60.3 | transistors | pfdcp bench, ten fixed-seed samples at tt |
 | divider_counts | 0 cycles | 0 | transistors | div bench |
-| random_jitter | at most 18 ps rms | 7.46 ps at ss; 5.15 to 7.46 | transistors and the linear loop | jitter bench at tt, ss and ff |
+| random_jitter | at most 18 ps rms | 7.42 ps at ss; 5.16 to 7.42 | transistors and the linear loop | jitter bench at tt, ss and ff |
 | bias_startup | 0 failures | 0 | transistors | bias bench, 12 corner runs |
 | bias_state_mismatch | 0 | 0 in 50 samples | transistors | bias bench, fixed seeds at tt |
 | vref_mismatch (project's row) | sigma at most 1% of the mean | 0.376% | transistors | bias bench, 50 fixed-seed samples at tt |
@@ -49,28 +49,28 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | peaking | at most 2 dB | 1.41 dB | model, fitted to the schematic | model bench |
 | spread | 4,500 to 5,500 ppm | 5,015 to 5,028 ppm | model, fitted to the schematic | model bench |
 | spread_profile | at most 200 ppm rms | 46.3 ppm rms | model, fitted to the schematic | model bench |
-| quadrature (stretch) | at most 2 ps rms | 12.6 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
+| quadrature (stretch) | at most 2 ps rms | 12.7 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
 | total_jitter (stretch) | at most 45 ps rms | 20.6 ps at ss, 24.1 ps at ff | model with the jitter bench's sources | outside CI (`make total-jitter`), hand runs of the model bench on commit 5d621c7 before the figure moved to its own target; the target itself has not been run |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 13 cases | RTL around the model fitted at tt | logic bench |
 | reset_unknowns | 0 | 0 | RTL | logic bench, Icarus |
 
 Not measured yet, and listed in `signoff/pending`: setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
 
-The faults of the run: divider_hold_free (div bench), logic_farther_band (logic bench) and pump_mirror_half (model bench's bandwidth) were each caught, 3 of 3, in 766 s.
+The faults of the run: divider_hold_free (div bench), logic_farther_band (logic bench) and pump_mirror_half (model bench's bandwidth) were each caught, 3 of 3, in 666 s.
 
 ### Random jitter
 
-The jitter bench finds the lock point at 740 MHz from the model bench's staircases, measures the ring's impulse sensitivity from 24 charge kicks on each of three node types (the output node and both varactor gates) against the same run without kicks, takes each node's noise from `.noise` at 12 held phases of the cycle, and adds VREG's and VREF's noise through the ring's measured supply gain and the pump's, the filter's and the reference's through the linear loop. The reference is assumed at a crystal's -150 dBc/Hz floor. Same CI run, schematic, ps rms:
+The jitter bench finds the lock point at 740 MHz from the model bench's staircases, measures the ring's impulse sensitivity from 12 charge kicks on each of three node types, each kick's phase taken in its own cycle, (the output node and both varactor gates) against the same run without kicks, takes each node's noise from `.noise` at 12 held phases of the cycle, and adds VREG's and VREF's noise through the ring's measured supply gain and the pump's, the filter's and the reference's through the linear loop. The reference is assumed at a crystal's -150 dBc/Hz floor. Same CI run, schematic, ps rms:
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| total (rj_ps) | 6.04 | 7.46 | 5.15 |
-| VREG and VREF through the supply gain (1.12 to 1.19 GHz/V) | 5.81 | 7.15 | 4.86 |
-| ring devices (output nodes) | 1.25 | 1.76 | 1.38 |
+| total (rj_ps) | 6.04 | 7.42 | 5.16 |
+| VREG and VREF through the supply gain (1.12 to 1.19 GHz/V) | 5.82 | 7.16 | 4.87 |
+| ring devices (output nodes) | 1.19 | 1.55 | 1.41 |
 | pump and its bias | 1.04 | 1.16 | 0.92 |
 | varactor feeds, filter resistor, reference | 0.24 or less each | 0.23 or less each | 0.22 or less each |
 
-The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet, and `make jitter-check` (the free ring with seeded noise currents) read 1.7 times the estimate's period jitter at tt; both stand in the pending list. `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss on commit 5d621c7's tree (build/jitter/ss2, schematic).
+The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet (pending item jitter_edge_sources). `make jitter-check` runs the free ring with seeded noise currents sized for 100 fs of period jitter and reads it against a quiet twin of the same run edge by edge, because the ring's own start-up drift read as 112 fs under the first check's cubic detrend. It read 122.2 fs, 1.22 times the estimate and inside its 0.8 to 1.25, on the present ring (build/jitter2/check-frozen, tt, schematic); the last 20% is unexplained (pending item jitter_check). `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss with the present kick plan on the present ring (build/jitter2/ss-after2, schematic), which read 8.03 ps against this run's 7.42 ps; most of the difference is in the VREG share (7.78 against 7.16 ps), and its cause was not found.
 
 ### The drawn stage
 
@@ -85,6 +85,8 @@ Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shi
 | ff | 2 | 729.9 MHz | 964.6 MHz | 0.757 | met |
 
 Each ring node carries about 40 fF of drawn wiring against the schematic's 4 fF estimate, and the schematic stage alone reaches only 622.7 MHz at ss at its fastest code. The stage needs more drive, PVT steps of about 1.15 to 1.17 and a compact drawing before the loop's benches take the extracted stage; until then the models configuration keeps the schematic (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, design notes under Oscillator).
+
+A resize for the drawing was made and set aside. With drivers about four times wider, PVT legs of 0.28 and 0.62 of the driver, 2.7 µm bank units and larger varactors, drawn again as two output rows a half (53.1 fF of wiring a ring node, 9,345 µm²), four extracted stages read 747.55 MHz at tt (code 2), 649.74 MHz at ss (code 3) and 694.64 MHz at ff (code 0), 0.82 of the schematic, which meets ring_centre (`signoff sim` of the stage bench at each corner, extracted layout, build/stage/stage-tt, stage-ss, stage-ff). On the schematic with the 4 fF estimates the loop bench then found no lock to start from at any corner, and on the extracted stage the bank spans only 1.23 to 1.27 and the osc bench at ss missed range_high and kvco_flatness. That stage and its drawing are kept on the branch stage-resize. The next resize needs a third PVT leg or a wider bank (review findings 53 to 55).
 
 ### The reference
 
@@ -129,23 +131,25 @@ The two pushing_dc misses came from the band bank's switch terminals, which had 
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 528ae34 with an empty HOME took 47 min 47 s of wall time and 240 CPU-minutes on 8 cores (14,230 s user, 206 s system), over both the 30-minute and the 200 CPU-minute aims (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 2,012 s and its faults 766 s. The rows' longest path is the loop bench at ff, which starts about 10 minutes in, after the osc, reg, pfdcp, div and jitter runs ahead of it. On a machine with 2 cores the CPU time alone would take about 120 minutes.
+The whole `.ci/run` on a clean clone of commit 90d76ec with an empty HOME took 44 min 33 s of wall time and 222.5 CPU-minutes on 8 cores (13,162 s user, 190 s system), over both the 30-minute and the 200 CPU-minute aims (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 1,896 s and its faults 666 s. The rows' longest path is the loop bench, whose corners start after the osc, reg, pfdcp, div and jitter runs ahead of them. On a machine with 2 cores the CPU time alone would take about 111 minutes.
 
 | bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all |
 |---|---|---|---|
-| osc | 6 | 189 to 423 (ngspice only) | 24.9 |
-| reg | 6 | 97 to 143 | 11.4 |
-| pfdcp | 13 | 156 to 195 | 36.9 |
-| div | 3 | 73 to 195 | 5.8 |
-| jitter | 3 | 427 to 532 | 23.7 |
-| bias | 62 | 7.0 to 10.7 | 8.4 |
-| model | 3 | 285 to 418 | 18.2 |
-| loop | 3 | 996 to 1,418 (model fit and transistor loop) | 59.9 |
-| quad | 20 | 48 to 55 | 17.2 |
-| logic | 1 | 140 | 2.3 |
-| stage (drawn stage's configuration) | 3 | 66 to 71 | 3.4 |
+| osc | 6 | 204 to 460 (ngspice only) | 27.9 |
+| reg | 6 | 108 to 138 | 11.8 |
+| pfdcp | 13 | 106 to 132 | 26.3 |
+| div | 3 | 80 to 206 | 6.2 |
+| jitter | 3 | 344 to 459 | 20.1 |
+| bias | 62 | 7 to 10 | 7.7 |
+| model | 3 | 307 to 446 | 19.4 |
+| loop | 3 | 1,009 to 1,347 (model fit and transistor loop) | 58.8 |
+| quad | 20 | 33 to 45 | 12.7 |
+| logic | 1 | 128 | 2.1 |
+| stage (drawn stage's configuration) | 3 | 84 to 91 | 4.4 |
 
-The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 744 s, and the model bench with total_jitter 694 to 889 s a corner.
+Against the run on commit 528ae34, the pump and filter decks' 200 ps largest step and KLU in the pfdcp ring deck took pfdcp from 36.9 to 26.3 CPU-minutes, the quad bench's five-band scan took it from 17.2 to 12.7, and 12 kicks a train instead of 24 took the jitter bench from 23.7 to 20.1. The loop bench is unchanged, because a shorter settling window moves the static phase error (design notes, Loop run time).
+
+The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 1,060 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
 
 ## Set-up
 
