@@ -239,7 +239,7 @@ Cases found by the benches
    * - 35
      - The jitter estimate leaves out the detector's, divider's, level shifters' and output buffers' timing noise (3 ps in the plan's budget), and its check against a transient with seeded noise read 1.8 times the estimate in period jitter.
      - medium
-     - Open. random_jitter reads 5.35 to 7.46 ps without those sources, so the row holds with the budget's 3 ps and the check's factor.
+     - Open for the edge sources. random_jitter reads 5.16 to 7.42 ps without them in the clean-clone CI run on commit 90d76ec, so the row holds with the budget's 3 ps. The check's factor was mostly the check's own error (finding 56) and now reads 1.22.
      - jitter bench (row random_jitter at tt, ss and ff); tests/test_jitter.py (a flat -100 dBc/Hz from 10 kHz to 25 MHz, one-sided against two-sided densities, the impulse sensitivity from synthetic kicks with drift, the white-noise result with a sine, flicker through the DC term only, garbled inputs that must fail); ``make jitter-check`` outside CI. In the pending list.
    * - 36
      - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
