@@ -239,7 +239,7 @@ Cases found by the benches
    * - 35
      - The jitter estimate leaves out the detector's, divider's, level shifters' and output buffers' timing noise (3 ps in the plan's budget), and its check against a transient with seeded noise read 1.8 times the estimate in period jitter.
      - medium
-     - Open for the edge sources. random_jitter reads 5.16 to 7.42 ps without them in the clean-clone CI run on commit 90d76ec, so the row holds with the budget's 3 ps. The check's factor was mostly the check's own error (finding 56) and now reads 1.22.
+     - Open for the edge sources. random_jitter reads 5.16 to 7.42 ps without them in the clean-clone CI run on commit 90d76ec, so the row holds with the budget's 3 ps. The check's factor was the check's own error (finding 56), and ``make jitter-check`` now reads 1.075.
      - jitter bench (row random_jitter at tt, ss and ff); tests/test_jitter.py (a flat -100 dBc/Hz from 10 kHz to 25 MHz, one-sided against two-sided densities, the impulse sensitivity from synthetic kicks with drift, the white-noise result with a sine, flicker through the DC term only, garbled inputs that must fail); ``make jitter-check`` outside CI. In the pending list.
    * - 36
      - The bank's switch terminals had no DC path (finding 32), and the first fix, switched pull-downs and pull-ups of a few tens of kΩ, broke the bank's binary weights (overlap 0.136, band 7 above band 8 at tt).
@@ -364,6 +364,6 @@ Cases found by the benches
    * - 56
      - The jitter bench's check read 1.72 times the estimate because the free ring's period settles by about 1.2 ps over the run, and the check's cubic detrend left 112 fs of it as jitter. The estimate also counted kick phases from one edge with the mean period, up to 0.52 rad off by a train's end.
      - medium
-     - The check reads the noisy run against a quiet twin edge by edge (1.01 on the old data, 1.22 on a new run), and each kick's phase is taken in its own cycle, which moves the ring's share at tt from 1.60 to 1.27 ps. The remaining 20% of the check is open.
-     - ``make jitter-check`` (build/jitter2/check-frozen, tt); jitter bench (row random_jitter); tests/test_jitter.py. In the pending list (jitter_check).
+     - The check reads the noisy run against a quiet twin edge by edge (1.01 on the old data), and each kick's phase is taken in its own cycle, which moves the ring's share at tt from 1.60 to 1.27 ps. ``make jitter-check`` on commit 64a74c3's tree reads 1.075.
+     - ``make jitter-check`` (build/jitter-check3, tt, schematic); jitter bench (row random_jitter); tests/test_jitter.py.
 

@@ -70,7 +70,7 @@ The jitter bench finds the lock point at 740 MHz from the model bench's staircas
 | pump and its bias | 1.04 | 1.16 | 0.92 |
 | varactor feeds, filter resistor, reference | 0.24 or less each | 0.23 or less each | 0.22 or less each |
 
-The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet (pending item jitter_edge_sources). `make jitter-check` runs the free ring with seeded noise currents sized for 100 fs of period jitter and reads it against a quiet twin of the same run edge by edge, because the ring's own start-up drift read as 112 fs under the first check's cubic detrend. It read 122.2 fs, 1.22 times the estimate and inside its 0.8 to 1.25, on the present ring (build/jitter2/check-frozen, tt, schematic); the last 20% is unexplained (pending item jitter_check). `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss with the present kick plan on the present ring (build/jitter2/ss-after2, schematic), which read 8.03 ps against this run's 7.42 ps; most of the difference is in the VREG share (7.78 against 7.16 ps), and its cause was not found.
+The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet (pending item jitter_edge_sources). `make jitter-check` runs the free ring with seeded noise currents sized for 100 fs of period jitter and reads it against a quiet twin of the same run edge by edge, because the ring's own start-up drift read as 112 fs under the first check's cubic detrend. `make jitter-check` on commit 64a74c3's tree read 107.5 fs over 235 cycles, 1.075 times the estimate, inside its 0.8 to 1.25 (build/jitter-check3, tt, schematic, 978 CPU-seconds). `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss with the present kick plan on the present ring (build/jitter2/ss-after2, schematic), which read 8.03 ps against this run's 7.42 ps; most of the difference is in the VREG share (7.78 against 7.16 ps), and its cause was not found.
 
 ### The drawn stage
 
@@ -149,7 +149,7 @@ The whole `.ci/run` on a clean clone of commit 90d76ec with an empty HOME took 4
 
 Against the run on commit 528ae34, the pump and filter decks' 200 ps largest step and KLU in the pfdcp ring deck took pfdcp from 36.9 to 26.3 CPU-minutes, the quad bench's five-band scan took it from 17.2 to 12.7, and 12 kicks a train instead of 24 took the jitter bench from 23.7 to 20.1. The loop bench is unchanged, because a shorter settling window moves the static phase error (design notes, Loop run time).
 
-The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 1,060 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
+The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
 
 ## Set-up
 

@@ -152,7 +152,7 @@ These notes come from the jitter bench on the schematic, at tt unless a note say
 - That factor was the check's own error. The free ring's period settles by about 1.2 ps over the 240-cycle run (1349.8 to 1348.6 ps at tt) with VREG steady, and the cubic detrend left enough of it to read as 112 fs of period jitter in the same deck with every noise value at zero (build/jitter2/hand/f_quiet). The check now also runs that quiet twin and reads the noise from the edge-by-edge difference. On the old run's data this gives 101.0 fs against 100 fs (build/jitter-check2 with build/jitter2/hand/f_quiet). The fit's slow part was not the cause: isolated output-node kicks settle within four cycles, and refits with a slow term move the sensitivity's rms by 1 to 6% (build/jitter2/hand/k_kicked, k2_kicked).
 - Kick phases were counted from one edge before the first kick with the mean period, and the ring's drift along a train labelled the last kicks up to 0.52 rad off. The sensitivity's rms hardly moved, but its DC did, and with it the flicker term: the ring's share at tt fell from 1.60 to 1.27 ps (build/jitter2/tt-before, tt-after). Each kick is now placed in its own cycle of the unkicked run.
 - With 12 kicks a train instead of 24, the ring's share at tt reads 1.265 ps against 1.267 ps, and the bench's CPU time at tt fell from 588 to 357 s. Held phases stay at 12, because 6 moved the ring's share by up to 16%. In the first ss run with 12 kicks one kicked edge moved across the window's end and the edge counts differed (build/jitter2/ss-after), so kicked edges are now paired with the nearest edge of a wider window.
-- On the netlist of build/jitter2/tt-before the corrected check reads 122.2 fs against 100 fs, 1.22 inside its 0.8 to 1.25 (build/jitter2/check-frozen), with about 20% of excess whose cause is open.
+- The corrected check read 122.2 fs against 100 fs on a copy of the tree taken for the helper runs (build/jitter2/check-frozen), and `make jitter-check` on commit 64a74c3's tree read 107.5 fs, 1.075 times the estimate, inside its 0.8 to 1.25 (build/jitter-check3, 978 CPU-seconds). The cause of the difference between the two runs was not looked into.
 
 ## Logic
 
