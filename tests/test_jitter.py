@@ -132,7 +132,7 @@ def test_local_phase_follows_a_drifting_period():
     kicks = edges[cycles] + 0.3 * periods[cycles]
     assert jitter.local_phase(kicks, edges) == pytest.approx(np.full(3, 0.6 * np.pi), abs=1e-9)
     # counted from the first edge with the mean period, they read up to 0.15 rad off
-    counted = jitter.cycle_phase(kicks, edges[0], float(np.mean(periods)))
+    counted = 2 * np.pi * np.mod((kicks - edges[0]) / np.mean(periods), 1.0)
     assert np.max(np.abs(counted - 0.6 * np.pi)) > 0.1
 
 

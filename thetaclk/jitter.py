@@ -134,11 +134,6 @@ def match_edges(times, reference, tolerance):
     return times[nearest], reference
 
 
-def cycle_phase(times, reference, period):
-    """Phase (rad, 0 to 2 pi) of TIMES in the cycle that starts at REFERENCE."""
-    return 2 * np.pi * np.mod((np.asarray(times, dtype=float) - reference) / period, 1.0)
-
-
 def local_phase(times, edges):
     """Phase (rad, 0 to 2 pi) of TIMES within the cycle between the two rising EDGES around each.
 
