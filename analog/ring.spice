@@ -1,14 +1,20 @@
 .subckt ring vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b p0 n0 p1 n1 p2 n2 p3 n3 vreg vss
 
-* PVT CODE ON VREG
+* PVT AND BAND CODES ON VREG
 xcode pvt1 pvt0 pvt1b pvt0b pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss pvt_driver
+xband band3 band2 band1 band0 band3_reg band2_reg band1_reg band0_reg band3b_reg band2b_reg band1b_reg band0b_reg
++ vbp vbn vreg vss band_driver
 
 * STAGES
 * the first stage takes the last outputs crossed, which makes the one inversion of the loop
-X0 n3 p3 p0 n0 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
-X1 p0 n0 p1 n1 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
-X2 p1 n1 p2 n2 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
-X3 p2 n2 p3 n3 vctrl vb1 vb2 band3 band2 band1 band0 pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X0 n3 p3 p0 n0 vctrl vb1 vb2 band3_reg band2_reg band1_reg band0_reg band3b_reg band2b_reg band1b_reg band0b_reg
++ vbp vbn pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X1 p0 n0 p1 n1 vctrl vb1 vb2 band3_reg band2_reg band1_reg band0_reg band3b_reg band2b_reg band1b_reg band0b_reg
++ vbp vbn pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X2 p1 n1 p2 n2 vctrl vb1 vb2 band3_reg band2_reg band1_reg band0_reg band3b_reg band2b_reg band1b_reg band0b_reg
++ vbp vbn pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
+X3 p2 n2 p3 n3 vctrl vb1 vb2 band3_reg band2_reg band1_reg band0_reg band3b_reg band2b_reg band1b_reg band0b_reg
++ vbp vbn pvt1_reg pvt0_reg pvt1b_reg pvt0b_reg vreg vss ring_stage
 
 * WIRE LOADS
 C0 p0 vss 4f $ wire load estimate
@@ -24,4 +30,16 @@ C9 pvt1_reg vss 5f $ wire load estimate, code nets to all four stages
 C10 pvt0_reg vss 5f $ wire load estimate
 C11 pvt1b_reg vss 5f $ wire load estimate
 C12 pvt0b_reg vss 5f $ wire load estimate
+* The first drawing of the stage carried 27.9 fF on its four PVT code nets (extracted layout),
+* so each band and bias net takes about 7 fF a stage.
+C13 band3_reg vss 28f $ wire load estimate from the drawing
+C14 band2_reg vss 28f $ wire load estimate from the drawing
+C15 band1_reg vss 28f $ wire load estimate from the drawing
+C16 band0_reg vss 28f $ wire load estimate from the drawing
+C17 band3b_reg vss 28f $ wire load estimate from the drawing
+C18 band2b_reg vss 28f $ wire load estimate from the drawing
+C19 band1b_reg vss 28f $ wire load estimate from the drawing
+C20 band0b_reg vss 28f $ wire load estimate from the drawing
+C21 vbp vss 28f $ wire load estimate from the drawing
+C22 vbn vss 28f $ wire load estimate from the drawing
 .ends ring

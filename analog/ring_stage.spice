@@ -1,4 +1,4 @@
-.subckt ring_stage inp inn outp outn vctrl vb1 vb2 band3 band2 band1 band0 pvt1 pvt0 pvt1b pvt0b vreg vss
+.subckt ring_stage inp inn outp outn vctrl vb1 vb2 band3 band2 band1 band0 band3b band2b band1b band0b vbp vbn pvt1 pvt0 pvt1b pvt0b vreg vss
 
 * POSITIVE HALF
 * drivers
@@ -27,30 +27,36 @@ Xrg2_p g2_p vctrl vss sky130_fd_pr__res_high_po w=0.35 l=25
 * band bank
 * A unit is two minimum MIMs with the switch between them. A single 2 x 2 um MIM
 * as the unit would double the node capacitance and with it the ring power.
-* Each switch terminal leaks to ground through an off lvt nfet. Without a DC path the
-* terminals floated between two MIMs and the operating point set the switch's
-* on-resistance. The leak must stay far above the smallest unit's 27 kohm reactance at
-* 740 MHz: switched pull-downs and pull-ups of a few tens of kohm made the lowest bit
-* read as a whole MIM and broke the bank's binary weights.
+* Both switch terminals have a designed level. A unit that is out has its lower terminal s
+* switched to VREG and its upper terminal d fed from VREG through a current-limited pfet,
+* which clamps the top of d's swing at VREG, so the open switch sits at least 0.2 V below
+* its source. A unit that is in has d and s fed from ground through a current-limited
+* nfet, which clamps the bottom of their swing at ground. Resistors and triode devices
+* were tried first: at 740 MHz a long resistor is an RC line of about 91 kohm, and an open
+* unit kept a third of its MIM. The current-limited devices scale with their bit, so every
+* bit settles with the same time constant (about 10 ns) after a code change.
 Xct00_p outp d0_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw0_p d0_p band0 s0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit
-Xld0_p d0_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off lvt nfet, 0.05 to 700 Gohm at 10 mV over the corners
-Xls0_p s0_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw0_p d0_p band0 s0_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, lvt for its 1.2 V gate
+Xdu0_p d0_p vbp band0b vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ current-limited, so its top is held at VREG when out and it barely loads the node
+Xsu0_p s0_p band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain switch, the lower MIM grounds this node at the ring frequency
+Xsd0_p s0_p vbn band0b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ current-limited sink holds the bottom of the swing at ground when in
 Xcb00_p s0_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct10_p outp d1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct11_p outp d1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw1_p d1_p band1 s1_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xld1_p d1_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls1_p s1_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw1_p d1_p band1 s1_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdu1_p d1_p vbp band1b vreg sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsu1_p s1_p band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsd1_p s1_p vbn band1b vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xcb10_p s1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb11_p s1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct20_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct21_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct22_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct23_p outp d2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw2_p d2_p band2 s2_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xld2_p d2_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls2_p s2_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw2_p d2_p band2 s2_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdu2_p d2_p vbp band2b vreg sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xsu2_p s2_p band2 vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsd2_p s2_p vbn band2b vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xcb20_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb21_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb22_p s2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -63,9 +69,10 @@ Xct34_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct35_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct36_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct37_p outp d3_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw3_p d3_p band3 s3_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xld3_p d3_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls3_p s3_p vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw3_p d3_p band3 s3_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdu3_p d3_p vbp band3b vreg sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+Xsu3_p s3_p band3 vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xsd3_p s3_p vbn band3b vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 Xcb30_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb31_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb32_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -99,24 +106,27 @@ Xmv2_n vb2 g2_n vb2 vss sky130_fd_pr__nfet_01v8 w=1.7 l=1.6 ad=0.493 as=0.493 pd
 Xrg2_n g2_n vctrl vss sky130_fd_pr__res_high_po w=0.35 l=25
 * band bank
 Xct00_n outn d0_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw0_n d0_n band0 s0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xld0_n d0_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls0_n s0_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw0_n d0_n band0 s0_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdu0_n d0_n vbp band0b vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsu0_n s0_n band0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsd0_n s0_n vbn band0b vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcb00_n s0_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct10_n outn d1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct11_n outn d1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw1_n d1_n band1 s1_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xld1_n d1_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls1_n s1_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw1_n d1_n band1 s1_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdu1_n d1_n vbp band1b vreg sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsu1_n s1_n band1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsd1_n s1_n vbn band1b vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xcb10_n s1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb11_n s1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct20_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct21_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct22_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct23_n outn d2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw2_n d2_n band2 s2_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xld2_n d2_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls2_n s2_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw2_n d2_n band2 s2_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdu2_n d2_n vbp band2b vreg sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xsu2_n s2_n band2 vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsd2_n s2_n vbn band2b vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xcb20_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb21_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb22_n s2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -129,9 +139,10 @@ Xct34_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct35_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct36_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xct37_n outn d3_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xsw3_n d3_n band3 s3_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xld3_n d3_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xls3_n s3_n vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsw3_n d3_n band3 s3_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdu3_n d3_n vbp band3b vreg sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+Xsu3_n s3_n band3 vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xsd3_n s3_n vbn band3b vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 Xcb30_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb31_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb32_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

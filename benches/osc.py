@@ -23,11 +23,11 @@ PICK_BAND = 8
 PICK_VOLTS = 0.9
 PICK_TARGET = 700e6
 STEP = 27e-12            # 50 steps a cycle at 740 MHz
-START = 25e-9            # regulator, ladder and ring settle from the operating point
+START = 40e-9            # regulator, ladder, ring and the bank's terminals settle from the operating point
 SETTLE = 3.5e-9          # the varactor gates' 25 kohm feeds settle with a time constant of about 1.2 ns
 MEASURE = 2.6e-9         # one cycle and an eighth at 430 MHz
 POINT = SETTLE + MEASURE
-AHEAD = 7.1e-9           # the unmeasured step ahead of a band, where the bank's switches settle
+AHEAD = 4 * osc.TERMINAL_TAU  # the unmeasured step ahead of a band, where the bank settles
 PVT_POINT = 12e-9        # the regulator recovers from each step of drive within about 0.1% in 7 ns
 PICK_MEASURE = 5e-9      # a cycle and an eighth at 225 MHz, as code 0 of the drawn stage runs slow
 OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]

@@ -8,6 +8,7 @@
 .include netlist.spice
 .include analog/ring.spice
 .include analog/pvt_driver.spice
+.include analog/band_driver.spice
 .include analog/lvlshift.spice
 .include analog/vb_ladder.spice
 

@@ -4,6 +4,11 @@ import numpy as np
 
 from thetaclk.edges import crossings
 
+# The band bank's switch terminals settle after a code change with this time constant,
+# measured on the ring's frequency at ss and -40 C, the slowest of the corners and
+# temperature ends (schematic). A bench waits four of them after a band step.
+TERMINAL_TAU = 7.5e-9
+
 
 def _checked(values, name):
     values = np.asarray(values, dtype=float)
