@@ -34,7 +34,10 @@ Xrg2_p g2_p vctrl vss sky130_fd_pr__res_high_po w=0.35 l=25
 * nfet, which clamps the bottom of their swing at ground. Resistors and triode devices
 * were tried first: at 740 MHz a long resistor is an RC line of about 91 kohm, and an open
 * unit kept a third of its MIM. The current-limited devices scale with their bit, so every
-* bit settles with the same time constant (about 10 ns) after a code change.
+* bit settles with the same time constant (about 7.5 ns) after a code change.
+* Bit 3 has seven lower MIMs, not eight. Its wider devices keep less of the unit when out and
+* conduct better when in, so with eight it stepped 1.3 units from band 7 to band 8 at ss and
+* -40 C and the overlap there fell to 0.337.
 Xct00_p outp d0_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xsw0_p d0_p band0 s0_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um a unit, lvt for its 1.2 V gate
 Xdu0_p d0_p vbp band0b vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ current-limited, so its top is held at VREG when out and it barely loads the node
@@ -80,7 +83,6 @@ Xcb33_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb34_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb35_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb36_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xcb37_p s3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * NEGATIVE HALF, sized as the positive half
 * drivers
@@ -150,5 +152,4 @@ Xcb33_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb34_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb35_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xcb36_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xcb37_n s3_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ring_stage

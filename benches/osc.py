@@ -30,6 +30,9 @@ POINT = SETTLE + MEASURE
 AHEAD = 4 * osc.TERMINAL_TAU  # the unmeasured step ahead of a band, where the bank settles
 PVT_POINT = 12e-9        # the regulator recovers from each step of drive within about 0.1% in 7 ns
 PICK_MEASURE = 5e-9      # a cycle and an eighth at 225 MHz, as code 0 of the drawn stage runs slow
+TEMPERATURE_ENDS = (-40.0, 105.0)
+SPREAD_TOP, SPREAD_BOTTOM = 740e6, 736.3e6
+SPREAD_CENTRE = 738.15e6 # band search aims here
 OPTION_SETS = ["", "rshunt=1e12", "rshunt=1e11 gmin=1e-11"]
 
 
@@ -136,6 +139,57 @@ def sweep_stage(env, code):
     return table, float(np.mean(current[inside])), supply, max(capacitance)
 
 
+def other_end(temperature):
+    """The end of the temperature range away from TEMPERATURE."""
+    low, high = TEMPERATURE_ENDS
+    return high if temperature < (low + high) / 2 else low
+
+
+def other_end_stage(env, code, band):
+    """Band 8 at 0.9 V and the whole curve of BAND, both at CODE, at the other temperature end.
+
+    The calibration made at this run's temperature is kept, as it is on chip while the die
+    warms or cools. The deck is the sweep's own with the other end's temperature after the header.
+    """
+    header = env["dir"] / "other_end_header.spice"
+    header.write_text(f".include {env['header']}\n.temp {other_end(env['temp']):g}\n")
+    other = dict(env, header=str(header))
+
+    band_steps = [(0.0, PICK_BAND)]
+    vctrl_steps = [(0.0, PICK_VOLTS)]
+    windows = [(START + PVT_POINT - PICK_MEASURE, START + PVT_POINT)]
+    time = START + PVT_POINT
+    band_steps.append((time, band))
+    vctrl_steps.append((time, VOLTS[0] - (VOLTS[1] - VOLTS[0])))
+    time += AHEAD
+    for level in VOLTS:
+        vctrl_steps.append((time, level))
+        time += POINT
+        windows.append((time - MEASURE, time))
+    text = osc.staircase_sources(env["vdd"], band_steps, [(0.0, code)], vctrl_steps)
+    axis, columns, _ = simulate(other, "other_end", text, time)
+    frequencies = osc.window_frequencies(axis, columns[:4], windows)
+    return frequencies[0], frequencies[1:]
+
+
+def temperature_figures(env, code, table, pick_frequency):
+    """Frequency ratio between the temperature ends at the picked code, and the hold range.
+
+    The hold range is how far the temperature can move from this run's end before the lock
+    point of the spread's top or bottom leaves the swept control range, in the band that band
+    search picks here for the spread's centre.
+    """
+    column = int(np.argmin(np.abs(VOLTS - PICK_VOLTS)))
+    band = int(np.argmin(np.abs(table[:, column] - SPREAD_CENTRE)))
+    far_pick, far_curve = other_end_stage(env, code, band)
+    here = env["temp"]
+    cold, hot = (pick_frequency, far_pick) if here < other_end(here) else (far_pick, pick_frequency)
+    span = abs(other_end(here) - here)
+    held = osc.hold_range(VOLTS, table[band], far_curve, span, [SPREAD_BOTTOM, SPREAD_TOP])
+    lock = osc.lock_voltage(VOLTS, table[band], SPREAD_CENTRE)
+    return band, lock, cold / hot, held
+
+
 def main():
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
@@ -145,6 +199,10 @@ def main():
         print(f"osc: PVT code {index} at band {PICK_BAND}, {PICK_VOLTS} V: {value / 1e6:.1f} MHz", file=sys.stderr)
     table, current, supply, gate_cap = sweep_stage(env, code)
     print(f"osc: VREG {supply:.4f} V during the sweep", file=sys.stderr)
+    lock_band, lock, end_ratio, held = temperature_figures(env, code, table, frequencies[code])
+    print(f"osc: band {lock_band} locks the spread centre at "
+          + ("no voltage in range" if lock is None else f"{lock:.3f} V")
+          + f", held over {held:.1f} K towards {other_end(env['temp']):g} C", file=sys.stderr)
 
     low, high = osc.coverage(table)
     overlap = osc.overlaps(table)
@@ -161,6 +219,11 @@ def main():
     print(f"overlap_min = {overlap.min():.4f}")
     print(f"kvco_flatness = {flat.max():.4f}")
     print(f"pvt_code = {code}")
+    for index, value in enumerate(frequencies):
+        print(f"f_pvt{index}_mhz = {value / 1e6:.2f}")
+    print(f"cold_hot_ratio = {end_ratio:.4f}")
+    print(f"lock_band = {lock_band}")
+    print(f"hold_range_k = {held:.1f}")
     print(f"kvco_mean_mhz_per_v = {gains[PICK_BAND].mean() / 1e6:.2f}")
     print(f"kvco_ratio = {serving_gain_ratio(table, gains):.4f}")
     print(f"f_band8_mhz = {table[PICK_BAND, int(np.argmin(np.abs(VOLTS - PICK_VOLTS)))] / 1e6:.2f}")

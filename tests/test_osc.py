@@ -107,6 +107,51 @@ def test_band_table_rejects_garbled_input():
         osc.overlaps(np.full((2, 9), 700e6))
 
 
+def test_lock_voltage_on_a_known_line():
+    band = linear_band(760e6, -40e6)
+    assert osc.lock_voltage(VOLTS, band, 740e6) == pytest.approx(1.0)
+    assert osc.lock_voltage(VOLTS, band, 750e6) == pytest.approx(0.75)
+    assert osc.lock_voltage(VOLTS, band, 770e6) is None
+    assert osc.lock_voltage(VOLTS, band, 700e6) is None
+
+
+def test_lock_voltage_rejects_a_rising_curve_and_garbled_input():
+    with pytest.raises(ValueError):
+        osc.lock_voltage(VOLTS, linear_band(700e6, 40e6), 710e6)
+    with pytest.raises(ValueError):
+        osc.lock_voltage(VOLTS[:-1], linear_band(760e6, -40e6), 740e6)
+    with pytest.raises(ValueError):
+        osc.lock_voltage(VOLTS, np.full(9, np.nan), 740e6)
+
+
+def test_hold_range_of_a_band_that_slows_with_temperature():
+    # 5% slower at the other end: 740 MHz leaves 0.5 V after 0.526 of 145 K
+    here = linear_band(760e6, -40e6)
+    assert osc.hold_range(VOLTS, here, 0.95 * here, 145, [736.3e6, 740e6]) == pytest.approx(76.3, abs=0.2)
+
+
+def test_hold_range_of_a_band_that_speeds_up_leaves_at_the_top():
+    # 3% faster: 736.3 MHz leaves 1.3 V once 728 MHz has risen by 8.3 MHz, 0.380 of 145 K
+    here = linear_band(760e6, -40e6)
+    assert osc.hold_range(VOLTS, here, 1.03 * here, 145, [736.3e6, 740e6]) == pytest.approx(55.1, abs=0.3)
+
+
+def test_hold_range_is_the_whole_span_or_nothing():
+    here = linear_band(760e6, -40e6)
+    assert osc.hold_range(VOLTS, here, 0.999 * here, 145, [736.3e6, 740e6]) == 145
+    assert osc.hold_range(VOLTS, here, 0.95 * here, 145, [770e6]) == 0
+
+
+def test_hold_range_rejects_garbled_input():
+    here = linear_band(760e6, -40e6)
+    with pytest.raises(ValueError):
+        osc.hold_range(VOLTS, here, here[:-1], 145, [740e6])
+    with pytest.raises(ValueError):
+        osc.hold_range(VOLTS, here, here, 0, [740e6])
+    with pytest.raises(ValueError):
+        osc.hold_range(VOLTS, here, -here, 145, [740e6])
+
+
 def test_step_capacitance_of_a_known_rc_charge():
     time = np.linspace(0, 20e-9, 4001)
     resistance, capacitance, step = 25e3, 720e-15, 0.1

@@ -107,6 +107,46 @@ def flatness(gains):
     return gains.std(axis=1) / np.abs(mean)
 
 
+def lock_voltage(volts, frequencies, target):
+    """Control voltage at which a band's curve passes TARGET, or None when it stays on one side.
+
+    The curve falls with control voltage (Kvco is negative), and points between the measured
+    ones are taken on straight lines.
+    """
+    volts = np.asarray(volts, dtype=float)
+    frequencies = _checked(frequencies, "band curve")
+    if volts.ndim != 1 or volts.shape != frequencies.shape or volts.size < 2:
+        raise ValueError("one frequency per control voltage expected")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("control voltages must rise")
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("a band's frequency must fall as its control voltage rises")
+    if not frequencies[-1] <= target <= frequencies[0]:
+        return None
+    return float(np.interp(target, frequencies[::-1], volts[::-1]))
+
+
+def hold_range(volts, here, there, span, targets, resolution=0.1):
+    """Temperature a calibrated band holds every target inside its control range.
+
+    HERE and THERE are the band's curves at the calibration's temperature and at the other end
+    of the range, SPAN kelvin away, with the frequency taken as linear in temperature between
+    them. The result is how far the temperature can move towards THERE before the lock point of
+    some target leaves VOLTS' range, and SPAN when none does.
+    """
+    here = _checked(here, "curve at the calibration's temperature")
+    there = _checked(there, "curve at the other temperature end")
+    if here.shape != there.shape:
+        raise ValueError("the two curves differ in length")
+    if not span > 0 or not resolution > 0:
+        raise ValueError("span and resolution must be positive")
+    for moved in np.arange(0.0, span + resolution / 2, resolution):
+        curve = here + (there - here) * min(moved, span) / span
+        if any(lock_voltage(volts, curve, target) is None for target in targets):
+            return float(max(moved - resolution, 0.0)) if moved > 0 else 0.0
+    return float(span)
+
+
 def step_capacitance(time, current, start, stop, step):
     """Capacitance that takes the charge of a source current between START and STOP for a STEP in volts.
 
