@@ -126,6 +126,9 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - On the extracted resized stage the osc bench at ss read 633.80 to 807.13 MHz at -40 °C and 600.21 to 739.81 MHz at 105 °C, overlap at least 0.455, and a flatness of 1.05 and 1.46 (build/stage/osc-ss, 1,091 and 988 CPU-seconds). The bank spans only 1.23 to 1.27 there, against the 1.32 of the schematic and about 1.43 that PVT steps of 1.2 need, because the drawing's parasitics on the bank side add capacitance to every band. The odd bands, entered by switching bit 0, still drift while its terminals settle through the weak inverters with the drawn wiring on them. A third PVT leg, so that the span needed falls to about 1.35, and stronger bias devices on the low bits are the next steps. The osc sweep takes about four times the CPU of the schematic, so the loop's benches stay on the schematic stage.
 - The resized stage did not survive the loop's benches on the schematic with the old 4 fF estimates, where it runs about 1.2 times faster than drawn. The osc bench at ss read range_low 678.46 MHz at -40 °C and a flatness of 0.3805 (tt met every row), and the loop bench found no lock to start from at any corner: at tt band search took PVT code 1 where code 0 was nearer 700 MHz (43 against 88.5 MHz off), at ss it ended 30.6 MHz from the target in band 9 of code 2, and at ff it flagged cal_fail with band 15 of code 0 still too fast (`signoff sim` of each bench at one corner, build/probe-resized, schematic). With PVT steps of 1.2 the bank's span of about 1.3 leaves 740 MHz uncovered at some codes. The resized stage is kept on the branch stage-resize. The next resize needs a third PVT leg or a wider bank, and its wire estimate from the extraction.
 - The weak inverters were then tried on the old stage's 2 µm units, which have about 0.55 of the capacitance. With devices 1.8 times longer than on the resized stage (pfets 0.42/1.1 to 3.36/1.1, nfets 0.42/16 to 0.84/4), meant for the same time constants, the osc bench read a flatness of 8 to 13 and negative overlap at tt and ss (build/probe-oldunits-long). With the resized stage's own devices the reg bench at ss read pushing_dc 0.0114% per % at 105 °C, but the osc bench read band_overlap 0.248, 0.158 and 0.288 and kvco_flatness 0.53, 0.75 and 0.19 at tt, ss and ff (build/probe-oldunits, schematic). On those units the devices are only two to four times the lowest unit's reactance, and the bands entered by a bit flip still move. The stage therefore keeps its leak nfets, and pushing_dc at ss and 105 °C stays open. A bias network that is weak at the ring's frequency but settles fast, for example a resistor of a few hundred kΩ in series with each switched device, is the next thing to try.
+- The bank's switch terminals now have designed levels on the present 2 µm units. Resistive elements cannot serve at 740 MHz: a long resistor is an RC line whose impedance levels off near 91 kΩ (res_xhigh_po), and with both terminals of a unit on such an element an open unit keeps about a third of one MIM, which halves each unit's swing. The kit's resistor model puts half its capacitance at each end, so a simulation would not show the line. A current-limited device does not load the node this way, because once the terminal's level has moved to where the swing only just reaches the rail, the device conducts a small charge at the peak of each cycle and sits in saturation the rest of it. A unit that is out has its lower terminal switched to VREG by a plain pfet and its upper terminal fed from VREG through a current-limited lvt pfet, and a unit that is in has both fed from ground through a current-limited lvt nfet. The band gates and the devices' source rails come from a driver on VREG (`band_driver`), with replica diodes for the two bias gates. Hand runs of four stages with an ideal VREG of 1.2 V through 0.1 Ω and a staircase of bands 8, 7, 8, 0, 15, 8 (build/hand/bank, schematic) show band 8 back at the same frequency within 0.01 MHz after every history, at tt, ss and ff and at -40 and 105 °C, where the leak nfets drifted 0.07% between two visits of band 8 at tt.
+- The first current-limited sizes settled far too slowly. The bias gates were held by 2 µA diodes behind 0.45 pF, and a code change kicked vbn from 0.51 to 0.35 V through the devices' gate capacitance, below its own threshold, so it recovered through 400 kΩ for about 200 ns. Diodes of about 20 µA behind 1.8 pF hold both gates within 30 mV. Next, the inverted band rails sagged 0.1 V under the current of every bit-3 device at once, which starved them, and 4 µm drivers fixed that. Last, the lower terminal of a unit leaving the bank climbed through its current-limited pfet for about 100 ns at ss and -40 °C, and while it was low the open switch still coupled the node to its channel. A plain pfet on the band gate now switches that terminal to VREG, since the lower MIM grounds it at the ring's frequency and its bias does not load the node. The ring then settles within 0.01% about 40 ns after any code change at every corner and end, with an exponential tail of about 7.5 ns, slowest at ss and -40 °C, so the osc bench waits 30 ns ahead of each band.
+- Each bit's share of the bank, read from the fundamental current of one half unit driven with a 740 MHz sine (hand runs, build/hand/bank/unit.py, schematic), rose with its size: 4.09 fF a unit for bit 0 to 4.31 fF a unit for bit 3 at tt, and 5.03 to 5.35 fF at ss and -40 °C. The upper terminal's current-limited pfet keeps 0.65 fF of a bit-0 unit out and 0.46 fF of a bit-3 unit, through the narrow-width effect of its small devices, while the junction perimeters that do not scale with width explain little. The osc bench at ss and -40 °C then read an overlap of 0.337 between bands 7 and 8 (build/new-osc-ss, schematic). Bit 3 now has seven lower MIMs, which takes about half a unit off it, and the step from band 7 to band 8 at 0.9 V fell from 1.040 to 1.023 at ss and -40 °C, against 1.029 from band 6 to band 7 (hand runs, build/hand/bank/exp13.py). Halving the current-limited devices took the spread of the shares from 5.6% to 1.4% at tt but only from 6.5% to 4.0% at ss and -40 °C and slowed the settling, so it was not taken.
 
 ## Model
 
