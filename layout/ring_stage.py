@@ -34,15 +34,19 @@ LVTN = (125, 44)
 # CHANNELS
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.32
-SD_TRACKS = ["out", "vss", "vreg", "tn0", "tn1", "tp0", "tp1", "d0", "d1", "d2", "d3",
-             "s0", "s1", "s2", "s3", "g1", "g2"]
-GATE_TRACKS = ["x", "in", "pvt0", "pvt1", "pvt0b", "pvt1b", "band0", "band1", "band2", "band3", "vb1", "vb2"]
+# The bank's nets run at the top of the source and drain channel, below the bank row. The bank
+# has its own VREG track, because its stubs would cross the output row's stubs on the way down.
+SD_TRACKS = ["out", "vss", "vreg", "tn0", "tn1", "tp0", "tp1", "g1", "g2",
+             "bank_vreg", "vbn", "vbp", "band0b", "band1b", "band2b", "band3b", "band0", "band1", "band2", "band3"]
+GATE_TRACKS = ["x", "in", "pvt0", "pvt1", "pvt0b", "pvt1b", "vb1", "vb2"]
 OUTPUT_GAP = 0.6  # extra space beside the fast nets (out, x and in), to keep their load low
 SD_Y = {net: 3.6 + TRACK_PITCH * i + OUTPUT_GAP * (i > 0) for i, net in enumerate(SD_TRACKS)}
 GATE_Y = {net: -1.3 - TRACK_PITCH * i - OUTPUT_GAP * min(i, 2) for i, net in enumerate(GATE_TRACKS)}
-SHARED = {"vss", "vreg", "pvt0", "pvt1", "pvt0b", "pvt1b", "band0", "band1", "band2", "band3", "vb1", "vb2"}
+SHARED = {"vss", "vreg", "pvt0", "pvt1", "pvt0b", "pvt1b", "band0", "band1", "band2", "band3",
+          "band0b", "band1b", "band2b", "band3b", "vbp", "vbn", "bank_vreg", "vb1", "vb2"}
 CHANNEL_TOP = max(SD_Y.values()) + 0.2
-VCTRL_Y = 44.0
+RESISTOR_Y = CHANNEL_TOP + 0.8
+VCTRL_Y = RESISTOR_Y + 29.2
 
 # axis crossing of the latch: out of one half to x of the other
 OUT_RISER = 0.5  # left edge of the met1 riser from this half's out track
@@ -52,6 +56,16 @@ CROSS_Y = (1.0, 1.6)  # met2 bridges in the device row, away from every device
 SD = 0.45  # source and drain width between gates
 DEVICE_GAP = 0.8
 OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the plates
+
+# BANK: per bit, W of the bit-0 device doubled for each bit, and L
+BANK_DEVICES = {"sw": (1.0, 0.15), "sd": (0.84, 0.5), "du": (0.84, 0.5), "su": (0.42, 0.15)}
+BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + 8 * BANK_DEVICES["sw"][0]  # every bank device hangs from here
+LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
+BANK_BAR = (BANK_TOP + 0.5, BANK_TOP + 1.1)  # met4 bar of the bank's output plates
+S_VIA3_Y = BANK_TOP + 1.6
+BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
+VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
+S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
 
 
 class Drawing:
@@ -90,9 +104,8 @@ class Drawing:
         return y
 
     # TRANSISTOR
-    def fet(self, x0, kind, width, length, fingers, nets, gate, lvt=False, flip=False, gate_to=None):
-        """One device: gates vertical over a diff from y=0, gate bar below (above when flipped).
-        gate_to ties the gate bar to that source or drain column in li instead of a track."""
+    def fet(self, x0, kind, width, length, fingers, nets, gate, lvt=False, flip=False):
+        """One device: gates vertical over a diff from y=0, gate bar below (above when flipped)"""
         pitch = length + SD
         x1 = x0 + fingers * pitch + SD
         self.box(DIFF, x0, 0, x1, width)
@@ -109,16 +122,13 @@ class Drawing:
             gx = x0 + SD + finger * pitch
             self.box(POLY, gx, end, gx + length, bar[1] if flip else bar[0])
         self.box(POLY, x0, bar[0], x1, bar[1])
-        gx = (x0 + x1) / 2 if gate_to is None else x0 + SD / 2 + gate_to * pitch
+        gx = (x0 + x1) / 2
         gy = (bar[0] + bar[1]) / 2
         self.square(LICON, gx, gy, 0.17)
         self.square(NPC, gx, gy, 0.37)
         self.square(LI, gx, gy, 0.33)
-        if gate_to is None:
-            self.square(MCON, gx, gy, 0.17)
-            self.stub(gx, gy, "sd" if flip else "gate", gate)
-        else:
-            self.box(LI, gx - 0.085, gy, gx + 0.085, 0.2)
+        self.square(MCON, gx, gy, 0.17)
+        self.stub(gx, gy, "sd" if flip else "gate", gate)
 
         # source and drain columns
         count = max(1, int((width - 0.2 + 0.17) / 0.34 + 1e-9))
@@ -176,8 +186,9 @@ class Drawing:
         self.square(VIA1, cx, VCTRL_Y, 0.15)
         self.box(M1, cx - 0.13, y_top - 2.0, cx + 0.13, VCTRL_Y + 0.16)
 
-    def mim_column(self, x0, y0, units, size, bottom, top):
-        """MIM units stacked on one met3 plate, plate and top plates dropped to their tracks"""
+    def mim_column(self, x0, y0, units, size, bottom):
+        """MIM units stacked on one met3 plate, the plate dropped to its track, the top plates
+        strapped down to the output bar"""
         pitch = size + 1.0
         plate_top = y0 + 0.4 + size + (units - 1) * pitch
         x1 = x0 + size + 0.4
@@ -198,14 +209,10 @@ class Drawing:
         self.box(M3, x0, y_bottom - 0.3, x0 + 0.6, y0)
         self.via2_on_track(bottom, x0 + 0.3)
 
-        # top plates: a met4 strap on the right, down to the output bar or to a via stack on its track
+        # top plates: a met4 strap on the right, down to the output bar
         strap = (x1 - 0.9, x1 - 0.3)
-        px = (strap[0] + strap[1]) / 2
-        if top == "out":
-            self.box(M4, strap[0], y0 - OUT_BAR, strap[1], plate_top - 0.3)
-            self.out_straps.append(px)
-        else:
-            self.top_drop(px, top, plate_top - 0.3)
+        self.box(M4, strap[0], y0 - OUT_BAR, strap[1], plate_top - 0.3)
+        self.out_straps.append((strap[0] + strap[1]) / 2)
         return x1 + 1.3
 
     def top_drop(self, x, net, y_from):
@@ -216,9 +223,134 @@ class Drawing:
         self.via2_on_track(net, x)
 
     def out_bar(self, y_mim, x_drop):
-        """Joins the MIM top plates on the output below the plates, with one drop to its track"""
-        self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, max(self.out_straps) + 0.3, y_mim - OUT_BAR + 0.6)
-        self.top_drop(x_drop, "out", y_mim - OUT_BAR + 0.6)
+        """Joins the MIM top plates on the output below the plates, with one drop to its track
+        that goes on up to the bank's bar"""
+        self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.3, y_mim - OUT_BAR + 0.6)
+        self.top_drop(x_drop, "out", BANK_BAR[1])
+
+    def mim_block(self, x0, y0, columns, rows, strap_to, size=2.0):
+        """MIM units on one met3 plate, columns by rows. Each unit's top has a met4 pad on four
+        central vias, the pads are joined by a strap up each column and a bar along the bottom
+        that reaches x = strap_to. Met4 over a bottom plate counts as wiring to it in Magic's
+        extraction, even over the capm, so the top plates get no full met4 plate."""
+        pitch = size + 1.0
+        x1 = x0 + columns * pitch - 1.0 + 0.4
+        y1 = y0 + rows * pitch - 1.0 + 0.4
+        self.box(M3, x0, y0, x1, y1)
+        for column in range(columns):
+            for row in range(rows):
+                ux, uy = x0 + 0.2 + column * pitch, y0 + 0.2 + row * pitch
+                self.box(CAPM, ux, uy, ux + size, uy + size)
+                self.square(M4, ux + size / 2, uy + size / 2, 1.0)
+                vias = [size / 2 - 0.3, size / 2 + 0.1]
+                for i in vias:
+                    for j in vias:
+                        self.box(VIA3, ux + i, uy + j, ux + i + 0.2, uy + j + 0.2)
+        centres = [x0 + 0.2 + size / 2 + column * pitch for column in range(columns)]
+        for x in centres:
+            self.box(M4, x - 0.2, y0 + 0.3, x + 0.2, y1 - 0.2 - size / 2)
+        self.box(M4, min(centres + [strap_to]) - 0.2, y0 + 0.3, max(centres + [strap_to]) + 0.2, y0 + 0.7)
+        return x1
+
+    # BANK ROW: single-gate devices hanging from BANK_TOP, so that every s and d contact is on one line
+    def diffusion(self, kind, x0, x1, width):
+        self.box(DIFF, x0, BANK_TOP - width, x1, BANK_TOP)
+        self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, BANK_TOP - width - 0.125, x1 + 0.125, BANK_TOP + 0.125)
+
+    def contact_column(self, x, width, down=None):
+        """licons along a region, from the top with the mcon on the top one, or from the bottom
+        with the mcon on the lowest one and a stub down to the net down, clear of the links"""
+        count = int((width - 0.355) / 0.34 + 1e-9) + 1
+        if down is None:
+            ys = [LINK_Y - 0.34 * k for k in range(count)]
+        else:
+            ys = [BANK_TOP - width + 0.145 + 0.34 * k for k in range(count)]
+        for y in ys:
+            self.square(LICON, x, y, 0.17)
+        self.box(LI, x - 0.085, min(ys) - 0.17, x + 0.085, max(ys) + 0.17)
+        self.square(MCON, x, ys[0], 0.17)
+        if down is not None:
+            self.stub(x, ys[0], "sd", down)
+
+    def gate(self, x, length, width, pad_x, net):
+        """poly finger down past its diffusion to a pad, contacted at pad_x, with a stub to net"""
+        bottom = BANK_TOP - width
+        self.box(POLY, x, bottom - 0.605, x + length, BANK_TOP + 0.15)
+        self.box(POLY, min(x, pad_x - 0.2), bottom - 0.605, max(x + length, pad_x + 0.2), bottom - 0.275)
+        y = bottom - 0.44
+        self.square(LICON, pad_x, y, 0.17)
+        self.square(NPC, pad_x, y, 0.37)
+        self.square(LI, pad_x, y, 0.33)
+        self.square(MCON, pad_x, y, 0.17)
+        self.stub(pad_x, y, "sd", net)
+
+    def bank_tap(self, x0):
+        """n tap of a bank well, with a stub to the bank's VREG track"""
+        self.box(TAP, x0, BANK_TOP - 0.8, x0 + 0.45, BANK_TOP)
+        self.box(NSDM, x0 - 0.125, BANK_TOP - 0.925, x0 + 0.575, BANK_TOP + 0.125)
+        self.contact_column(x0 + 0.225, 0.8, "bank_vreg")
+        return x0 + 0.45
+
+    def bank_bit(self, x, bit):
+        """su, then sd and sw on one stepped diffusion, then du, from x, the left edge of su's VREG
+        region. Returns the x ranges of the s and d links, the p diffusions and du's right edge."""
+        w = {name: width * (1 << bit) for name, (width, _) in BANK_DEVICES.items()}
+        l = {name: length for name, (_, length) in BANK_DEVICES.items()}
+        band, inverse = f"band{bit}", f"band{bit}b"
+
+        # su: VREG | band | s
+        su_end = x + SD + l["su"] + SD
+        su_s = su_end - SD / 2
+        self.diffusion("p", x, su_end, w["su"])
+        self.contact_column(x + SD / 2, w["su"], "bank_vreg")
+        self.contact_column(su_s, w["su"])
+        self.gate(x + SD, l["su"], w["su"], su_s, band)
+
+        # sd and sw: band_kb | vbn | s | band | d, the s region stepped from sd's W to sw's.
+        # sd's pad lies left of the strip, because sw's diffusion reaches below sd's under s.
+        left = su_end + 0.7
+        sd_gate = left + SD
+        step = sd_gate + l["sd"] + 0.4
+        sw_gate = step + 0.4
+        right = sw_gate + l["sw"] + SD
+        n_s, n_d = step + 0.2, right - SD / 2
+        self.diffusion("n", left, step, w["sd"])
+        self.diffusion("n", step, right, w["sw"])
+        self.contact_column(left + SD / 2, w["sd"], inverse)
+        self.contact_column(n_s, w["sw"])
+        self.contact_column(n_d, w["sw"])
+        self.gate(sd_gate, l["sd"], w["sd"], left - 0.2, "vbn")
+        self.gate(sw_gate, l["sw"], w["sw"], n_d, band)
+
+        # substrate tap under band_kb, tied by the substrate
+        tap_top = BANK_TOP - w["sd"] - 0.9
+        self.box(TAP, left, tap_top - 0.45, left + 0.45, tap_top)
+        self.box(PSDM, left - 0.125, tap_top - 0.575, left + 0.575, tap_top + 0.125)
+        self.square(LICON, left + 0.225, tap_top - 0.225, 0.17)
+        self.box(LI, left + 0.14, tap_top - 0.4, left + 0.31, tap_top - 0.05)
+
+        # du: d | vbp | band_kb
+        du_left = right + 0.52
+        du_end = du_left + SD + l["du"] + SD
+        du_d = du_left + SD / 2
+        self.diffusion("p", du_left, du_end, w["du"])
+        self.contact_column(du_d, w["du"])
+        self.contact_column(du_end - SD / 2, w["du"], inverse)
+        self.gate(du_left + SD, l["du"], w["du"], du_d, "vbp")
+        self.box(LVTN, left - 0.18, BANK_TOP - w["sw"] - 0.785, du_end + 0.18, BANK_TOP + 0.33)
+
+        # s and d links on the top contacts
+        for x1, x2 in ((su_s, n_s), (n_d, du_d)):
+            self.box(M1, x1 - 0.145, LINK_Y - 0.145, x2 + 0.145, LINK_Y + 0.145)
+        p_diffusions = [(x, su_end, w["su"]), (du_left, du_end, w["du"])]
+        return (su_s, n_s), (n_d, du_d), p_diffusions, du_end
+
+    def riser(self, x, y_top):
+        """From a link up to met3: via1, a met2 pad, via2 and met3 up to y_top"""
+        self.square(VIA1, x, LINK_Y, 0.15)
+        self.box(M2, x - 0.185, LINK_Y - 0.16, x + 0.185, LINK_Y + 0.685)
+        self.square(VIA2, x, LINK_Y + 0.5, 0.2)
+        self.box(M3, x - 0.2, LINK_Y + 0.335, x + 0.2, y_top)
 
     # TRACKS
     def tracks(self, x_axis_reach):
@@ -264,16 +396,7 @@ def draw_half(drawing):
     d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, 3.0)
     x = d.tap(x + 0.2, "n", "vreg")
     d.box(NWELL, well - 0.4, -1.1, x - DEVICE_GAP + 0.7, 3.5)
-    x += 1.2
-
-    # BANK SWITCHES AND LEAKERS, under their MIM columns
-    x = d.tap(x, "p", "vss")
-    for bit, (width, fingers) in reversed(list(enumerate(((1.0, 1), (2.0, 1), (2.0, 2), (2.0, 4))))):
-        x = d.fet(x, "n", width, 0.15, fingers, (f"d{bit}", f"s{bit}"), f"band{bit}")
-        x = d.fet(x, "n", 0.42, 0.15, 1, (f"d{bit}", "vss"), "vss", lvt=True, gate_to=1)
-        x = d.fet(x, "n", 0.42, 0.15, 1, (f"s{bit}", "vss"), "vss", lvt=True, gate_to=1)
-        if bit == 2:
-            x = d.tap(x, "p", "vss")
+    x = d.tap(x + 1.2, "p", "vss")
 
     # LVT NFETS switching the PVT legs
     group = x
@@ -283,24 +406,69 @@ def draw_half(drawing):
     d.tap(x, "p", "vss")
 
     # PASSIVES above the source and drain channel
-    y_res = CHANNEL_TOP + 0.8
-    d.resistor(3.5, y_res, 25.0, "g1", "vctrl")
-    d.resistor(5.7, y_res, 25.0, "g2", "vctrl")
+    d.resistor(3.5, RESISTOR_Y, 25.0, "g1", "vctrl")
+    d.resistor(5.7, RESISTOR_Y, 25.0, "g2", "vctrl")
     y_mim = CHANNEL_TOP + 1.6
-    x = 8.0
-    x = d.mim_column(x, y_mim, 1, 3.5, "g1", "out")
-    x = d.mim_column(x, y_mim, 1, 3.5, "g2", "out")
+    x = d.mim_column(8.0, y_mim, 1, 3.5, "g1")
+    d.mim_column(x, y_mim, 1, 3.5, "g2")
+    x_drop = 17.9
+    d.out_bar(y_mim, x_drop)
+
+    # BANK: each bit's devices under its two plates, s on the left and d on the right. Every
+    # bottom plate keeps 1.2 um from other met3, so the s riser sits 1.9 um left of the d finger
+    # and the plates' ground comes from a met2 rail above the output bar.
+    x = x_drop + 2.4
+    wells = [[(x - 0.72, x - 0.27, 0.8)]]
+    straps, rail = [], []
     for bit in (3, 2, 1, 0):
-        x = d.mim_column(x, y_mim, 1 << bit, 2.0, f"d{bit}", "out")
-    for bit in (3, 2, 1, 0):
-        x = d.mim_column(x, y_mim, 1 << bit, 2.0, "vss", f"s{bit}")
-    d.out_bar(y_mim, 20.0)
+        columns, rows = (2, 4) if bit == 3 else (1, 1 << bit)
+        width = columns * 3.0 - 1.0 + 0.4
+        d.bank_tap(x - 0.72)
+        s_link, d_link, p_diffusions, end = d.bank_bit(x, bit)
+        wells[-1].append(p_diffusions[0])
+        wells.append([p_diffusions[1]])
+
+        s_x = x + S_RISER
+        s_left = s_x - width + 0.4
+        d_left = s_left + width + 1.3
+        d_x = d_left + 0.2
+        assert s_link[0] <= s_x <= s_link[1] and d_link[0] <= d_x <= d_link[1], f"bit {bit}: riser off its link"
+
+        # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s link
+        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x)
+        d.riser(s_x, S_VIA3_Y + 0.19)
+        d.square(VIA3, s_x, S_VIA3_Y, 0.2)
+        d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
+        d.box(M3, s_left, VSS_RAIL_Y - 0.165, s_left + 0.4, BANK_MIM_Y)
+        d.square(VIA2, s_left + 0.2, VSS_RAIL_Y, 0.2)
+        rail.append(s_left)
+
+        # d plate: its met3 straight down to the d link, its met4 down to the output bar
+        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2)
+        d.riser(d_x, BANK_MIM_Y)
+        d.box(M4, d_left + 1.0, BANK_BAR[0], d_left + 1.4, BANK_MIM_Y + 0.5)
+        straps.append(d_left + 1.4)
+
+        # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
+        x = max(end + 0.99, right + 1.3 + 2.0 - S_RISER) if bit else end
+
+    # last well's tap, the wells, the bank's output bar and the ground rail to the axis
+    x = d.bank_tap(x + 0.27)
+    wells[-1].append((x - 0.45, x, 0.8))
+    for members in wells:
+        left = min(member[0] for member in members) - 0.18
+        right = max(member[1] for member in members) + 0.18
+        bottom = BANK_TOP - max(member[2] for member in members) - 0.18
+        d.box(NWELL, left, bottom, right, BANK_TOP + 0.18)
+    d.box(M4, x_drop - 0.3, BANK_BAR[0], max(straps), BANK_BAR[1])
+    d.box(M2, 0, VSS_RAIL_Y - 0.16, max(rail) + 0.4, VSS_RAIL_Y + 0.16)
+
     d.tracks({"out": OUT_RISER, "x": X_RISER, "in": 1.8})
     return x
 
 
 PORTS = ["inp", "inn", "outp", "outn", "vctrl", "vb1", "vb2", "band3", "band2", "band1", "band0",
-         "pvt1", "pvt0", "pvt1b", "pvt0b", "vreg", "vss"]
+         "band3b", "band2b", "band1b", "band0b", "vbp", "vbn", "pvt1", "pvt0", "pvt1b", "pvt0b", "vreg", "vss"]
 
 
 def main():
@@ -319,6 +487,16 @@ def main():
     # SHARED SHAPES: control line and the latch's crossing
     shapes = Drawing(layout, top)
     shapes.box(M2, -6.5, VCTRL_Y - 0.2, 6.5, VCTRL_Y + 0.2)
+
+    # Near the axis no stub crosses the channel, so the bank's ground rail and VREG track join
+    # their nets there.
+    shapes.square(VIA1, 0, SD_Y["vss"], 0.15)
+    shapes.square(VIA1, 0, VSS_RAIL_Y, 0.15)
+    shapes.box(M1, -0.13, SD_Y["vss"] - 0.16, 0.13, VSS_RAIL_Y + 0.16)
+    for side in (1, -1):
+        for net in ("vreg", "bank_vreg"):
+            shapes.square(VIA1, side * 0.6, SD_Y[net], 0.15)
+        shapes.box(M1, side * 0.6 - 0.13, SD_Y["vreg"] - 0.16, side * 0.6 + 0.13, SD_Y["bank_vreg"] + 0.16)
     for side, bridge in ((1, CROSS_Y[0]), (-1, CROSS_Y[1])):
         # out of this side down to a bridge, across the axis and down to x of the other side
         out_x = side * (OUT_RISER + 0.13)
