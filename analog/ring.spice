@@ -26,20 +26,20 @@ C5 n2 vss 4f $ wire load estimate
 C6 p3 vss 4f $ wire load estimate
 C7 n3 vss 4f $ wire load estimate
 C8 vctrl vss 10f $ wire load estimate, control net to all 16 feed resistors
-C9 pvt1_reg vss 5f $ wire load estimate, code nets to all four stages
-C10 pvt0_reg vss 5f $ wire load estimate
-C11 pvt1b_reg vss 5f $ wire load estimate
-C12 pvt0b_reg vss 5f $ wire load estimate
-* The first drawing of the stage carried 27.9 fF on its four PVT code nets (extracted layout),
-* so each band and bias net takes about 7 fF a stage.
-C13 band3_reg vss 28f $ wire load estimate from the drawing
-C14 band2_reg vss 28f $ wire load estimate from the drawing
-C15 band1_reg vss 28f $ wire load estimate from the drawing
-C16 band0_reg vss 28f $ wire load estimate from the drawing
-C17 band3b_reg vss 28f $ wire load estimate from the drawing
-C18 band2b_reg vss 28f $ wire load estimate from the drawing
-C19 band1b_reg vss 28f $ wire load estimate from the drawing
-C20 band0b_reg vss 28f $ wire load estimate from the drawing
-C21 vbp vss 28f $ wire load estimate from the drawing
-C22 vbn vss 28f $ wire load estimate from the drawing
+* Code and bias nets carry four times the drawn stage's own wiring on each (extracted layout,
+* signoff run signoff/ring_stage.toml), plus the driver's share.
+C9 pvt1_reg vss 82f $ 20.5 fF a stage drawn
+C10 pvt0_reg vss 64f $ 16.1 fF a stage drawn
+C11 pvt1b_reg vss 62f $ 15.6 fF a stage drawn
+C12 pvt0b_reg vss 68f $ 16.9 fF a stage drawn
+C13 band3_reg vss 44f $ 11.0 fF a stage drawn
+C14 band2_reg vss 72f $ 18.0 fF a stage drawn
+C15 band1_reg vss 90f $ 22.5 fF a stage drawn
+C16 band0_reg vss 97f $ 24.4 fF a stage drawn
+C17 band3b_reg vss 67f $ 16.8 fF a stage drawn
+C18 band2b_reg vss 84f $ 21.0 fF a stage drawn
+C19 band1b_reg vss 98f $ 24.5 fF a stage drawn
+C20 band0b_reg vss 113f $ 28.2 fF a stage drawn
+C21 vbp vss 140f $ 35.1 fF a stage drawn
+C22 vbn vss 161f $ 40.2 fF a stage drawn
 .ends ring

@@ -63,6 +63,7 @@ BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + 8 * BANK_DEVICES["sw"][0]  # every bank d
 LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
 BANK_BAR = (BANK_TOP + 0.5, BANK_TOP + 1.1)  # met4 bar of the bank's output plates
 S_VIA3_Y = BANK_TOP + 1.6
+LOWER_UNITS = {3: 7, 2: 4, 1: 2, 0: 1}  # bit 3 has one lower MIM fewer than upper ones, to trim its weight
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
@@ -228,17 +229,20 @@ class Drawing:
         self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.3, y_mim - OUT_BAR + 0.6)
         self.top_drop(x_drop, "out", BANK_BAR[1])
 
-    def mim_block(self, x0, y0, columns, rows, strap_to, size=2.0):
-        """MIM units on one met3 plate, columns by rows. Each unit's top has a met4 pad on four
-        central vias, the pads are joined by a strap up each column and a bar along the bottom
-        that reaches x = strap_to. Met4 over a bottom plate counts as wiring to it in Magic's
-        extraction, even over the capm, so the top plates get no full met4 plate."""
+    def mim_block(self, x0, y0, columns, rows, strap_to, size=2.0, units=None):
+        """MIM units on one met3 plate, columns by rows, or the first UNITS of them column by
+        column. Each unit's top has a met4 pad on four central vias, the pads are joined by a
+        strap up each column and a bar along the bottom that reaches x = strap_to. Met4 over a
+        bottom plate counts as wiring to it in Magic's extraction, even over the capm, so the top
+        plates get no full met4 plate."""
+        units = columns * rows if units is None else units
         pitch = size + 1.0
         x1 = x0 + columns * pitch - 1.0 + 0.4
         y1 = y0 + rows * pitch - 1.0 + 0.4
         self.box(M3, x0, y0, x1, y1)
+        heights = [min(rows, units - column * rows) for column in range(columns)]
         for column in range(columns):
-            for row in range(rows):
+            for row in range(heights[column]):
                 ux, uy = x0 + 0.2 + column * pitch, y0 + 0.2 + row * pitch
                 self.box(CAPM, ux, uy, ux + size, uy + size)
                 self.square(M4, ux + size / 2, uy + size / 2, 1.0)
@@ -247,8 +251,8 @@ class Drawing:
                     for j in vias:
                         self.box(VIA3, ux + i, uy + j, ux + i + 0.2, uy + j + 0.2)
         centres = [x0 + 0.2 + size / 2 + column * pitch for column in range(columns)]
-        for x in centres:
-            self.box(M4, x - 0.2, y0 + 0.3, x + 0.2, y1 - 0.2 - size / 2)
+        for x, height in zip(centres, heights):
+            self.box(M4, x - 0.2, y0 + 0.3, x + 0.2, y0 + 0.2 + (height - 1) * pitch + size / 2 + 0.2)
         self.box(M4, min(centres + [strap_to]) - 0.2, y0 + 0.3, max(centres + [strap_to]) + 0.2, y0 + 0.7)
         return x1
 
@@ -435,7 +439,7 @@ def draw_half(drawing):
         assert s_link[0] <= s_x <= s_link[1] and d_link[0] <= d_x <= d_link[1], f"bit {bit}: riser off its link"
 
         # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s link
-        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x)
+        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, units=LOWER_UNITS[bit])
         d.riser(s_x, S_VIA3_Y + 0.19)
         d.square(VIA3, s_x, S_VIA3_Y, 0.2)
         d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
