@@ -27,7 +27,7 @@ C6 p3 vss 4f $ wire load estimate
 C7 n3 vss 4f $ wire load estimate
 C8 vctrl vss 10f $ wire load estimate, control net to all 16 feed resistors
 * Code and bias nets carry four times the drawn stage's own wiring on each (extracted layout,
-* signoff run signoff/ring_stage.toml), plus the driver's share.
+* signoff run signoff/ring_stage.toml).
 C9 pvt1_reg vss 82f $ 20.5 fF a stage drawn
 C10 pvt0_reg vss 64f $ 16.1 fF a stage drawn
 C11 pvt1b_reg vss 62f $ 15.6 fF a stage drawn
