@@ -9,7 +9,7 @@ Xlp_p outp outn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1
 * static state with both outputs of each stage alike, high and low in turn along the ring.
 Xln_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * PVT legs
-Xpe0_p tp0_p pvt0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ switch twice the signal device
+Xpe0_p tp0_p pvt0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ switch 1.5 times the signal device
 Xps0_p outp inn tp0_p vreg sky130_fd_pr__pfet_01v8_lvt w=3.74 l=0.35 ad=1.0846 as=1.0846 pd=8.06 ps=8.06 $ a third of the driver a unit, 14 to 22% a code
 Xns0_p outp inn tn0_p vss sky130_fd_pr__nfet_01v8_lvt w=1.86 l=0.15 ad=0.5394 as=0.5394 pd=4.3 ps=4.3
 Xne0_p tn0_p pvt0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gate at VREG from the code driver, about 210 to 420 ohm on over the corners

@@ -367,3 +367,110 @@ Cases found by the benches
      - The check reads the noisy run against a quiet twin edge by edge (1.01 on the old data), and each kick's phase is taken in its own cycle, which moves the ring's share at tt from 1.60 to 1.27 ps. ``make jitter-check`` on commit 64a74c3's tree reads 1.075.
      - ``make jitter-check`` (build/jitter-check3, tt, schematic); jitter bench (row random_jitter); tests/test_jitter.py.
 
+
+Review of the corners and the drawn stage
+-----------------------------------------
+
+The corners and the first drawing were read as a designer reads them: the stage's schematic, its layout script and two extractions (the present stage and the resize of commit 0c805fd), the loop, reg and jitter benches with the waveforms and data of a clean-clone sign-off run, the RTL through a trial synthesis and static timing in the stock flow, and the jitter bench's integration redone from its own output. A second reading of the fixes found 69 to 73, and the osc bench's own PVT picks in the same run gave 74.
+
+.. list-table:: Faults in the corners and the drawn stage
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The drawn stage cannot cover the window at every corner. With four PVT codes and K = 1.78 between ss at 105 °C and ff at -40 °C at a fixed code, the steps must be about 1.157 and the bank's span at least 1.37 (1.44 with margin), while the extracted stage spans about 1.2 and the resize 1.23 to 1.27.
+     - high
+     - The bank scaled with the driver to 0.65 to 0.9 of the node's fixed capacitance, each switch under its own MIM column, terminal wiring under 10% of its bit, equal PVT steps, and the pick near the log centre of the span.
+     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop. The present drawing puts each switch under its plates, with 1.6 to 8.5 fF on the d terminals against 11.5 to 20.0 fF before (build/signoff/ring_stage, extracted).
+   * - 58
+     - The loop is designed on a ring 1.33 times too fast: 4 fF a ring node against 40 to 53 fF drawn, and 5 fF on the PVT code nets against 27.9 fF a stage.
+     - high
+     - Every block still schematic carries estimates from the drawing's figures. The code and bias nets of ``ring`` now carry four times the drawn stage's wiring.
+     - Open for the ring nodes: pending item ring_stage_in_loop. Code nets: ``analog/ring.spice``.
+   * - 59
+     - The extracted stage quadruples the ring benches' CPU, because Magic keeps each finger as its own device.
+     - high
+     - Fewer, wider fingers, or a merged netlist for signoff.
+     - Open: pending item ring_stage_in_loop. The bank of the present drawing has one device for each schematic device; the output row still has 38 extra fingers.
+   * - 60
+     - The open bank units' switch terminals had no designed level, so pushing_dc at ss and 105 °C (0.170% per %) compared two start-ups and model_agreement at ss (20.2%) carried a 0.136% ring offset between the fit deck and the loop.
+     - high
+     - Every terminal has a designed level (VREG out, ground in) through current-limited devices sized with their bit, with a time constant of about 7.5 ns. The reg bench measures DC pushing in one run from a held phase, stepping the supply nominal, +1%, -1%, nominal, with a drift check at each level. Benches wait four time constants after every code change, and the loop bench prints the ring's offset between its fit and the held loop.
+     - reg bench (rows pushing_dc, pushing_5mhz), loop bench (row model_agreement, figure ring_offset_pct), tests/test_pushing.py, tests/test_lock.py; hand runs of the bank (build/hand/bank).
+   * - 61
+     - The pump has no headroom at ss near the top of the control window, and band search took a band whose lock sat near it on a 0.5 MHz tie.
+     - medium
+     - An lvt cascode or a replica-biased source, and a tie-break on the window's middle.
+     - Open: pending item pump_down_ss.
+   * - 62
+     - The lock proof starts from the easy case: preset 50 mV from an exactly fitted lock, a first phase error of the sign the frequency error drives anyway, and a settling length from the model.
+     - medium
+     - The first phase error set against the frequency error and the held window started by the run's own phase error and C1 slope.
+     - Open: pending item lock_proof.
+   * - 63
+     - The bandwidth row's margin is below one sigma of the pump bias (ibias_cp spreads 7.3 to 7.9%).
+     - medium
+     - The pump bias from VBG across a res_high_po matched to the filter resistor, with branches of no mirror ratio.
+     - Open: pending item bias_main_spread.
+   * - 64
+     - The logic's fbclk path is too deep for one cycle (29.65 ns before repair at ss).
+     - high
+     - A register between profile and MASH, the second accumulator fed from the first with its carry delayed, the target multiply over two cycles.
+     - Open: pending rows setup_slack, hold_slack and route_violations (the flow script).
+   * - 65
+     - 17.2 ns is fbclk's shortest cycle only in lock; acquisition reaches about 13.5 ns at ff.
+     - medium
+     - fbclk constrained at the fastest cycle acquisition reaches, the modulator held in manual codes outside it.
+     - Open: pending rows of the flow.
+   * - 66
+     - The jitter check covers only the ring's white term, 3.9% of the variance, and one seed of 235 cycles cannot separate a 1.3 times error.
+     - medium
+     - A seeded transient of VREG's noise against the supply-gain estimate, several seeds, n and p groups apart.
+     - Open: pending item jitter_check_supply.
+   * - 67
+     - CI spends 222.5 CPU-minutes, and the extracted stage would raise every ring bench beyond what a 2-core machine finishes in 120 minutes.
+     - high
+     - At most 180 CPU-minutes with the extracted stage, each bench's CPU time recorded.
+     - README's cost table; pending item ci_wall_time.
+   * - 68
+     - Two rows met before went to the pending list when a change made them miss, and the notes cited a branch that is not in the repository.
+     - high
+     - pushing_dc and model_agreement are mended to met (finding 60); docs cite commit 0c805fd.
+     - ``signoff run``; the pending list.
+   * - 69
+     - A bank-plus-varactor share of 0.6 does not give a span of 1.44, and the larger bank takes the ring beyond the regulator's 5 mA.
+     - high
+     - The rule is on the bank alone (0.65 to 0.9 of the fixed node) and on the span measured drawn; the regulator is rated for 8 mA.
+     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop.
+   * - 70
+     - A binary bank linear in capacitance puts band 8 at 58% of the log span, and unequal off-state residuals grow the step from band 7 to band 8.
+     - high
+     - The pick at band 7 or band 8 aimed near 680 MHz; residuals equal to within about 2% of the weights.
+     - Residuals: bit 3 has one lower MIM fewer, which took the step from band 7 to band 8 at ss and -40 °C from 1.040 to 1.023 against 1.029 for its neighbour (hand runs, build/hand/bank); osc bench (row band_overlap). The pick: open with the resize (pending item ring_stage_in_loop).
+   * - 71
+     - A bias element of 20 times a 2 µm MIM's reactance cannot be built for 740 MHz, because a long resistor is an RC line of 36 to 250 kΩ there, so an open unit would keep 30 to 37%.
+     - high
+     - Current-limited devices instead of resistors. An open unit keeps about 1.2 to 1.4 fF of its 5.5 fF on the schematic, and the osc bench waits four time constants after each bit flip.
+     - osc bench (rows band_overlap, kvco_flatness, range_low, range_high); hand runs of one unit with a 740 MHz sine (build/hand/bank/unit.py).
+   * - 72
+     - A pump window to 1.55 V leaves no headroom for the switch at ss and 1.71 V.
+     - medium
+     - The window's top at 1.45 V.
+     - Open: pending item pump_down_ss.
+   * - 73
+     - The 180 CPU-minute budget does not close as written: the ring benches alone come to about 236 CPU-minutes on the extracted stage.
+     - high
+     - A per-bench budget that sums to 180, the ring benches about 100.
+     - Open: pending item ci_wall_time.
+   * - 74
+     - VREF moved only +19 µV/K, so the ring drifted 13.5% at tt, 21% at ff and 5.9% at ss from -40 to 105 °C at a fixed code, a third of K, and a calibration held only about ±20 K.
+     - high
+     - VREF, and with it VREG, rises with temperature to cancel the drift at tt.
+     - osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k); bias bench (rows bias_startup, vref_mismatch).
+
+Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.
