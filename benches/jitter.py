@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
 from model.mash import Mash, fraction_code  # noqa: E402
-from thetaclk import charge, jitter, ngspice, spur  # noqa: E402
+from thetaclk import charge, jitter, ngspice, osc, spur  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
 from thetaclk.loopgain import LoopDesign  # noqa: E402
 
@@ -30,11 +30,12 @@ RATIO = 14.8
 REFERENCE = 50e6
 SPREAD_CENTRE = 738.15e6   # band search aims here
 KVCO_SPAN = 0.05
+BAND_REACH = 1             # bands run either side of the expected one
 
 # KICKS
 ISF_DECK = ROOT / "benches/jitter_isf.sp"
 STEPS_PER_CYCLE = 200
-SETTLE = 25e-9
+SETTLE = osc.SETTLED       # regulator, ring and the bank's terminals from the operating point
 KICKS = 12                 # for each node type
 KICK_CURRENT = 200e-6
 KICK_CHARGE = KICK_CURRENT * 15e-12   # 10 ps flat top and two 5 ps edges
@@ -81,13 +82,30 @@ def code_params(pvt, band):
 def lock_point(env):
     """PVT code, band and control voltage for 740 MHz, as band search and the loop give them.
 
-    Only the lock band's control curve is measured.
+    Only the bands around the expected one are run, in one run with the expected band's
+    control curve, and another band's curve only when band search picks it.
     """
     filter_fit = model_bench.filter_stage(env)
-    pvt = fit.pick_pvt(model_bench.pvt_stage(env))
-    band_frequencies, vmid, delay = model_bench.band_stage(env, pvt)
-    band = fit.pick_band(band_frequencies, SPREAD_CENTRE)
-    curves, gate_capacitance, gate_resistance = model_bench.curve_stage(env, pvt, [band])
+    pvt_frequencies = model_bench.pvt_stage(env)
+    pvt = fit.pick_pvt(pvt_frequencies)
+    expected = osc.expected_bands(pvt_frequencies[pvt], SPREAD_CENTRE, 0, fit.PICK_BAND)
+    runs = []
+
+    def scan(bands):
+        at_pick, *run = model_bench.ring_staircase(env, f"jitter_bands_{bands[0]}_{bands[-1]}", pvt, bands,
+                                                   [] if runs else expected)
+        runs.append(run)
+        return np.array([at_pick[band] for band in bands])
+
+    first = osc.expected_bands(pvt_frequencies[pvt], SPREAD_CENTRE, BAND_REACH, fit.PICK_BAND)
+    band, _ = osc.band_search(scan, first, SPREAD_CENTRE)
+    curves, network, vmid, delay = runs[0]
+    if band not in curves:
+        log(f"band search picks band {band}, not the expected band {expected[0]}, so its curve runs on its own")
+        curves, *network = model_bench.curve_stage(env, pvt, [band])
+    if network is None:
+        raise ngspice.SimulationError("no control step inside the gate window")
+    gate_capacitance, gate_resistance = network
     volts, frequencies = curves[band]
     grid = np.linspace(volts[0], volts[-1], 2401)
     curve = fit.curve_on_grid(volts, frequencies, grid)

@@ -9,13 +9,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.fit import curve_on_grid  # noqa: E402
 from model.loop import Loop, LoopParameters  # noqa: E402
 from model.mash import Mash, fraction_code  # noqa: E402
-from thetaclk import ngspice  # noqa: E402
+from thetaclk import ngspice, osc  # noqa: E402
 from thetaclk.divcount import decode_ratios  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
 from thetaclk.lock import (DRIFT_LIMIT, HELD_CYCLES, PHASE_LIMIT, closed_loop_figures, lock_point,  # noqa: E402
-                           model_error_pct)
+                           model_error_pct, ring_offset_pct)
 
 # FREQUENCY PLAN
 REFERENCE_HZ = 50e6
@@ -26,7 +27,7 @@ RATIO = INTEGER + FRACTION
 FIT_VCTRL = [0.5, 0.7, 0.9, 1.1, 1.3]
 
 # STAIRCASES
-STEP_LEAD = 8e-9          # ring start from its held phase
+STEP_LEAD = osc.SETTLED   # ring start from its held phase, and the bank's terminals
 STEP_DWELL = 12e-9
 STEP_SETTLE = 4e-9
 RAMP = 100e-12
@@ -134,17 +135,15 @@ def fit_band(env, codes):
 def band_parameters(base, codes, fit):
     """BASE with the picked band's curve and the divider's delay from this bench's own fit.
 
-    The comparison with the model needs the ring as it runs inside the whole loop. The model
-    bench's ring deck ran 0.1 to 0.4% slower than the same band in the loop, which moved the
-    model's lock voltage by up to 60 mV at ss and its phase by 0.8 ns over the response.
+    The comparison with the model needs the ring as it runs inside the whole loop. With the
+    bank's terminals floating the model bench's ring deck ran 0.1 to 0.4% slower than the same
+    band in the loop, which moved the model's lock voltage by up to 60 mV at ss and its phase
+    by 0.8 ns over the response.
     """
     parameters = LoopParameters.from_dict(asdict(base), "loop bench parameters")
-    grid = np.asarray(parameters.ring_vctrl)
-    controls, frequencies = fit["vctrl"], fit["frequency"]
-    curve = np.interp(grid, controls, frequencies)
-    low = frequencies[0] + (grid - controls[0]) * (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
-    high = frequencies[-1] + (grid - controls[-1]) * (frequencies[-1] - frequencies[-2]) / (controls[-1] - controls[-2])
-    curve = np.where(grid < controls[0], low, np.where(grid > controls[-1], high, curve))
+    # a monotone cubic, as the model bench reads its own curves: straight lines between points
+    # 0.2 V apart read up to 0.046% off the model bench's nine-point curves at tt
+    curve = curve_on_grid(fit["vctrl"], fit["frequency"], np.asarray(parameters.ring_vctrl, dtype=float))
     table = np.asarray(parameters.ring_frequency)
     table[codes["pvt"], codes["band"]] = np.maximum(curve, 1e6)
     parameters.ring_frequency = table.tolist()
@@ -347,6 +346,18 @@ def transistor_loop(env, parameters, codes):
     figures["vref_v"] = float(np.mean(waves["vref"][held]))
     figures["vreg_v"] = float(np.mean(waves["vreg"][held]))
 
+    # the fitted band against the held loop, at the held cycles' mean VCTRL
+    grid = np.asarray(parameters.ring_vctrl, dtype=float)
+    curve = np.asarray(parameters.ring_frequency, dtype=float)[codes["pvt"], codes["band"]]
+    figures["ring_offset_pct"], figures["held_vctrl_v"] = ring_offset_pct(
+        grid, curve, scale, waves["vctrl"], (figures["held_start"], figures["held_stop"]), RATIO * REFERENCE_HZ)
+    held_gate = float(np.mean(waves["gate"][held]))
+    clock = crossings(scale, waves["clock"], vdd / 2)
+    clock = clock[(clock >= figures["held_start"]) & (clock <= figures["held_stop"])]
+    print(f"loop: held cycles at VCTRL {figures['held_vctrl_v']:.4f} V, varactor gate {held_gate:.4f} V, ring "
+          f"{(clock.size - 1) / (clock[-1] - clock[0]) / 1e6:.3f} MHz by its edges; the fit is "
+          f"{figures['ring_offset_pct']:+.4f}% off {RATIO * REFERENCE_HZ / 1e6:.1f} MHz", file=sys.stderr)
+
     reference_edges = crossings(scale, waves["refclk"], vdd / 2)
     feedback_edges = crossings(scale, waves["fbclk"], vdd / 2)
     initial = feedback_edges[feedback_edges > reference_edges[0] - PERIOD / 2][0] - reference_edges[0]
@@ -370,5 +381,6 @@ def loop_rows(figures):
     """The bench's figures as (name, value) pairs, in print order."""
     names = ["locked", "static_phase_error_ps", "phase_error_max_ps", "settling_ns", "vctrl_min_v", "vctrl_max_v",
              "vctrl_drift_mv", "count_errors", "cycles_counted", "initial_phase_error_ps", "power_mw", "vref_v",
-             "vreg_v", "band", "pvt_code", "preset_v", "vctrl_lock_v", "kvco_mhz_per_v", "model_error_pct"]
+             "vreg_v", "band", "pvt_code", "preset_v", "vctrl_lock_v", "kvco_mhz_per_v", "held_vctrl_v",
+             "ring_offset_pct", "model_error_pct"]
     return [(name, figures[name]) for name in names]

@@ -24,10 +24,9 @@ import jitter as jitter_bench  # noqa: E402
 # RING STAIRCASES
 RING_DECK = ROOT / "benches/model_ring.sp"
 STEP = 27e-12              # 50 steps a cycle at 740 MHz
-START = 25e-9              # regulator, ladder and ring settle from the operating point
+START = osc.SETTLED        # regulator, ladder, ring and the bank's terminals settle from the operating point
 PVT_POINT = 18e-9          # the regulator recovers from each step of drive
 PVT_MEASURE = 6e-9         # the codes away from the pick can run far slower
-BAND_POINT = 7.5e-9
 BAND_MEASURE = 3.5e-9
 CURVE_VOLTS = np.round(np.arange(0.3, 1.5001, 0.15), 3)
 CURVE_SETTLE = 3e-9        # three time constants of the gate network behind its feeds
@@ -52,6 +51,7 @@ FORCE_RESISTANCE = 2e3
 
 # MODEL RUNS
 SPREAD_CENTRE = 738.15e6   # band search aims here
+SERVING = (640e6, 760e6)   # targets whose bands get curves
 HARNESS = ROOT / "benches/cocotb/harness.py"
 COLD_START_TIMEOUT = 900
 
@@ -139,56 +139,90 @@ def pvt_stage(env):
     return osc.window_frequencies(time, columns[:4], windows)
 
 
-def band_stage(env, pvt):
-    steps = [(0.0, 0, pvt, fit.PICK_VCTRL)]
-    steps += [(START + band * BAND_POINT, band, pvt, fit.PICK_VCTRL) for band in range(1, BANDS)]
-    stop = START + BANDS * BAND_POINT
-    time, columns = run_ring(env, "model_bands", steps, stop)
-    windows = [(START + (band + 1) * BAND_POINT - BAND_MEASURE, START + (band + 1) * BAND_POINT)
-               for band in range(BANDS)]
-    frequencies = osc.window_frequencies(time, columns[:4], windows)
-    settled = time >= START
-    vmid = float(np.mean(columns[5][settled]))
-    delay = fit.divider_delay(time, columns[7], columns[8], env["vdd"] / 2, START)
-    return frequencies, vmid, delay
+def staircase_plan(pvt, bands, curve_bands=()):
+    """Steps of one ring run over BANDS, each at the pick voltage or, for CURVE_BANDS, over CURVE_VOLTS.
 
-
-def curve_stage(env, pvt, bands):
-    """Control staircases over BANDS, each band led by one unmeasured step ahead of its first point.
-
-    Odd positions sweep down, so every band change comes at one end of the range.
+    Each band is led by one unmeasured step while the bank's terminals settle, the first band
+    from the operating point. Curves sweep up and down in turn, so every band change comes at
+    one end of the range. Returns the (start, band, pvt, vctrl) steps, the measured windows,
+    the control steps as (start, before, after), the (band, first window, points, rising) of
+    each band and the run's length.
     """
     point = CURVE_SETTLE + CURVE_MEASURE
-    steps, windows, moves = [], [], []
-    time = START
-    for position, band in enumerate(bands):
-        volts = CURVE_VOLTS if position % 2 == 0 else CURVE_VOLTS[::-1]
-        ahead = volts[0] - (volts[1] - volts[0])
-        steps.append((0.0 if position == 0 else time, band, pvt, ahead))
-        time += point
+    steps, windows, moves, plan = [], [], [], []
+    time, lead, rising = 0.0, START, True
+    for band in bands:
+        volts = [fit.PICK_VCTRL]
+        if band in curve_bands:
+            volts = CURVE_VOLTS if rising else CURVE_VOLTS[::-1]
+        ahead = volts[0] - (volts[1] - volts[0]) if len(volts) > 1 else volts[0]
+        steps.append((time, band, pvt, ahead))
+        time += lead
+        lead = osc.SETTLED
+        plan.append((band, len(windows), len(volts), rising))
+        if len(volts) == 1:
+            windows.append((time, time + BAND_MEASURE))
+            time += BAND_MEASURE
+            continue
         for level in volts:
             moves.append((time, steps[-1][3], level))
             steps.append((time, band, pvt, level))
             time += point
             windows.append((time - CURVE_MEASURE, time))
-    axis, columns = run_ring(env, "model_curves", steps, time)
-    frequencies = osc.window_frequencies(axis, columns[:4], windows).reshape(len(bands), CURVE_VOLTS.size)
-    frequencies[1::2] = frequencies[1::2, ::-1]
-    curves = {band: (CURVE_VOLTS.copy(), frequencies[position]) for position, band in enumerate(bands)}
+        rising = not rising
+    return steps, windows, moves, plan, time
+
+
+def ring_staircase(env, name, pvt, bands, curve_bands=()):
+    """Frequency of each of BANDS at the pick voltage and the control curve of each of CURVE_BANDS,
+    from one run, with the gate network (None without curves), VMID and the divider's delay."""
+    steps, windows, moves, plan, stop = staircase_plan(pvt, bands, curve_bands)
+    axis, columns = run_ring(env, name, steps, stop)
+    measured = osc.window_frequencies(axis, columns[:4], windows)
+    at_pick, curves = {}, {}
+    for band, first, points, rising in plan:
+        values = measured[first:first + points]
+        if points == 1:
+            at_pick[band] = float(values[0])
+            continue
+        values = values if rising else values[::-1]
+        curves[band] = (CURVE_VOLTS.copy(), values)
+        at_pick[band] = float(values[int(np.argmin(np.abs(CURVE_VOLTS - fit.PICK_VCTRL)))])
 
     # gate network from the charge and the time-weighted charge of each step inside the window
     capacitances, constants = [], []
+    point = CURVE_SETTLE + CURVE_MEASURE
     for begin, before, after in moves:
         if min(before, after) < GATE_WINDOW[0] or max(before, after) > GATE_WINDOW[1]:
             continue
         capacitance, constant = fit.step_network(axis, columns[6], begin, begin + point, after - before, RAMP)
         capacitances.append(capacitance)
         constants.append(constant)
-    if not capacitances:
+    network = None
+    if capacitances:
+        capacitance = float(np.mean(capacitances))
+        network = (capacitance, float(np.mean(constants)) / capacitance - SOURCE_RESISTANCE)
+
+    settled = axis >= START
+    vmid = float(np.mean(columns[5][settled]))
+    delay = fit.divider_delay(axis, columns[7], columns[8], env["vdd"] / 2, START)
+    return at_pick, curves, network, vmid, delay
+
+
+def band_stage(env, pvt, bands=range(BANDS)):
+    """Frequency of each of BANDS at the pick voltage, VMID and the divider's delay."""
+    bands = list(bands)
+    name = "model_bands" if len(bands) == BANDS else f"model_bands_{bands[0]}_{bands[-1]}"
+    at_pick, _, _, vmid, delay = ring_staircase(env, name, pvt, bands)
+    return np.array([at_pick[band] for band in bands]), vmid, delay
+
+
+def curve_stage(env, pvt, bands):
+    """Control curves of BANDS, and the gate network's capacitance and resistance."""
+    _, curves, network, _, _ = ring_staircase(env, "model_curves", pvt, bands, bands)
+    if network is None:
         raise ngspice.SimulationError("no control step inside the gate window")
-    capacitance = float(np.mean(capacitances))
-    resistance = float(np.mean(constants)) / capacitance - SOURCE_RESISTANCE
-    return curves, capacitance, resistance
+    return curves, *network
 
 
 # DETECTOR, PUMP AND FILTER
@@ -245,12 +279,12 @@ def cold_start(env, parameters_path):
     return record
 
 
-def fit_corner(env, lock_bands_only=False):
+def fit_corner(env, curve_reach=None):
     """Block fits at the corner of ENV; the loop parameters, saved beside the runs, and their figures.
 
-    With LOCK_BANDS_ONLY the control curves are measured for the band nearest the spread centre
-    and its two neighbours only, which is all the transistor loop needs, since it fits its own
-    band inside the loop.
+    With a CURVE_REACH the control curves are measured only for the band nearest the spread
+    centre and that many neighbours either side. The transistor loop needs the one band, since
+    it fits its own band inside the loop, and band search reads the bands at 0.9 V alone.
     """
     filter_fit = filter_stage(env)
     log(f"filter: R {filter_fit['resistance'] / 1e3:.2f} kohm, C1 {filter_fit['c1'] * 1e12:.2f} pF, "
@@ -266,14 +300,33 @@ def fit_corner(env, lock_bands_only=False):
     pvt = fit.pick_pvt(pvt_frequencies)
     for code, value in enumerate(pvt_frequencies):
         log(f"PVT code {code} at band {fit.PICK_BAND}, {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz")
-    band_frequencies, vmid, delay = band_stage(env, pvt)
-    serving = fit.serving_bands(band_frequencies)
-    if lock_bands_only:
+
+    # One run takes every band at 0.9 V and the curves of the bands expected to need one. A
+    # band that turns out to need a curve and has none gets its own run.
+    if curve_reach is None:
+        planned = osc.expected_span(pvt_frequencies[pvt], *SERVING)
+    else:
+        around = osc.expected_span(pvt_frequencies[pvt], SPREAD_CENTRE, SPREAD_CENTRE)
+        planned = list(range(max(around[0] - curve_reach, 0), min(around[-1] + curve_reach, BANDS - 1) + 1))
+    at_pick, curves, network, vmid, delay = ring_staircase(env, "model_bank", pvt, range(BANDS), planned)
+    band_frequencies = np.array([at_pick[band] for band in range(BANDS)])
+    if curve_reach is None:
+        wanted = fit.serving_bands(band_frequencies, *SERVING)
+    else:
         centre = fit.pick_band(band_frequencies, SPREAD_CENTRE)
-        serving = [band for band in (centre - 1, centre, centre + 1) if 0 <= band < BANDS]
+        wanted = [band for band in range(centre - curve_reach, centre + curve_reach + 1) if 0 <= band < BANDS]
+    missing = [band for band in wanted if band not in curves]
+    if missing:
+        log(f"the bank run planned no curve for band{'s' if len(missing) > 1 else ''} "
+            f"{', '.join(map(str, missing))}, so {'they run on their' if len(missing) > 1 else 'it runs on its'} own")
+        _, more, more_network, _, _ = ring_staircase(env, "model_curves", pvt, missing, missing)
+        curves.update(more)
+        network = network or more_network
+    if network is None:
+        raise ngspice.SimulationError("no control step inside the gate window")
+    gate_capacitance, gate_resistance = network
     for band, value in enumerate(band_frequencies):
-        log(f"band {band:2d} at {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz" + (", curve" if band in serving else ""))
-    curves, gate_capacitance, gate_resistance = curve_stage(env, pvt, serving)
+        log(f"band {band:2d} at {fit.PICK_VCTRL} V: {value / 1e6:.1f} MHz" + (", curve" if band in curves else ""))
     log(f"gate network: {gate_capacitance * 1e15:.0f} fF behind {gate_resistance:.0f} ohm, "
         f"VMID {vmid:.4f} V, divider delay {delay * 1e12:.0f} ps")
 
@@ -347,10 +400,19 @@ def loop_rows(env, parameters):
     log(f"band search through the logic on the fitted model: PVT code {codes['pvt']}, band {codes['band']}")
     band_fit = transistor.fit_band(env, codes)
     figures = transistor.transistor_loop(env, transistor.band_parameters(parameters, codes, band_fit), codes)
-    return transistor.loop_rows(figures)
+    rows = transistor.loop_rows(figures)
+
+    # this bench's own curve of the band against the held loop, where the band has one
+    if parameters.ring_measured[codes["pvt"]][codes["band"]] == fit.MEASURED_CURVE:
+        frequency = parameters.ring_frequency_at(codes["pvt"], codes["band"], figures["held_vctrl_v"])
+        rows.append(("model_ring_offset_pct", 100 * (frequency / (transistor.RATIO * transistor.REFERENCE_HZ) - 1)))
+    else:
+        log(f"band {codes['band']} has no curve of this bench's own to set against the loop")
+    return rows
 
 
 MODES = {"model": model_rows, "loop": loop_rows, "total": total_rows}
+CURVE_REACH = {"model": None, "loop": 0, "total": 1}
 
 
 def main(mode):
@@ -358,7 +420,7 @@ def main(mode):
         raise ValueError(f"no mode {mode!r}; modes are {', '.join(MODES)}")
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    parameters, results = fit_corner(env, lock_bands_only=mode in ("loop", "total"))
+    parameters, results = fit_corner(env, CURVE_REACH[mode])
     results += MODES[mode](env, parameters)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

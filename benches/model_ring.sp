@@ -57,6 +57,10 @@ xfbload fbclk fbload vdd 0 logic_driver
 ikick_p 0 p0r pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
 ikick_n n0r 0 pwl(0 0 0.1n 100u 0.6n 100u 0.7n 0)
 
+* KLU runs this deck about 10% faster than the default solver. Once the bank's terminals had
+* designed levels the two read the same frequencies within 2e-5 over a band change (tt,
+* schematic, hand runs build/hand/settle-tt against settle-tt-klu).
+.options klu
 .tran {step} {stop}
 
 .control

@@ -48,12 +48,10 @@ SPREAD_CENTRE = 738.15e6
 PICK_BAND = 8
 PICK_VOLTS = 0.9
 FIT_VOLTS = [0.5, 0.7, 0.9, 1.1, 1.3]
-RING_START = 25e-9               # regulator, ladder and ring settle from the operating point
+RING_START = osc.SETTLED         # regulator, ladder, ring and the bank's terminals settle from the operating point
 PVT_POINT = 12e-9                # the regulator recovers from each step of drive
 PVT_MEASURE = 4e-9               # a cycle and a half at 370 MHz
-BAND_SETTLE = 4.5e-9
-BAND_STEP = 1.0235               # frequency ratio of adjacent bands, 1.021 to 1.026 over the corners
-BAND_REACH = 3                   # bands run either side of the expected one
+BAND_REACH = 1                   # bands run either side of the expected one
 FIT_SETTLE = 4.5e-9              # four time constants of a varactor gate behind its feed
 RING_MEASURE = 3e-9              # two cycles of the four differential outputs
 RAMP = 200e-12
@@ -139,6 +137,12 @@ def ring_frequencies(env, name, steps, windows, stop):
     raise ngspice.SimulationError(f"{name}: " + "; ".join(failures))
 
 
+def band_frequencies(env, pvt, bands):
+    switches, windows = osc.band_windows(len(bands), RING_START, RING_MEASURE)
+    steps = [(switch, band, pvt, PICK_VOLTS) for switch, band in zip(switches, bands)]
+    return ring_frequencies(env, f"pfdcp_band_{bands[0]}_{bands[-1]}", steps, windows, windows[-1][1])[0]
+
+
 def oscillator_gain(env):
     """Codes as band search picks them, then the lock voltage and Kvco of that band."""
     steps = [(0.0, PICK_BAND, 0, PICK_VOLTS)]
@@ -150,21 +154,10 @@ def oscillator_gain(env):
     log("pfdcp: PVT codes at band 8, 0.9 V: " + ", ".join(f"{value / 1e6:.1f}" for value in frequencies)
         + f" MHz, code {pvt}")
 
-    # Only the bands around the expected one are run. A pick on the edge of that set fails.
-    expected = PICK_BAND - np.log(SPREAD_CENTRE / frequencies[pvt]) / np.log(BAND_STEP)
-    first = int(np.clip(np.round(expected) - BAND_REACH, 0, 15 - 2 * BAND_REACH))
-    bands = list(range(first, first + 2 * BAND_REACH + 1))
-    point = BAND_SETTLE + RING_MEASURE
-    steps = [(0.0 if index == 0 else RING_START - BAND_SETTLE + index * point, band, pvt, PICK_VOLTS)
-             for index, band in enumerate(bands)]
-    windows = [(RING_START + index * point, RING_START + index * point + RING_MEASURE) for index in range(len(bands))]
-    frequencies, _ = ring_frequencies(env, "pfdcp_band", steps, windows, windows[-1][1])
-    nearest = int(np.argmin(np.abs(frequencies - SPREAD_CENTRE)))
-    band = bands[nearest]
-    log(f"pfdcp: bands {bands[0]} to {bands[-1]} at 0.9 V: " + ", ".join(f"{value / 1e6:.1f}" for value in frequencies)
-        + f" MHz, band {band}")
-    if nearest in (0, len(bands) - 1) and band not in (0, 15):
-        raise ngspice.SimulationError(f"band search would go past band {band}, the end of the bands run")
+    first = osc.expected_bands(frequencies[pvt], SPREAD_CENTRE, BAND_REACH, PICK_BAND)
+    band, found = osc.band_search(lambda bands: band_frequencies(env, pvt, bands), first, SPREAD_CENTRE)
+    log(f"pfdcp: bands {min(found)} to {max(found)} at 0.9 V: "
+        + ", ".join(f"{found[item] / 1e6:.1f}" for item in sorted(found)) + f" MHz, band {band}")
 
     point = FIT_SETTLE + RING_MEASURE
     steps = [(0.0 if index == 0 else RING_START - FIT_SETTLE + index * point, band, pvt, level)

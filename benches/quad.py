@@ -3,8 +3,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -26,13 +24,11 @@ TARGET = 740e6
 KVCO = -49e6             # Hz/V at 740 MHz
 FREQUENCY_TOLERANCE = 0.01
 
-LEAD = 12e-9             # regulator, ladder, ring and buffers from the operating point
+LEAD = osc.SETTLED       # regulator, ladder, ring, buffers and the bank's terminals from the operating point
 PICK_POINT = 12e-9       # the regulator recovers from each step of drive
 PICK_MEASURE = 5e-9      # a cycle and an eighth at 225 MHz, as code 0 of the drawn stage runs slow
-BAND_POINT = 4.5e-9
 BAND_MEASURE = 3e-9      # a cycle and an eighth at 375 MHz
-BAND_STEP = 1.0235       # frequency ratio of adjacent bands, 1.021 to 1.026 over the corners
-BAND_REACH = 2           # bands run either side of the expected one
+BAND_REACH = 1           # bands run either side of the expected one
 CYCLES = 24
 HOLD_STOP = LEAD + (CYCLES + 2) * (1 + 2 * FREQUENCY_TOLERANCE) / TARGET
 
@@ -62,60 +58,32 @@ def simulate(env, name, stimulus, stop):
     raise ngspice.SimulationError(f"{name}: the DC operating point failed with every option set, see {folder / name}.log")
 
 
-def staircase(env, name, band_steps, pvt_steps, point, measure):
-    """Frequency of the ring at the end of each step, from the crossings of the four stage outputs."""
-    stop = LEAD + len(band_steps) * len(pvt_steps) * point
+def frequencies_at(env, name, band_steps, pvt_steps, windows):
+    """Frequency of the ring in each window, from the crossings of the four stage outputs."""
     text = osc.staircase_sources(env["vdd"], band_steps, pvt_steps, [(0.0, SEARCH_VOLTS)])
-    time, columns = simulate(env, name, text, stop)
-    ends = [LEAD + (index + 1) * point for index in range(round((stop - LEAD) / point))]
-    return osc.window_frequencies(time, columns[3:], [(end - measure, end) for end in ends])
-
-
-# Only the bands around the expected one are run. The bands' frequencies fall with the band
-# number, so a nearest band inside that set is the one a scan of all 16 finds. A set that does
-# not fall, or whose nearest band is on its edge, is run again as all 16.
-def expected_bands(pick_frequency):
-    """BAND_REACH bands either side of the band expected at TARGET from PICK_BAND's frequency."""
-    expected = PICK_BAND - np.log(TARGET / pick_frequency) / np.log(BAND_STEP)
-    first = int(np.clip(np.round(expected) - BAND_REACH, 0, 15 - 2 * BAND_REACH))
-    return list(range(first, first + 2 * BAND_REACH + 1))
-
-
-def nearest_band(bands, frequencies):
-    """Index of the band nearest TARGET, or None when BANDS is not all 16 and their frequencies do not
-    fall or the nearest lies on an edge that is not band 0 or 15."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    nearest = int(np.argmin(np.abs(frequencies - TARGET)))
-    if len(bands) == 16:
-        return nearest
-    if np.any(np.diff(frequencies) >= 0) or nearest in (0, len(bands) - 1) and bands[nearest] not in (0, 15):
-        return None
-    return nearest
+    time, columns = simulate(env, name, text, windows[-1][1])
+    return osc.window_frequencies(time, columns[3:], windows)
 
 
 def band_scan(env, code, bands):
-    band_steps = [(0.0 if index == 0 else LEAD + index * BAND_POINT, band) for index, band in enumerate(bands)]
-    return staircase(env, f"band_{bands[0]}_{bands[-1]}", band_steps, [(0.0, code)], BAND_POINT, BAND_MEASURE)
+    switches, windows = osc.band_windows(len(bands), LEAD, BAND_MEASURE)
+    return frequencies_at(env, f"band_{bands[0]}_{bands[-1]}", list(zip(switches, bands)), [(0.0, code)], windows)
 
 
 def lock_point(env):
     pvt_steps = [(0.0, 0)] + [(LEAD + code * PICK_POINT, code) for code in range(1, 4)]
-    frequencies = staircase(env, "pick", [(0.0, PICK_BAND)], pvt_steps, PICK_POINT, PICK_MEASURE)
+    windows = [(LEAD + (code + 1) * PICK_POINT - PICK_MEASURE, LEAD + (code + 1) * PICK_POINT) for code in range(4)]
+    frequencies = frequencies_at(env, "pick", [(0.0, PICK_BAND)], pvt_steps, windows)
     code = osc.pick_pvt(frequencies, PICK_TARGET)
 
-    bands = expected_bands(frequencies[code])
-    frequencies = band_scan(env, code, bands)
-    nearest = nearest_band(bands, frequencies)
-    if nearest is None:
-        print(f"quad: bands {bands[0]} to {bands[-1]} do not settle the pick, so all 16 run", file=sys.stderr)
-        bands = list(range(16))
-        frequencies = band_scan(env, code, bands)
-        nearest = nearest_band(bands, frequencies)
-    band = bands[nearest]
+    first = osc.expected_bands(frequencies[code], TARGET, BAND_REACH, PICK_BAND)
+    band, found = osc.band_search(lambda bands: band_scan(env, code, bands), first, TARGET)
+    if len(found) > len(first):
+        print(f"quad: bands {first[0]} to {first[-1]} did not settle the pick, so bands {min(found)} to "
+              f"{max(found)} ran", file=sys.stderr)
 
-    found = frequencies[nearest]
-    volts = SEARCH_VOLTS + (TARGET - found) / (KVCO * (found / TARGET) ** 2)
-    print(f"quad: PVT code {code}, band {band} at {found / 1e6:.1f} MHz, VCTRL {volts:.3f} V", file=sys.stderr)
+    volts = SEARCH_VOLTS + (TARGET - found[band]) / (KVCO * (found[band] / TARGET) ** 2)
+    print(f"quad: PVT code {code}, band {band} at {found[band] / 1e6:.1f} MHz, VCTRL {volts:.3f} V", file=sys.stderr)
     return code, band, volts
 
 

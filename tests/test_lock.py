@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model.mash import Mash, fraction_code
-from thetaclk.lock import closed_loop_figures, lock_figures, lock_point, model_error_pct, phase_errors, settling_time
+from thetaclk.lock import (closed_loop_figures, lock_figures, lock_point, model_error_pct, phase_errors, ring_offset_pct,
+                           settling_time)
 
 PERIOD = 20e-9
 VDD = 1.8
@@ -310,3 +311,58 @@ def test_model_error_needs_matching_finite_responses():
         model_error_pct(np.zeros(25), transistor, np.zeros(30))
     with pytest.raises(ValueError):
         model_error_pct(transistor, transistor, [])
+
+
+# RING OFFSET BETWEEN FIT AND LOOP
+GRID = np.round(np.arange(0.0, 1.8001, 0.05), 4)
+CURVE = 800e6 - 50e6 * GRID               # 740 MHz at 1.2 V
+
+
+def _held(level, ripple=0.03, cycles=30):
+    """VCTRL at LEVEL with pump spikes each reference cycle, and the held window over whole cycles."""
+    time = np.linspace(0, (cycles + 10) * PERIOD, 40001)
+    phase = (time / PERIOD) % 1
+    spikes = np.where(phase < 0.05, ripple * np.sin(2 * np.pi * phase / 0.05), 0.0)
+    return time, level + spikes, (5 * PERIOD, (5 + cycles) * PERIOD)
+
+
+@pytest.mark.parametrize("held_mhz, expected", [(740.0, 0.0), (739.26, 0.1001), (740.74, -0.0999)])
+def test_offset_of_a_known_curve_has_its_sign(held_mhz, expected):
+    time, control, window = _held(1.2)
+    offset, mean = ring_offset_pct(GRID, CURVE, time, control, window, held_mhz * 1e6)
+    assert mean == pytest.approx(1.2, abs=1e-5)
+    assert offset == pytest.approx(expected, abs=2e-4)
+
+
+def test_offset_follows_the_held_control_voltage():
+    # 2 mV higher reads 0.1 MHz lower on a -50 MHz/V curve
+    time, control, window = _held(1.202)
+    offset, _ = ring_offset_pct(GRID, CURVE, time, control, window, 740e6)
+    assert offset == pytest.approx(-100 * 0.1 / 740, abs=2e-4)
+    rising = 680e6 + 50e6 * GRID
+    offset, _ = ring_offset_pct(GRID, rising, time, control, window, 740e6)
+    assert offset == pytest.approx(100 * 0.1 / 740, abs=2e-4)
+
+
+def test_offset_reads_only_the_window():
+    time, control, window = _held(1.2)
+    control = np.where(time < window[0], 0.4, control)
+    offset, _ = ring_offset_pct(GRID, CURVE, time, control, window, 740e6)
+    assert abs(offset) < 2e-4
+
+
+@pytest.mark.parametrize("change", [
+    dict(grid=GRID[:-1]), dict(curve=np.where(GRID == 1.0, np.nan, CURVE)), dict(grid=GRID[::-1]),
+    dict(curve=-CURVE), dict(window=(0.0, 0.0)), dict(window=(1e-6, 2e-6)), dict(frequency=0.0),
+    dict(frequency=np.nan), dict(control=np.full(40001, np.nan)), dict(control=np.zeros(5)),
+    dict(level=1.9), dict(time="reversed"),
+])
+def test_missing_or_garbled_input_fails(change):
+    time, control, window = _held(change.get("level", 1.2))
+    if change.get("time") == "reversed":
+        time = time[::-1]
+    arguments = dict(grid=GRID, curve=CURVE, time=time, control=change.get("control", control),
+                     window=change.get("window", window), frequency=change.get("frequency", 740e6))
+    arguments.update({key: value for key, value in change.items() if key in ("grid", "curve")})
+    with pytest.raises(ValueError):
+        ring_offset_pct(**arguments)

@@ -127,3 +127,124 @@ def test_step_capacitance_rejects_garbled_input():
     current[5] = np.nan
     with pytest.raises(ValueError):
         osc.step_capacitance(time, current, 0, 20e-9, 0.1)
+
+
+# BAND SCANS
+TARGET = 740e6
+
+
+def falling_bands(at_target=7.0, step=osc.BAND_STEP):
+    """All 16 bands at the pick voltage, with the target at band position AT_TARGET."""
+    return TARGET * step ** (at_target - np.arange(16.0))
+
+
+class Scans:
+    def __init__(self, frequencies):
+        self.frequencies = np.asarray(frequencies, dtype=float)
+        self.runs = []
+
+    def __call__(self, bands):
+        self.runs.append(list(bands))
+        return self.frequencies[bands]
+
+
+def test_band_windows_wait_for_the_terminals_ahead_of_every_band():
+    switches, windows = osc.band_windows(3, 30e-9, 3e-9)
+    assert switches == pytest.approx([0.0, 33e-9, 66e-9])
+    assert np.array(windows) == pytest.approx(np.array([[30e-9, 33e-9], [63e-9, 66e-9], [96e-9, 99e-9]]))
+    assert osc.SETTLED == pytest.approx(4 * osc.TERMINAL_TAU)
+    for switch, (start, _) in zip(switches, windows):
+        assert start - switch >= osc.SETTLED - 1e-15
+
+
+@pytest.mark.parametrize("count, lead, measure", [(0, 30e-9, 3e-9), (3, 10e-9, 3e-9), (3, 30e-9, 0.0)])
+def test_band_windows_refuse_a_short_lead_or_no_bands(count, lead, measure):
+    with pytest.raises(ValueError):
+        osc.band_windows(count, lead, measure)
+
+
+def test_expected_bands_centre_on_the_expected_band():
+    at_band_8 = TARGET / osc.BAND_STEP   # band 7 runs at the target
+    assert osc.expected_bands(at_band_8, TARGET, 1) == [6, 7, 8]
+    assert osc.expected_bands(at_band_8, TARGET, 2) == [5, 6, 7, 8, 9]
+    assert osc.expected_bands(TARGET * osc.BAND_STEP ** 20, TARGET, 1) == [13, 14, 15]
+    assert osc.expected_bands(TARGET / osc.BAND_STEP ** 20, TARGET, 1) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("pick, reach", [(0.0, 1), (np.nan, 1), (700e6, -1), (700e6, 8)])
+def test_expected_bands_refuse_garbled_input(pick, reach):
+    with pytest.raises(ValueError):
+        osc.expected_bands(pick, TARGET, reach)
+
+
+@pytest.mark.parametrize("at_target, nearest", [(7.0, 7), (6.6, 7), (7.45, 7), (7.55, 8)])
+def test_target_inside_the_set_takes_one_run(at_target, nearest):
+    scan = Scans(falling_bands(at_target))
+    band, found = osc.band_search(scan, [6, 7, 8], TARGET)
+    assert band == nearest
+    assert scan.runs == [[6, 7, 8]]
+    assert sorted(found) == [6, 7, 8]
+
+
+@pytest.mark.parametrize("at_target, nearest, runs", [
+    (9.3, 9, [[6, 7, 8], [9, 10, 11]]),
+    (4.8, 5, [[6, 7, 8], [3, 4, 5]]),
+    (12.2, 12, [[6, 7, 8], [9, 10, 11], [12, 13, 14]]),
+])
+def test_target_beyond_the_set_runs_the_next_bands_on_its_side(at_target, nearest, runs):
+    scan = Scans(falling_bands(at_target))
+    band, found = osc.band_search(scan, [6, 7, 8], TARGET)
+    assert band == nearest
+    assert scan.runs == runs
+    assert found[band] == pytest.approx(falling_bands(at_target)[band])
+
+
+def test_set_at_the_end_of_the_bank_settles_the_pick():
+    scan = Scans(falling_bands(17.0))
+    assert osc.band_search(scan, [13, 14, 15], TARGET)[0] == 15
+    assert scan.runs == [[13, 14, 15]]
+    scan = Scans(falling_bands(-2.0))
+    assert osc.band_search(scan, [0, 1, 2], TARGET)[0] == 0
+    assert scan.runs == [[0, 1, 2]]
+
+
+def test_bands_that_do_not_fall_are_run_again_as_all_16():
+    frequencies = falling_bands(7.0)
+    frequencies[8] = TARGET * 1.15
+    scan = Scans(frequencies)
+    band, found = osc.band_search(scan, [6, 7, 8], TARGET)
+    assert scan.runs == [[6, 7, 8], list(range(16))]
+    assert band == 7
+    assert len(found) == 16
+
+
+@pytest.mark.parametrize("reply", [[], [700e6, 690e6], [700e6, np.nan, 680e6], [700e6, -1.0, 680e6]])
+def test_garbled_scan_fails(reply):
+    with pytest.raises(ValueError):
+        osc.band_search(lambda bands: np.array(reply), [6, 7, 8], TARGET)
+
+
+def test_bands_that_are_not_adjacent_fail():
+    with pytest.raises(ValueError):
+        osc.band_search(Scans(falling_bands()), [6, 8, 9], TARGET)
+    with pytest.raises(ValueError):
+        osc.band_search(Scans(falling_bands()), [14, 15, 16], TARGET)
+
+
+def test_expected_span_holds_every_band_a_target_picks():
+    bands = falling_bands(7.0)          # band 8 at TARGET / BAND_STEP
+    span = osc.expected_span(bands[8], 640e6, 760e6)
+    for step in (1.0225, 1.027, 1.0315):
+        frequencies = TARGET * step ** (7.0 - np.arange(16.0))
+        frequencies *= bands[8] / frequencies[8]
+        picked = {int(np.argmin(np.abs(frequencies - target))) for target in np.arange(640e6, 760.5e6, 1e6)}
+        assert picked <= set(span)
+    assert span == list(range(span[0], span[-1] + 1))
+    assert 8 <= len(span) <= 11
+    assert osc.expected_span(bands[8] * 2, 640e6, 760e6)[-1] == 15
+
+
+@pytest.mark.parametrize("pick, low, high", [(0.0, 640e6, 760e6), (700e6, 760e6, 640e6), (np.nan, 640e6, 760e6)])
+def test_expected_span_refuses_garbled_input(pick, low, high):
+    with pytest.raises(ValueError):
+        osc.expected_span(pick, low, high)

@@ -165,3 +165,37 @@ def model_error_pct(transistor, model, baseline):
     if deviation <= 0:
         raise ValueError("the transistor response does not move")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / deviation)
+
+
+def ring_offset_pct(grid, curve, time, control, window, frequency):
+    """Frequency of a fitted ring curve against the held loop's, in percent.
+
+    GRID and CURVE are the fitted curve of the band (control voltage, frequency), read between
+    its points as the model reads it. CONTROL over TIME is the loop's control voltage, WINDOW
+    the (start, stop) of its held cycles and FREQUENCY the held loop's mean frequency. The curve
+    is read at the time-weighted mean of CONTROL over the window. Returns the offset, above zero
+    when the fit runs the ring faster than the loop does, and that mean.
+    """
+    grid = np.asarray(grid, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or grid.shape != curve.shape:
+        raise ValueError("need one frequency for each of two or more control voltages")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(curve)) and np.all(curve > 0)) or np.any(np.diff(grid) <= 0):
+        raise ValueError("the curve must be finite and positive on rising control voltages")
+    if time.ndim != 1 or time.shape != control.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(control))):
+        raise ValueError("time and control must be finite arrays of one length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise from sample to sample")
+    start, stop = (float(value) for value in window)
+    inside = time[(time > start) & (time < stop)]
+    if not (time[0] <= start < stop <= time[-1]) or inside.size < 2:
+        raise ValueError(f"the window {start:g} to {stop:g} s does not lie in the run")
+    if not frequency > 0 or not np.isfinite(frequency):
+        raise ValueError(f"the held frequency {frequency!r} is not positive")
+    span = np.concatenate([[start], inside, [stop]])
+    mean = float(np.trapezoid(np.interp(span, time, control), span) / (stop - start))
+    if not grid[0] <= mean <= grid[-1]:
+        raise ValueError(f"the held control voltage {mean:.4f} V lies outside the curve's {grid[0]:g} to {grid[-1]:g} V")
+    return float(100 * (np.interp(mean, grid, curve) / frequency - 1)), mean

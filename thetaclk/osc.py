@@ -8,6 +8,11 @@ from thetaclk.edges import crossings
 # measured on the ring's frequency at ss and -40 C, the slowest of the corners and
 # temperature ends (schematic). A bench waits four of them after a band step.
 TERMINAL_TAU = 7.5e-9
+SETTLED = 4 * TERMINAL_TAU
+# Adjacent bands at 0.9 V differ by 1.021 to 1.028 at tt and 1.026 to 1.032 at ss (model bench's
+# bank staircase, schematic, build/after/model2-tt and loop-ss).
+BAND_STEP = 1.027
+BANDS = 16
 
 
 def _checked(values, name):
@@ -180,3 +185,82 @@ def staircase_sources(vdd, band_steps, pvt_steps, vctrl_steps):
         lines.append(pwl(f"vpvt{index}", f"pvt{index}_src", levels))
         lines.append(pwl(f"vpvt{index}b", f"pvt{index}b_src", [(start, vdd - level) for start, level in levels]))
     return "\n".join(lines) + "\n"
+
+
+# BAND SCANS
+def band_windows(count, lead, measure, ahead=SETTLED):
+    """Switch times and measured windows of COUNT bands run in one staircase.
+
+    The first band is set from the operating point and measured from LEAD on. Each later band
+    is switched at the end of the window before and measured AHEAD after that, so every window
+    comes after the bank's terminals have settled.
+    """
+    if count < 1 or lead < ahead or measure <= 0:
+        raise ValueError(f"no staircase of {count} bands with a lead of {lead:g} s and windows of {measure:g} s")
+    switches, windows = [0.0], [(lead, lead + measure)]
+    for _ in range(count - 1):
+        switches.append(windows[-1][1])
+        windows.append((switches[-1] + ahead, switches[-1] + ahead + measure))
+    return switches, windows
+
+
+def expected_bands(pick_frequency, target, reach, pick_band=8, step=BAND_STEP):
+    """REACH bands either side of the band expected at TARGET from PICK_BAND's frequency."""
+    if not pick_frequency > 0 or not target > 0 or reach < 0 or 2 * reach + 1 > BANDS:
+        raise ValueError(f"no band scan from {pick_frequency!r} Hz to {target!r} Hz with a reach of {reach}")
+    expected = pick_band - np.log(target / pick_frequency) / np.log(step)
+    first = int(np.clip(np.round(expected) - reach, 0, BANDS - 1 - 2 * reach))
+    return list(range(first, first + 2 * reach + 1))
+
+
+def expected_span(pick_frequency, low, high, pick_band=8, steps=(1.022, 1.032)):
+    """Bands that band search can pick for a target from LOW to HIGH, from PICK_BAND's frequency.
+
+    The ratio of adjacent bands lies within STEPS over the bank and the corners, so the span
+    holds every band nearest a target for any ratio in that range.
+    """
+    if not pick_frequency > 0 or not 0 < low <= high or not 1 < min(steps):
+        raise ValueError(f"no span of bands for {low!r} to {high!r} Hz from {pick_frequency!r} Hz")
+    positions = [pick_band - np.log(target / pick_frequency) / np.log(step) for target in (low, high) for step in steps]
+    first = int(np.clip(np.ceil(min(positions) - 0.5), 0, BANDS - 1))
+    last = int(np.clip(np.floor(max(positions) + 0.5), 0, BANDS - 1))
+    return list(range(first, last + 1))
+
+
+def band_search(scan, bands, target):
+    """Band nearest TARGET, as band search finds it, and the frequency of every band run.
+
+    SCAN runs a list of adjacent bands in one staircase and returns their frequencies, and
+    BANDS is the first list it gets. The bands fall in frequency with the band number, so no
+    band outside a falling set is nearer while TARGET lies inside the set's frequencies or the
+    set reaches band 0 or 15 on TARGET's side. Otherwise as many bands again are run on that
+    side. Bands that do not fall are run again as all 16, and their nearest is taken.
+    """
+    found = _scanned(scan, bands)
+    width, whole = len(found), False
+    while True:
+        ordered = sorted(found)
+        frequencies = np.array([found[band] for band in ordered])
+        if np.any(np.diff(frequencies) >= 0):
+            if whole:
+                break
+            found, whole = _scanned(scan, range(BANDS)), True
+            continue
+        if target > frequencies[0] and ordered[0] > 0:
+            more = range(max(ordered[0] - width, 0), ordered[0])
+        elif target < frequencies[-1] and ordered[-1] < BANDS - 1:
+            more = range(ordered[-1] + 1, min(ordered[-1] + 1 + width, BANDS))
+        else:
+            break
+        found.update(_scanned(scan, more))
+    return ordered[int(np.argmin(np.abs(frequencies - target)))], found
+
+
+def _scanned(scan, bands):
+    bands = list(bands)
+    if not bands or bands != list(range(bands[0], bands[0] + len(bands))) or bands[0] < 0 or bands[-1] >= BANDS:
+        raise ValueError(f"bands {bands} are not adjacent bands of the bank")
+    frequencies = _checked(scan(bands), "band frequencies")
+    if frequencies.shape != (len(bands),):
+        raise ValueError(f"{frequencies.size} frequencies for bands {bands[0]} to {bands[-1]}")
+    return dict(zip(bands, frequencies))

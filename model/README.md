@@ -35,14 +35,16 @@ The model bench (`benches/model.py`) fits every parameter at its corner and writ
 | parameter | from |
 |---|---|
 | ring frequency at 0.9 V, four PVT codes at band 8 | ring deck (`benches/model_ring.sp`): bias, regulator, ladder, ring, level shifters, output buffers with the serializer load and the divider at ratio 15 |
-| ring frequency at 0.9 V, 16 bands at the picked PVT code | same deck, band staircase |
-| curves of the bands band search picks for 640 to 760 MHz, 0.3 to 1.5 V every 0.15 V | same deck, control staircase, each band led by one unmeasured step |
+| ring frequency at 0.9 V, 16 bands at the picked PVT code | same deck, one staircase over the bank |
+| curves of the bands band search picks for 640 to 760 MHz, 0.3 to 1.5 V every 0.15 V | the same staircase, a band expected to serve sweeping the control voltage instead of holding 0.9 V |
 | gate capacitance and feed resistance | charge of each control step inside 0.54 to 1.26 V, fitted as one RC rise |
-| VMID, divider delay | band staircase |
+| VMID, divider delay | the bank's staircase |
 | pump currents against VCTRL | flat tops of ±1.5 ns pulses in the detector and pump's charge deck (`benches/pfdcp_charge.sp`), each level from its own operating point |
 | charge against phase error, reset delay | the same deck at 0.9 V over -1.5 to +1.5 ns |
 | R, C1, C2 | AC impedance of the filter (`benches/model_filter.sp`) |
 | force resistance | estimate (2 kΩ, the replica buffer's output stage and the force switch) |
+
+Each band of the staircase is led by one unmeasured step of 30 ns, four of the bank's switch-terminal time constants (`thetaclk.osc.TERMINAL_TAU`), the first band from the operating point. The bands expected to serve come from band 8's frequency at the picked code and a ratio of 1.020 to 1.029 between adjacent bands, and a band that turns out to serve without a curve gets a run of its own.
 
 A band that has no curve takes the shape of the nearest band with one, scaled to its own frequency at 0.9 V. Another PVT code takes the picked code's table scaled by the two codes' ratio at band 8 and 0.9 V. Beyond a measured curve the end segment's slope is extended.
 
