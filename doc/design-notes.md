@@ -16,6 +16,9 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. The log check now passes ngspice's echo of the title line.
 - With the model bench's fitted pump and filter, the model predicted the loop settled after 13 cycles at ss, and the bench ran the floor of 20. The transistor loop then drifted 7.1 mV over its 30 held cycles and read unlocked, with the filter's zero node still rising about 0.2 mV a cycle (signoff sim of the loop bench at ss, build/work/lead/loop_ss). The transistor loop's true lock voltage sat about 20 mV above the fitted 0.966 V, and the tail of the zero (about one microsecond with R of 14.8 kΩ and C1 of 67 pF at ss) is longer than the model shows for that start. The floor is now 45 cycles, about one zero time constant.
 
+- After the bank's switch terminals got designed levels (commit 63c0edc), a band change moved the ring by up to 19% for the first nanoseconds: 18.7% high 2 ns after a change that flips all four bits, 2.2% at 10 ns and 0.02% at 20 ns (tt, schematic, hand run of the model bench's ring deck, build/hand/settle-tt). The benches' 4 to 7.5 ns band points then read band 8 at 836.5 MHz against 725.1 MHz at tt. The model bench missed bandwidth (0.757 MHz), the quad bench locked at 695.8 MHz and the jitter bench picked band 9, which does not reach 740 MHz (`signoff sim` at tt on commit 63c0edc, build/before). Every ring bench now waits four terminal time constants (30 ns) from the operating point and after every band change.
+- The loop bench's own fit of the picked band measured its points 12 to 68 ns after the operating point and ran the ring 0.136% slower than the held loop at ss, which alone took model_agreement from about 8.5% to 20.2%. The fit's windows now begin 34 ns after the operating point, and its five points are joined by a monotone cubic, because straight lines 0.2 V apart read up to 0.046% off the model bench's nine-point curves at tt. The bench prints ring_offset_pct, the fitted band at the held cycles' mean VCTRL against 740 MHz. It read +0.015% at tt and +0.005% at ss, and model_agreement read 2.5% at tt and 2.0% at ss (`signoff sim` of the loop bench, schematic, build/after/loop-tt and loop-ss).
+- The model bench's ring deck still runs the picked band 0.03 to 0.1% faster than the loop's pump-off deck: band 7 at tt 0.007 to 0.042% above at the fit's points, band 3 at ss 0.046 to 0.110% above (same runs; the bench prints model_ring_offset_pct, +0.049% at tt and +0.074% at ss). With the floating terminals it ran 0.1 to 0.4% slow.
 ## Divider
 
 - A 2/3 cell set to divide by 3 divided by 2. In the first stage of each flop the clocked PMOS sat at the top of the stack, so an inner node charged to the supply shared onto the output node while the clock was high. The clocked device now sits next to the output node in both flops.
@@ -63,6 +66,9 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The quad bench scanned all 16 bands for each of its 20 samples. It now scans five bands around the nominal pick and all 16 when the pick lands on the edge of the five or they do not fall in frequency, a third less CPU a sample (52.9 to 32.4 s). The bands read about 1 MHz lower after the shorter history, because the bank's open switch terminals charge during a run, so the lock voltage moved 16 to 20 mV and each sample's spacing error by 0.35 to 0.42 ps (build/cost/before-quad-head, after-quad-head, two samples at tt).
 - About 70% of each loop corner is the closed-loop transient (45 settling, 30 held and 26 response cycles at 27 ps steps). A 25-cycle settling window would save about 14% of a corner, but the static phase error then reads -251 ps against -190 ps at tt, still moving about 3 ps a cycle on the filter zero's tail, so the window stays (build/cost/after2-loop-head).
 
+- With the terminals biased, KLU reads the model bench's ring deck within 2e-5 of the default solver over a band change and runs about 10% faster (tt, hand runs build/hand/settle-tt and settle-tt-klu), so the deck now uses KLU like the loop's decks. The 0.15 to 0.30% difference noted earlier came from the floating terminals.
+- Waiting 30 ns for each of 16 bands made the model bench's separate band and curve staircases take 678 CPU-s at tt, against 377 s on commit 63c0edc. One run now takes every band at 0.9 V and sweeps the full curve in the bands expected to serve 640 to 760 MHz, predicted from band 8's frequency with a band ratio of 1.022 to 1.032. A serving band left out gets its own run. The bench then took 520 s with the same rows (bandwidth 1.375 to 2.312 MHz, peaking 1.25 dB; build/after/model-tt and model2-tt). In the loop bench only the band nearest the spread centre gets a curve, since the loop fits its own band.
+- The pfdcp, quad and jitter benches scan three bands around the expected one and extend on the target's side while the target lies outside the scanned frequencies. pfdcp took 137 s at tt against 113 s, the quad bench 69.5 s a sample against about 48 s, and the jitter bench 458 s (build/after, `signoff sim` at tt). The adjacent-band ratio is 1.021 to 1.028 at tt and 1.026 to 1.032 at ss on the present bank.
 ## Detector and pump
 
 - Plain current sources moved -6 to +4% over 0.25 to 1.55 V, since the kit's output conductance is about 4% per 0.65 V even at L = 2 µm. Both sides now have regulated cascodes, with low-voltage cascode reference branches.
