@@ -15,10 +15,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The model, started from the transistor run's state three cycles before the reference step, walked 0.8 ns away from the transistor response at ss with the model bench's fitted ring (49% model error). That ring deck ran the picked band 0.4% slower than the same band inside the whole loop, so the model put the lock voltage at 0.908 V against the loop's 0.966 V. With the loop's own curve of the band over the model bench's fits the error is 17% at ss and 3% at ff (the loop bench's ss and ff runs, model bench fits of the same circuit). The loop bench therefore gives the model its own curve of the picked band.
 - The charge deck's first title named the phase error, and its run failed, because the runner's log check takes any line with the word error for a simulator error and ngspice echoes the title. The log check now passes ngspice's echo of the title line.
 - With the model bench's fitted pump and filter, the model predicted the loop settled after 13 cycles at ss, and the bench ran the floor of 20. The transistor loop then drifted 7.1 mV over its 30 held cycles and read unlocked, with the filter's zero node still rising about 0.2 mV a cycle (signoff sim of the loop bench at ss, build/work/lead/loop_ss). The transistor loop's true lock voltage sat about 20 mV above the fitted 0.966 V, and the tail of the zero (about one microsecond with R of 14.8 kΩ and C1 of 67 pF at ss) is longer than the model shows for that start. The floor is now 45 cycles, about one zero time constant.
-
 - After the bank's switch terminals got designed levels (commit 63c0edc), a band change moved the ring by up to 19% for the first nanoseconds: 18.7% high 2 ns after a change that flips all four bits, 2.2% at 10 ns and 0.02% at 20 ns (tt, schematic, hand run of the model bench's ring deck, build/hand/settle-tt). The benches' 4 to 7.5 ns band points then read band 8 at 836.5 MHz against 725.1 MHz at tt. The model bench missed bandwidth (0.757 MHz), the quad bench locked at 695.8 MHz and the jitter bench picked band 9, which does not reach 740 MHz (`signoff sim` at tt on commit 63c0edc, build/before). Every ring bench now waits four terminal time constants (30 ns) from the operating point and after every band change.
 - The loop bench's own fit of the picked band measured its points 12 to 68 ns after the operating point and ran the ring 0.136% slower than the held loop at ss, which alone took model_agreement from about 8.5% to 20.2%. The fit's windows now begin 34 ns after the operating point, and its five points are joined by a monotone cubic, because straight lines 0.2 V apart read up to 0.046% off the model bench's nine-point curves at tt. The bench prints ring_offset_pct, the fitted band at the held cycles' mean VCTRL against 740 MHz. It read +0.015% at tt and +0.005% at ss, and model_agreement read 2.5% at tt and 2.0% at ss (`signoff sim` of the loop bench, schematic, build/after/loop-tt and loop-ss).
 - The model bench's ring deck still runs the picked band 0.03 to 0.1% faster than the loop's pump-off deck: band 7 at tt 0.007 to 0.042% above at the fit's points, band 3 at ss 0.046 to 0.110% above (same runs; the bench prints model_ring_offset_pct, +0.049% at tt and +0.074% at ss). With the floating terminals it ran 0.1 to 0.4% slow.
+
 ## Divider
 
 - A 2/3 cell set to divide by 3 divided by 2. In the first stage of each flop the clocked PMOS sat at the top of the stack, so an inner node charged to the supply shared onto the output node while the clock was high. The clocked device now sits next to the output node in both flops.
@@ -49,7 +49,6 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - VREF's sigma under mismatch is 94 mV (7.7%, 1.02 to 1.42 V) in the bias bench at tt over 50 samples, far above its goal of 1%. The reference core turns the current mismatch of its two branch mirrors into an input offset across the upper half of Rh, and Rh/R1 (9.7) multiplies it. In hand-run operating points with every other device matched (30 samples each), the mirrors alone give 81 mV, the amplifier loads 21 mV, the resistors 10 mV and the input pair 8 mV. Mirrors four times longer halve the sigma (37 mV) and move VREF by 20 mV. The rest alone is about 25 mV, so 1% needs a new reference design.
 - ibias_cp has a sigma of 7.9% (16.5 to 23.9 µA) in the same run. The main core's branch mirrors give 8% of it through the same lift resistors.
 - VREF takes 0.60 ms (ff, -40 °C) to 1.02 ms (ss, 105 °C) from the enable to come within 0.5 mV of its operating point (bias bench), because it sits behind 5 MΩ and 20 pF. The start-up wait of the sequencer must cover that.
-
 - The reference core was replaced because of its spread. Its two branches are fed by equal res_high_po chains from the amplifier-driven node vtop instead of pfet mirrors, so no mirror ratio reaches VREF. The pnp ratio is 1:24 instead of 1:8, and the amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side. VREF's sigma over 50 samples at tt went from 94 mV (7.7%) to 4.55 mV (0.376%), and 0.382% over 100 samples, with 0 wrong states. Nominal VREF is 1.2093 V at tt and 27 °C, and its slope from -40 to 105 °C is +19.0 µV/K against +19.4 µV/K before (bias bench and hand operating points, schematic, build/reference/new_mc50b and mc100). The attempts, at tt on the schematic: four units of R1 with a divider of 10/490 gave 0.33% but 1.2219 V and +48.7 µV/K; slope trims of 2.4, 1.8 and 1.4 µm moved the slope to +7.4, +14.3 and +19.0 µV/K, and the last is kept.
 - A pfet pair reading the emitter nodes directly does not fit the supply. An lvt pair's source would sit at 1.65 V at ss and -40 °C, where the supply can be 1.71 V. The amplifier reads taps 10 of 25 units above the emitters instead, which lifts its inputs about 0.2 V and costs 1/0.6 on the offset gain.
 - The first version of the new core had only 9 to 30° of phase margin, and VREF's noise ahead of the filter peaked four times near 1 MHz. The cause was the pole of the large lvt loads (about 4.5 pF of gate on about 20 µS) below the unity-gain frequency. A 70 x 70 µm compensation MIM instead of 30 x 30 µm gives 60 to 61° at every corner and both temperature ends, and the peak is gone (hand AC runs with the loop broken at the amplifier's output, schematic; no bench measures the margin).
@@ -65,10 +64,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - KLU in the pfdcp and quad ring decks runs 10 to 20% faster and moves their frequencies by 2e-4 or less. In the model and loop benches' ring deck it read the control curves 0.15 to 0.30% lower than the default solver, against 3e-4 for a change of reltol, which moved the model's lock voltage by 30 mV, so it stays off there (build/cost/exp).
 - The quad bench scanned all 16 bands for each of its 20 samples. It now scans five bands around the nominal pick and all 16 when the pick lands on the edge of the five or they do not fall in frequency, a third less CPU a sample (52.9 to 32.4 s). The bands read about 1 MHz lower after the shorter history, because the bank's open switch terminals charge during a run, so the lock voltage moved 16 to 20 mV and each sample's spacing error by 0.35 to 0.42 ps (build/cost/before-quad-head, after-quad-head, two samples at tt).
 - About 70% of each loop corner is the closed-loop transient (45 settling, 30 held and 26 response cycles at 27 ps steps). A 25-cycle settling window would save about 14% of a corner, but the static phase error then reads -251 ps against -190 ps at tt, still moving about 3 ps a cycle on the filter zero's tail, so the window stays (build/cost/after2-loop-head).
-
 - With the terminals biased, KLU reads the model bench's ring deck within 2e-5 of the default solver over a band change and runs about 10% faster (tt, hand runs build/hand/settle-tt and settle-tt-klu), so the deck now uses KLU like the loop's decks. The 0.15 to 0.30% difference noted earlier came from the floating terminals.
 - Waiting 30 ns for each of 16 bands made the model bench's separate band and curve staircases take 678 CPU-s at tt, against 377 s on commit 63c0edc. One run now takes every band at 0.9 V and sweeps the full curve in the bands expected to serve 640 to 760 MHz, predicted from band 8's frequency with a band ratio of 1.022 to 1.032. A serving band left out gets its own run. The bench then took 520 s with the same rows (bandwidth 1.375 to 2.312 MHz, peaking 1.25 dB; build/after/model-tt and model2-tt). In the loop bench only the band nearest the spread centre gets a curve, since the loop fits its own band.
 - The pfdcp, quad and jitter benches scan three bands around the expected one and extend on the target's side while the target lies outside the scanned frequencies. pfdcp took 137 s at tt against 113 s, the quad bench 69.5 s a sample against about 48 s, and the jitter bench 458 s (build/after, `signoff sim` at tt). The adjacent-band ratio is 1.021 to 1.028 at tt and 1.026 to 1.032 at ss on the present bank.
+
 ## Detector and pump
 
 - Plain current sources moved -6 to +4% over 0.25 to 1.55 V, since the kit's output conductance is about 4% per 0.65 V even at L = 2 µm. Both sides now have regulated cascodes, with low-voltage cascode reference branches.
@@ -115,9 +114,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The osc rows with both changes: range 525 to 597 MHz up to 817 to 915 MHz, overlap at least 0.431, flatness at most 0.218 over the six runs (runs build/work/ring/fix1_osc_ssff and build/work/ring/fix1_osc_tt, schematic).
 - With the kept changes the ring_start bench (a supply step from the running regulator, the ring's own operating point, and release from both static states, at PVT codes 0 to 3) started the ring in every run at tt, ss and ff at -40 and 105 °C: start_failures 0, at most 31.5 ns after the supply step, 8.0 ns from the operating point and 5.0 ns from a held state (run build/work/ring/final_start, schematic, 190 to 352 CPU-seconds a run). Its 20 mismatch samples at tt have not been run to the end.
 - The crossing runs (`make crossings` on commit 5bc3616, schematic, with the retapped ladder and the ten-unit pump) read pushing_dc at 0.060% per % at ff, 105 °C and 1.71 V, and 0.091 at ff with high passives, over the specification's 0.05, with the regulator rejecting 61 and 50 dB there. Hand runs of the second case's two static decks (build/work/push) traced it to the band bank: each switch sits between two MIMs, so its terminals have no DC path, and the operating point that the solver gives them sets the switch's on-resistance for the whole 60 ns run. The low-supply run landed 0.18% faster than the same deck with any one logic driver moved to a clean 1.89 V source, which changes nothing in the ring. With 100 MΩ to ground on every switch terminal, the same crossing read 0.0032% per %. On silicon the nodes settle by leakage, but the state they settle to is not designed. A DC bias of the switch terminals (pulled to ground when on, to VREG when off) belongs to the ring stage's next step, before it is drawn, and the crossing miss stays in the pending list until then. The reg bench at ff in the sign-off configuration read 0.0019 and 0.0062 on the same tree.
-
 - The first DC path for the bank's switch terminals (a pull-down nfet on the grounded side with its gate on the band bit, and two pfets to VREG with their gates on the bit, each 0.42 by 0.5 µm) broke the bank's binary weights: the osc bench at tt read an overlap of 0.136 with band 7 above band 8 (`signoff sim`, schematic, not kept). Each device is a few tens of kΩ, while the smallest unit's MIM is about 27 kΩ of reactance at 740 MHz, so the closed lowest bit read as a whole MIM instead of two in series. The terminals now leak to ground through off lvt nfets (gate at ground, 0.42 by 0.15 µm), between 0.05 and 700 GΩ at 10 mV over tt, ss and ff at -40 and 105 °C (operating-point runs of the one device). The crossing runs of the reg bench then read pushing_dc at 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg`, schematic, build/hand/reg-ffhl and build/hand/reg-ffph, 75 and 90 CPU-seconds), and the osc bench at tt read 575.2 and 830.4 MHz, an overlap of 0.417 and a flatness of 0.118 over its two temperatures with every band in order (build/hand/osc-tt, 267 and 229 CPU-seconds).
-
 - The leak devices then failed pushing_dc at a sign-off corner: 0.170% per % at ss and 105 °C in the clean-clone CI run on commit 528ae34 (reg bench, schematic), where the floating terminals of commit 2f738f4 read 0.0115 on the same tree otherwise (`signoff sim` of the reg bench at ss and 105 °C on both ring stages, build/hand/pushss). In the run at VDD + 1% the ring's frequency falls about 6% from the first half of the 60 ns window to the second. With a bit open, the terminal swings with the ring node, and on the negative swing the switch and leak junctions and channels conduct, so the terminal charges up by rectification over many cycles and the open unit's capacitance moves while the bench measures. The leak only sets where the charging starts. A positive DC bias of the open units' terminals that keeps the swing above ground, while staying far above the smallest unit's reactance, is the fix still to make (review finding 42).
 - The first drawing of the stage (`layout/ring_stage.py`, one transistor row a half with met2 channels above and below and the MIM columns over them) is DRC and LVS clean, 8,615 µm² with 436 fF of wiring, but each ring node carries about 40 fF of drawn wiring (outp 31.4 fF and the next stage's inp 8.9 fF) against the schematic's 4 fF estimate. Four extracted stages ran at 0.75 of the schematic at tt, ss and ff: 618.3, 469.3 and 729.9 MHz against 823.2, 622.7 and 964.6 MHz at the picked code (`signoff run signoff/ring_stage.toml`, extracted layout, build/signoff/ring_stage). The drawing was tried four ways, each measured with `signoff extract`: the first clean drawing (outp 38.9 fF, 616.8 MHz at tt), more space around the output tracks with the output devices at the axis (32.2 fF), the varactors under their feeds (g1 from 17.1 to 5.8 fF, 614.1 MHz, since the gate node sits behind the coupling MIM), and one met4 bar joining the output's MIM tops (31.4 fF). A trial extraction without the MIM top layers left outp at 15.1 fF, so about half of the output's wiring sits on the MIM side and half in the long row's tracks.
 - The schematic stage itself misses ring_centre at ss: 622.7 MHz at PVT code 3, the fastest (same bench, schematic). Hand runs of the stage bench at ss with every driver, latch and PVT device widened read 729.0 MHz at code 3 for 1.5 times and 794.0 MHz for 2 times (schematic, build/hand/try, 37 and 35 CPU-seconds), so with the 0.75 of extraction even twice the drive stays near 600 MHz at ss. Its PVT steps are also uneven (1.24, 1.20 and 1.15 at tt, extracted): for the code nearest 700 MHz to land within 640 to 760 MHz at every corner, with about 1.8 times between ss and ff at a fixed code, four codes must step between about 1.15 and 1.17. The resize (more drive, even PVT steps, two rows a half so the output tracks halve) is the next step, and the loop's benches keep the schematic stage until it is made.
