@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -10,25 +9,36 @@ sys.path.insert(0, str(ROOT))
 
 from thetaclk import ngspice  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
-from thetaclk.pushing import cycle_frequency, pushing_static, pushing_tone, rejection_db, tone  # noqa: E402
+from thetaclk.osc import TERMINAL_TAU  # noqa: E402
+from thetaclk.pushing import (check_drift, cycle_frequency, level_pair, owed_vreg, pushing_static,  # noqa: E402
+                              pushing_tone, read_levels, rejection_db, return_ppm, settled_pushing, staircase,
+                              supply_points, tone, vreg_gain)
 
 DECK = ROOT / "benches" / "reg_ring.sp"
+SLOW_DECK = ROOT / "benches" / "reg_slow.sp"
 
 PICK_TARGET = 700e6
 PICK_LEAD = 10e-9  # ring start-up, held at code 0
 PICK_WINDOW = 16e-9
 PICK_SETTLE = 6e-9
 SETTLE = 30e-9  # at 15 ns the period still drifted by 0.3 ps at -40 C
-DC_STOP = 60e-9
 DC_STEP = 0.01  # vdd +- 1 %
 TONE = 5e6
 TONE_PEAK = 0.01  # 20 mV peak to peak
 FIT_START = 30e-9
 FIT_STOP = FIT_START + 1 / TONE + 5e-9
 LOAD_STEP = 0.5e-3  # drawn from VREG on top of the ring, for the output impedance
-LOAD_AT = 40e-9
-LOAD_SETTLE = 15e-9
-LOAD_STOP = 75e-9
+
+# DC STAIRCASE
+# One run from the held phase through every level. The bank's terminals need four time
+# constants after the operating point. After a supply step VREG is back within a few uV in
+# about 15 ns, and the terminals only follow VREG's shift of under 0.1 mV. The load level
+# gives the output impedance and the ring's gain from VREG.
+STEPS = (("nominal", 0.0), ("high", DC_STEP), ("low", -DC_STEP), ("return", 0.0), ("load", 0.0))
+LEAD = 4 * TERMINAL_TAU
+EDGE = 1e-9
+STEP_SETTLE = 20e-9
+WINDOW = 20e-9  # about 14 cycles; the drift fit's own scatter read 2.8 ppm rms at tt and 105 C
 
 # The operating point of bias, regulator and ring together fails now and then, and
 # ngspice then goes on from a transient operating point with vref far off. Each set
@@ -40,6 +50,19 @@ OPERATING_POINT_OPTIONS = ["rshunt=1e12", "rshunt=1e11 gmin=1e-11", "rshunt=1e12
 # STIMULI
 def supply(level, ripple=""):
     return f"vsupply vdd 0 dc {level:.6g} {ripple}\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def staircase_supply(levels, vdd):
+    return f"vsupply vdd 0 dc {vdd * (1 + levels[0].share):.6g} {pwl(supply_points(levels, vdd, EDGE))}\n"
+
+
+def load_step(level):
+    """The load switched on with the ramp into LEVEL."""
+    return f"iload vreg 0 {pwl([(0, 0), (level.ramp, 0), (level.ramp + EDGE, LOAD_STEP)])}\n"
 
 
 def static_pvt(code):
@@ -72,13 +95,14 @@ def staircase_pvt(vdd):
     return "\n".join(lines) + "\n"
 
 
+# RUNS
 def remove_old(folder, *names):
     for name in names:
         (folder / name).unlink(missing_ok=True)
 
 
 def simulate(env, name, stimulus, stop):
-    """Run the deck in its own folder and return the edges, supply and VREG of the ring."""
+    """Run the deck in its own folder and return what ring_edges reads from it."""
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.inc").write_text(stimulus)
@@ -94,14 +118,15 @@ def simulate(env, name, stimulus, stop):
 
 
 def ring_edges(path, stop):
+    """Time, rising and falling edges of one stage output pair, supply and VREG."""
     time, (p0, n0, vdd, vreg) = ngspice.read_wrdata(path, 4)
     if time[-1] < stop * (1 - 1e-6):
         raise ngspice.SimulationError(f"{path} stops at {time[-1]:g} s")
-    edges = crossings(time, p0 - n0, 0.0)
-    if edges.size < 10:
-        raise ngspice.SimulationError(f"{path}: the ring did not oscillate ({edges.size} edges)")
+    rising, falling = (crossings(time, p0 - n0, 0.0, rising=sense) for sense in (True, False))
+    if rising.size < 10:
+        raise ngspice.SimulationError(f"{path}: the ring did not oscillate ({rising.size} edges)")
     ngspice.settled_vreg(time, vreg, SETTLE if stop > SETTLE else PICK_LEAD)
-    return time, edges, vdd, vreg
+    return time, rising, falling, vdd, vreg
 
 
 def mean_frequency(edges, start, stop):
@@ -110,7 +135,7 @@ def mean_frequency(edges, start, stop):
 
 
 def pick_pvt(env, vdd):
-    _, edges, _, _ = simulate(env, "pick", supply(vdd) + staircase_pvt(vdd), window_start(4))
+    _, edges, _, _, _ = simulate(env, "pick", supply(vdd) + staircase_pvt(vdd), window_start(4))
     frequencies = [
         mean_frequency(edges, window_start(code) + PICK_SETTLE, window_start(code + 1)) for code in range(4)
     ]
@@ -118,19 +143,41 @@ def pick_pvt(env, vdd):
     return code, frequencies[code]
 
 
-def static_runs(env, vdd, code):
-    results = []
-    for name, level in (("static_low", vdd * (1 - DC_STEP)), ("static_high", vdd * (1 + DC_STEP))):
-        time, edges, supply_wave, vreg = simulate(env, name, supply(level) + static_pvt(code), DC_STOP)
-        window = time >= SETTLE
-        frequency = mean_frequency(edges, SETTLE, DC_STOP)
-        results.append((frequency, float(np.mean(supply_wave[window])), float(np.mean(vreg[window]))))
-    return results
+def staircase_run(env, vdd, code, levels):
+    """Readings of every level in one run. A level still drifting fails the run."""
+    stimulus = staircase_supply(levels, vdd) + static_pvt(code) + load_step(levels[-1])
+    time, rising, falling, supply_wave, vreg = simulate(env, "staircase", stimulus, levels[-1].stop)
+    readings = read_levels(levels, [rising, falling], time, supply_wave, vreg)
+    check_drift(readings)
+    return readings
+
+
+def slow_share(env, vdd, levels):
+    """VREG that the regulator's slow nodes still owe each level, from the regulator alone."""
+    folder = env["dir"] / "slow"
+    folder.mkdir(parents=True, exist_ok=True)
+    remove_old(folder, "slow.txt", "settled.txt")
+    step = DC_STEP * vdd
+    sweep = f".dc vsupply {vdd - step:.6g} {vdd + 1.5 * step:.6g} {step:.6g}\n"
+    (folder / "stimulus.inc").write_text(staircase_supply(levels, vdd) + sweep)
+    ngspice.run(ngspice.deck_from_file(SLOW_DECK, env, stop=levels[-1].stop), folder, "slow")
+
+    time, (_, vreg) = ngspice.read_wrdata(folder / "slow.txt", 2)
+    if time[-1] < levels[-1].stop * (1 - 1e-6):
+        raise ngspice.SimulationError(f"{folder / 'slow.txt'} stops at {time[-1]:g} s")
+    supplies, (_, settled_vreg) = ngspice.read_wrdata(folder / "settled.txt", 2)
+    settled = {}
+    for level in levels:
+        match = np.nonzero(np.abs(supplies - vdd * (1 + level.share)) < 1e-6 * vdd)[0]
+        if match.size != 1:
+            raise ngspice.SimulationError(f"{folder / 'settled.txt'}: no single sweep point for level {level.name}")
+        settled[level.share] = float(settled_vreg[match[0]])
+    return owed_vreg(levels, time, vreg, settled)
 
 
 def tone_run(env, vdd, code):
     ripple = f"sin({vdd} {TONE_PEAK} {TONE})"
-    time, edges, supply_wave, vreg = simulate(env, "tone", supply(vdd, ripple) + static_pvt(code), FIT_STOP)
+    time, edges, _, supply_wave, vreg = simulate(env, "tone", supply(vdd, ripple) + static_pvt(code), FIT_STOP)
     pushing = pushing_tone(edges, time, supply_wave, TONE, start=FIT_START)
     window = time >= FIT_START
     _, supply_swing, _ = tone(time[window], supply_wave[window], TONE)
@@ -138,44 +185,42 @@ def tone_run(env, vdd, code):
     return pushing, rejection_db(vreg_swing, supply_swing)
 
 
-def output_impedance(env, vdd, code):
-    """VREG's DC output impedance, from a small load step with the ring running."""
-    step = f"iload vreg 0 pwl(0 0 {LOAD_AT:.4g} 0 {LOAD_AT + 100e-12:.4g} {LOAD_STEP:.4g})\n"
-    time, _, _, vreg = simulate(env, "load", supply(vdd) + static_pvt(code) + step, LOAD_STOP)
-    before = np.mean(vreg[(time >= SETTLE) & (time < LOAD_AT)])
-    after = np.mean(vreg[time >= LOAD_AT + LOAD_SETTLE])
-    return float((before - after) / LOAD_STEP)
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
-
-
 def main():
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
+    levels = staircase(STEPS, LEAD, EDGE, STEP_SETTLE, WINDOW)
 
     code, frequency = pick_pvt(env, vdd)
-    (f_low, v_low, reg_low), (f_high, v_high, reg_high) = static_runs(env, vdd, code)
-    pushing_dc = pushing_static(f_low, f_high, v_low, v_high)
-    psrr_dc = rejection_db(abs(reg_high - reg_low), v_high - v_low)
+    readings = staircase_run(env, vdd, code, levels)
+    owed = slow_share(env, vdd, [level for level in levels if level.name != "load"])
     pushing_5mhz, psrr_5mhz = tone_run(env, vdd, code)
-    zout = output_impedance(env, vdd, code)
 
-    cpu = cpu_seconds()
+    # DC FIGURES
+    # The regulator's slow nodes reach the ring only through VREG, so their owed VREG is added
+    # through the ring's gain from VREG, read on the load step at the nominal supply.
+    high, low = level_pair(readings)
+    unloaded, loaded = readings["return"], readings["load"]
+    gain = vreg_gain(unloaded, loaded)
+    settled_step = (high.vreg + owed["high"]) - (low.vreg + owed["low"])
+
     figures = {
-        "pushing_dc": pushing_dc,
+        "pushing_dc": settled_pushing(high, low, gain, owed["high"], owed["low"]),
         "pushing_5mhz": pushing_5mhz,
-        "vreg_v": 0.5 * (reg_low + reg_high),
-        "psrr_db_dc": psrr_dc,
+        "vreg_v": readings["nominal"].vreg,
+        "psrr_db_dc": rejection_db(abs(settled_step), high.supply - low.supply),
         "psrr_db_5mhz": psrr_5mhz,
         "pvt_code": code,
         "f_pick_mhz": frequency / 1e6,
-        "zout_ohm": zout,
-        "reg_cpu_s": cpu,
+        "zout_ohm": (unloaded.vreg - loaded.vreg) / LOAD_STEP,
+        "pushing_dc_run": pushing_static(low.frequency, high.frequency, low.supply, high.supply),
+        "return_ppm": return_ppm(readings),
+        "vreg_owed_uv": 1e6 * (owed["high"] - owed["low"]),
+        "vreg_gain_mhz_per_mv": gain / 1e9,
     }
+    for name, reading in readings.items():
+        figures[f"drift_{name}_ppm"] = 1e6 * reading.drift
+    figures["reg_cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

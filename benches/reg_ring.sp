@@ -1,9 +1,9 @@
 * reg regulated ring on a disturbed supply
-* stimulus.inc holds the supply source (vsupply on vdd, dc or with a tone) and the PVT code
-* sources (vpvt0, vpvt0b, vpvt1, vpvt1b on pvt0src and so on). Every code and enable pin comes
-* from a logic driver on the same supply, as it does from the logic on chip. For the output
-* impedance it also holds a load step (iload) drawn from VREG. ring.txt gets
-* one stage output pair, the supply and VREG.
+* stimulus.inc holds the supply source (vsupply on vdd: dc, a staircase of levels or a tone)
+* and the PVT code sources (vpvt0, vpvt0b, vpvt1, vpvt1b on pvt0src and so on). Every code and
+* enable pin comes from a logic driver on the same supply, as it does from the logic on chip.
+* With the staircase it also holds a load step (iload) drawn from VREG. ring.txt gets one
+* stage output pair, the supply and VREG.
 .include header.spice
 .include netlist.spice
 .include analog/ring.spice
@@ -46,10 +46,10 @@ cs1 s1 0 8f $ one outbuf input, estimate
 cs2 s2 0 8f $ one outbuf input, estimate
 cs3 s3 0 8f $ one outbuf input, estimate
 
-* A current kick starts the ring. It must be strong, because the operating point can
-* land in a state with both outputs low, and an .ic made that point fail at ss -40 C.
-ikickp 0 p0 pwl(0 0 100p 0 150p 1m 600p 1m 650p 0)
-ikickn n0 0 pwl(0 0 100p 0 150p 1m 600p 1m 650p 0)
+* OPERATING POINT
+* A ring has no stable operating point, so its nodes are held in one phase of oscillation for
+* the operating point only, and every run starts from that phase.
+.ic v(p0)=1.1 v(n0)=0 v(p1)=1.1 v(n1)=0 v(p2)=0 v(n2)=1.1 v(p3)=0 v(n3)=1.1
 
 .options method=trap
 .tran 27p {stop} 0 27p
