@@ -53,6 +53,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - A pfet pair reading the emitter nodes directly does not fit the supply. An lvt pair's source would sit at 1.65 V at ss and -40 °C, where the supply can be 1.71 V. The amplifier reads taps 10 of 25 units above the emitters instead, which lifts its inputs about 0.2 V and costs 1/0.6 on the offset gain.
 - The first version of the new core had only 9 to 30° of phase margin, and VREF's noise ahead of the filter peaked four times near 1 MHz. The cause was the pole of the large lvt loads (about 4.5 pF of gate on about 20 µS) below the unity-gain frequency. A 70 x 70 µm compensation MIM instead of 30 x 30 µm gives 60 to 61° at every corner and both temperature ends, and the peak is gone (hand AC runs with the loop broken at the amplifier's output, schematic; no bench measures the margin).
 - The main core (VBG, VMID, ibias_cp) still spreads 7.3 to 7.9% under mismatch, with VMID from 0.73 to 1.05 V over 50 samples at tt (build/reference/new_mc50b), from branch mirrors of the same kind. A fix moves the pump current and so the loop, and is left for later.
+- The reg bench took DC pushing from two runs at -1% and +1% of the supply, each from its own operating point, so whatever state a run started in read as pushing. It now runs once from a held phase of the ring through the supply at nominal, +1%, -1%, nominal and a 0.5 mA load step, and a level whose frequency drifts more than 0.005% over its 20 ns window fails the run. VREF sits behind its 100 µs filter and the pass device's cascode gate takes a few µs, so no window of the ring run sees them settle. A run of the bias and regulator alone on the same staircase, with a DC sweep over the same supplies, gives the VREG that each level still owes, and that is added through the ring's gain from VREG, read on the load step. At ss the bench read pushing_dc 0.0156 and 0.0180% per % at -40 and 105 °C (0.0183 and 0.0173 from the run alone), the two nominal levels 1.7 and 7.3 ppm apart, level drifts of at most 24 ppm, and 105 and 119 CPU-seconds (`signoff sim` of the reg bench at ss, build/reg-ss-main, schematic). pushing_5mhz read 0.035% per % there, against at most 0.022 on commit 90d76ec, with the band gates and the bank's bias now on VREG.
 
 ## Loop run time
 
