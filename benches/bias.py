@@ -25,7 +25,7 @@ END = 50e-6  # end state, averaged
 
 # RIGHT STATE
 # Each core's wrong states show in its output current, at zero or many times the design value.
-VREF_WINDOW = ngspice.VREG_WINDOW  # VREG follows VREF, so both hold one window
+# VREF keeps the window of the run's temperature (ngspice.supply_window), and VREG follows it.
 VREG_FROM_VREF = 0.03
 IBIAS_CP_WINDOW = (10e-6, 40e-6)  # half to twice the design's 20 uA
 IBIAS_LDO_WINDOW = (5e-6, 20e-6)  # the same around 10 uA
@@ -44,9 +44,9 @@ def operating_point(env):
         return None
 
 
-def state_failures(state):
+def state_failures(state, temp):
     reasons = [
-        outside_window("vref", state["vref"], VREF_WINDOW),
+        outside_window("vref", state["vref"], ngspice.supply_window(temp)),
         outside_window("vreg", state["vreg"], (state["vref"] - VREG_FROM_VREF, state["vref"] + VREG_FROM_VREF)),
         outside_window("ibias_cp", state["ibias_cp"], IBIAS_CP_WINDOW),
         outside_window("ibias_ldo", state["ibias_ldo"], IBIAS_LDO_WINDOW),
@@ -69,7 +69,7 @@ def startup(env, name, ramp, enable_at, final):
     waves = {"vref": vref, "vreg": vreg, "ibias_cp": pump, "ibias_ldo": regulator}
     end = {quantity: end_mean(time, wave, END) for quantity, wave in waves.items()}
     end["vreg_peak"] = float(vreg.max())
-    failures = [f"{name}: {reason}" for reason in state_failures(end)]
+    failures = [f"{name}: {reason}" for reason in state_failures(end, env["temp"])]
     reference = final["vref"] if final else end["vref"]
     settle = None
     try:
@@ -97,7 +97,7 @@ def main():
         reasons = ["operating point: ngspice fell back to a transient one"]
     else:
         final = {quantity: measures[f"{quantity}_op"] for quantity in ("vref", "vreg", "ibias_cp", "ibias_ldo")}
-        reasons = [f"operating point: {reason}" for reason in state_failures(final)]
+        reasons = [f"operating point: {reason}" for reason in state_failures(final, env["temp"])]
     failed_runs += bool(reasons)
     report(reasons)
 

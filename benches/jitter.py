@@ -166,7 +166,7 @@ def isf_run(env, lock, name, current):
         raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s")
     # the release's overshoot is the supply-gain measurement, so the window holds up to it
     before = time <= plan["sink_off"]
-    ngspice.settled_vreg(time[before], columns[4][before], SETTLE)
+    ngspice.settled_vreg(time[before], columns[4][before], SETTLE, env["temp"])
     return plan, time, columns
 
 
@@ -361,7 +361,7 @@ def check(env):
         axis, traces = ngspice.read_wrdata(folder / "check.txt", 5)
         if axis[-1] < stop * (1 - 1e-6):
             raise ngspice.SimulationError(f"{name} stopped at {axis[-1]:g} s")
-        ngspice.settled_vreg(axis, traces[4], SETTLE)
+        ngspice.settled_vreg(axis, traces[4], SETTLE, env["temp"])
         found = crossings(axis, traces[0], 0.0)
         edges[name] = found[found > SETTLE]
     quiet = edges["jitter_check_quiet"]

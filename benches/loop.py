@@ -91,7 +91,7 @@ def run_steps(env, steps, name):
     stop = STEP_LEAD + len(steps) * STEP_DWELL
     folder = run_deck(env, "loop_steps.sp", name, steps_stimulus(env["vdd"], steps), 1800, stop=stop)
     scale, (clock, feedback, vctrl, vref, vreg) = ngspice.read_wrdata(folder / "steps.dat", 5)
-    check_supplies(scale, vref, vreg, STEP_LEAD, name)
+    check_supplies(scale, vref, vreg, STEP_LEAD, name, env["temp"])
     half = env["vdd"] / 2
     clock_edges = crossings(scale, clock, half)
     feedback_edges = crossings(scale, feedback, half)
@@ -117,13 +117,13 @@ def run_steps(env, steps, name):
     return np.array(frequencies), np.array(controls), float(np.median(delays))
 
 
-def check_supplies(time, vref, vreg, start, name):
-    """Mean VREF and VREG from START on. VREG follows VREF, so both keep VREG's window."""
-    settled = np.asarray(vref)[np.asarray(time) >= start]
-    low, high = ngspice.VREG_WINDOW
-    if settled.size == 0 or settled.min() < low or settled.max() > high:
-        raise ngspice.SimulationError(f"{name}: VREF leaves {low} to {high} V")
-    return float(settled.mean()), ngspice.settled_vreg(time, vreg, start)
+def check_supplies(time, vref, vreg, start, name, temp):
+    """Mean VREF and VREG from START on. VREG follows VREF, so both keep one window at TEMP."""
+    settled = np.asarray(vref, dtype=float)[np.asarray(time) >= start]
+    low, high = ngspice.supply_window(temp)
+    if settled.size == 0 or not np.all(np.isfinite(settled)) or settled.min() < low or settled.max() > high:
+        raise ngspice.SimulationError(f"{name}: VREF leaves {low:.3f} to {high:.3f} V at {temp:g} C")
+    return float(settled.mean()), ngspice.settled_vreg(time, vreg, start, temp)
 
 
 def fit_band(env, codes):
@@ -341,7 +341,7 @@ def transistor_loop(env, parameters, codes):
 
     step_time = first + (step_index - 0.5) * PERIOD
     figures = closed_loop_figures(scale, waves, vdd, step_time, HELD_CYCLES, RESPONSE_CYCLES)
-    check_supplies(scale, waves["vref"], waves["vreg"], first, "loop")
+    check_supplies(scale, waves["vref"], waves["vreg"], first, "loop", env["temp"])
     held = (scale >= figures["held_start"]) & (scale <= figures["held_stop"])
     figures["vref_v"] = float(np.mean(waves["vref"][held]))
     figures["vreg_v"] = float(np.mean(waves["vreg"][held]))

@@ -117,7 +117,7 @@ def run_ring(env, name, steps, stop):
         if time[-1] < stop * (1 - 1e-6):
             raise ngspice.SimulationError(f"{name} stopped at {time[-1]:g} s")
         try:
-            vreg = ngspice.settled_vreg(time, columns[4], START)
+            vreg = ngspice.settled_vreg(time, columns[4], START, env["temp"])
         except ngspice.SimulationError as error:
             failures.append(f"{error} with options '{options}'")
             continue

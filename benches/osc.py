@@ -72,7 +72,7 @@ def simulate(env, name, text, stop):
         if time[-1] < stop * (1 - 1e-6):
             raise ngspice.SimulationError(f"{data} stops at {time[-1]:g} s")
         try:
-            supply = check_supply(time, columns[5])
+            supply = check_supply(time, columns[5], env["temp"])
         except ngspice.SimulationError as error:
             failures.append(f"{error} with options '{options}'")
             continue
@@ -82,9 +82,9 @@ def simulate(env, name, text, stop):
     raise ngspice.SimulationError(f"{name}: " + "; ".join(failures))
 
 
-def check_supply(time, vreg):
+def check_supply(time, vreg, temp):
     """Mean VREG after start-up. A regulator that settled elsewhere voids the run."""
-    return ngspice.settled_vreg(time, vreg, START)
+    return ngspice.settled_vreg(time, vreg, START, temp)
 
 
 def pick_stage(env):
@@ -153,7 +153,7 @@ def other_end_stage(env, code, band):
     """
     header = env["dir"] / "other_end_header.spice"
     header.write_text(f".include {env['header']}\n.temp {other_end(env['temp']):g}\n")
-    other = dict(env, header=str(header))
+    other = dict(env, header=str(header), temp=other_end(env["temp"]))
 
     band_steps = [(0.0, PICK_BAND)]
     vctrl_steps = [(0.0, PICK_VOLTS)]

@@ -127,7 +127,7 @@ def ring_frequencies(env, name, steps, windows, stop):
         try:
             time, columns = run_deck(env, RING_DECK, name, ring_stimulus(env["vdd"], steps), "ring.txt", 5,
                                      options=options, stop=stop)
-            vreg = ngspice.settled_vreg(time, columns[4], RING_START)
+            vreg = ngspice.settled_vreg(time, columns[4], RING_START, env["temp"])
         except ngspice.SimulationError as error:
             failures.append(f"{error} (options '{options}')")
             continue

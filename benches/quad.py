@@ -53,7 +53,7 @@ def simulate(env, name, stimulus, stop):
         time, columns = ngspice.read_wrdata(folder / "quad.txt", 7)
         if time[-1] < stop * (1 - 1e-6):
             raise ngspice.SimulationError(f"{name}: quad.txt stops at {time[-1]:g} s")
-        ngspice.settled_vreg(time, columns[2], LEAD)
+        ngspice.settled_vreg(time, columns[2], LEAD, env["temp"])
         return time, columns
     raise ngspice.SimulationError(f"{name}: the DC operating point failed with every option set, see {folder / name}.log")
 

@@ -113,11 +113,11 @@ def simulate(env, name, stimulus, stop):
             ngspice.run(f"{head}\n.options {options}\n.control\n{control}", folder, name)
         except ngspice.OperatingPointError:
             continue
-        return ring_edges(folder / "ring.txt", stop)
+        return ring_edges(folder / "ring.txt", stop, env["temp"])
     raise ngspice.SimulationError(f"{name}: the DC operating point failed with every option set, see {folder / name}.log")
 
 
-def ring_edges(path, stop):
+def ring_edges(path, stop, temp):
     """Time, rising and falling edges of one stage output pair, supply and VREG."""
     time, (p0, n0, vdd, vreg) = ngspice.read_wrdata(path, 4)
     if time[-1] < stop * (1 - 1e-6):
@@ -125,7 +125,7 @@ def ring_edges(path, stop):
     rising, falling = (crossings(time, p0 - n0, 0.0, rising=sense) for sense in (True, False))
     if rising.size < 10:
         raise ngspice.SimulationError(f"{path}: the ring did not oscillate ({rising.size} edges)")
-    ngspice.settled_vreg(time, vreg, SETTLE if stop > SETTLE else PICK_LEAD)
+    ngspice.settled_vreg(time, vreg, SETTLE if stop > SETTLE else PICK_LEAD, temp)
     return time, rising, falling, vdd, vreg
 
 

@@ -92,7 +92,7 @@ def main():
             if result is None:
                 failures.append(f"code {code} from {name} (VREG {level:.3f} V)")
                 continue
-            levels.append(ngspice.settled_vreg(time, vreg, time[-1] - 5e-9))
+            levels.append(ngspice.settled_vreg(time, vreg, time[-1] - 5e-9, env["temp"]))
             drops.append(float(np.mean(vreg_ldo[end] - vreg[end])))
             starts["held" if state else name].append(result[0])
             if name != "held_a" and name != "held_b":

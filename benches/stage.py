@@ -39,7 +39,8 @@ def pick_code(frequencies, target=TARGET):
 
 def simulate(env, name, code, zout):
     folder = env["dir"] / name
-    deck = ngspice.deck_from_file(DECK, env, pvt1=(code >> 1) & 1, pvt0=code & 1, zout=zout)
+    deck = ngspice.deck_from_file(DECK, env, pvt1=(code >> 1) & 1, pvt0=code & 1, zout=zout,
+                                  vreg=ngspice.design_vref(env["temp"]))
     return ring_frequency(ngspice.run(deck, folder, name, expect=MEASURES))
 
 
@@ -64,6 +65,7 @@ def main():
     figures["schematic_mhz"] = schematic / 1e6
     figures["extracted_ratio"] = frequencies[code] / schematic
     figures["zout_ohm"] = zout
+    figures["vreg_v"] = ngspice.design_vref(env["temp"])
     figures["stage_cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

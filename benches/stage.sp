@@ -1,9 +1,9 @@
 * stage four drawn ring stages in a ring at band 8 and 0.9 V of control
 * netlist.spice holds ring_stage, extracted from its layout (or the schematic, for the
-* comparison). VREG comes from an ideal 1.2 V source through the regulator's output
-* impedance at the corner, which the bench types in. Each stage output drives one level
-* shifter input, as in the oscillator. The measures give the time of two rising zero
-* crossings of stage 0's differential output, 10 periods apart.
+* comparison). VREG comes from an ideal source at the design's VREF for the run's
+* temperature, through the regulator's output impedance at the corner, which the bench types
+* in. Each stage output drives one level shifter input, as in the oscillator. The measures
+* give the time of two rising zero crossings of stage 0's differential output, 10 periods apart.
 .include header.spice
 .include netlist.spice
 .include analog/ring.spice
@@ -15,11 +15,12 @@
 .param pvt1=1
 .param pvt0=0
 .param zout=1
+.param vreg=1.209
 .param stop=50n
 
 * SUPPLIES, CODES AND CONTROL
 vsupply vdd 0 {vdd}
-vregulated vreg_ideal 0 1.2
+vregulated vreg_ideal 0 {vreg}
 rzout vreg_ideal vreg {zout}
 vband3 band3 0 {vdd} $ band 8
 vband2 band2 0 0

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from thetaclk.ngspice import (ROOT, VREG_WINDOW, OperatingPointError, SimulationError, check_log, deck_from_file,
-                              read_measures, settled_vreg)
+from thetaclk.ngspice import (ROOT, OperatingPointError, SimulationError, check_log, deck_from_file, read_measures,
+                              settled_vreg, supply_window)
 
 
 def test_measures_are_read_by_name():
@@ -66,23 +66,24 @@ def test_deck_file_refuses_an_unknown_parameter(tmp_path):
 def test_settled_vreg_reads_the_mean_after_start_up():
     time = np.linspace(0, 40e-9, 401)
     vreg = np.where(time < 10e-9, 0.4, 1.2 + 0.01 * np.sin(time * 1e9))
-    assert settled_vreg(time, vreg, 10e-9) == pytest.approx(1.2, abs=2e-3)
+    assert settled_vreg(time, vreg, 10e-9, 27.0) == pytest.approx(1.2, abs=2e-3)
 
 
-@pytest.mark.parametrize("level", [VREG_WINDOW[0] - 0.01, VREG_WINDOW[1] + 0.01])
-def test_settled_vreg_outside_the_window_fails(level):
+@pytest.mark.parametrize("side", [0, 1])
+def test_settled_vreg_outside_the_window_fails(side):
     time = np.linspace(0, 40e-9, 401)
+    level = supply_window(27.0)[side] + (0.01 if side else -0.01)
     vreg = np.where(time < 30e-9, 1.2, level)
     with pytest.raises(SimulationError):
-        settled_vreg(time, vreg, 10e-9)
+        settled_vreg(time, vreg, 10e-9, 27.0)
 
 
 def test_settled_vreg_without_samples_fails():
     time = np.linspace(0, 40e-9, 401)
     with pytest.raises(SimulationError):
-        settled_vreg(time, np.full_like(time, 1.2), 50e-9)
+        settled_vreg(time, np.full_like(time, 1.2), 50e-9, 27.0)
     with pytest.raises(SimulationError):
-        settled_vreg(time, np.full_like(time, np.nan), 10e-9)
+        settled_vreg(time, np.full_like(time, np.nan), 10e-9, 27.0)
 
 
 def test_title_echo_is_not_an_error():

@@ -40,13 +40,38 @@ _INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# VREG WINDOW
-# A run whose regulator settles outside this window is void, whatever it measured. VREG
-# follows VREF within 30 mV. Over the corners it sat at 1.196 to 1.215 V in the pfdcp bench's
-# ring runs, and under mismatch it has a sigma of 5.2 mV at tt (1.198 to 1.218 V over the bias
-# bench's 50 samples, schematic, run build/reference/new_mc50b). The window is about six sigma
-# of the reference's 1% goal either side of 1.2 V.
-VREG_WINDOW = (1.13, 1.27)
+# VREF AND VREG WINDOWS
+# A run whose reference or regulator settles outside its window is void, whatever it measured.
+# VREF rises with temperature so that the ring holds its frequency at a fixed code, and VREG
+# follows it within 30 mV, so both share one window, centred on the design's VREF at the run's
+# temperature. The line below stays within 2.1 mV of VREF at tt (1.1669, 1.2092 and 1.2537 V at
+# -40, 27 and 105 C, bias bench, schematic). The half width is about six sigma of the
+# reference's 1% goal, as it was when VREF was flat.
+VREF_AT_27C = 1.209
+VREF_SLOPE = 0.6e-3  # V/K
+WINDOW_HALF_WIDTH = 0.07
+_TEMP = re.compile(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def design_vref(temp):
+    """The design's VREF at TEMP in degrees C."""
+    if temp is None or not np.isfinite(temp):
+        raise SimulationError(f"no temperature for the design's VREF: {temp!r}")
+    return VREF_AT_27C + VREF_SLOPE * (float(temp) - 27.0)
+
+
+def supply_window(temp):
+    """(low, high) that VREF and VREG must stay inside at TEMP."""
+    centre = design_vref(temp)
+    return (centre - WINDOW_HALF_WIDTH, centre + WINDOW_HALF_WIDTH)
+
+
+def header_temperature(text):
+    """The one .temp value of a signoff header."""
+    values = _TEMP.findall(text)
+    if len(values) != 1:
+        raise SimulationError(f"the header holds {len(values)} .temp lines, not one")
+    return float(values[0])
 
 
 def cpu_seconds():
@@ -55,8 +80,8 @@ def cpu_seconds():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
-def settled_vreg(time, vreg, start):
-    """Mean VREG from START on. A sample outside VREG_WINDOW voids the run."""
+def settled_vreg(time, vreg, start, temp):
+    """Mean VREG from START on. A sample outside the window at TEMP voids the run."""
     time = np.asarray(time, dtype=float)
     vreg = np.asarray(vreg, dtype=float)
     if time.shape != vreg.shape:
@@ -65,24 +90,36 @@ def settled_vreg(time, vreg, start):
     if settled.size < 2 or not np.all(np.isfinite(settled)):
         raise SimulationError(f"no finite VREG samples after {start:g} s")
     low, high = float(settled.min()), float(settled.max())
-    if low < VREG_WINDOW[0] or high > VREG_WINDOW[1]:
-        raise SimulationError(f"VREG between {low:.3f} and {high:.3f} V, outside {VREG_WINDOW[0]} to {VREG_WINDOW[1]} V")
+    window = supply_window(temp)
+    if low < window[0] or high > window[1]:
+        raise SimulationError(f"VREG between {low:.3f} and {high:.3f} V, outside {window[0]:.3f} to {window[1]:.3f} V at {temp:g} C")
     return float(settled.mean())
 
 
 def environment():
-    """Header, cell netlist, folder and corner that signoff hands a command bench."""
+    """Header, cell netlist, folder and corner that signoff hands a command bench.
+
+    The temperature is the header's .temp, which the simulator uses, and SIGNOFF_TEMP must agree
+    with it when set.
+    """
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
+    try:
+        temp = header_temperature(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    except OSError as exc:
+        raise SimulationError(f"header {os.environ['SIGNOFF_HEADER']} can't be read") from exc
+    given = os.environ.get("SIGNOFF_TEMP")
+    if given is not None and abs(float(given) - temp) > 1e-9:
+        raise SimulationError(f"SIGNOFF_TEMP {given} and the header's .temp {temp:g} differ")
     return {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "temp": temp,
         "seed": os.environ.get("SIGNOFF_SEED", ""),
     }
 
