@@ -54,6 +54,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The first version of the new core had only 9 to 30° of phase margin, and VREF's noise ahead of the filter peaked four times near 1 MHz. The cause was the pole of the large lvt loads (about 4.5 pF of gate on about 20 µS) below the unity-gain frequency. A 70 x 70 µm compensation MIM instead of 30 x 30 µm gives 60 to 61° at every corner and both temperature ends, and the peak is gone (hand AC runs with the loop broken at the amplifier's output, schematic; no bench measures the margin).
 - The main core (VBG, VMID, ibias_cp) still spreads 7.3 to 7.9% under mismatch, with VMID from 0.73 to 1.05 V over 50 samples at tt (build/reference/new_mc50b), from branch mirrors of the same kind. A fix moves the pump current and so the loop, and is left for later.
 - The reg bench took DC pushing from two runs at -1% and +1% of the supply, each from its own operating point, so whatever state a run started in read as pushing. It now runs once from a held phase of the ring through the supply at nominal, +1%, -1%, nominal and a 0.5 mA load step, and a level whose frequency drifts more than 0.005% over its 20 ns window fails the run. VREF sits behind its 100 µs filter and the pass device's cascode gate takes a few µs, so no window of the ring run sees them settle. A run of the bias and regulator alone on the same staircase, with a DC sweep over the same supplies, gives the VREG that each level still owes, and that is added through the ring's gain from VREG, read on the load step. At ss the bench read pushing_dc 0.0156 and 0.0180% per % at -40 and 105 °C (0.0183 and 0.0173 from the run alone), the two nominal levels 1.7 and 7.3 ppm apart, level drifts of at most 24 ppm, and 105 and 119 CPU-seconds (`signoff sim` of the reg bench at ss, build/reg-ss-main, schematic). pushing_5mhz read 0.035% per % there, against at most 0.022 on commit 90d76ec, with the band gates and the bank's bias now on VREG.
+- VREF was made to rise with temperature, because at +19 µV/K the ring drifted 13.5% at tt from -40 to 105 °C at a fixed code. A core whose own output carried +0.6 mV/K would put vtop near 1.5 V at 105 °C, too close to a 1.71 V supply for the pfets that drive it, so vtop stays at the flat bandgap voltage and VREF comes from a 16-unit divider on vtop with a copy of the core's mostly PTAT current added at its tap. The copy has the size of the core's own output pfets (made 16/8 µm so that they track) and nearly their drain voltage, so VREF keeps its supply rejection. VREF reads 1.166, 1.209 and 1.251 V at -40, 27 and 105 °C at ss and 1.168 to 1.259 V at ff, about 0.58 to 0.62 mV/K, with VBG within 1.192 to 1.204 V, every start-up in its window and VREF's sigma 0.435% at tt and 0.42 to 0.47% at ss and ff over 50 samples (bias bench, build/m-bias-tt and build/m-bias-ssff, schematic). The ring at tt, PVT code 2, band 8 and 0.9 V then read 714.26 MHz at -40 °C and 715.28 MHz at 105 °C, against 764.7 and 673.6 MHz with the flat VREF (osc bench at tt, schematic). At ss and 105 °C VREG sits at 1.25 V, and the reg bench read pushing_dc 0.0209 and pushing_5mhz 0.0397% per % with 36 dB of rejection at 5 MHz (build/m-reg-ss, schematic), against 0.018 and 0.035 with the flat VREF.
+- The VREF and VREG windows that void a run were fixed at 1.13 to 1.27 V. They now centre on the design's VREF at the run's temperature, read from the header's .temp, with the same half width of 70 mV.
 
 ## Loop run time
 
