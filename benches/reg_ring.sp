@@ -51,7 +51,7 @@ cs3 s3 0 8f $ one outbuf input, estimate
 * the operating point only, and every run starts from that phase.
 .ic v(p0)=1.1 v(n0)=0 v(p1)=1.1 v(n1)=0 v(p2)=0 v(n2)=1.1 v(p3)=0 v(n3)=1.1
 
-.options method=trap
+.options method=trap klu
 .tran 27p {stop} 0 27p
 
 .control
