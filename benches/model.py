@@ -173,9 +173,10 @@ def staircase_plan(pvt, bands, curve_bands=()):
     return steps, windows, moves, plan, time
 
 
-def ring_staircase(env, name, pvt, bands, curve_bands=()):
+def ring_staircase(env, name, pvt, bands, curve_bands=(), divider=True):
     """Frequency of each of BANDS at the pick voltage and the control curve of each of CURVE_BANDS,
-    from one run, with the gate network (None without curves), VMID and the divider's delay."""
+    from one run, with the gate network (None without curves), VMID and the divider's delay
+    (None when DIVIDER is false, since a run of one band's curve holds too few divider edges)."""
     steps, windows, moves, plan, stop = staircase_plan(pvt, bands, curve_bands)
     axis, columns = run_ring(env, name, steps, stop)
     measured = osc.window_frequencies(axis, columns[:4], windows)
@@ -205,7 +206,7 @@ def ring_staircase(env, name, pvt, bands, curve_bands=()):
 
     settled = axis >= START
     vmid = float(np.mean(columns[5][settled]))
-    delay = fit.divider_delay(axis, columns[7], columns[8], env["vdd"] / 2, START)
+    delay = fit.divider_delay(axis, columns[7], columns[8], env["vdd"] / 2, START) if divider else None
     return at_pick, curves, network, vmid, delay
 
 
@@ -219,7 +220,7 @@ def band_stage(env, pvt, bands=range(BANDS)):
 
 def curve_stage(env, pvt, bands):
     """Control curves of BANDS, and the gate network's capacitance and resistance."""
-    _, curves, network, _, _ = ring_staircase(env, "model_curves", pvt, bands, bands)
+    _, curves, network, _, _ = ring_staircase(env, "model_curves", pvt, bands, bands, divider=False)
     if network is None:
         raise ngspice.SimulationError("no control step inside the gate window")
     return curves, *network
@@ -319,7 +320,7 @@ def fit_corner(env, curve_reach=None):
     if missing:
         log(f"the bank run planned no curve for band{'s' if len(missing) > 1 else ''} "
             f"{', '.join(map(str, missing))}, so {'they run on their' if len(missing) > 1 else 'it runs on its'} own")
-        _, more, more_network, _, _ = ring_staircase(env, "model_curves", pvt, missing, missing)
+        _, more, more_network, _, _ = ring_staircase(env, "model_curves", pvt, missing, missing, divider=False)
         curves.update(more)
         network = network or more_network
     if network is None:

@@ -43,7 +43,7 @@ FRACTIONAL_CYCLES = 16
 MODULATOR_SKIP = 64              # cycles from the modulator's reset
 MODULATOR_SPAN = 2048            # cycles searched for a representative stretch
 
-PVT_TARGET = 700e6
+PVT_TARGET = 680e6
 SPREAD_CENTRE = 738.15e6
 PICK_BAND = 8
 PICK_VOLTS = 0.9

@@ -13,11 +13,11 @@ from thetaclk.edges import crossings  # noqa: E402
 DECK = ROOT / "benches" / "quad_ring.sp"
 
 # LOCK POINT
-# Each sample finds its own, as band search would: the PVT code nearest 700 MHz at band 8 and
+# Each sample finds its own, as band search would: the PVT code nearest 680 MHz at band 8 and
 # 0.9 V, then the band nearest 740 MHz at 0.9 V, then VCTRL from the frequency at 0.9 V and a
 # gain that scales as f squared. Band 7 at PVT code 2 ran at 743.5, 741.0 and 738.6 MHz at 0.9,
 # 0.95 and 1.0 V at tt and 27 C without mismatch (hand runs in build/quad/lockpoint, schematic).
-PICK_TARGET = 700e6
+PICK_TARGET = 680e6
 PICK_BAND = 8
 SEARCH_VOLTS = 0.9
 TARGET = 740e6

@@ -17,7 +17,7 @@ from thetaclk.pushing import (check_drift, cycle_frequency, level_pair, owed_vre
 DECK = ROOT / "benches" / "reg_ring.sp"
 SLOW_DECK = ROOT / "benches" / "reg_slow.sp"
 
-PICK_TARGET = 700e6
+PICK_TARGET = 680e6
 PICK_LEAD = 10e-9  # ring start-up, held at code 0
 PICK_WINDOW = 16e-9
 PICK_SETTLE = 6e-9
@@ -31,14 +31,20 @@ LOAD_STEP = 0.5e-3  # drawn from VREG on top of the ring, for the output impedan
 
 # DC STAIRCASE
 # One run from the held phase through every level. The bank's terminals need four time
-# constants after the operating point. After a supply step VREG is back within a few uV in
-# about 15 ns, and the terminals only follow VREG's shift of under 0.1 mV. The load level
+# constants after the operating point and after every step. A supply step moves VREG by
+# under 0.1 mV once it has recovered in about 15 ns, but the load step dips it by about 10 mV,
+# and 20 ns after that the terminals still left 5 to 7 ppm at ss and -40 C. The load level
 # gives the output impedance and the ring's gain from VREG.
 STEPS = (("nominal", 0.0), ("high", DC_STEP), ("low", -DC_STEP), ("return", 0.0), ("load", 0.0))
 LEAD = 4 * TERMINAL_TAU
 EDGE = 1e-9
-STEP_SETTLE = 20e-9
-WINDOW = 20e-9  # about 14 cycles; the drift fit's own scatter read 2.8 ppm rms at tt and 105 C
+STEP_SETTLE = 4 * TERMINAL_TAU
+WINDOW = 20e-9  # about 14 cycles
+
+# At the deck's 27 ps the solver's error moved a level's frequency by up to 42 ppm over
+# 20 ns at ff and -40 C, near the drift check's 50 ppm, and the pushing read 0.0107 against
+# 0.0091 at 13.5 ps. At 13.5 ps the same run drifted 3.6 ppm at most.
+STAIRCASE_STEP = 13.5e-12
 
 # The operating point of bias, regulator and ring together fails now and then, and
 # ngspice then goes on from a transient operating point with vref far off. Each set
@@ -101,12 +107,12 @@ def remove_old(folder, *names):
         (folder / name).unlink(missing_ok=True)
 
 
-def simulate(env, name, stimulus, stop):
+def simulate(env, name, stimulus, stop, **params):
     """Run the deck in its own folder and return what ring_edges reads from it."""
     folder = env["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.inc").write_text(stimulus)
-    head, control = ngspice.deck_from_file(DECK, env, stop=stop).split("\n.control\n", 1)
+    head, control = ngspice.deck_from_file(DECK, env, stop=stop, **params).split("\n.control\n", 1)
     for options in OPERATING_POINT_OPTIONS:
         remove_old(folder, "ring.txt")
         try:
@@ -146,7 +152,8 @@ def pick_pvt(env, vdd):
 def staircase_run(env, vdd, code, levels):
     """Readings of every level in one run. A level still drifting fails the run."""
     stimulus = staircase_supply(levels, vdd) + static_pvt(code) + load_step(levels[-1])
-    time, rising, falling, supply_wave, vreg = simulate(env, "staircase", stimulus, levels[-1].stop)
+    stop = levels[-1].stop
+    time, rising, falling, supply_wave, vreg = simulate(env, "staircase", stimulus, stop, step=STAIRCASE_STEP)
     readings = read_levels(levels, [rising, falling], time, supply_wave, vreg)
     check_drift(readings)
     return readings

@@ -11,6 +11,7 @@
 .include stimulus.inc
 
 .param stop=60n
+.param step=27p
 
 * ENABLE AND CODES
 xden vdd en vdd 0 logic_driver
@@ -51,8 +52,10 @@ cs3 s3 0 8f $ one outbuf input, estimate
 * the operating point only, and every run starts from that phase.
 .ic v(p0)=1.1 v(n0)=0 v(p1)=1.1 v(n1)=0 v(p2)=0 v(n2)=1.1 v(p3)=0 v(n3)=1.1
 
+* Released from the held phase at ff and -40 C, SPARSE stalled the time step on a body node of
+* the band driver's bias pfet, and KLU did not.
 .options method=trap klu
-.tran 27p {stop} 0 27p
+.tran {step} {stop} 0 {step}
 
 .control
 set num_threads=1

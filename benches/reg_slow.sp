@@ -17,7 +17,8 @@ xpump_in ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xldo vdd 0 en vref ibias_ldo vreg ldo
 xladder vreg 0 vb1 vb2 vb_ladder
 
-* The ring is a DC load here. The owed VREG moved by 0.06 uV from 2 to 5 mA at tt and 105 C.
+* The ring is a DC load here. The owed VREG moved by at most 0.15 uV from 2 to 5 mA at tt, -40
+* and 105 C.
 iring vreg 0 dc 3m
 
 .options method=trap

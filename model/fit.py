@@ -7,7 +7,7 @@ from thetaclk.edges import crossings
 
 PICK_BAND = 8
 PICK_VCTRL = 0.9
-PVT_TARGET = 700e6
+PVT_TARGET = 680e6
 GRID = np.round(np.arange(0.0, 1.8001, 0.05), 4)
 MEASURED_CURVE = 2
 MEASURED_POINT = 1

@@ -3,7 +3,7 @@
 module sequencer #(
     parameter int COUNT_WIDTH      = 13,
     parameter int COUNT_SHIFT      = 7,     // search window of SEARCH_RATIO * 2^COUNT_SHIFT cycles
-    parameter int PVT_TARGET_COUNT = 1792,  // 700 MHz at 128 counts per reference period
+    parameter int PVT_TARGET_COUNT = 1741,  // 680 MHz at 128 counts per reference period
     parameter int SETTLE_CYCLES    = 16,
     parameter int MIN_COUNT        = 256,   // fewer search counts means fbclk is missing
     parameter int LOCK_WINDOW      = 512,

@@ -43,10 +43,12 @@ def test_window_without_edges_fails():
 
 
 def test_pvt_pick_is_nearest_to_target_in_both_orders():
-    assert osc.pick_pvt([518e6, 631e6, 749e6, 857e6]) == 2
-    assert osc.pick_pvt([857e6, 749e6, 631e6, 518e6]) == 1
-    # 720 is nearer than 650, a pick of the highest code below the target would differ
-    assert osc.pick_pvt([560e6, 650e6, 720e6, 850e6]) == 2
+    # the default target is 680 MHz
+    assert osc.pick_pvt([518e6, 631e6, 749e6, 857e6]) == 1
+    assert osc.pick_pvt([857e6, 749e6, 631e6, 518e6]) == 2
+    assert osc.pick_pvt([518e6, 631e6, 749e6, 857e6], target=700e6) == 2
+    # 700 is nearer than 650, a pick of the highest code below the target would differ
+    assert osc.pick_pvt([560e6, 650e6, 700e6, 850e6]) == 2
 
 
 def test_pvt_pick_rejects_garbled_input():

@@ -52,7 +52,7 @@ def window_frequencies(time, signals, windows, level=0.0):
     return np.array(result)
 
 
-def pick_pvt(frequencies, target=700e6):
+def pick_pvt(frequencies, target=680e6):
     """PVT code whose frequency (band 8, 0.9 V) is nearest TARGET, as band search picks it."""
     frequencies = _checked(frequencies, "PVT frequencies")
     if frequencies.shape != (4,):

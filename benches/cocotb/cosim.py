@@ -338,10 +338,10 @@ class Bench:
 
     # EXPECTED CODES
     def expected_codes(self, ratio):
-        """PVT code nearest 700 MHz at band 8 and the band nearest RATIO, both at VMID, from the model."""
+        """PVT code nearest 680 MHz at band 8 and the band nearest RATIO, both at VMID, from the model."""
         p = self.parameters
         vmid = p.vmid
-        pvt_errors = [abs(p.ring_frequency_at(code, 8, vmid) - 700e6) for code in range(4)]
+        pvt_errors = [abs(p.ring_frequency_at(code, 8, vmid) - 680e6) for code in range(4)]
         pvt = min(range(4), key=lambda code: pvt_errors[code])
         target = ratio * p.reference_hz
         band_errors = [abs(p.ring_frequency_at(pvt, band, vmid) - target) for band in range(16)]

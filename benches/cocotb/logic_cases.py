@@ -75,14 +75,14 @@ async def wait_rise(signal, limit):
 
 
 def check_codes(bench, status, ratio, scale=1.0, pvt=None):
-    """The search's codes against the model's: PVT (nearest 700 MHz unless given), then the band nearest the target."""
+    """The search's codes against the model's: PVT (nearest 680 MHz unless given), then the band nearest the target."""
     checks = bench.checks
     p = bench.parameters
     frequency = lambda pvt, band: scale * p.ring_frequency_at(pvt, band, p.vmid)  # noqa: E731
-    pvt_errors = [abs(frequency(code, 8) - 700e6) for code in range(4)]
+    pvt_errors = [abs(frequency(code, 8) - 680e6) for code in range(4)]
     if pvt is None:
-        checks.check(pvt_errors[status.pvt] <= min(pvt_errors) + COUNT_TOLERANCE * 700e6,
-                     f"PVT code {status.pvt} is not the one nearest 700 MHz "
+        checks.check(pvt_errors[status.pvt] <= min(pvt_errors) + COUNT_TOLERANCE * 680e6,
+                     f"PVT code {status.pvt} is not the one nearest 680 MHz "
                      f"({[round(e / 1e6, 1) for e in pvt_errors]} MHz off)")
     else:
         checks.check(status.pvt == pvt, f"PVT code {status.pvt}, not {pvt}")

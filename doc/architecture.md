@@ -41,7 +41,7 @@ This is the project's own plan. It follows the first plan and its review, and re
 Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). Every stage output carries two varactor groups (nfet_01v8 behind a cap_mim_m3_1, gate fed from VCTRL through 25 kΩ of res_high_po, back plate at VB1 or VB2 of a res_high_po ladder on VREG), a four-bit bank of identical unit MIMs and two binary PVT drive legs. Raising VCTRL inverts the varactors and slows the ring, so Kvco is negative and `up` sinks current from VCTRL.
 
 - The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp). Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
-- The PVT code is picked at band 8 and VMID as the code nearest 700 MHz, and the bank then spans the output range with adjacent bands overlapping by about half a band.
+- The PVT code is picked at band 8 and VMID as the code nearest 680 MHz, which leaves the spread centre near the log centre of the code's span, and the bank then spans the output range with adjacent bands overlapping by about half a band.
 - The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. The jitter bench puts the ring's own devices at 1.2 to 1.9 ps of the random jitter and VREG's noise at 5.0 to 7.1 ps (schematic), so no device grows longer.
 - Each bank unit is two 2 µm MIMs with an lvt switch between them, and both switch terminals have a designed level. A unit that is out has its lower terminal switched to VREG and its upper terminal fed from VREG through a current-limited lvt pfet, whose top of swing is then clamped at VREG. A unit that is in has both fed from ground through a current-limited lvt nfet. The devices scale with their bit, so the terminals settle with one time constant of about 7.5 ns after a code change, and the benches wait four of them. An open unit keeps about a quarter of its capacitance on the schematic. Bit 3 has seven lower MIMs, so that its step matches one unit. `band_driver` makes the band gates and their inverted rails on VREG, and the replica gates of the current-limited devices.
 - VREF, and VREG with it, rises about 0.6 mV/K, so the ring holds its frequency at a fixed code from -40 to 105 °C at tt. The osc bench prints the frequency ratio between the temperature ends at the picked code and the hold range after a calibration at its own end.

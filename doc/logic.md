@@ -41,7 +41,7 @@ Leaving the normal path:
 
 During the search the MASH is off and `p` holds the search ratio of 24, so `fbclk` stays at or below 52 MHz (19.2 ns) from the fastest ring the search can meet (1.25 GHz at ff), inside the 17.2 ns that the flow clocks `fbclk` at. A window is 24 × 128 = 3,072 `refclk` cycles (61.44 µs), so the count is 128 times the ring frequency in reference periods and the target count is the ratio rounded to seven fraction bits. One count is 0.061% of 640 MHz. Each code change is followed by 16 cycles (320 ns) of settling before the window opens, over 40 time constants of the bank's switch terminals (about 7.5 ns, ss and -40 °C, schematic hand runs).
 
-1. The PVT codes 0 to 3 are counted at band 8, and the code nearest 1,792 counts (700 MHz) is kept.
+1. The PVT codes 0 to 3 are counted at band 8, and the code nearest 1,741 counts (680 MHz) is kept, so that the spread centre sits near the log centre of the picked code's span.
 2. The bank is searched bit by bit for the highest code that is still faster than the target, because each bank unit adds capacitance and slows the ring.
 3. That code and the next (14 and 15 at the top of the bank) are counted once more, and the one nearer the target is kept.
 
