@@ -451,7 +451,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - A binary bank linear in capacitance puts band 8 at 58% of the log span, and unequal off-state residuals grow the step from band 7 to band 8.
      - high
      - The pick at band 7 or band 8 aimed near 680 MHz; residuals equal to within about 2% of the weights.
-     - Residuals: bit 3 has one lower MIM fewer, which took the step from band 7 to band 8 at ss and -40 °C from 1.040 to 1.023 against 1.029 for its neighbour (hand runs, build/hand/bank); osc bench (row band_overlap). The pick: open with the resize (pending item ring_stage_in_loop).
+     - Residuals: bit 3 has one lower MIM fewer, which took the step from band 7 to band 8 at ss and -40 °C from 1.040 to 1.023 against 1.029 for its neighbour (hand runs, build/hand/bank); osc bench (row band_overlap). The pick: band search takes the PVT code nearest 680 MHz at band 8 (rtl/sequencer.sv, logic bench); the pick at band 7 on the resized stage stays open (pending item ring_stage_in_loop).
    * - 71
      - A bias element of 20 times a 2 µm MIM's reactance cannot be built for 740 MHz, because a long resistor is an RC line of 36 to 250 kΩ there, so an open unit would keep 30 to 37%.
      - high
@@ -470,7 +470,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
    * - 74
      - VREF moved only +19 µV/K, so the ring drifted 13.5% at tt, 21% at ff and 5.9% at ss from -40 to 105 °C at a fixed code, a third of K, and a calibration held only about ±20 K.
      - high
-     - VREF, and with it VREG, rises with temperature to cancel the drift at tt.
-     - osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k); bias bench (rows bias_startup, vref_mismatch).
+     - VREF, and with it VREG, rises with temperature to cancel the drift at tt. A slope of 0.6 mV/K was built (a copy of the core's PTAT current at the output divider's tap) and held the ring within 0.14% at tt, but at ff and -40 °C it put 740 MHz between PVT codes 0 and 1 of the present stage: code 1 missed range_low (651 MHz) and code 0 missed bandwidth (2.84 MHz), and 0.37 mV/K still read 2.82 MHz. The landed reference stays flat, and the slope goes in with the resize.
+     - osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k), which measure the drift and the hold range on the flat reference. Open: pending item vref_slope.
 
 Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.

@@ -42,26 +42,3 @@ def test_branches_are_drawn_alike():
     assert [fields[4:] for fields in a] == [fields[4:] for fields in b]
     taps = [[index for index, fields in enumerate(chain) if fields[2] == f"m2{side}"] for side, chain in (("a", a), ("b", b))]
     assert taps[0] == taps[1] and len(taps[0]) == 1
-
-
-def test_divider_copy_is_drawn_like_the_core_output():
-    fields = {fields[0].lower(): fields for fields in devices()}
-    outputs = [fields[name] for name in fields if re.fullmatch(r"xm2h\d+", name)]
-    copies = [fields[name] for name in fields if re.fullmatch(r"xm2j\d+", name)]
-    assert outputs and copies
-    for copy in copies:
-        assert copy[1] == "vraw" and copy[2:5] == outputs[0][2:5]
-        assert copy[5:] == outputs[0][5:]
-
-
-def test_divider_runs_from_vtop_to_ground_in_equal_units():
-    chain = {}
-    for fields in devices():
-        if re.fullmatch(r"xr2d\d+", fields[0].lower()):
-            chain[int(fields[0][4:])] = fields
-    units = [chain[index] for index in sorted(chain)]
-    assert units[0][1] == "vtop" and units[-1][2] == "vss"
-    for upper, lower in zip(units, units[1:]):
-        assert upper[2] == lower[1]
-    assert len({tuple(unit[4:]) for unit in units}) == 1
-    assert [unit[2] for unit in units].count("vraw") == 1

@@ -23,10 +23,10 @@ def flat_run(level, stop=40e-9):
 
 
 # DESIGN VREF AND ITS WINDOW
-def test_design_vref_rises_0p6_mv_a_kelvin():
+def test_design_vref_rises_19_uv_a_kelvin():
     assert ngspice.design_vref(27) == pytest.approx(1.209, abs=1e-9)
-    assert ngspice.design_vref(105) == pytest.approx(1.2558, abs=1e-6)
-    assert ngspice.design_vref(-40) == pytest.approx(1.1688, abs=1e-6)
+    assert ngspice.design_vref(105) == pytest.approx(1.210482, abs=1e-6)
+    assert ngspice.design_vref(-40) == pytest.approx(1.207727, abs=1e-6)
 
 
 def test_window_keeps_its_half_width_at_every_temperature():
@@ -42,10 +42,10 @@ def test_no_temperature_no_window(temp):
         ngspice.supply_window(temp)
 
 
-# Edges a few mV inside and outside the window, so a doubled, halved or reversed slope fails
+# Edges 1 mV inside and outside the window, which moves 2.75 mV between the temperature ends
 @pytest.mark.parametrize("temp, level, inside", [
-    (105, 1.190, True), (105, 1.320, True), (105, 1.180, False), (105, 1.330, False),
-    (-40, 1.105, True), (-40, 1.235, True), (-40, 1.095, False), (-40, 1.245, False),
+    (105, 1.1415, True), (105, 1.2795, True), (105, 1.1395, False), (105, 1.2815, False),
+    (-40, 1.1387, True), (-40, 1.2767, True), (-40, 1.1367, False), (-40, 1.2787, False),
 ])
 def test_settled_vreg_follows_the_temperature(temp, level, inside):
     time, vreg = flat_run(level)
@@ -102,10 +102,10 @@ def test_environment_refuses_a_disagreeing_or_missing_header(monkeypatch, tmp_pa
 # BENCH CHECKS
 def test_loop_supplies_follow_the_temperature():
     loop = bench("loop")
-    time, vref = flat_run(1.250)
-    _, vreg = flat_run(1.247)
+    time, vref = flat_run(1.2795)
+    _, vreg = flat_run(1.2790)
     means = loop.check_supplies(time, vref, vreg, 10e-9, "hot", 105)
-    assert means == (pytest.approx(1.250), pytest.approx(1.247))
+    assert means == (pytest.approx(1.2795), pytest.approx(1.2790))
     with pytest.raises(ngspice.SimulationError):
         loop.check_supplies(time, vref, vreg, 10e-9, "cold", -40)
 
@@ -122,8 +122,9 @@ def test_loop_supplies_fail_on_a_broken_trace():
 
 def test_bias_state_keeps_the_window_of_its_temperature():
     bias = bench("bias")
-    hot = {"vref": 1.2537, "vreg": 1.2536, "ibias_cp": 19.3e-6, "ibias_ldo": 12.3e-6}
-    cold = dict(hot, vref=1.1669, vreg=1.1663)
+    # levels near the window's edges, so that each end's window excludes the other's
+    hot = {"vref": 1.2795, "vreg": 1.2790, "ibias_cp": 19.3e-6, "ibias_ldo": 12.3e-6}
+    cold = dict(hot, vref=1.1390, vreg=1.1392)
     assert bias.state_failures(hot, 105) == []
     assert bias.state_failures(cold, -40) == []
     assert any("vref" in reason for reason in bias.state_failures(cold, 105))

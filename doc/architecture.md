@@ -44,7 +44,7 @@ Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). 
 - The PVT code is picked at band 8 and VMID as the code nearest 680 MHz, which leaves the spread centre near the log centre of the code's span, and the bank then spans the output range with adjacent bands overlapping by about half a band.
 - The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. The jitter bench puts the ring's own devices at 1.2 to 1.9 ps of the random jitter and VREG's noise at 5.0 to 7.1 ps (schematic), so no device grows longer.
 - Each bank unit is two 2 µm MIMs with an lvt switch between them, and both switch terminals have a designed level. A unit that is out has its lower terminal switched to VREG and its upper terminal fed from VREG through a current-limited lvt pfet, whose top of swing is then clamped at VREG. A unit that is in has both fed from ground through a current-limited lvt nfet. The devices scale with their bit, so the terminals settle with one time constant of about 7.5 ns after a code change, and the benches wait four of them. An open unit keeps about a quarter of its capacitance on the schematic. Bit 3 has seven lower MIMs, so that its step matches one unit. `band_driver` makes the band gates and their inverted rails on VREG, and the replica gates of the current-limited devices.
-- VREF, and VREG with it, rises about 0.6 mV/K, so the ring holds its frequency at a fixed code from -40 to 105 °C at tt. The osc bench prints the frequency ratio between the temperature ends at the picked code and the hold range after a calibration at its own end.
+- VREF stays flat (+19 µV/K), so the ring drifts at a fixed code over temperature. A slope of about 0.6 mV/K, which cancels the drift at tt, was built and set aside: on the present stage its slower ring at ff and -40 °C put 740 MHz between two PVT codes, and the range or the bandwidth missed there. It goes in with the stage's resize. The osc bench prints the frequency ratio between the temperature ends at the picked code and the hold range after a calibration at its own end.
 - The stage is drawn by `layout/ring_stage.py` and judged alone by its own configuration (four extracted stages at band 8 and 0.9 V, within 640 to 760 MHz at every corner). The first drawing carries about 40 fF of wiring on each ring node and runs at 0.75 of the schematic, so the stage must gain drive and a compact drawing, and its PVT steps must lie between about 1.15 and 1.17, before the loop's benches take the extracted stage.
 
 ## Control-voltage budget
@@ -71,7 +71,7 @@ The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
 
 ## Bias and regulator
 
-The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core is a resistor-fed bandgap that gives VREF for the regulator. Its amplifier drives a node (vtop) through a pfet, and both branches hang from vtop through equal res_high_po chains onto pnp devices of ratio 1:24, so no mirror ratio reaches VREF. The amplifier reads taps 10 of 25 units above the emitters, which lifts its input pair into the supply's range at ss and -40 °C. vtop stays at the flat bandgap voltage, and VREF is taken from a 16-unit divider on vtop into whose tap a copy of the core's PTAT current is added, which gives it a slope of about +0.6 mV/K, through a 5 MΩ, 20 pF filter for the core's noise. The amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, compensated by a 70 x 70 µm MIM for about 60° of phase margin.
+The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core is a resistor-fed bandgap that gives VREF for the regulator. Its amplifier drives a node (vtop) through a pfet, and both branches hang from vtop through equal res_high_po chains onto pnp devices of ratio 1:24, so no mirror ratio reaches VREF. The amplifier reads taps 10 of 25 units above the emitters, which lifts its input pair into the supply's range at ss and -40 °C. A short trim resistor in series with R1 sets VREF's temperature slope, and VREF is taken from a divider on vtop, whose short resistor sets its level, through a 5 MΩ, 20 pF filter for the core's noise. The amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, compensated by a 70 x 70 µm MIM for about 60° of phase margin.
 
 The amplifier tails are biased so that no tail depends on its own core's output:
 
@@ -92,7 +92,7 @@ The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of 
 
 | block | ports | at typical |
 |---|---|---|
-| bias | vdd vss en vbg vref vmid ibias_cp ibias_ldo | two bandgap cores with start-up, VREF about 1.21 V at 27 °C rising 0.6 mV/K, VMID 0.9 V, 20 µA to the pump, 10 µA to the LDO |
+| bias | vdd vss en vbg vref vmid ibias_cp ibias_ldo | two bandgap cores with start-up, VREF about 1.21 V, VMID 0.9 V, 20 µA to the pump, 10 µA to the LDO |
 | ldo | vdd vss en vref ibias vreg | VREG = VREF, 1 to 5 mA |
 | vb_ladder | vreg vss vb1 vb2 | taps at 2/16 and 9/16 of VREG, decoupled |
 | ring_stage | inp inn outp outn vctrl vb1 vb2 band3..band0 band3b..band0b vbp vbn pvt1 pvt0 pvt1b pvt0b vreg vss | the drawn block |

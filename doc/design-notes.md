@@ -54,13 +54,15 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The first version of the new core had only 9 to 30° of phase margin, and VREF's noise ahead of the filter peaked four times near 1 MHz. The cause was the pole of the large lvt loads (about 4.5 pF of gate on about 20 µS) below the unity-gain frequency. A 70 x 70 µm compensation MIM instead of 30 x 30 µm gives 60 to 61° at every corner and both temperature ends, and the peak is gone (hand AC runs with the loop broken at the amplifier's output, schematic; no bench measures the margin).
 - The main core (VBG, VMID, ibias_cp) still spreads 7.3 to 7.9% under mismatch, with VMID from 0.73 to 1.05 V over 50 samples at tt (build/reference/new_mc50b), from branch mirrors of the same kind. A fix moves the pump current and so the loop, and is left for later.
 - The reg bench took DC pushing from two runs at -1% and +1% of the supply, each from its own operating point, so whatever state a run started in read as pushing. It now runs once from a held phase of the ring through the supply at nominal, +1%, -1%, nominal and a 0.5 mA load step, and a level whose frequency drifts more than 0.005% over its 20 ns window fails the run. VREF sits behind its 100 µs filter and the pass device's cascode gate takes a few µs, so no window of the ring run sees them settle. A run of the bias and regulator alone on the same staircase, with a DC sweep over the same supplies, gives the VREG that each level still owes, and that is added through the ring's gain from VREG, read on the load step. At ss the bench read pushing_dc 0.0156 and 0.0180% per % at -40 and 105 °C (0.0183 and 0.0173 from the run alone), the two nominal levels 1.7 and 7.3 ppm apart, level drifts of at most 24 ppm, and 105 and 119 CPU-seconds (`signoff sim` of the reg bench at ss, build/reg-ss-main, schematic). pushing_5mhz read 0.035% per % there, against at most 0.022 on commit 90d76ec, with the band gates and the bank's bias now on VREG.
-- VREF now rises about 0.6 mV/K so that the ring holds its frequency at a fixed code. In hand runs of the ring alone (schematic, tt, PVT code 2, band 8, 0.9 V, ideal VREG through 0.1 Ω, build/hand/slope), a straight line through 1.209 V at 27 °C with +0.603 mV/K makes -40 and 105 °C equal, at 717.9 MHz. That slope leaves f(-40)/f(105) at 0.916 at ss (code 3) and 1.094 at ff (code 0), about ±0.06% per K. With VREF flat these were 1.149, 1.071 and 1.234.
+- A VREF that rises about 0.6 mV/K, so that the ring holds its frequency at a fixed code, was designed and then set aside for the present stage (last bullet of this group). In hand runs of the ring alone (schematic, tt, PVT code 2, band 8, 0.9 V, ideal VREG through 0.1 Ω, build/hand/slope), a straight line through 1.209 V at 27 °C with +0.603 mV/K makes -40 and 105 °C equal, at 717.9 MHz. That slope leaves f(-40)/f(105) at 0.916 at ss (code 3) and 1.094 at ff (code 0), about ±0.06% per K. With VREF flat these were 1.149, 1.071 and 1.234.
 - The first attempt was a bandgap with more PTAT weight: 35 resistor units a branch instead of 25, with VREF taken at 5/6 of vtop. In hand runs it reached +0.595 mV/K and 0.33% sigma, but vtop sat at 1.50 V at 105 °C. That left xm2h only 0.21 V at 1.71 V, so xm2h went into triode (vdsat 0.24 to 0.30 V) and VREF's DC supply rejection fell to 30 to 38 dB at 105 °C and 1.71 V. A wider xm2h recovered ss (47 to 51 dB) but not ff: there VREF read 22 to 26 dB and moved up to 45 mV, because g2 rose until the amplifier's long loads (vdsat 0.36 V) left saturation.
 - vtop therefore stays at the flat bandgap voltage. VREF is taken at 13/16 of vtop from 16 equal res_high_po_0p69 units, and a pfet copy of the core's mostly PTAT current from g2 (xm2j1) is added at that tap. With the copy at xm2h's old size (4/2), VREF's sigma was 0.65% and its DC rejection fell to 44 dB at ff, 105 °C and 1.71 V, because the two devices sit at 0.45 to 0.6 V of drain voltage, where their output conductance changes steeply, and their drains differ by up to 70 mV. With xm2h and the copy both at w=16 l=8, the sigma is 0.42% and the DC rejection is 55.6 to 85.2 dB over 15 corner, temperature and supply points (hand operating points at ±1% supply), against 53.7 to 115 dB before. Cold points are 7 to 12 dB lower than before, hot points higher.
 - VREF rejects 63.3 to 66.4 dB at 5 MHz, against 64.1 to 67.2 dB before. On hot corners the higher VREF itself costs 0.4 to 1.4 dB: the old core raised to 1.285 V reads 62.6 dB at ss, 105 °C and 1.71 V.
 - VREF reads 1.1668, 1.2092 and 1.2537 V at -40, 27 and 105 °C at tt, 1.1657, 1.2075 and 1.2505 V at ss, and 1.1683, 1.2116 and 1.2587 V at ff (bias bench at the two ends, hand operating points at 27 °C, schematic). VBG is unchanged at 1.1999, 1.2020 and 1.1997 V at tt. bias_startup read 0 in 12 corner runs, bias_state_mismatch 0 in 50 samples at each of tt, ss and ff, and vref_mismatch 0.435%, 0.472% and 0.417% (bias bench, build/m-bias-tt and build/m-bias-ssff). The osc bench at tt reads band 8 of code 2 at 714.26 MHz at -40 °C and 715.28 MHz at 105 °C, against 764.7 and 673.6 MHz with VREF flat.
 - The regulator still regulates at ss, 1.71 V and 105 °C with 8 mA: VREG is 4.1 mV under a reference input of 1.26 V and falls 10 mV behind only at 1.345 V (hand sweep of the regulator's input, schematic). The reg bench at ss read pushing_dc 0.0107 and 0.0209% per % and pushing_5mhz 0.0346 and 0.0397% per % at -40 and 105 °C (build/m-reg-ss, schematic). At 105 °C VREG's rejection is 2.3 dB lower at DC and 1.4 dB lower at 5 MHz, because of its higher level.
-- In ff mismatch sample 24 (-40 °C, 1.89 V) the main core sat about 900 µs at VBG 0.78 V and ibias_cp 15.5 µA while its start-up node oscillated with a period of about 53 ns, then ended in the right state. The old netlist does the same in that sample when the regulator is replaced by resistors, for about 1.9 ms (build/hand/s24). This marginal start-up of the main core is still open (pending item bias_main_startup).- The VREF and VREG windows that void a run were fixed at the VREG window. They now centre on the design's VREF at the run's temperature, read from the header's .temp, with the same half width of 70 mV.
+- In ff mismatch sample 24 (-40 °C, 1.89 V) the main core sat about 900 µs at VBG 0.78 V and ibias_cp 15.5 µA while its start-up node oscillated with a period of about 53 ns, then ended in the right state. The old netlist does the same in that sample when the regulator is replaced by resistors, for about 1.9 ms (build/hand/s24). This marginal start-up of the main core is still open (pending item bias_main_startup).
+- The slope did not survive the corners on the present stage. At ff and -40 °C the slower ring put band 8 of PVT code 0 at 618.7 MHz and of code 1 at 767.2 MHz. Code 1, nearest 700 MHz, reached only down to 651.07 MHz and missed range_low (the clean-clone CI run on commit d5379f4, osc bench, schematic). Code 0, which a pick nearest 680 MHz gives, covers 524.6 to 766.5 MHz, but 740 to 760 MHz then lock in bands 0 and 1, whose Kvco is -60 to -63 MHz/V, and the model bench read a bandwidth of 2.84 MHz there against the limit of 2.8 (build/v-osc-ff and v-model-ff, schematic). A slope of 0.37 mV/K (VREF taken at 14/16 of vtop with a 13.4 µm copy) gave 2.82 MHz (build/x-model-ff), so the cause is the PVT step of about 1.24 against the bank's span, which leaves 740 MHz between two codes once the ring drifts. VREF therefore stays flat in the landed design (+19 µV/K), and its slope goes in with the stage's resize, whose equal PVT steps of about 1.12 are what K falls to with the slope (pending item vref_slope). The PVT pick nearest 680 MHz is kept, because it puts 740 MHz nearer the log centre of the picked code's span and picks the same codes as 700 MHz at every corner on the flat reference.
+- The VREF and VREG windows that void a run now centre on the design's VREF at the run's temperature, read from the header's .temp, with the same half width of 70 mV, so that a reference with a slope can land without another change to the benches.
 
 ## Loop run time
 
