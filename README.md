@@ -23,40 +23,72 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 90d76ec with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration and then on the PLL's, and both ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads, because the drawn stage is still too slow (see below).
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit a5605a2 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration and then on the PLL's, and both ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads on the ring nodes, because the drawn stage is still too slow (see below).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
-| range_low | at most 640 MHz | 595.1 MHz; 524.8 to 595.1 | transistors | osc bench, six runs |
-| range_high | at least 760 MHz | 810.6 MHz; 810.6 to 905.3 | transistors | osc bench, six runs |
-| band_overlap | at least 0.333 | 0.358; 0.358 to 0.493 | transistors | osc bench, six runs |
-| kvco_flatness | at most 0.3 | 0.137; 0.107 to 0.137 | transistors | osc bench, six runs |
-| pushing_dc | at most 0.05% per % | 0.170 at ss and 105 °C, missed; 0.0078 to 0.0149 elsewhere | transistors | reg bench, six runs; in the pending list |
-| pushing_5mhz | at most 0.05% per % | 0.0222; 0.0031 to 0.0222 | transistors | reg bench, six runs |
-| ref_spur | at most -35 dBc | -59.9 dBc; -64.1 to -59.9 | transistors | pfdcp bench, the worse of the integer and the fractional spur |
-| ref_spur_mismatch | at most -35 dBc | -60.3 dBc; -63.8 to -60.3 | transistors | pfdcp bench, ten fixed-seed samples at tt |
+| range_low | at most 640 MHz | 590.4 MHz at ff and 105 °C; 529.9 to 590.4 | transistors | osc bench, six runs |
+| range_high | at least 760 MHz | 804.0 MHz at ff and 105 °C; 804.0 to 911.7 | transistors | osc bench, six runs |
+| band_overlap | at least 0.333 | 0.400 at ss and 105 °C; 0.400 to 0.484 | transistors | osc bench, six runs |
+| kvco_flatness | at most 0.3 | 0.143 at ss and -40 °C; 0.103 to 0.143 | transistors | osc bench, six runs |
+| pushing_dc | at most 0.05% per % | 0.0182 at ss and 105 °C; 0.0074 to 0.0182 | transistors | reg bench, six runs, one run each from a held phase |
+| pushing_5mhz | at most 0.05% per % | 0.0353 at ss and -40 °C; 0.0212 to 0.0353 | transistors | reg bench, six runs |
+| ref_spur | at most -35 dBc | -59.9 dBc at ff; -63.6 to -59.9 | transistors | pfdcp bench, the worse of the integer and the fractional spur |
+| ref_spur_mismatch | at most -35 dBc | -60.2 dBc; -63.2 to -60.2 | transistors | pfdcp bench, ten fixed-seed samples at tt |
 | divider_counts | 0 cycles | 0 | transistors | div bench |
-| random_jitter | at most 18 ps rms | 7.42 ps at ss; 5.16 to 7.42 | transistors and the linear loop | jitter bench at tt, ss and ff |
+| random_jitter | at most 18 ps rms | 7.14 ps at ss; 5.22 to 7.14 | transistors and the linear loop | jitter bench at tt, ss and ff |
 | bias_startup | 0 failures | 0 | transistors | bias bench, 12 corner runs |
 | bias_state_mismatch | 0 | 0 in 50 samples | transistors | bias bench, fixed seeds at tt |
 | vref_mismatch (project's row) | sigma at most 1% of the mean | 0.376% | transistors | bias bench, 50 fixed-seed samples at tt |
 | lock_typical, lock | locked | locked at tt, ss and ff | transistors | loop bench, the whole transistor loop |
-| model_agreement | at most 20% | 20.2% at ss, missed; 13.9 at tt, 15.9 at ff | model against transistors | loop bench; in the pending list |
-| power | at most 20 mW | 6.21 mW at tt | transistors | loop bench, held cycles |
-| static_phase_error (stretch) | none | -190 ps at tt; -243 to -167 | transistors | loop bench |
+| model_agreement | at most 20% | 3.68% at ff; 2.83 at tt, 1.93 at ss | model against transistors | loop bench |
+| power | at most 20 mW | 6.35 mW at tt | transistors | loop bench, held cycles |
+| static_phase_error (stretch) | none | -187 ps at ff; -108 at tt, -81 at ss | transistors | loop bench |
 | cold_start | locked | locked at tt, ss and ff | model, fitted to the schematic | model bench, through the logic in Icarus |
-| bandwidth | 1.3 to 2.8 MHz | 1.37 to 2.63 MHz | model, fitted to the schematic | model bench, every target and lock point |
-| peaking | at most 2 dB | 1.41 dB | model, fitted to the schematic | model bench |
-| spread | 4,500 to 5,500 ppm | 5,015 to 5,028 ppm | model, fitted to the schematic | model bench |
-| spread_profile | at most 200 ppm rms | 46.3 ppm rms | model, fitted to the schematic | model bench |
-| quadrature (stretch) | at most 2 ps rms | 12.7 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
+| bandwidth | 1.3 to 2.8 MHz | 1.39 to 2.65 MHz | model, fitted to the schematic | model bench, every target and lock point |
+| peaking | at most 2 dB | 1.44 dB at ff | model, fitted to the schematic | model bench |
+| spread | 4,500 to 5,500 ppm | 5,017 to 5,028 ppm | model, fitted to the schematic | model bench |
+| spread_profile | at most 200 ppm rms | 46.5 ppm rms at ss | model, fitted to the schematic | model bench |
+| quadrature (stretch) | at most 2 ps rms | 14.5 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
 | total_jitter (stretch) | at most 45 ps rms | 20.6 ps at ss, 24.1 ps at ff | model with the jitter bench's sources | outside CI (`make total-jitter`), hand runs of the model bench on commit 5d621c7 before the figure moved to its own target; the target itself has not been run |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 13 cases | RTL around the model fitted at tt | logic bench |
 | reset_unknowns | 0 | 0 | RTL | logic bench, Icarus |
 
 Not measured yet, and listed in `signoff/pending`: setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
 
-The faults of the run: divider_hold_free (div bench), logic_farther_band (logic bench) and pump_mirror_half (model bench's bandwidth) were each caught, 3 of 3, in 666 s.
+The faults of the run: divider_hold_free (div bench, 6 to 12 miscounted cycles), logic_farther_band (logic bench, 4 failures) and pump_mirror_half (model bench's bandwidth, 0.77 MHz at tt) were each caught, 3 of 3, in 1,111 s.
+
+### The band bank's terminals and DC pushing
+
+Every bank switch terminal has a designed level: VREG when its unit is out and ground when it is in, through current-limited devices sized with their bit, so every bit settles with about the same time constant (7.5 ns at ss and -40 °C, the slowest). The band gates and the bank's bias come from `analog/band_driver.spice` at VREG's level, as the PVT code does. Every ring bench waits four of those time constants after each band change. The reg bench measures DC pushing in one run from a held phase of the ring, stepping the supply nominal, +1%, -1% and nominal, with a 0.5 mA load step last, and fails a level whose frequency drifts more than 0.005% (50 ppm) over its 20 ns window. Same CI run, schematic:
+
+| corner, temperature | pushing_dc (% per %) | from the run alone | the two nominal levels apart | largest level drift | pushing_5mhz |
+|---|---|---|---|---|---|
+| tt, -40 °C | 0.0096 | 0.0119 | 2.7 ppm | 5.0 ppm | 0.0250 |
+| tt, 105 °C | 0.0120 | 0.0115 | 3.1 ppm | 4.7 ppm | 0.0265 |
+| ss, -40 °C | 0.0166 | 0.0194 | 6.2 ppm | 12.8 ppm | 0.0353 |
+| ss, 105 °C | 0.0182 | 0.0174 | 7.2 ppm | 13.9 ppm | 0.0352 |
+| ff, -40 °C | 0.0074 | 0.0091 | 1.1 ppm | 2.4 ppm | 0.0252 |
+| ff, 105 °C | 0.0108 | 0.0095 | 1.9 ppm | 2.3 ppm | 0.0212 |
+
+pushing_dc adds the VREG that each level still owes, from a run of the bias and regulator alone on the same staircase (`benches/reg_slow.sp`), through the ring's gain from VREG. pushing_5mhz read at most 0.022 on commit 90d76ec; it is higher now because the band gates and the bank's bias sit on VREG.
+
+In a hand run of the model bench's ring deck that holds band 3 at the loop's held VCTRL for 2 µs, the ring reads within 0.04% of the locked 740 MHz, and after a band change it settles within 0.007% in 25 ns at ss (build/hand/drift, schematic). The ring's offset between a fit and the held loop is printed by the loop bench: +0.004% at tt, +0.001% at ss and -0.064% at ff for the loop's own five-point fit (ring_offset_pct), and -0.071%, -0.108% and -0.055% for the model bench's curve (model_ring_offset_pct), whose points, read 3 ns after each 0.15 V step, lag the varactor gates by 0.03 to 0.14%. Both stay open against the 0.05% aim (pending item ring_offset).
+
+### Temperature and the hold range
+
+VREF is flat (+19 µV/K), so the ring drifts at a fixed code. The osc bench prints the ratio of band 8 at 0.9 V between -40 and 105 °C at the code it picked (cold_hot_ratio), and the hold range: from a calibration at its own temperature end, how far the temperature can move before the lock point of the spread's top or bottom leaves the 0.5 to 1.3 V control range, in the band band search picks for the spread's centre, from its curve at both ends. Same CI run, schematic:
+
+| corner | calibrated at | PVT code, band | cold_hot_ratio | hold range |
+|---|---|---|---|---|
+| tt | -40 °C | 1, 3 | 1.160 | 25.0 K |
+| tt | 105 °C | 2, 4 | 1.148 | 20.3 K |
+| ss | -40 °C | 3, 5 | 1.076 | 69.9 K |
+| ss | 105 °C | 3, 3 | 1.076 | 58.6 K |
+| ff | -40 °C | 0, 3 | 1.229 | 11.0 K |
+| ff | 105 °C | 1, 3 | 1.205 | 9.0 K |
+
+K, the ratio between ff at -40 °C and ss at 105 °C at a fixed code (band 8, 0.9 V), is 1.762 at PVT code 3 (1,129.4 against 641.0 MHz) and 1.767 at code 0 (656.4 against 371.5 MHz) on the flat reference (same CI run). With the reference that rises 0.6 mV/K, built on commit f2ed127 and set aside, K fell to 1.550 at code 3 (1,061.3 against 684.8 MHz) and 1.561 at code 0 (618.7 against 396.2 MHz), and the hold range grew to 43.5 K at ss from 105 °C and 42.2 K at ff from -40 °C (`signoff sim` of the osc bench at those two points on commit 140bcbc's tree, build/slope-osc-ss and slope-osc-ff, schematic). That slope put 740 MHz between PVT codes 0 and 1 of the present stage at ff and -40 °C, where code 1 missed range_low and code 0 missed bandwidth, so it waits for the stage's resize (pending item vref_slope, design notes under Bias and regulator).
 
 ### Random jitter
 
@@ -64,33 +96,33 @@ The jitter bench finds the lock point at 740 MHz from the model bench's staircas
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| total (rj_ps) | 6.04 | 7.42 | 5.16 |
-| VREG and VREF through the supply gain (1.12 to 1.19 GHz/V) | 5.82 | 7.16 | 4.87 |
-| ring devices (output nodes) | 1.19 | 1.55 | 1.41 |
-| pump and its bias | 1.04 | 1.16 | 0.92 |
-| varactor feeds, filter resistor, reference | 0.24 or less each | 0.23 or less each | 0.22 or less each |
+| total (rj_ps) | 6.35 | 7.14 | 5.22 |
+| VREG and VREF through the supply gain (1.11 to 1.18 GHz/V) | 6.13 | 6.89 | 4.91 |
+| ring devices (output nodes) | 1.30 | 1.44 | 1.46 |
+| pump and its bias | 1.00 | 1.17 | 0.92 |
+| varactor feeds, filter resistor, reference | 0.22 or less each | 0.23 or less each | 0.22 or less each |
 
-The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet (pending item jitter_edge_sources). `make jitter-check` runs the free ring with seeded noise currents sized for 100 fs of period jitter and reads it against a quiet twin of the same run edge by edge, because the ring's own start-up drift read as 112 fs under the first check's cubic detrend. `make jitter-check` on commit 64a74c3's tree read 107.5 fs over 235 cycles, 1.075 times the estimate, inside its 0.8 to 1.25 (build/jitter-check3, tt, schematic, 978 CPU-seconds). `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss with the present kick plan on the present ring (build/jitter2/ss-after2, schematic), which read 8.03 ps against this run's 7.42 ps; most of the difference is in the VREG share (7.78 against 7.16 ps), and its cause was not found.
+The detector's, divider's, level shifters' and output buffers' timing noise is not in the estimate yet (pending item jitter_edge_sources). `make jitter-check` runs the free ring with seeded noise currents sized for 100 fs of period jitter and reads it against a quiet twin of the same run edge by edge, because the ring's own start-up drift read as 112 fs under the first check's cubic detrend. `make jitter-check` on commit 64a74c3's tree read 107.5 fs over 235 cycles, 1.075 times the estimate, inside its 0.8 to 1.25 (build/jitter-check3, tt, schematic, 978 CPU-seconds). `doc/phase_noise.png` shows the phase noise by source at ss, from a `signoff sim` run of the jitter bench at ss with the present kick plan on the present ring (build/jitter2/ss-after2, schematic), on commit 64a74c3's tree, which read 8.03 ps against this run's 7.14 ps; most of the difference is in the VREG share (7.78 against 6.89 ps), and its cause was not found.
 
 ### The drawn stage
 
-`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches 120 devices and 17 ports, extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 161.15 by 53.46 µm, 8,615.1 µm², with 436 fF of wiring (extracted layout, run build/signoff/ring_stage on commit cbdfad9's tree).
+`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic with the bank's terminal devices and the band and bias ports (128 devices, 23 ports), extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 109.45 by 52.86 µm, 5,785.5 µm², with 454.3 fF of wiring, 33.8 fF on each output and 8.9 fF on each input, so 42.7 fF a ring node (extracted netlist of the same run, build/signoff/ring_stage).
 
-Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance:
+Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench, 71 to 82 CPU-seconds a corner):
 
 | corner | PVT code picked | extracted | schematic at that code | ratio | ring_centre (640 to 760 MHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 618.3 MHz | 823.2 MHz | 0.751 | missed |
-| ss | 3 | 469.3 MHz | 622.7 MHz | 0.754 | missed |
-| ff | 2 | 729.9 MHz | 964.6 MHz | 0.757 | met |
+| tt | 3 | 639.21 MHz | 845.46 MHz | 0.756 | missed |
+| ss | 3 | 488.15 MHz | 644.02 MHz | 0.758 | missed |
+| ff | 2 | 748.09 MHz | 982.54 MHz | 0.761 | met |
 
-Each ring node carries about 40 fF of drawn wiring against the schematic's 4 fF estimate, and the schematic stage alone reaches only 622.7 MHz at ss at its fastest code. The stage needs more drive, PVT steps of about 1.15 to 1.17 and a compact drawing before the loop's benches take the extracted stage; until then the models configuration keeps the schematic (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, design notes under Oscillator).
+Each ring node carries about 43 fF of drawn wiring against the schematic's 4 fF estimate, and the schematic stage alone reaches only 644.0 MHz at ss at its fastest code. The stage needs more drive, equal PVT steps and a bank of 0.65 to 0.9 of the node's fixed capacitance before the loop's benches take the extracted stage; until then the models configuration keeps the schematic (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, review findings 57 and 69, design notes under Oscillator).
 
 A resize for the drawing was made and set aside. With drivers about four times wider, PVT legs of 0.28 and 0.62 of the driver, 2.7 µm bank units and larger varactors, drawn again as two output rows a half (53.1 fF of wiring a ring node, 9,345 µm²), four extracted stages read 747.55 MHz at tt (code 2), 649.74 MHz at ss (code 3) and 694.64 MHz at ff (code 0), 0.82 of the schematic, which meets ring_centre (`signoff sim` of the stage bench at each corner, extracted layout, build/stage/stage-tt, stage-ss, stage-ff). On the schematic with the 4 fF estimates the loop bench then found no lock to start from at any corner, and on the extracted stage the bank spans only 1.23 to 1.27 and the osc bench at ss missed range_high and kvco_flatness. That stage and its drawing are kept on the branch stage-resize. The next resize needs a third PVT leg or a wider bank (review findings 53 to 55).
 
 ### The reference
 
-The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is 4.55 mV (0.376%) over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). The main core's VBG, VMID and pump bias still spread about 7.5%.
+The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is 4.55 mV (0.376%) over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). A version whose VREF rises about 0.6 mV/K (a copy of the core's PTAT current added at the output divider's tap) was built on commit f2ed127 and set aside for the present stage (see Temperature and the hold range above). The main core's VBG, VMID and pump bias still spread about 7.5%.
 
 ### The whole transistor loop
 
@@ -98,20 +130,21 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| PVT code, band | 2, 7 | 3, 2 | 0, 3 |
-| fitted lock VCTRL, Kvco | 1.006 V, -48.9 MHz/V | 1.165 V, -43.6 MHz/V | 0.813 V, -44.2 MHz/V |
+| PVT code, band | 2, 7 | 3, 3 | 0, 3 |
+| fitted lock VCTRL, Kvco | 1.005 V, -50.8 MHz/V | 0.714 V, -50.7 MHz/V | 0.762 V, -41.0 MHz/V |
 | pump current up, down | 204.1, 206.5 µA | 174.1, 176.2 µA | 241.4, 244.7 µA |
 | VREF, VREG over the held cycles | 1.2093 V, 1.2090 V | 1.2074 V, 1.2068 V | 1.2049 V, 1.2049 V |
 | first phase error | 4.38 ns | 4.37 ns | 4.39 ns |
 | settling time | 200 ns | 200 ns | 200 ns |
-| largest held phase error | 1.35 ns | 1.28 ns | 1.47 ns |
-| VCTRL drift over the held cycles | 1.17 mV | 3.14 mV | 0.51 mV |
-| VCTRL at the pump output over the held cycles | 0.968 to 1.093 V | 1.139 to 1.235 V | 0.768 to 0.949 V |
+| largest held phase error | 1.25 ns | 1.20 ns | 1.40 ns |
+| VCTRL drift over the held cycles | 0.59 mV | 0.15 mV | 2.53 mV |
+| VCTRL at the pump output over the held cycles | 0.942 to 1.069 V | 0.667 to 0.762 V | 0.692 to 0.873 V |
 | divider cycles counted, miscounted | 100, 0 | 100, 0 | 100, 0 |
-| power from the supply | 6.21 mW | 5.34 mW | 6.64 mW |
-| model against transistors on the phase step | 13.9% | 20.2%, missed | 15.9% |
+| power from the supply | 6.35 mW | 5.54 mW | 6.83 mW |
+| the loop's own fit against the held ring (ring_offset_pct) | +0.004% | +0.001% | -0.064% |
+| model against transistors on the phase step | 2.83% | 1.93% | 3.68% |
 
-At ss band search on the fitted model now picks band 2, with the lock near the top of the control window, where the pump's down current droops; the run on commit b357125 locked in band 3 at 0.813 V and read 17.8%, and a `signoff sim` run of the loop bench at ss with the bank's floating terminals of commit 2f738f4 and the new reference picked band 3 again and read 19.1% (build/hand/pushss/loop-old, schematic).
+With the bank's terminals at designed levels, model_agreement fell from 13.9%, 20.2% and 15.9% (clean-clone CI run on commit 90d76ec, floating terminals) to 2.8%, 1.9% and 3.7%, and at ss band search on the fitted model picks band 3 again, with the lock at 0.714 V, away from the top of the control window. The model and loop benches share one block fit a corner (design notes, Loop run time); in this run the loop bench made each fit and the model bench read it.
 
 The model bench's own figures at each corner are in the model's README.
 
@@ -127,29 +160,29 @@ The model bench's own figures at each corner are in the model's README.
 | ref_spur | -61.2 dBc | -62.1 dBc | -61.3 dBc | -62.9 dBc |
 | divider_counts | 0 | 0 | 0 | 0 |
 
-The two pushing_dc misses came from the band bank's switch terminals, which had no DC path, so the solver's operating point set their on-resistance. With each terminal leaking to ground through an off lvt nfet, the reg bench read 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg` on commit 90ad4f8's ring stage, schematic). The same devices then missed at ss and 105 °C in the sign-off run (0.170), because the open units' terminals charge by rectification during the run; that miss stands in `signoff/pending`. The whole `make crossings` was not run again.
+The two pushing_dc misses came from the band bank's switch terminals, which had no DC path, so the solver's operating point set their on-resistance. With each terminal leaking to ground through an off lvt nfet, the reg bench read 0.0138% per % at ff, 105 °C and 1.71 V and 0.0048 at ff with high passives (`signoff sim benches/crossings.toml reg` on commit 90ad4f8's ring stage, schematic). The same devices then missed at ss and 105 °C in the sign-off run (0.170), because the open units' terminals charge by rectification during the run. The terminals now have designed levels and the reg bench measures pushing in one run from a held phase (see The band bank's terminals and DC pushing above), which meets pushing_dc at every corner of the sign-off run; the whole `make crossings` was not run again on it, so the table above is of the old bank and the old reg bench.
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 90d76ec with an empty HOME took 44 min 33 s of wall time and 222.5 CPU-minutes on 8 cores (13,162 s user, 190 s system), over both the 30-minute and the 200 CPU-minute aims (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 1,896 s and its faults 666 s. The rows' longest path is the loop bench, whose corners start after the osc, reg, pfdcp, div and jitter runs ahead of them. On a machine with 2 cores the CPU time alone would take about 111 minutes.
+The whole `.ci/run` on a clean clone of commit a5605a2 with an empty HOME took 66 min 0 s of wall time and 281.6 CPU-minutes on 8 cores (16,679 s user, 217 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 2,750 s and its faults 1,111 s. On a machine with 2 cores the CPU time alone would take about 141 minutes, over the 120 minutes CI may take there.
 
-| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all |
-|---|---|---|---|
-| osc | 6 | 204 to 460 (ngspice only) | 27.9 |
-| reg | 6 | 108 to 138 | 11.8 |
-| pfdcp | 13 | 106 to 132 | 26.3 |
-| div | 3 | 80 to 206 | 6.2 |
-| jitter | 3 | 344 to 459 | 20.1 |
-| bias | 62 | 7 to 10 | 7.7 |
-| model | 3 | 307 to 446 | 19.4 |
-| loop | 3 | 1,009 to 1,347 (model fit and transistor loop) | 58.8 |
-| quad | 20 | 33 to 45 | 12.7 |
-| logic | 1 | 128 | 2.1 |
-| stage (drawn stage's configuration) | 3 | 84 to 91 | 4.4 |
+| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | on commit 90d76ec |
+|---|---|---|---|---|
+| osc | 6 | 319 to 676 (ngspice only) | 41.5 | 27.9 |
+| reg | 6 | 138 to 203 | 16.0 | 11.8 |
+| pfdcp | 13 | 120 to 212 | 30.3 | 26.3 |
+| div | 3 | 67 to 201 | 5.8 | 6.2 |
+| jitter | 3 | 417 to 583 | 24.5 | 20.1 |
+| bias | 62 | 7 to 12 | 8.9 | 7.7 |
+| model | 3 | 38 to 42 (the fit read from the loop bench's run) | 2.0 | 19.4 |
+| loop | 3 | 1,484 to 2,053 (the shared fit and the transistor loop) | 86.3 | 58.8 |
+| quad | 20 | 61 to 82 | 23.0 | 12.7 |
+| logic | 1 | 153 | 2.5 | 2.1 |
+| stage (drawn stage's configuration) | 3 | 71 to 82 | 3.8 | 4.4 |
 
-Against the run on commit 528ae34, the pump and filter decks' 200 ps largest step and KLU in the pfdcp ring deck took pfdcp from 36.9 to 26.3 CPU-minutes, the quad bench's five-band scan took it from 17.2 to 12.7, and 12 kicks a train instead of 24 took the jitter bench from 23.7 to 20.1. The loop bench is unchanged, because a shorter settling window moves the static phase error (design notes, Loop run time).
+What grew: the ring benches wait four of the bank terminals' time constants (30 ns) after every band change, which took osc from 27.9 to 41.5 CPU-minutes with its runs at the other temperature end, and quad from 12.7 to 23.0 with its three-band scan; the reg bench's one run from a held phase at 13.5 ps steps took it from 11.8 to 16.0. The model and loop benches now make one fit a corner between them (88.3 CPU-minutes against 78.2), where the fit has the model bench's curves. CPU seconds a run also rise when eight runs share the machine: the loop bench at ff read 2,053 s here, against 1,542 s for the same bench with its smaller fit of before in `signoff sim` beside up to seven other runs (build/y-loop-ff, schematic). The faults add a model run at each corner, the div bench at each corner and the logic bench.
 
-The faults add a model run at each corner, the div bench at each corner and the logic bench. Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
+Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner. `make loop-tt` and `make loop-corners` read a fit already made at that corner from the same sources in build/fits, so their CPU time then leaves the fit out.
 
 ## Set-up
 
