@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Block fits at the corner, then the loop model's rows (model) or the whole transistor loop (loop)."""
 
-import fcntl
-import hashlib
 import json
 import resource
 import subprocess
@@ -16,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
 from model import bandwidth, fit, runs  # noqa: E402
-from model.loop import BANDS, PVT_CODES, LoopParameters  # noqa: E402
+from model.loop import BANDS, PVT_CODES  # noqa: E402
 from thetaclk import charge, ngspice, osc, spur  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
 from thetaclk.spread import spread_figures  # noqa: E402
@@ -56,12 +54,6 @@ SPREAD_CENTRE = 738.15e6   # band search aims here
 SERVING = (640e6, 760e6)   # targets whose bands get curves
 HARNESS = ROOT / "benches/cocotb/harness.py"
 COLD_START_TIMEOUT = 900
-
-# SHARED FITS
-# The model and loop benches fit the same blocks at a corner from the same netlists, header,
-# decks and code. The first to start makes the fit and the other reads it, so CI pays for it once.
-FITS = ROOT / "build" / "fits"
-FIT_SOURCES = ["benches", "thetaclk", "model"]
 
 
 def log(text):
@@ -421,56 +413,7 @@ def loop_rows(env, parameters):
 
 
 MODES = {"model": model_rows, "loop": loop_rows, "total": total_rows}
-CURVE_REACH = {"model": None, "loop": None, "total": 1}
-
-
-def fit_key(env, curve_reach):
-    """A digest of everything the fit depends on: header and cell netlist without their comments,
-    the corner's supply and temperature, the curve reach and every file of the benches, the
-    model and their library."""
-    digest = hashlib.sha256()
-    digest.update(f"{env['corner']}|{env['vdd']!r}|{env['temp']!r}|{env['seed']}|{curve_reach}\n".encode())
-    for path in [Path(env["header"]), Path(env["netlist"])]:
-        # comment lines aside: signoff names the bench in the netlist's first line
-        lines = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
-        digest.update("\n".join(lines).encode() + b"\0")
-    for folder in FIT_SOURCES:
-        for path in sorted((ROOT / folder).rglob("*")):
-            if path.is_file() and path.suffix in (".py", ".sp", ".spice", ".json", ".sv"):
-                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def shared_fit(env, curve_reach):
-    """fit_corner's result, made here or read from the other bench's run at the same corner.
-
-    An exclusive lock on the fit's key holds the second bench until the first has saved the
-    fit; a bench that dies releases its lock, and the next one makes the fit itself.
-    """
-    FITS.mkdir(parents=True, exist_ok=True)
-    key = fit_key(env, curve_reach)
-    saved = FITS / f"{key}.json"
-    with open(FITS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if saved.exists():
-            record = json.loads(saved.read_text())
-            parameters = LoopParameters.from_dict(record["parameters"], str(saved))
-            parameters.check()
-            parameters.save(env["dir"] / "loop_parameters.json")
-            log(f"block fits read from {saved}, made by the run in {record['made_in']} from the same "
-                f"header, netlist and sources")
-            return parameters, [(name, value) for name, value in record["figures"]]
-        _, figures = fit_corner(env, curve_reach)
-        # both benches go on from the saved file, so neither sees more digits than the other
-        parameters = LoopParameters.load(env["dir"] / "loop_parameters.json")
-        partial = saved.with_suffix(".partial")
-        partial.write_text(json.dumps({
-            "made_in": str(env["dir"]),
-            "parameters": json.loads((env["dir"] / "loop_parameters.json").read_text()),
-            "figures": [[name, float(value)] for name, value in figures],
-        }, indent=1) + "\n")
-        partial.replace(saved)
-        return parameters, figures
+CURVE_REACH = {"model": None, "loop": 0, "total": 1}
 
 
 def main(mode):
@@ -478,7 +421,7 @@ def main(mode):
         raise ValueError(f"no mode {mode!r}; modes are {', '.join(MODES)}")
     env = ngspice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    parameters, results = shared_fit(env, CURVE_REACH[mode])
+    parameters, results = fit_corner(env, CURVE_REACH[mode])
     results += MODES[mode](env, parameters)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
