@@ -144,7 +144,7 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 | the loop's own fit against the held ring (ring_offset_pct) | +0.004% | +0.001% | -0.064% |
 | model against transistors on the phase step | 2.83% | 1.93% | 3.68% |
 
-With the bank's terminals at designed levels, model_agreement fell from 13.9%, 20.2% and 15.9% (clean-clone CI run on commit 90d76ec, floating terminals) to 2.8%, 1.9% and 3.7%, and at ss band search on the fitted model picks band 3 again, with the lock at 0.714 V, away from the top of the control window. The model and loop benches share one block fit a corner (design notes, Loop run time); in this run the loop bench made each fit and the model bench read it.
+With the bank's terminals at designed levels, model_agreement fell from 13.9%, 20.2% and 15.9% (clean-clone CI run on commit 90d76ec, floating terminals) to 2.8%, 1.9% and 3.7%, and at ss band search on the fitted model picks band 3 again, with the lock at 0.714 V, away from the top of the control window.
 
 The model bench's own figures at each corner are in the model's README.
 

@@ -77,7 +77,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - With the terminals biased, KLU reads the model bench's ring deck within 2e-5 of the default solver over a band change and runs about 10% faster (tt, hand runs build/hand/settle-tt and settle-tt-klu), so the deck now uses KLU like the loop's decks. The 0.15 to 0.30% difference noted earlier came from the floating terminals.
 - Waiting 30 ns for each of 16 bands made the model bench's separate band and curve staircases take 678 CPU-s at tt, against 377 s on commit 63c0edc. One run now takes every band at 0.9 V and sweeps the full curve in the bands expected to serve 640 to 760 MHz, predicted from band 8's frequency with a band ratio of 1.022 to 1.032. A serving band left out gets its own run. The bench then took 520 s with the same rows (bandwidth 1.375 to 2.312 MHz, peaking 1.25 dB; build/after/model-tt and model2-tt). In the loop bench only the band nearest the spread centre gets a curve, since the loop fits its own band.
 - The pfdcp, quad and jitter benches scan three bands around the expected one and extend on the target's side while the target lies outside the scanned frequencies. pfdcp took 137 s at tt against 113 s, the quad bench 69.5 s a sample against about 48 s, and the jitter bench 458 s (build/after, `signoff sim` at tt). The adjacent-band ratio is 1.021 to 1.028 at tt and 1.026 to 1.032 at ss on the present bank.
-- The model and loop benches each fitted the blocks at every corner from the same netlists and decks, and the 16-band run alone took 403 of the model bench's 527 CPU-seconds at ff (`signoff sim` of the model bench at ff, build/y-model-ff). The two benches now share one fit a corner: the first to start makes it under a file lock keyed by a digest of the header, the cell netlist without its comment lines, the corner's supply and temperature and every file of benches/, thetaclk/ and model/, and the other reads the saved parameters and figures. The loop bench takes the model bench's curve reach for this, so both always go on from the same fit whichever made it. `signoff sim` of both benches side by side at tt, ss and ff gave the model bench's figures unchanged at ff (bandwidth 1.5276 to 2.6534 MHz, as from its run alone) and the loop bench's unchanged at ff against a run with its own fit (model_error_pct 3.6803 against 3.6798); the bench that read the fit spent 33 to 35 CPU-seconds (model at tt and ss) and 1,148 against 1,542 (loop at ff) (build/z-model-*, z-loop-*, y-loop-ff, schematic).
+- The model and loop benches each fit the blocks at every corner from the same netlists and decks, and the 16-band run alone took 403 of the model bench's 527 CPU-seconds at ff (`signoff sim` of the model bench at ff, build/y-model-ff, schematic). A file cache through which the second bench to start read the first one's fit (keyed by a digest of the header, netlist and sources) gave the same figures and saved about one fit a corner: the clean-clone CI run on commit a5605a2 took 281.6 CPU-minutes with it. It was taken out, because a cache between benches makes one bench's result depend on another bench's run and on the order the two start in; each bench makes its own fit again, and the cost stays open in the pending item ci_wall_time.
 
 ## Detector and pump
 
