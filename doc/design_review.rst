@@ -471,6 +471,6 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - VREF moved only +19 µV/K, so the ring drifted 13.5% at tt, 21% at ff and 5.9% at ss from -40 to 105 °C at a fixed code, a third of K, and a calibration held only about ±20 K.
      - high
      - VREF, and with it VREG, rises with temperature to cancel the drift at tt. A slope of 0.6 mV/K was built (a copy of the core's PTAT current at the output divider's tap) and held the ring within 0.14% at tt, but at ff and -40 °C it put 740 MHz between PVT codes 0 and 1 of the present stage: code 1 missed range_low (651 MHz) and code 0 missed bandwidth (2.84 MHz), and 0.37 mV/K still read 2.82 MHz. The landed reference stays flat, and the slope goes in with the resize.
-     - osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k), which measure the drift and the hold range on the flat reference: K 1.762 at PVT code 3 flat against 1.550 with the slope, and a hold range of 9.0 K (ff, from 105 °C) to 69.9 K (ss, from -40 °C) flat (README, Temperature and the hold range; clean-clone CI run on commit a5605a2 and osc runs of the slope on commit 140bcbc's tree). Open: pending item vref_slope.
+     - osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k), which measure the drift and the hold range on the flat reference: K 1.762 at PVT code 3 flat against 1.550 with the slope, and a hold range of 9.0 K (ff, from 105 °C) to 69.9 K (ss, from -40 °C) flat (README, Temperature and the hold range; clean-clone CI run on commit 45de6e0 and osc runs of the slope on commit 140bcbc's tree). Open: pending item vref_slope.
 
 Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.

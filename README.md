@@ -23,7 +23,7 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit a5605a2 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration and then on the PLL's, and both ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads on the ring nodes, because the drawn stage is still too slow (see below).
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 45de6e0 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration and then on the PLL's, and both ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with estimated wire loads on the ring nodes, because the drawn stage is still too slow (see below).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | bias_state_mismatch | 0 | 0 in 50 samples | transistors | bias bench, fixed seeds at tt |
 | vref_mismatch (project's row) | sigma at most 1% of the mean | 0.376% | transistors | bias bench, 50 fixed-seed samples at tt |
 | lock_typical, lock | locked | locked at tt, ss and ff | transistors | loop bench, the whole transistor loop |
-| model_agreement | at most 20% | 3.68% at ff; 2.83 at tt, 1.93 at ss | model against transistors | loop bench |
+| model_agreement | at most 20% | 3.68% at ff; 2.84 at tt, 1.92 at ss | model against transistors | loop bench |
 | power | at most 20 mW | 6.35 mW at tt | transistors | loop bench, held cycles |
 | static_phase_error (stretch) | none | -187 ps at ff; -108 at tt, -81 at ss | transistors | loop bench |
 | cold_start | locked | locked at tt, ss and ff | model, fitted to the schematic | model bench, through the logic in Icarus |
@@ -56,7 +56,7 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 
 Not measured yet, and listed in `signoff/pending`: setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
 
-The faults of the run: divider_hold_free (div bench, 6 to 12 miscounted cycles), logic_farther_band (logic bench, 4 failures) and pump_mirror_half (model bench's bandwidth, 0.77 MHz at tt) were each caught, 3 of 3, in 1,111 s.
+The faults of the run: divider_hold_free (div bench, 6 to 12 miscounted cycles), logic_farther_band (logic bench, 4 failures) and pump_mirror_half (model bench's bandwidth, 0.77 MHz at tt) were each caught, 3 of 3, in 1,036 s.
 
 ### The band bank's terminals and DC pushing
 
@@ -73,7 +73,7 @@ Every bank switch terminal has a designed level: VREG when its unit is out and g
 
 pushing_dc adds the VREG that each level still owes, from a run of the bias and regulator alone on the same staircase (`benches/reg_slow.sp`), through the ring's gain from VREG. pushing_5mhz read at most 0.022 on commit 90d76ec; it is higher now because the band gates and the bank's bias sit on VREG.
 
-In a hand run of the model bench's ring deck that holds band 3 at the loop's held VCTRL for 2 µs, the ring reads within 0.04% of the locked 740 MHz, and after a band change it settles within 0.007% in 25 ns at ss (build/hand/drift, schematic). The ring's offset between a fit and the held loop is printed by the loop bench: +0.004% at tt, +0.001% at ss and -0.064% at ff for the loop's own five-point fit (ring_offset_pct), and -0.071%, -0.108% and -0.055% for the model bench's curve (model_ring_offset_pct), whose points, read 3 ns after each 0.15 V step, lag the varactor gates by 0.03 to 0.14%. Both stay open against the 0.05% aim (pending item ring_offset).
+In a hand run of the model bench's ring deck that holds band 3 at the loop's held VCTRL for 2 µs, the ring reads within 0.04% of the locked 740 MHz, and after a band change it settles within 0.007% in 25 ns at ss (build/hand/drift, schematic). The ring's offset between a fit and the held loop is printed by the loop bench: +0.004% at tt, +0.001% at ss and -0.064% at ff for the loop's own five-point fit (ring_offset_pct), and +0.065% at ss and -0.051% at ff for the model bench's curve (model_ring_offset_pct; at tt the loop's band 7 has no curve of the loop bench's own fit to set against it), whose points, read 3 ns after each 0.15 V step, lag the varactor gates by 0.03 to 0.14%. Both stay open against the 0.05% aim (pending item ring_offset).
 
 ### Temperature and the hold range
 
@@ -108,7 +108,7 @@ The detector's, divider's, level shifters' and output buffers' timing noise is n
 
 `layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic with the bank's terminal devices and the band and bias ports (128 devices, 23 ports), extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 109.45 by 52.86 µm, 5,785.5 µm², with 454.3 fF of wiring, 33.8 fF on each output and 8.9 fF on each input, so 42.7 fF a ring node (extracted netlist of the same run, build/signoff/ring_stage).
 
-Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench, 71 to 82 CPU-seconds a corner):
+Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench, 102 to 114 CPU-seconds a corner):
 
 | corner | PVT code picked | extracted | schematic at that code | ratio | ring_centre (640 to 760 MHz) |
 |---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 | divider cycles counted, miscounted | 100, 0 | 100, 0 | 100, 0 |
 | power from the supply | 6.35 mW | 5.54 mW | 6.83 mW |
 | the loop's own fit against the held ring (ring_offset_pct) | +0.004% | +0.001% | -0.064% |
-| model against transistors on the phase step | 2.83% | 1.93% | 3.68% |
+| model against transistors on the phase step | 2.84% | 1.92% | 3.68% |
 
 With the bank's terminals at designed levels, model_agreement fell from 13.9%, 20.2% and 15.9% (clean-clone CI run on commit 90d76ec, floating terminals) to 2.8%, 1.9% and 3.7%, and at ss band search on the fitted model picks band 3 again, with the lock at 0.714 V, away from the top of the control window.
 
@@ -164,25 +164,25 @@ The two pushing_dc misses came from the band bank's switch terminals, which had 
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit a5605a2 with an empty HOME took 66 min 0 s of wall time and 281.6 CPU-minutes on 8 cores (16,679 s user, 217 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 2,750 s and its faults 1,111 s. On a machine with 2 cores the CPU time alone would take about 141 minutes, over the 120 minutes CI may take there.
+The whole `.ci/run` on a clean clone of commit 45de6e0 with an empty HOME took 69 min 28 s of wall time and 324.5 CPU-minutes on 8 cores (19,234 s user, 233 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 2 minutes, the PLL's rows 2,996 s and its faults 1,036 s. On a machine with 2 cores the CPU time alone would take about 162 minutes, over the 120 minutes CI may take there.
 
 | bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | on commit 90d76ec |
 |---|---|---|---|---|
-| osc | 6 | 319 to 676 (ngspice only) | 41.5 | 27.9 |
-| reg | 6 | 138 to 203 | 16.0 | 11.8 |
-| pfdcp | 13 | 120 to 212 | 30.3 | 26.3 |
-| div | 3 | 67 to 201 | 5.8 | 6.2 |
-| jitter | 3 | 417 to 583 | 24.5 | 20.1 |
-| bias | 62 | 7 to 12 | 8.9 | 7.7 |
-| model | 3 | 38 to 42 (the fit read from the loop bench's run) | 2.0 | 19.4 |
-| loop | 3 | 1,484 to 2,053 (the shared fit and the transistor loop) | 86.3 | 58.8 |
-| quad | 20 | 61 to 82 | 23.0 | 12.7 |
-| logic | 1 | 153 | 2.5 | 2.1 |
-| stage (drawn stage's configuration) | 3 | 71 to 82 | 3.8 | 4.4 |
+| osc | 6 | 389 to 780 (ngspice only) | 48.9 | 27.9 |
+| reg | 6 | 146 to 215 | 18.2 | 11.8 |
+| pfdcp | 13 | 129 to 212 | 32.7 | 26.3 |
+| div | 3 | 86 to 215 | 6.7 | 6.2 |
+| jitter | 3 | 396 to 576 | 23.3 | 20.1 |
+| bias | 62 | 7 to 9 | 7.7 | 7.7 |
+| model | 3 | 428 to 693 | 27.9 | 19.4 |
+| loop | 3 | 1,429 to 2,190 (model fit and transistor loop) | 89.0 | 58.8 |
+| quad | 20 | 66 to 98 | 25.9 | 12.7 |
+| logic | 1 | 137 | 2.3 | 2.1 |
+| stage (drawn stage's configuration) | 3 | 102 to 114 | 5.4 | 4.4 |
 
-What grew: the ring benches wait four of the bank terminals' time constants (30 ns) after every band change, which took osc from 27.9 to 41.5 CPU-minutes with its runs at the other temperature end, and quad from 12.7 to 23.0 with its three-band scan; the reg bench's one run from a held phase at 13.5 ps steps took it from 11.8 to 16.0. The model and loop benches now make one fit a corner between them (88.3 CPU-minutes against 78.2), where the fit has the model bench's curves. CPU seconds a run also rise when eight runs share the machine: the loop bench at ff read 2,053 s here, against 1,542 s for the same bench with its smaller fit of before in `signoff sim` beside up to seven other runs (build/y-loop-ff, schematic). The faults add a model run at each corner, the div bench at each corner and the logic bench.
+What grew: the ring benches wait four of the bank terminals' time constants (30 ns) after every band change, which took osc from 27.9 to 48.9 CPU-minutes with its runs at the other temperature end, and quad from 12.7 to 25.9 with its three-band scan; the reg bench's one run from a held phase at 13.5 ps steps took it from 11.8 to 18.2. CPU seconds a run also rise when eight runs share the machine, and they vary between runs of the same tree: the osc bench at ff and -40 °C read 780 s here, 676 s in the clean-clone CI run on commit a5605a2, whose osc figures were the same to the last digit, and 594 s in `signoff sim` beside up to seven other runs (build/y-osc-ff, schematic). The faults add a model run at each corner, the div bench at each corner and the logic bench.
 
-Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner. `make loop-tt` and `make loop-corners` read a fit already made at that corner from the same sources in build/fits, so their CPU time then leaves the fit out.
+Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
 
 ## Set-up
 
