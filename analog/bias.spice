@@ -14,8 +14,6 @@ xrt tsup nt vss sky130_fd_pr__res_high_po_0p35 l=440 $ about 2.5 uA from 1.1 V
 xmtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MAIN CORE
-* Banba core, so the branch current is a flat voltage over a res_high_po and
-* ibias tracks the loop filter resistor
 xm1a1 h1a g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, long for match
 xm1a2 h1a g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1a3 h1a g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,14 +60,6 @@ xm1g3 vbg g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xm1g4 vbg g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr3a vbg vmid vss sky130_fd_pr__res_high_po_0p69 l=64 $ vmid at 3/4 of vbg
 xr3b vmid vss vss sky130_fd_pr__res_high_po_0p69 l=192
-xm1c1 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
-xm1c2 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c3 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c4 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c5 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c6 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c7 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c8 ibias_cp g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE CORE
 * Resistor-fed bandgap for vref alone. Both branches hang from vtop through equal resistors,
@@ -210,5 +200,30 @@ xm2l5 ibias_ldo g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 p
 * reference filter
 xr2f vraw vref vss sky130_fd_pr__res_high_po_0p35 l=5000 $ 5 Mohm, pole near 1.6 kHz for the core noise
 xc2f vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* PUMP BIAS
+* ibias_cp is vtop over five res_high_po units of the filter resistor's width, so Icp*R holds
+* over process and temperature. It reads the reference core's vtop rather than vbg, because
+* vbg spreads about 7% under mismatch through the main core's branch mirrors.
+xr4u1 ip r41 vss sky130_fd_pr__res_high_po w=0.69 l=25.2 $ the filter's width and nearly its length, 12.4 kohm a unit
+xr4u2 r41 r42 vss sky130_fd_pr__res_high_po w=0.69 l=25.2
+xr4u3 r42 r43 vss sky130_fd_pr__res_high_po w=0.69 l=25.2
+xr4u4 r43 r44 vss sky130_fd_pr__res_high_po w=0.69 l=25.2
+xr4u5 r44 vss vss sky130_fd_pr__res_high_po w=0.69 l=25.2
+xm4t t4 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA tail, a unit of xm2t
+xm4p d4 ip t4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4n g4 vtop t4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4d d4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4o g4 d4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4 vdd g4 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ dominant pole, gate follows vdd
+xm4off g4 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4s1 ip g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA a unit, long and wide for match
+xm4s2 ip g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4s3 ip g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4s4 ip g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4c1 ibias_cp g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4c2 ibias_cp g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4c3 ibias_cp g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4c4 ibias_cp g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias

@@ -38,7 +38,7 @@ GATE_WINDOW = (0.54, 1.26)
 
 # DETECTOR AND PUMP
 CHARGE_LEVEL = 0.9
-PUMP_LEVELS = [0.1, 0.25, 0.55, 1.25, 1.55, 1.7]
+PUMP_LEVELS = [0.1, 0.25, 0.55, *np.round(np.arange(1.1, 1.6001, 0.05), 3).tolist(), 1.7]  # every 50 mV over the window's top
 PUMP_PHASES = [1.5e-9, -1.5e-9]
 
 # FILTER
@@ -343,6 +343,7 @@ def fit_corner(env, curve_reach=None):
         ("vmid_v", vmid),
         ("icp_up_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["up"]) * 1e6),
         ("icp_dn_ua", np.interp(CHARGE_LEVEL, pump["levels"], pump["down"]) * 1e6),
+        ("pump_window_dev_pct", 100 * fit.pump_window_deviation(pump["levels"], pump["up"], pump["down"])),
         ("gate_cap_ff", gate_capacitance * 1e15),
         ("divider_delay_ps", delay * 1e12),
         ("pfd_reset_ps", detector["reset_delay"] * 1e12),

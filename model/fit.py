@@ -152,6 +152,28 @@ def pump_table(levels, up, down, vdd):
     return grid, up, down
 
 
+def pump_window_deviation(levels, up, down, window=(0.25, 1.45), centre=0.9):
+    """Largest departure of either pump current from its value at CENTRE, over the measured
+    levels inside WINDOW, as a fraction."""
+    levels = np.asarray(levels, dtype=float)
+    currents = [np.asarray(side, dtype=float) for side in (up, down)]
+    if levels.ndim != 1 or any(side.shape != levels.shape for side in currents):
+        raise ValueError("one up and one down current for each level")
+    if not all(np.all(np.isfinite(side)) for side in currents):
+        raise ValueError("a pump current is not finite")
+    inside = (levels >= window[0] - 1e-9) & (levels <= window[1] + 1e-9)
+    at_centre = np.isclose(levels, centre)
+    if np.count_nonzero(inside) < 2 or np.count_nonzero(at_centre) != 1:
+        raise ValueError(f"the levels need {centre} V and two or more points in {window[0]} to {window[1]} V")
+    worst = 0.0
+    for side in currents:
+        reference = side[at_centre][0]
+        if reference <= 0:
+            raise ValueError(f"a pump current at {centre} V is not positive")
+        worst = max(worst, float(np.max(np.abs(side[inside] / reference - 1))))
+    return worst
+
+
 def flat_top_currents(time, current, reference_edges, feedback_edges, span=1.5e-9, read=(0.5e-9, 1.3e-9)):
     """Up and down pump currents on the flat tops of the cycles whose phase error is +SPAN and -SPAN.
 

@@ -97,6 +97,29 @@ def test_pump_table_falls_at_the_rails():
         fit.pump_table([0.9, 0.25], [1, 1], [1, 1], 1.8)
 
 
+
+def test_pump_window_deviation_takes_the_worst_side_inside_the_window():
+    levels = [0.1, 0.25, 0.9, 1.45, 1.6]
+    up = [100e-6, 190e-6, 200e-6, 201e-6, 200e-6]
+    down = [210e-6, 210e-6, 210e-6, 199.5e-6, 100e-6]
+    assert fit.pump_window_deviation(levels, up, down) == pytest.approx(0.05)
+    assert fit.pump_window_deviation(levels, down, up) == pytest.approx(0.05)
+    assert fit.pump_window_deviation(levels, up, up) == pytest.approx(0.05)
+    assert fit.pump_window_deviation(levels, down, down) == pytest.approx(0.05)
+    flat = [200e-6] * 5
+    assert fit.pump_window_deviation(levels, flat, flat) == 0
+
+
+def test_pump_window_deviation_needs_its_levels():
+    with pytest.raises(ValueError):
+        fit.pump_window_deviation([0.25, 1.45], [1, 1], [1, 1])
+    with pytest.raises(ValueError):
+        fit.pump_window_deviation([0.25, 0.9, 1.45], [1, 1], [1, 1, 1])
+    with pytest.raises(ValueError):
+        fit.pump_window_deviation([0.25, 0.9, 1.45], [1, np.nan, 1], [1, 1, 1])
+    with pytest.raises(ValueError):
+        fit.pump_window_deviation([0.25, 0.9, 1.45], [1, 0, 1], [1, 1, 1])
+
 # FILTER
 def filter_impedance(resistance=12e3, c1=50e-12, c2=2.5e-12):
     frequency = np.logspace(3, 10, 71)
