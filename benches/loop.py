@@ -15,8 +15,8 @@ from model.mash import Mash, fraction_code  # noqa: E402
 from thetaclk import ngspice, osc  # noqa: E402
 from thetaclk.divcount import decode_ratios  # noqa: E402
 from thetaclk.edges import crossings  # noqa: E402
-from thetaclk.lock import (DRIFT_LIMIT, HELD_CYCLES, PHASE_LIMIT, closed_loop_figures, lock_point,  # noqa: E402
-                           model_error_pct, ring_offset_pct)
+from thetaclk.lock import (HELD_CYCLES, SLOPE_LIMIT, closed_loop_figures, lock_point, model_error_pct,  # noqa: E402
+                           phase_errors, ring_offset_pct, settled_edge)
 
 # FREQUENCY PLAN
 REFERENCE_HZ = 50e6
@@ -34,15 +34,17 @@ RAMP = 100e-12
 
 # CLOSED LOOP
 PRESET_OFFSET = 0.05      # filter and gates start this far on the ring's slow side of lock
-PHASE_ERROR = 4.5e-9      # first divider edge this late on the first reference edge
+# The first divider edge comes this far ahead of the first reference edge, against the slow
+# start, so the first pump pulses drive the ring slower still and the loop must turn back.
+PHASE_ERROR = 4.5e-9
 PHASE_STEP = 2e-9         # reference delay
 RESPONSE_CYCLES = 25
 MODEL_LEAD_CYCLES = 3     # model starts this many cycles before the step
+# The run judges its own settling. The model only sizes it, with margin and never under about
+# one zero time constant, since it once underrated the zero's tail at ss (7.1 mV of drift after
+# 20 settling cycles).
 SETTLE_MARGIN = 1.2
-# The transistor loop's filter zero leaves a slow tail that the model, started 50 mV from a
-# lock point it knows exactly, underrates: at ss a run of 20 settling cycles still drifted
-# 7.1 mV over the held cycles. 45 cycles is about one zero time constant.
-SETTLE_LEAST, SETTLE_MOST = 45, 90
+SETTLE_LEAST, SETTLE_MOST = 45, 120
 FIRST_EDGE_STOP = 30e-9
 RESET_RELEASE = 5.1e-9    # the modulator's reset in loop_closed.sp
 MASH_RESET_RATIO = INTEGER
@@ -162,39 +164,38 @@ def mash_ratios(count):
 
 
 def model_acquisition(parameters, codes, preset, cycles):
-    """Per-cycle phase errors and mid-cycle VCTRL of the model from the bench's preset start."""
+    """Per-cycle phase errors and mid-cycle C1 node of the model from the bench's preset start."""
     loop = Loop(parameters, vctrl=preset, time=0.0)
     loop.set_ratio(0.0, MASH_RESET_RATIO)
     loop.set_controls(0.0, enable=1, band=codes["band"], pvt=codes["pvt"], cp_en=1, force=0)
+
+    # the reference held back past the first divider edge, as in the first_edge run
+    loop.step_reference(0.0, 2 * PERIOD)
     first = loop.next_feedback_edge()
-    loop.step_reference(0.0, first - PHASE_ERROR)
-    reference = first - PHASE_ERROR + PERIOD * np.arange(cycles)
+    loop.step_reference(0.0, first + PHASE_ERROR - 2 * PERIOD)
+
+    reference = first + PHASE_ERROR + PERIOD * np.arange(cycles)
     ratios = iter(mash_ratios(4 * cycles))
-    feedback, vctrl = [], []
+    feedback, zero = [], []
     for edge in reference:
         while (upcoming := loop.next_feedback_edge()) < edge + PERIOD / 2:
             loop.advance(upcoming)
             loop.set_ratio(upcoming, next(ratios))
             feedback.append(upcoming)
         loop.advance(edge + PERIOD / 2)
-        vctrl.append(loop.vctrl)
-    return reference, np.array(feedback), np.array(vctrl)
+        zero.append(loop.zero)
+    return reference, np.array(feedback), np.array(zero)
 
 
 def settle_cycles(parameters, codes, preset, held=HELD_CYCLES):
-    """Reference cycles the model needs before HELD cycles that pass with margin, times SETTLE_MARGIN.
-
-    The modulator alone moves single cycles by about 1.3 ns, so the phase margin is a fifth of
-    the limit and the drift margin half of it.
-    """
-    reference, feedback, vctrl = model_acquisition(parameters, codes, preset, SETTLE_MOST + held)
+    """Settling cycles to run before the HELD ones: the model's own times SETTLE_MARGIN, within
+    SETTLE_LEAST and SETTLE_MOST, and the model's own."""
+    reference, feedback, zero = model_acquisition(parameters, codes, preset, SETTLE_MOST + held)
     errors = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference])
-    for start in range(SETTLE_MOST):
-        window = vctrl[start:start + held]
-        drift = abs(window[held // 2:].mean() - window[:held - held // 2].mean())
-        if np.abs(errors[start:start + held]).max() < 0.8 * PHASE_LIMIT and drift < DRIFT_LIMIT / 2:
-            return int(min(max(math.ceil(start * SETTLE_MARGIN), SETTLE_LEAST), SETTLE_MOST)), start
-    raise ngspice.SimulationError(f"the model does not settle within {SETTLE_MOST} cycles from the preset")
+    start = settled_edge(errors, np.concatenate([[np.nan], zero[:-1]]), held)
+    if start is None or start > SETTLE_MOST:
+        raise ngspice.SimulationError(f"the model does not settle within {SETTLE_MOST} cycles from the preset")
+    return int(min(max(math.ceil(start * SETTLE_MARGIN), SETTLE_LEAST), SETTLE_MOST)), start
 
 
 # CLOSED LOOP ON TRANSISTORS
@@ -236,16 +237,12 @@ def closed_run(env, name, codes, preset, stimulus, stop, timeout):
 def first_feedback_edge(env, codes, preset):
     """The divider's first edge, from the same start with the reference held low.
 
-    The reference must lead it by PHASE_ERROR, because a divider edge ahead of the first
-    reference edge would pump VCTRL up until that edge.
+    The closed run is the same up to that edge, since the detector stays reset until an edge.
     """
     scale, waves = closed_run(env, "first_edge", codes, preset, "vrefsource refsource 0 0\n", FIRST_EDGE_STOP, 900)
     edges = crossings(scale, waves["fbclk"], env["vdd"] / 2)
     if edges.size == 0:
         raise ngspice.SimulationError(f"first_edge: no divider edge in {FIRST_EDGE_STOP * 1e9:.0f} ns")
-    if edges[0] < PHASE_ERROR + 1e-9:
-        raise ngspice.SimulationError(f"first_edge: the divider's first edge at {edges[0] * 1e9:.2f} ns leaves no "
-                                      f"room for a reference edge {PHASE_ERROR * 1e9:.1f} ns ahead")
     return float(edges[0])
 
 
@@ -332,10 +329,10 @@ def transistor_loop(env, parameters, codes):
     step_index = settle + HELD_CYCLES
     cycles = step_index + RESPONSE_CYCLES + 1
 
-    first = first_feedback_edge(env, codes, preset) - PHASE_ERROR
+    first = first_feedback_edge(env, codes, preset) + PHASE_ERROR
     stop = first + (cycles - 0.5) * PERIOD + PHASE_STEP
-    print(f"loop: model settles in {predicted} cycles, run of {settle} settling, {HELD_CYCLES} held and "
-          f"{RESPONSE_CYCLES + 1} response cycles to {stop * 1e9:.0f} ns", file=sys.stderr)
+    print(f"loop: the model settles in {predicted} cycles, so the run has {step_index} cycles before the step "
+          f"and {RESPONSE_CYCLES + 1} after it, to {stop * 1e9:.0f} ns", file=sys.stderr)
     scale, waves = closed_run(env, "loop", codes, preset, reference_stimulus(vdd, first, cycles, step_index),
                               stop, 3600)
 
@@ -358,11 +355,25 @@ def transistor_loop(env, parameters, codes):
           f"{(clock.size - 1) / (clock[-1] - clock[0]) / 1e6:.3f} MHz by its edges; the fit is "
           f"{figures['ring_offset_pct']:+.4f}% off {RATIO * REFERENCE_HZ / 1e6:.1f} MHz", file=sys.stderr)
 
+    # REVERSAL
+    # The C1 node first moves further to the slow side, away from lock, and must turn back.
     reference_edges = crossings(scale, waves["refclk"], vdd / 2)
     feedback_edges = crossings(scale, waves["fbclk"], vdd / 2)
     initial = feedback_edges[feedback_edges > reference_edges[0] - PERIOD / 2][0] - reference_edges[0]
-    if initial < 4e-9:
-        raise ngspice.SimulationError(f"loop: the first phase error is only {initial * 1e12:.0f} ps")
+    if initial > -0.9 * PHASE_ERROR:
+        raise ngspice.SimulationError(f"loop: the first divider edge is {initial * 1e12:+.0f} ps from the reference, "
+                                      f"not {PHASE_ERROR * 1e9:.1f} ns ahead")
+    errors = phase_errors(reference_edges, feedback_edges)
+    late = np.nonzero(errors > 0)[0]
+    settling = scale < figures["held_start"]
+    away = slow_side * (waves["zero"][settling] - preset)
+    turn = scale[settling][np.argmax(away)]
+    figures["c1_reversal_mv"] = float(away.max() * 1e3)
+    print(f"loop: first divider edge {-initial * 1e9:.2f} ns early; C1 went {figures['c1_reversal_mv']:.1f} mV "
+          f"further to the slow side and turned {(turn - first) / PERIOD:.1f} cycles in; the phase error first "
+          f"came late at cycle {late[0] if late.size else 'none'}; settled after {figures['settle_cycles']} cycles, "
+          f"{figures['held_cycles']} held with C1 at {figures['c1_slope_mv_per_us']:+.2f} mV/us "
+          f"(bound {SLOPE_LIMIT / PERIOD * 1e-3:.2f})", file=sys.stderr)
 
     model = model_response(parameters, codes, scale, waves, vdd, figures, step_index)
     figures.update({
@@ -380,7 +391,8 @@ def transistor_loop(env, parameters, codes):
 def loop_rows(figures):
     """The bench's figures as (name, value) pairs, in print order."""
     names = ["locked", "static_phase_error_ps", "phase_error_max_ps", "settling_ns", "vctrl_min_v", "vctrl_max_v",
-             "vctrl_drift_mv", "count_errors", "cycles_counted", "initial_phase_error_ps", "power_mw", "vref_v",
+             "vctrl_drift_mv", "settle_cycles", "held_cycles", "c1_slope_mv_per_us", "c1_reversal_mv",
+             "count_errors", "cycles_counted", "initial_phase_error_ps", "power_mw", "vref_v",
              "vreg_v", "band", "pvt_code", "preset_v", "vctrl_lock_v", "kvco_mhz_per_v", "held_vctrl_v",
              "ring_offset_pct", "model_error_pct"]
     return [(name, figures[name]) for name in names]

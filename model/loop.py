@@ -608,6 +608,10 @@ class Loop:
         return float(self._state[V2])
 
     @property
+    def zero(self):
+        return float(self._state[V1])
+
+    @property
     def gate_voltage(self):
         return float(self._state[VG])
 

@@ -6,8 +6,14 @@ from thetaclk.divcount import count_errors, decode_ratios, edge_counts
 from thetaclk.edges import crossings
 
 PHASE_LIMIT = 2e-9      # held cycle within this of its reference edge
-DRIFT_LIMIT = 5e-3      # cycle-averaged VCTRL drift over the held cycles
+DRIFT_LIMIT = 5e-3      # cycle-averaged drift over the held cycles
 HELD_CYCLES = 30
+# The C1 node's bound is the drift bound over the 15 cycles between the centres of the two
+# halves of 30 held cycles, so a held window of any length is judged as 30 cycles would be.
+SLOPE_LIMIT = DRIFT_LIMIT / (HELD_CYCLES - HELD_CYCLES // 2)   # volts a reference cycle
+# A span across the C1 node's overshoot reads a slope near zero, so settling is judged on short
+# spans, two of the modulator's five-cycle patterns at 14.8.
+SLOPE_SPAN = 10
 
 
 def phase_errors(reference_edges, feedback_edges):
@@ -41,6 +47,33 @@ def cycle_means(time, value, edges):
     return np.array(means)
 
 
+def half_slope(means):
+    """Slope of cycle means a cycle, from the difference of the means of their two halves."""
+    means = np.asarray(means, dtype=float)
+    half = means.size // 2
+    if half < 1:
+        raise ValueError("a slope needs two or more cycle means")
+    return float((means[-half:].mean() - means[:half].mean()) / (means.size - half))
+
+
+def settled_edge(errors, zero_means, held=HELD_CYCLES):
+    """First reference edge from which every phase error stays within PHASE_LIMIT and the C1
+    node's slope over every SLOPE_SPAN cycles within SLOPE_LIMIT, or None when fewer than HELD
+    edges would follow it.
+
+    ERRORS holds one phase error a reference edge and ZERO_MEANS the C1 node's mean over the
+    cycle that ends at each edge (the first one is not read).
+    """
+    errors = np.asarray(errors, dtype=float)
+    zero_means = np.asarray(zero_means, dtype=float)
+    if errors.shape != zero_means.shape:
+        raise ValueError(f"{errors.size} phase errors against {zero_means.size} cycle means")
+    outside = [edge for edge in range(1, errors.size) if abs(errors[edge]) > PHASE_LIMIT or (
+        edge + SLOPE_SPAN <= errors.size and abs(half_slope(zero_means[edge:edge + SLOPE_SPAN])) > SLOPE_LIMIT)]
+    start = outside[-1] + 1 if outside else 1
+    return start if errors.size - start >= held else None
+
+
 def settling_time(errors, reference_edges, limit=PHASE_LIMIT):
     """Time from the first reference edge to the one after which every error stays within LIMIT."""
     outside = np.nonzero(np.abs(errors) > limit)[0]
@@ -51,8 +84,12 @@ def settling_time(errors, reference_edges, limit=PHASE_LIMIT):
     return reference_edges[outside[-1] + 1] - reference_edges[0]
 
 
-def lock_figures(time, vctrl, reference_edges, feedback_edges, held=HELD_CYCLES):
-    """Figures of the last HELD reference cycles of a run."""
+def lock_figures(time, vctrl, reference_edges, feedback_edges, held=HELD_CYCLES, zero=None):
+    """Figures of the last HELD reference cycles of a run.
+
+    With the C1 node's wave ZERO the held cycles are judged on its slope. VCTRL's drift is then
+    only printed, because over more than HELD_CYCLES it grows with the window's length.
+    """
     errors = phase_errors(reference_edges, feedback_edges)
     if errors.size < held + 1:
         raise ValueError(f"only {errors.size} reference cycles, {held + 1} needed")
@@ -65,8 +102,15 @@ def lock_figures(time, vctrl, reference_edges, feedback_edges, held=HELD_CYCLES)
     half = averages.size // 2
     drift = abs(averages[-half:].mean() - averages[:half].mean())
     window = (time >= held_edges[0]) & (time <= held_edges[-1])
-    locked = bool(np.all(np.abs(held_errors) <= PHASE_LIMIT) and drift < DRIFT_LIMIT)
-    return {
+    figures = {}
+    if zero is None:
+        steady = drift < DRIFT_LIMIT
+    else:
+        slope = half_slope(cycle_means(time, zero, held_edges))
+        steady = abs(slope) <= SLOPE_LIMIT
+        figures["c1_slope_mv_per_us"] = float(slope / np.median(np.diff(held_edges)) * 1e-3)
+    locked = bool(np.all(np.abs(held_errors) <= PHASE_LIMIT) and steady)
+    return figures | {
         "locked": int(locked),
         "static_phase_error_ps": float(held_errors.mean() * 1e12),
         "phase_error_max_ps": float(np.abs(held_errors).max() * 1e12),
@@ -82,8 +126,10 @@ def closed_loop_figures(time, waves, vdd, step_time, held=HELD_CYCLES, response=
 
     WAVES maps refclk, fbclk, vctrl, supply (current into the loop's supply), clock (the
     divider input) and p (five bit waveforms, LSB first) onto the samples at TIME. The reference
-    phase step is applied at STEP_TIME. The held cycles are the last HELD reference cycles
-    before the step, and the run must hold RESPONSE reference cycles after it.
+    phase step is applied at STEP_TIME, and the run must hold RESPONSE reference cycles after it.
+    Without the C1 node's wave (zero) the held cycles are the last HELD reference cycles before
+    the step. With it they run from the first edge after which HELD cycles pass (settled_edge)
+    to the step, and a run in which no such edge comes before the step fails.
     """
     time = np.asarray(time, dtype=float)
     half = vdd / 2
@@ -96,7 +142,20 @@ def closed_loop_figures(time, waves, vdd, step_time, held=HELD_CYCLES, response=
         raise ValueError(f"{before.size} reference edges before the step, {held + 2} needed")
     if after.size < response:
         raise ValueError(f"{after.size} reference edges after the step, {response} needed")
-    figures = lock_figures(time, np.asarray(waves["vctrl"], dtype=float), before, feedback_edges, held)
+    zero = waves.get("zero")
+    settle = None
+    if zero is not None:
+        zero = np.asarray(zero, dtype=float)
+        means = np.concatenate([[np.nan], cycle_means(time, zero, before)])
+        settle = settled_edge(phase_errors(before, feedback_edges), means, held)
+        if settle is None:
+            raise ValueError(f"the loop never holds {held} cycles within {PHASE_LIMIT * 1e9:g} ns and "
+                             f"{SLOPE_LIMIT * 1e3:.3f} mV a cycle on C1 in the {before.size} cycles before the step")
+        held = before.size - settle
+    figures = lock_figures(time, np.asarray(waves["vctrl"], dtype=float), before, feedback_edges, held, zero)
+    if settle is not None:
+        figures["settle_cycles"] = int(settle)
+        figures["held_cycles"] = int(held)
 
     # counts from the first reference edge, since the ring starts from a held phase
     counted = feedback_edges[(feedback_edges > reference_edges[0]) & (feedback_edges < clock_edges[-1])]
