@@ -263,12 +263,14 @@ def filter_stage(env):
 
 
 # COLD START
-def cold_start(env, parameters_path):
-    """The logic bench's cold-start case around the model with this corner's parameters."""
-    folder = env["dir"] / "cold_start"
-    result = subprocess.run([sys.executable, str(HARNESS), str(parameters_path), str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=COLD_START_TIMEOUT)
-    (env["dir"] / "cold_start.log").write_text(result.stdout + result.stderr)
+def cold_start(env, parameters_path, spread=False):
+    """The logic bench's cold-start case around the model with this corner's parameters, or with
+    SPREAD its spread case, whose band search aims at the spread's centre."""
+    name = "spread_search" if spread else "cold_start"
+    folder = env["dir"] / name
+    command = [sys.executable, str(HARNESS), str(parameters_path), str(folder)] + (["spread"] if spread else [])
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=COLD_START_TIMEOUT)
+    (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ngspice.SimulationError(f"the cold-start harness exited with {result.returncode}, see cold_start.log")
     try:
@@ -393,12 +395,17 @@ def total_rows(env, parameters):
 
 
 def loop_rows(env, parameters):
-    """The whole transistor loop from the codes the logic's band search picks on the fitted model."""
-    start = cold_start(env, env["dir"] / "loop_parameters.json")
+    """The whole transistor loop from the codes the logic's band search picks on the fitted model.
+
+    The search runs with spread on, so it aims at the spread's centre as it will on the chip,
+    and the loop then holds 14.8 in that band.
+    """
+    start = cold_start(env, env["dir"] / "loop_parameters.json", spread=True)
     if start["locked"] != 1 or start.get("band") is None or start.get("pvt") is None:
         raise ngspice.SimulationError(f"band search around the fitted model gave no lock to start from: {start}")
     codes = {"band": int(start["band"]), "pvt": int(start["pvt"])}
-    log(f"band search through the logic on the fitted model: PVT code {codes['pvt']}, band {codes['band']}")
+    log(f"band search with spread through the logic on the fitted model: PVT code {codes['pvt']}, band {codes['band']}"
+        + (f"; failed checks of the spread case: {start['failed']}" if start.get("failed") else ""))
     band_fit = transistor.fit_band(env, codes)
     figures = transistor.transistor_loop(env, transistor.band_parameters(parameters, codes, band_fit), codes)
     rows = transistor.loop_rows(figures)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from model.mash import Mash, fraction_code
-from thetaclk.lock import (closed_loop_figures, lock_figures, lock_point, model_error_pct, phase_errors, ring_offset_pct,
-                           settling_time)
+from thetaclk.lock import (SLOPE_LIMIT, SLOPE_SPAN, closed_loop_figures, half_slope, lock_figures, lock_point,
+                           model_error_pct, phase_errors, ring_offset_pct, settled_edge, settling_time)
 
 PERIOD = 20e-9
 VDD = 1.8
@@ -74,6 +74,54 @@ def test_modulator_pattern_is_not_drift():
     assert figures["locked"] == 1
 
 
+# C1 NODE AND SETTLING
+PATTERN = np.array([0.3, 0.4, 0.35, -0.45, -0.6]) * 1e-3     # the modulator's five cycles on C1
+
+
+def test_half_slope_reads_a_ramp_through_the_pattern():
+    cycles = np.arange(30)
+    assert half_slope(0.8 + 2e-4 * cycles + PATTERN[cycles % 5]) == pytest.approx(2e-4, rel=1e-9)
+    assert half_slope(0.8 + 2e-4 * cycles[:31 - 10]) == pytest.approx(2e-4, rel=1e-9)
+
+
+def _tail(cycles=140, overshoot=0.03, tau=40.0, errors_from=8):
+    """Phase errors and C1 cycle means of a loop that overshoots and returns on the zero's tail."""
+    index = np.arange(cycles)
+    zero = 0.9 - overshoot * np.exp(-index / tau) * (1 - np.exp(-index / 3.0)) + PATTERN[index % 5]
+    errors = np.where(index < errors_from, 3e-9, 1.2e-9 * np.sin(2.1 * index))
+    return errors, zero
+
+
+def test_settling_waits_for_the_c1_slope():
+    errors, zero = _tail()
+    start = settled_edge(errors, zero)
+    # a span reads the slope at its centre
+    slope = 0.03 / 40.0 * np.exp(-np.arange(140) / 40.0)
+    assert start + SLOPE_SPAN // 2 == pytest.approx(np.argmax(slope < SLOPE_LIMIT), abs=3)
+    assert start > 20
+
+
+def test_settling_waits_for_the_phase_error():
+    errors, zero = _tail(overshoot=0.0, errors_from=25)
+    assert settled_edge(errors, zero) == 25
+
+
+def test_overshoot_is_not_a_settled_span():
+    # a 30-cycle span across the bottom reads no slope, but its 10-cycle spans do
+    errors, _ = _tail(cycles=120)
+    index = np.arange(120)
+    zero = 0.9 + 1e-3 * np.abs(np.minimum(index, 60) - 30) + PATTERN[index % 5]
+    assert abs(half_slope(zero[15:45])) < SLOPE_LIMIT / 4
+    assert 50 < settled_edge(errors, zero) <= 60
+
+
+def test_loop_that_never_settles():
+    errors, zero = _tail(cycles=60, overshoot=0.2, tau=200.0)
+    assert settled_edge(errors, zero) is None
+    errors, zero = _tail(cycles=60, errors_from=40)
+    assert settled_edge(errors, zero) is None
+
+
 # LOCK POINT OF A FITTED BAND
 VOLTS = [0.5, 0.7, 0.9, 1.1, 1.3]
 
@@ -118,13 +166,13 @@ def _pulses(edges, high, rise=80e-12):
 
 
 def _loop_run(static=100e-12, drift=None, held=30, settle=15, response=26, step=2e-9, skip=None,
-              long_cycle=None, pump=None):
+              long_cycle=None, pump=None, zero=None):
     """Waveforms of a locked loop at 14.8 with the modulator's ratios, as the bench reads them.
 
     DRIFT is (cycles, seconds a cycle): the feedback walks away from the reference over the last
     cycles before the step. SKIP drops one feedback edge, LONG_CYCLE makes the divider count one
     ring period too many in that cycle, and PUMP adds the VCTRL pulses that a detector and pump
-    of that current make in the plan's filter.
+    of that current make in the plan's filter. ZERO, a function of time, adds the C1 node's wave.
     """
     modulator = Mash(reset_ratio=14)
     cycles = settle + held + response
@@ -163,6 +211,8 @@ def _loop_run(static=100e-12, drift=None, held=30, settle=15, response=26, step=
     waves["p"] = [VDD * ((ratio_now >> bit) & 1).astype(float) for bit in range(5)]
     if pump is not None:
         waves["vctrl"] = waves["vctrl"] + _pump_shape(time, reference[:step_index], feedback, pump)
+    if zero is not None:
+        waves["zero"] = zero(time)
     return time, waves, reference[step_index] - PERIOD / 2
 
 
@@ -233,6 +283,34 @@ def test_detector_pulses_are_not_drift():
     assert figures["vctrl_drift_mv"] < 1
     # a cycle 1.3 ns off the mean puts about 0.12 V on C2 for the length of its pulse
     assert figures["vctrl_max_v"] - figures["vctrl_min_v"] > 0.1
+
+
+def test_held_window_starts_where_the_c1_node_settles():
+    # 2 mV a cycle on C1 until 0.5 us, then flat: the held window starts about there
+    time, waves, step_time = _loop_run(settle=40, zero=lambda time: 0.9 + 1e5 * np.minimum(time, 0.5e-6))
+    figures = closed_loop_figures(time, waves, VDD, step_time)
+    assert figures["locked"] == 1
+    assert 0.5e-6 - 3 * PERIOD <= figures["held_start"] <= 0.5e-6 + PERIOD
+    assert figures["held_cycles"] == 70 - figures["settle_cycles"]
+    assert abs(figures["c1_slope_mv_per_us"]) < 0.1 * SLOPE_LIMIT / PERIOD * 1e-3
+    assert figures["static_phase_error_ps"] == pytest.approx(100, abs=60)
+
+
+def test_c1_node_ramping_to_the_step_fails():
+    time, waves, step_time = _loop_run(zero=lambda time: 0.9 + 0.02 * time / PERIOD)
+    with pytest.raises(ValueError, match="never holds"):
+        closed_loop_figures(time, waves, VDD, step_time)
+
+
+def test_held_c1_slope_is_judged():
+    # just inside the bound on every short span, so the window is held, and outside it over the held cycles
+    time, vctrl, reference, feedback = _run(0)
+    ramp = 0.9 + 1.5 * SLOPE_LIMIT * time / PERIOD
+    figures = lock_figures(time, vctrl, reference, feedback, zero=ramp)
+    assert figures["locked"] == 0
+    assert figures["c1_slope_mv_per_us"] == pytest.approx(1.5 * SLOPE_LIMIT / PERIOD * 1e-3, rel=1e-3)
+    figures = lock_figures(time, vctrl, reference, feedback, zero=0.5 * (ramp - 0.9) + 0.9)
+    assert figures["locked"] == 1
 
 
 def test_missing_feedback_edge_is_not_locked():

@@ -99,7 +99,24 @@ def run_cold_start(parameters_path, build_dir):
     }
 
 
+def run_spread_search(parameters_path, build_dir):
+    """Band search with spread on, which aims at the spread's centre: locked, band and pvt at lock.
+
+    Locked is the search's own lock, whatever the spread's checks after it found. The record's
+    failed list names any check of the case that failed.
+    """
+    record = run_cases(parameters_path, build_dir, ["spread_profile"])[0]
+    figures = record["figures"]
+    return {
+        "locked": int(figures.get("search_locked", 0)),
+        "band": figures.get("band"),
+        "pvt": figures.get("pvt"),
+        "failed": record["failed"],
+    }
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 benches/cocotb/harness.py PARAMETERS.json BUILD_DIR")
-    print(json.dumps(run_cold_start(sys.argv[1], sys.argv[2]), indent=1))
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["spread"]):
+        sys.exit("usage: python3 benches/cocotb/harness.py PARAMETERS.json BUILD_DIR [spread]")
+    search = run_spread_search if sys.argv[3:] else run_cold_start
+    print(json.dumps(search(sys.argv[1], sys.argv[2]), indent=1))

@@ -178,7 +178,8 @@ async def spread_profile(bench):
     sums = [total for _, total in lock_slip(windows)]
     checks.check(len(sums) >= 5 * SPREAD_PERIOD // LOCK_WINDOW, f"{len(sums)} lock windows under spread")
     checks.record(spread_ppm=depth, profile_error_ppm=residual, lock_windows=len(sums),
-                  slip_sum_max=max(abs(total) for total in sums) if sums else -1)
+                  slip_sum_max=max(abs(total) for total in sums) if sums else -1, search_locked=int(status.locked),
+                  band=status.band, pvt=status.pvt)
 
 
 @case
