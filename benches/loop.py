@@ -288,10 +288,12 @@ def model_response(parameters, codes, scale, waves, vdd, figures, step_index):
     ratios = iter(sequence[clocked.size - 1:])
     loop = model_from_state(parameters, codes, scale, waves, vdd, start, ratios)
 
-    # the model's reference edges are the run's measured ones
+    # The model's reference edges are the run's measured ones. The model takes its next edge
+    # from the reference period after START, half a period after an edge, so an offset past
+    # half a period is taken a period early or that edge would be skipped.
     spans = reference_edges[:step_index] - reference_edges[0]
     offset = reference_edges[0] + np.median(spans - PERIOD * np.round(spans / PERIOD))
-    loop.step_reference(start, offset % PERIOD)
+    loop.step_reference(start, (offset + PERIOD / 2) % PERIOD - PERIOD / 2)
     step_time = reference_edges[step_index] - PERIOD / 2
     stop = figures["response_edges"][-1] + PERIOD / 2
     model_edges = []
