@@ -63,6 +63,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - In ff mismatch sample 24 (-40 °C, 1.89 V) the main core sat about 900 µs at VBG 0.78 V and ibias_cp 15.5 µA while its start-up node oscillated with a period of about 53 ns, then ended in the right state. The old netlist does the same in that sample when the regulator is replaced by resistors, for about 1.9 ms (build/hand/s24). This marginal start-up of the main core is still open (pending item bias_main_startup).
 - The slope did not survive the corners on the present stage. At ff and -40 °C the slower ring put band 8 of PVT code 0 at 618.7 MHz and of code 1 at 767.2 MHz. Code 1, nearest 700 MHz, reached only down to 651.07 MHz and missed range_low (the clean-clone CI run on commit d5379f4, osc bench, schematic). Code 0, which a pick nearest 680 MHz gives, covers 524.6 to 766.5 MHz, but 740 to 760 MHz then lock in bands 0 and 1, whose Kvco is -60 to -63 MHz/V, and the model bench read a bandwidth of 2.84 MHz there against the limit of 2.8 (build/v-osc-ff and v-model-ff, schematic). A slope of 0.37 mV/K (VREF taken at 14/16 of vtop with a 13.4 µm copy) gave 2.82 MHz (build/x-model-ff), so the cause is the PVT step of about 1.24 against the bank's span, which leaves 740 MHz between two codes once the ring drifts. VREF therefore stays flat in the landed design (+19 µV/K), and its slope goes in with the stage's resize, whose equal PVT steps of about 1.12 are what K falls to with the slope (pending item vref_slope). The PVT pick nearest 680 MHz is kept, because it puts 740 MHz nearer the log centre of the picked code's span and picks the same codes as 700 MHz at every corner on the flat reference.
 - The VREF and VREG windows that void a run now centre on the design's VREF at the run's temperature, read from the header's .temp, with the same half width of 70 mV, so that a reference with a slope can land without another change to the benches.
+- The pump's bias now comes from the reference core's flat node vtop rather than from the main core's branch mirrors. An nfet-pair amplifier forces node ip to vtop across five res_high_po units of the filter resistor's width (0.69 by 25.2 µm), and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature. vtop stays flat when VREF carries the ring's slope. The main core's VBG could not serve, because it spreads 7.27% under mismatch itself. ibias_cp's sigma over 50 samples at tt fell from 7.9% to 0.76% (0.154 µA on 20.25 µA), with vref_mismatch 0.426%, no wrong state in 50 samples and bias_startup 0 at the four supply and temperature points of ss and ff (bias bench, schematic, runs build/pump/bias-tt-mc50 and bias-ssff in the pump work tree, 505 and 75 CPU-seconds). Icp·R reads 2.652 V at ss against 2.620 V at ff and -40 °C. Bias and pump draw 0.608 mA at tt against 0.521 mA before. A 2 µA kick on ip settles in about 100 ns with 1.5 to 3.6% overshoot at tt and at ff and -40 °C (hand runs).
+- The first units of the filter's own length (26.2 µm) gave 19.52 µA at tt against 20.29 µA before, because vtop sits at 1.24 V and not 1.20 V. Units of 25.2 µm give 20.26 µA (hand operating points).
 
 ## Loop run time
 
@@ -93,6 +95,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - Hand-picked band and PVT codes for the loop went stale within the hour: band 9 with PVT code 3 reached only 616 to 643 MHz at ss, and a later trim of the ring moved typical by 30 MHz. The loop bench now picks the codes as band search will (the PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre at 0.9 V) from two staircases of the loop with its pump off, and fits that band.
 - A held control level stepped inside one charge run read wrong for many cycles. After a step from 0.5 to 1.3 V the first aligned cycle read -93 fC instead of about -9 fC, because the replica buffer must slew its 10 pF dummy node to the new level. Each held level now runs from its own operating point (pfdcp bench at tt).
 - A plain harmonic fit over a short run could not read the reference ripple under the modulator. Each cycle's net charge leaves a response on the filter that reaches over the next cycles, and in a Python model of the filter a 16-cycle fit read 1 to 3 mV for a ripple of 2 mV, depending on where the window sat. The bench now fits that response together with the harmonics and runs a stretch of the modulator whose mean square error matches the whole sequence's, which read within 7% in the same model.
+- With the window's top at 1.45 V the pump holds both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at tt, at ss (-40 and 105 °C, 1.71 and 1.89 V) and at ff (-40 and 105 °C, 1.71 and 1.89 V), worst the up current at ff, 105 °C and 1.89 V (hand pulse runs with the model bench's method, schematic, build/pump/hand in the pump work tree). The old pump's worst was the up current at 0.25 V, 4.85% short at ff and 105 °C, because the replica buffer held the dummy node 77 mV above VCTRL: its pfet pair sat near triode on regular nfet diode loads while sinking the 7 µA idle difference of up and down, which left the sink cascode's idle gate 49 mV below what a pulse needs. lvt loads brought the gap to 61 mV, six output units to 45 mV and 12 µm loads to 39 mV. The cascodes and switches stay as they were. At ss the down current still falls 8.4% at 1.55 V and 21% at 1.6 V, outside the window. The model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints the worst departure over 0.25 to 1.45 V (pump_window_dev_pct, 1.73% at ss, build/pump/model-ss, 500.7 CPU-seconds).
 
 ## Oscillator
 
