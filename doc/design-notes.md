@@ -18,6 +18,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - After the bank's switch terminals got designed levels (commit 63c0edc), a band change moved the ring by up to 19% for the first nanoseconds: 18.7% high 2 ns after a change that flips all four bits, 2.2% at 10 ns and 0.02% at 20 ns (tt, schematic, hand run of the model bench's ring deck, build/hand/settle-tt). The benches' 4 to 7.5 ns band points then read band 8 at 836.5 MHz against 725.1 MHz at tt. The model bench missed bandwidth (0.757 MHz), the quad bench locked at 695.8 MHz and the jitter bench picked band 9, which does not reach 740 MHz (`signoff sim` at tt on commit 63c0edc, build/before). Every ring bench now waits four terminal time constants (30 ns) from the operating point and after every band change.
 - The loop bench's own fit of the picked band measured its points 12 to 68 ns after the operating point and ran the ring 0.136% slower than the held loop at ss, which alone took model_agreement from about 8.5% to 20.2%. The fit's windows now begin 34 ns after the operating point, and its five points are joined by a monotone cubic, because straight lines 0.2 V apart read up to 0.046% off the model bench's nine-point curves at tt. The bench prints ring_offset_pct, the fitted band at the held cycles' mean VCTRL against 740 MHz. It read +0.015% at tt and +0.005% at ss, and model_agreement read 2.5% at tt and 2.0% at ss (`signoff sim` of the loop bench, schematic, build/after/loop-tt and loop-ss).
 - The model bench's ring deck still runs the picked band 0.03 to 0.1% faster than the loop's pump-off deck: band 7 at tt 0.007 to 0.042% above at the fit's points, band 3 at ss 0.046 to 0.110% above (same runs; the bench prints model_ring_offset_pct, +0.049% at tt and +0.074% at ss). With the floating terminals it ran 0.1 to 0.4% slow.
+- The lock proof now starts against the frequency error. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits 50 mV on the ring's slow side, so the loop must turn back, and the held window starts at the first reference edge after which every phase error stays within 2 ns and the C1 node's slope over every 10-cycle span stays within 0.333 mV a cycle (the drift limit of 5 mV over 15 cycles). The model only sizes the run, at 1.2 times its own settling, between 45 and 120 cycles. At tt the phase error stayed negative for 9 cycles, C1 moved 60.1 mV further to the slow side and turned about 14 cycles in, VCTRL peaked at 1.273 V, and the run held from cycle 98 for 50 cycles with a C1 slope of -10.2 mV/µs (`signoff sim` of the loop bench at tt on the schematic stage, build/lock/loop-tt in the lock work tree, 2,355 CPU-seconds, about 37% more than before).
+- Judging settling on one 30-cycle span by the difference of its half means read the tt and ss runs of commit 45de6e0 as settled at cycle 10, because a span across C1's overshoot shows almost no slope while C1 was still falling 4 mV a cycle at ss. Every 10-cycle span from the settling edge on is now judged.
+- The model's first phase error read +5.0 and -3.96 ns instead of ±4.5 ns, because its first-edge prediction pumped from a reference edge at t = 0. The reference is now held back during the prediction. With the first reference edge 15 ns into its period the model then skipped its next edge and read model_agreement 149%, and its reference offset is now taken within half a period (2.36% on the same waveforms, read again in Python).
+- The loop bench searched at 740 MHz with the spread off, while its curve and the model bench aimed at the spread's centre, so at tt it took band 7 and had no curve of its own for it. It now takes its codes from band search with the spread on.
 
 ## Divider
 
