@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
+import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "ring_stage.gds"
+SCHEMATIC = ROOT / "analog" / "ring_stage.spice"
 
 # LAYERS (GDS layer, datatype) from the kit's KLayout layer map
 NWELL = (64, 20)
@@ -31,22 +34,66 @@ PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 
+# SCHEMATIC
+ROLES = {"outp": "out", "outn": "x", "inn": "in"}  # the positive half's nets by role
+Device = namedtuple("Device", "model nets w l")
+
+
+def read_schematic():
+    ports, devices = [], {}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0].startswith("X") and words[0].endswith("_p"):
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            nets = [ROLES.get(net, net.removesuffix("_p")) for net in words[1:model]]
+            values = dict(word.split("=") for word in words[model + 1:])
+            devices[words[0][1:-2]] = Device(words[model], nets, float(values["w"]), float(values["l"]))
+    return ports, devices
+
+
+PORTS, DEVICES = read_schematic()
+LEGS = sorted(int(name[2:]) for name in DEVICES if name.startswith("pe"))
+BITS = sorted((int(name[2:]) for name in DEVICES if name.startswith("sw")), reverse=True)
+
+# Fingers of the main row are at most this tall, and a taller device reaches under the lowest
+# tracks, which take its contacts where they cross it. A device on the output wider than 2 um has
+# an even count, so that every output region lies between two gates.
+FINGER_MAX = 5.6
+ROW_TOP = 2.8
+
+
+def fingers(name):
+    device = DEVICES[name]
+    count = math.ceil(device.w / FINGER_MAX - 1e-6)
+    if device.nets[0] == "out" and device.w > 2.0:
+        count += count % 2
+    return count
+
+
+def finger_width(name):
+    return round(DEVICES[name].w / fingers(name) / 0.005) * 0.005
+
+
 # CHANNELS
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.32
 # The bank's nets run at the top of the source and drain channel, below the bank row. The bank
 # has its own VREG track, because its stubs would cross the output row's stubs on the way down.
-SD_TRACKS = ["out", "vss", "vreg", "tn0", "tn1", "tp0", "tp1", "g1", "g2",
-             "bank_vreg", "vbn", "vbp", "band0b", "band1b", "band2b", "band3b", "band0", "band1", "band2", "band3"]
-GATE_TRACKS = ["x", "in", "pvt0", "pvt1", "pvt0b", "pvt1b", "vb1", "vb2"]
+SD_TRACKS = (["out", "vss", "vreg"] + [f"tn{leg}" for leg in LEGS] + [f"tp{leg}" for leg in LEGS]
+             + ["g1", "g2", "bank_vreg", "vbn", "vbp"] + [f"band{bit}b" for bit in BITS[::-1]]
+             + [f"band{bit}" for bit in BITS[::-1]])
+GATE_TRACKS = ["x", "in"] + [f"pvt{leg}" for leg in LEGS] + [f"pvt{leg}b" for leg in LEGS] + ["vb1", "vb2"]
 OUTPUT_GAP = 0.6  # extra space beside the fast nets (out, x and in), to keep their load low
-SD_Y = {net: 3.6 + TRACK_PITCH * i + OUTPUT_GAP * (i > 0) for i, net in enumerate(SD_TRACKS)}
+SD_Y = {net: ROW_TOP + 0.8 + TRACK_PITCH * i + OUTPUT_GAP * (i > 0) for i, net in enumerate(SD_TRACKS)}
 GATE_Y = {net: -1.3 - TRACK_PITCH * i - OUTPUT_GAP * min(i, 2) for i, net in enumerate(GATE_TRACKS)}
-SHARED = {"vss", "vreg", "pvt0", "pvt1", "pvt0b", "pvt1b", "band0", "band1", "band2", "band3",
-          "band0b", "band1b", "band2b", "band3b", "vbp", "vbn", "bank_vreg", "vb1", "vb2"}
+SHARED = set(PORTS) - {"inp", "inn", "outp", "outn", "vctrl"} | {"bank_vreg"}
 CHANNEL_TOP = max(SD_Y.values()) + 0.2
 RESISTOR_Y = CHANNEL_TOP + 0.8
-VCTRL_Y = RESISTOR_Y + 29.2
+VCTRL_Y = RESISTOR_Y + 4.2 + DEVICES["rg1"].l
 
 # axis crossing of the latch: out of one half to x of the other
 OUT_RISER = 0.5  # left edge of the met1 riser from this half's out track
@@ -57,13 +104,15 @@ SD = 0.45  # source and drain width between gates
 DEVICE_GAP = 0.8
 OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the plates
 
-# BANK: per bit, W of the bit-0 device doubled for each bit, and L
-BANK_DEVICES = {"sw": (1.0, 0.15), "sd": (0.84, 0.5), "du": (0.84, 0.5), "su": (0.42, 0.15)}
-BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + 8 * BANK_DEVICES["sw"][0]  # every bank device hangs from here
+# BANK
+BANK_NAMES = ("sw", "sd", "du", "su")
+BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + max(DEVICES[f"{name}{bit}"].w for name in BANK_NAMES for bit in BITS)
 LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
 BANK_BAR = (BANK_TOP + 0.5, BANK_TOP + 1.1)  # met4 bar of the bank's output plates
 S_VIA3_Y = BANK_TOP + 1.6
-LOWER_UNITS = {3: 7, 2: 4, 1: 2, 0: 1}  # bit 3 has one lower MIM fewer than upper ones, to trim its weight
+UNIT = DEVICES[f"ct{BITS[-1]}0"].w
+UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit in BITS}
+LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
@@ -75,6 +124,7 @@ class Drawing:
         self.cell = cell
         self.vias = {"sd": {}, "gate": {}}  # net -> x of each via1 on its track
         self.out_straps = []
+        self.tallest = 0.0  # of the main row's devices since the last group began
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -93,7 +143,9 @@ class Drawing:
     def stub(self, x, y_contact, channel, net):
         """met1 from an mcon at (x, y_contact) to the net's track, with the via1 there"""
         y_track = self.via1_on_track(channel, net, x)
-        if y_track > y_contact:
+        if abs(y_track - y_contact) < 0.1:
+            self.box(M1, x - 0.13, y_track - 0.2, x + 0.13, y_track + 0.2)
+        elif y_track > y_contact:
             self.box(M1, x - 0.13, y_contact - 0.145, x + 0.13, y_track + 0.16)
         else:
             self.box(M1, x - 0.13, y_track - 0.16, x + 0.13, y_contact + 0.145)
@@ -140,13 +192,26 @@ class Drawing:
             for k in range(count):
                 self.square(LICON, cx, first + 0.085 + 0.34 * k, 0.17)
             self.box(LI, cx - 0.085, first - 0.08, cx + 0.085, first + span + 0.08)
-            cy = first + 0.085 if flip else first + span - 0.085
+            if flip:
+                cy = first + 0.085
+            else:
+                cy = max(first + 0.085, min(first + span - 0.085, SD_Y[nets[region % 2]]))
             self.square(MCON, cx, cy, 0.17)
             self.stub(cx, cy, "gate" if flip else "sd", nets[region % 2])
 
         if lvt:
             self.box(LVTN, x0 - 0.18, min(bar[0], 0) - 0.18, x1 + 0.18, max(bar[1], width) + 0.18)
+        if not flip:
+            self.tallest = max(self.tallest, width)
         return x1 + DEVICE_GAP
+
+    def device(self, x0, name, flip=False):
+        """A device of the schematic's positive half, drain regions between its gates"""
+        device = DEVICES[name]
+        drain, gate, source = device.nets[:3]
+        kind = "p" if "pfet" in device.model else "n"
+        return self.fet(x0, kind, finger_width(name), device.l, fingers(name), (source, drain), gate,
+                        lvt="_lvt" in device.model, flip=flip)
 
     def tap(self, x0, kind, net, height=2.0):
         """Substrate or well tap, a column of contacts up to the net's track"""
@@ -229,7 +294,7 @@ class Drawing:
         self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.3, y_mim - OUT_BAR + 0.6)
         self.top_drop(x_drop, "out", BANK_BAR[1])
 
-    def mim_block(self, x0, y0, columns, rows, strap_to, size=2.0, units=None):
+    def mim_block(self, x0, y0, columns, rows, strap_to, size, units=None):
         """MIM units on one met3 plate, columns by rows, or the first UNITS of them column by
         column. Each unit's top has a met4 pad on four central vias, the pads are joined by a
         strap up each column and a bar along the bottom that reaches x = strap_to. Met4 over a
@@ -298,8 +363,8 @@ class Drawing:
     def bank_bit(self, x, bit):
         """su, then sd and sw on one stepped diffusion, then du, from x, the left edge of su's VREG
         region. Returns the x ranges of the s and d links, the p diffusions and du's right edge."""
-        w = {name: width * (1 << bit) for name, (width, _) in BANK_DEVICES.items()}
-        l = {name: length for name, (_, length) in BANK_DEVICES.items()}
+        w = {name: DEVICES[f"{name}{bit}"].w for name in BANK_NAMES}
+        l = {name: DEVICES[f"{name}{bit}"].l for name in BANK_NAMES}
         band, inverse = f"band{bit}", f"band{bit}b"
 
         # su: VREG | band | s
@@ -375,47 +440,41 @@ def draw_half(drawing):
     x = d.tap(2.4, "p", "vss")
 
     # VARACTORS below their feeds
-    x = d.fet(x, "n", 1.7, 1.6, 1, ("vb1", "vb1"), "g1", flip=True)
-    x = d.fet(x, "n", 1.7, 1.6, 1, ("vb2", "vb2"), "g2", flip=True)
+    x = d.device(x, "mv1", flip=True)
+    x = d.device(x, "mv2", flip=True)
 
     # LVT NFETS on the output: latch, driver, PVT legs
-    group = x
-    x = d.fet(x, "n", 2.5, 0.15, 2, ("vss", "out"), "x", lvt=True)
-    x = d.fet(x, "n", 2.8, 0.15, 2, ("vss", "out"), "in", lvt=True)
-    x = d.fet(x, "n", 1.86, 0.15, 1, ("tn0", "out"), "in", lvt=True)
-    x = d.fet(x, "n", 1.86, 0.15, 2, ("tn1", "out"), "in", lvt=True)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, 3.0)
+    group, d.tallest = x, ROW_TOP
+    for name in ["ln", "mn"] + [f"ns{leg}" for leg in LEGS]:
+        x = d.device(x, name)
+    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
     x = d.tap(x, "p", "vss")
 
     # LVT PFETS, one well
     well = x
     x = d.tap(x + 0.3, "n", "vreg")
-    group = x
-    x = d.fet(x, "p", 2.1, 0.35, 2, ("vreg", "out"), "x", lvt=True)
-    x = d.fet(x, "p", 2.8, 0.35, 4, ("vreg", "out"), "in", lvt=True)
-    x = d.fet(x, "p", 1.87, 0.35, 2, ("tp0", "out"), "in", lvt=True)
-    x = d.fet(x, "p", 1.87, 0.35, 4, ("tp1", "out"), "in", lvt=True)
-    x = d.fet(x, "p", 2.8, 0.35, 2, ("vreg", "tp0"), "pvt0b", lvt=True)
-    x = d.fet(x, "p", 2.8, 0.35, 4, ("vreg", "tp1"), "pvt1b", lvt=True)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, 3.0)
+    group, d.tallest = x, ROW_TOP
+    for name in ["lp", "mp"] + [f"ps{leg}" for leg in LEGS] + [f"pe{leg}" for leg in LEGS]:
+        x = d.device(x, name)
+    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
     x = d.tap(x + 0.2, "n", "vreg")
-    d.box(NWELL, well - 0.4, -1.1, x - DEVICE_GAP + 0.7, 3.5)
+    d.box(NWELL, well - 0.4, -1.1, x - DEVICE_GAP + 0.7, d.tallest + 0.7)
     x = d.tap(x + 1.2, "p", "vss")
 
     # LVT NFETS switching the PVT legs
-    group = x
-    x = d.fet(x, "n", 2.25, 0.15, 2, ("vss", "tn0"), "pvt0", lvt=True)
-    x = d.fet(x, "n", 2.25, 0.15, 4, ("vss", "tn1"), "pvt1", lvt=True)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, 3.0)
+    group, d.tallest = x, ROW_TOP
+    for name in [f"ne{leg}" for leg in LEGS]:
+        x = d.device(x, name)
+    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
     d.tap(x, "p", "vss")
 
     # PASSIVES above the source and drain channel
-    d.resistor(3.5, RESISTOR_Y, 25.0, "g1", "vctrl")
-    d.resistor(5.7, RESISTOR_Y, 25.0, "g2", "vctrl")
+    d.resistor(3.5, RESISTOR_Y, DEVICES["rg1"].l, "g1", "vctrl")
+    d.resistor(5.7, RESISTOR_Y, DEVICES["rg2"].l, "g2", "vctrl")
     y_mim = CHANNEL_TOP + 1.6
-    x = d.mim_column(8.0, y_mim, 1, 3.5, "g1")
-    d.mim_column(x, y_mim, 1, 3.5, "g2")
-    x_drop = 17.9
+    x = d.mim_column(8.0, y_mim, 1, DEVICES["cc1"].w, "g1")
+    x = d.mim_column(x, y_mim, 1, DEVICES["cc2"].w, "g2")
+    x_drop = x - 0.5
     d.out_bar(y_mim, x_drop)
 
     # BANK: each bit's devices under its two plates, s on the left and d on the right. Every
@@ -424,9 +483,10 @@ def draw_half(drawing):
     x = x_drop + 2.4
     wells = [[(x - 0.72, x - 0.27, 0.8)]]
     straps, rail = [], []
-    for bit in (3, 2, 1, 0):
-        columns, rows = (2, 4) if bit == 3 else (1, 1 << bit)
-        width = columns * 3.0 - 1.0 + 0.4
+    for bit in BITS:
+        rows = min(4, UPPER_UNITS[bit])
+        columns = math.ceil(UPPER_UNITS[bit] / rows)
+        width = columns * (UNIT + 1.0) - 1.0 + 0.4
         d.bank_tap(x - 0.72)
         s_link, d_link, p_diffusions, end = d.bank_bit(x, bit)
         wells[-1].append(p_diffusions[0])
@@ -439,7 +499,7 @@ def draw_half(drawing):
         assert s_link[0] <= s_x <= s_link[1] and d_link[0] <= d_x <= d_link[1], f"bit {bit}: riser off its link"
 
         # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s link
-        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, units=LOWER_UNITS[bit])
+        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, size=UNIT, units=LOWER_UNITS[bit])
         d.riser(s_x, S_VIA3_Y + 0.19)
         d.square(VIA3, s_x, S_VIA3_Y, 0.2)
         d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
@@ -448,13 +508,14 @@ def draw_half(drawing):
         rail.append(s_left)
 
         # d plate: its met3 straight down to the d link, its met4 down to the output bar
-        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2)
+        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2, size=UNIT,
+                            units=UPPER_UNITS[bit])
         d.riser(d_x, BANK_MIM_Y)
         d.box(M4, d_left + 1.0, BANK_BAR[0], d_left + 1.4, BANK_MIM_Y + 0.5)
         straps.append(d_left + 1.4)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
-        x = max(end + 0.99, right + 1.3 + 2.0 - S_RISER) if bit else end
+        x = max(end + 0.99, right + 1.3 + 2.0 - S_RISER) if bit != BITS[-1] else end
 
     # last well's tap, the wells, the bank's output bar and the ground rail to the axis
     x = d.bank_tap(x + 0.27)
@@ -469,10 +530,6 @@ def draw_half(drawing):
 
     d.tracks({"out": OUT_RISER, "x": X_RISER, "in": 1.8})
     return x
-
-
-PORTS = ["inp", "inn", "outp", "outn", "vctrl", "vb1", "vb2", "band3", "band2", "band1", "band0",
-         "band3b", "band2b", "band1b", "band0b", "vbp", "vbn", "pvt1", "pvt0", "pvt1b", "pvt0b", "vreg", "vss"]
 
 
 def main():
