@@ -60,15 +60,19 @@ LEGS = sorted(int(name[2:]) for name in DEVICES if name.startswith("pe"))
 BITS = sorted((int(name[2:]) for name in DEVICES if name.startswith("sw")), reverse=True)
 
 # Fingers of the main row are at most this tall, and a taller device reaches under the lowest
-# tracks, which take its contacts where they cross it. A device on the output wider than 2 um has
-# an even count, so that every output region lies between two gates.
+# tracks, which take its contacts where they cross it. The PVT switches' gates hold still, so
+# their gate resistance does not matter and they may be one finger up to the bank row. A device
+# on the output wider than 2 um has an even count, so that every output region lies between two
+# gates.
 FINGER_MAX = 5.6
+SWITCH_FINGER_MAX = 11.2
 ROW_TOP = 2.8
 
 
 def fingers(name):
     device = DEVICES[name]
-    count = math.ceil(device.w / FINGER_MAX - 1e-6)
+    limit = SWITCH_FINGER_MAX if name[:2] in ("pe", "ne") else FINGER_MAX
+    count = math.ceil(device.w / limit - 1e-6)
     if device.nets[0] == "out" and device.w > 2.0:
         count += count % 2
     return count
@@ -203,6 +207,7 @@ class Drawing:
             self.box(LVTN, x0 - 0.18, min(bar[0], 0) - 0.18, x1 + 0.18, max(bar[1], width) + 0.18)
         if not flip:
             self.tallest = max(self.tallest, width)
+            assert width < CHANNEL_TOP - 2.0, "device reaches the bank row"
         return x1 + DEVICE_GAP
 
     def device(self, x0, name, flip=False):
