@@ -119,6 +119,7 @@ UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit
 LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
+PAD = 0.5  # met4 on a bank unit's one via3
 S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
 
 
@@ -315,15 +316,12 @@ class Drawing:
             for row in range(heights[column]):
                 ux, uy = x0 + 0.2 + column * pitch, y0 + 0.2 + row * pitch
                 self.box(CAPM, ux, uy, ux + size, uy + size)
-                self.square(M4, ux + size / 2, uy + size / 2, 1.0)
-                vias = [size / 2 - 0.3, size / 2 + 0.1]
-                for i in vias:
-                    for j in vias:
-                        self.box(VIA3, ux + i, uy + j, ux + i + 0.2, uy + j + 0.2)
+                self.square(M4, ux + size / 2, uy + size / 2, PAD)
+                self.square(VIA3, ux + size / 2, uy + size / 2, 0.2)
         centres = [x0 + 0.2 + size / 2 + column * pitch for column in range(columns)]
         for x, height in zip(centres, heights):
-            self.box(M4, x - 0.2, y0 + 0.3, x + 0.2, y0 + 0.2 + (height - 1) * pitch + size / 2 + 0.2)
-        self.box(M4, min(centres + [strap_to]) - 0.2, y0 + 0.3, max(centres + [strap_to]) + 0.2, y0 + 0.7)
+            self.box(M4, x - 0.15, y0 + 0.3, x + 0.15, y0 + 0.2 + (height - 1) * pitch + size / 2)
+        self.box(M4, min(centres + [strap_to]) - 0.15, y0 + 0.3, max(centres + [strap_to]) + 0.15, y0 + 0.6)
         return x1
 
     # BANK ROW: single-gate devices hanging from BANK_TOP, so that every s and d contact is on one line
