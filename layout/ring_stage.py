@@ -91,7 +91,7 @@ SD_TRACKS = (["out", "vss", "vreg"] + [f"tn{leg}" for leg in LEGS] + [f"tp{leg}"
              + ["g1", "g2", "bank_vreg", "vbn", "vbp"] + [f"band{bit}b" for bit in BITS[::-1]]
              + [f"band{bit}" for bit in BITS[::-1]])
 GATE_TRACKS = ["x", "in"] + [f"pvt{leg}" for leg in LEGS] + [f"pvt{leg}b" for leg in LEGS] + ["vb1", "vb2"]
-OUTPUT_GAP = 0.6  # extra space beside the fast nets (out, x and in), to keep their load low
+OUTPUT_GAP = 1.2  # extra space beside the fast nets (out, x and in), to keep their load low
 SD_Y = {net: ROW_TOP + 0.8 + TRACK_PITCH * i + OUTPUT_GAP * (i > 0) for i, net in enumerate(SD_TRACKS)}
 GATE_Y = {net: -1.3 - TRACK_PITCH * i - OUTPUT_GAP * min(i, 2) for i, net in enumerate(GATE_TRACKS)}
 SHARED = set(PORTS) - {"inp", "inn", "outp", "outn", "vctrl"} | {"bank_vreg"}
@@ -112,7 +112,7 @@ OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the pla
 BANK_NAMES = ("sw", "sd", "du", "su")
 BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + max(DEVICES[f"{name}{bit}"].w for name in BANK_NAMES for bit in BITS)
 LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
-BANK_BAR = (BANK_TOP + 0.5, BANK_TOP + 1.1)  # met4 bar of the bank's output plates
+BANK_BAR = (BANK_TOP + 0.6, BANK_TOP + 1.0)  # met4 bar of the bank's output plates
 S_VIA3_Y = BANK_TOP + 1.6
 UNIT = DEVICES[f"ct{BITS[-1]}0"].w
 UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit in BITS}
@@ -289,7 +289,7 @@ class Drawing:
 
     def top_drop(self, x, net, y_from):
         y = SD_Y[net]
-        self.box(M4, x - 0.3, y - 0.3, x + 0.3, y_from)
+        self.box(M4, x - 0.2, y - 0.2, x + 0.2, y_from)
         self.box(M3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         self.square(VIA3, x, y, 0.2)
         self.via2_on_track(net, x)
@@ -297,7 +297,7 @@ class Drawing:
     def out_bar(self, y_mim, x_drop):
         """Joins the MIM top plates on the output below the plates, with one drop to its track
         that goes on up to the bank's bar"""
-        self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.3, y_mim - OUT_BAR + 0.6)
+        self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.2, y_mim - OUT_BAR + 0.4)
         self.top_drop(x_drop, "out", BANK_BAR[1])
 
     def mim_block(self, x0, y0, columns, rows, strap_to, size, units=None):
