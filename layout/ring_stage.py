@@ -486,10 +486,11 @@ def draw_half(drawing):
     x = x_drop + 2.4
     wells = [[(x - 0.72, x - 0.27, 0.8)]]
     straps, rail = [], []
-    for bit in BITS:
-        rows = min(4, UPPER_UNITS[bit])
-        columns = math.ceil(UPPER_UNITS[bit] / rows)
-        width = columns * (UNIT + 1.0) - 1.0 + 0.4
+    shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
+    widths = {bit: columns * (UNIT + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
+    for index, bit in enumerate(BITS):
+        columns, rows = shapes[bit]
+        width = widths[bit]
         d.bank_tap(x - 0.72)
         s_link, d_link, p_diffusions, end = d.bank_bit(x, bit)
         wells[-1].append(p_diffusions[0])
@@ -518,7 +519,10 @@ def draw_half(drawing):
         straps.append(d_left + 1.4)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
-        x = max(end + 0.99, right + 1.3 + 2.0 - S_RISER) if bit != BITS[-1] else end
+        if bit != BITS[-1]:
+            x = max(end + 0.99, right + 1.3 + widths[BITS[index + 1]] - 0.4 - S_RISER)
+        else:
+            x = end
 
     # last well's tap, the wells, the bank's output bar and the ground rail to the axis
     x = d.bank_tap(x + 0.27)
