@@ -67,6 +67,7 @@ BITS = sorted((int(name[2:]) for name in DEVICES if name.startswith("sw")), reve
 FINGER_MAX = 5.6
 SWITCH_FINGER_MAX = 11.2
 ROW_TOP = 2.8
+TAP_REACH = 24.0
 
 
 def fingers(name):
@@ -191,7 +192,7 @@ class Drawing:
         # source and drain columns
         count = max(1, int((width - 0.2 + 0.17) / 0.34 + 1e-9))
         span = 0.34 * count - 0.17
-        first = (width - span) / 2
+        first = round((width - span) / 2 / 0.005) * 0.005
         for region in range(fingers + 1):
             cx = x0 + SD / 2 + region * pitch
             for k in range(count):
@@ -219,6 +220,21 @@ class Drawing:
         return self.fet(x0, kind, finger_width(name), device.l, fingers(name), (source, drain), gate,
                         lvt="_lvt" in device.model, flip=flip)
 
+    def group(self, x0, names, kind, net):
+        """Devices side by side under one lvtn, with a tap wherever the next one would end more
+        than TAP_REACH from the last tap. With a tap on both sides of every such stretch, each
+        diffusion stays within the kit's 15 um latch-up reach."""
+        self.tallest = ROW_TOP
+        x, last_tap = x0, x0
+        for name in names:
+            length = fingers(name) * (DEVICES[name].l + SD) + SD
+            if x + length - last_tap > TAP_REACH:
+                x = self.tap(x, kind, net)
+                last_tap = x
+            x = self.device(x, name)
+        self.box(LVTN, x0 - 0.2, -0.8, x - DEVICE_GAP + 0.2, self.tallest + 0.2)
+        return x
+
     def tap(self, x0, kind, net, height=2.0):
         """Substrate or well tap, a column of contacts up to the net's track"""
         x1 = x0 + 0.45
@@ -226,7 +242,7 @@ class Drawing:
         self.box(PSDM if kind == "p" else NSDM, x0 - 0.125, -0.125, x1 + 0.125, height + 0.125)
         count = int((height - 0.2 + 0.17) / 0.34)
         span = 0.34 * count - 0.17
-        first = (height - span) / 2
+        first = round((height - span) / 2 / 0.005) * 0.005
         cx = (x0 + x1) / 2
         for k in range(count):
             self.square(LICON, cx, first + 0.085 + 0.34 * k, 0.17)
@@ -447,28 +463,19 @@ def draw_half(drawing):
     x = d.device(x, "mv2", flip=True)
 
     # LVT NFETS on the output: latch, driver, PVT legs
-    group, d.tallest = x, ROW_TOP
-    for name in ["ln", "mn"] + [f"ns{leg}" for leg in LEGS]:
-        x = d.device(x, name)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
+    x = d.group(x, ["ln", "mn"] + [f"ns{leg}" for leg in LEGS], "p", "vss")
     x = d.tap(x, "p", "vss")
 
     # LVT PFETS, one well
     well = x
     x = d.tap(x + 0.3, "n", "vreg")
-    group, d.tallest = x, ROW_TOP
-    for name in ["lp", "mp"] + [f"ps{leg}" for leg in LEGS] + [f"pe{leg}" for leg in LEGS]:
-        x = d.device(x, name)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
+    x = d.group(x, ["lp", "mp"] + [f"ps{leg}" for leg in LEGS] + [f"pe{leg}" for leg in LEGS], "n", "vreg")
     x = d.tap(x + 0.2, "n", "vreg")
     d.box(NWELL, well - 0.4, -1.1, x - DEVICE_GAP + 0.7, d.tallest + 0.7)
     x = d.tap(x + 1.2, "p", "vss")
 
     # LVT NFETS switching the PVT legs
-    group, d.tallest = x, ROW_TOP
-    for name in [f"ne{leg}" for leg in LEGS]:
-        x = d.device(x, name)
-    d.box(LVTN, group - 0.2, -0.8, x - DEVICE_GAP + 0.2, d.tallest + 0.2)
+    x = d.group(x, [f"ne{leg}" for leg in LEGS], "p", "vss")
     d.tap(x, "p", "vss")
 
     # PASSIVES above the source and drain channel
