@@ -318,10 +318,10 @@ class Drawing:
 
     def mim_block(self, x0, y0, columns, rows, strap_to, size, units=None):
         """MIM units on one met3 plate, columns by rows, or the first UNITS of them column by
-        column. Each unit's top has a met4 pad on four central vias, the pads are joined by a
-        strap up each column and a bar along the bottom that reaches x = strap_to. Met4 over a
-        bottom plate counts as wiring to it in Magic's extraction, even over the capm, so the top
-        plates get no full met4 plate."""
+        column. Each unit's top has a small met4 pad on one central via, the pads are joined by
+        a narrow strap up each column and a bar along the bottom that reaches x = strap_to. Met4
+        over a bottom plate counts as wiring to it in Magic's extraction, even over the capm, so
+        the top plates carry as little met4 as the rules allow."""
         units = columns * rows if units is None else units
         pitch = size + 1.0
         x1 = x0 + columns * pitch - 1.0 + 0.4
