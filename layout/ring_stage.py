@@ -121,6 +121,7 @@ LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 PAD = 0.5  # met4 on a bank unit's one via3
+BANK_TAP_GAP = 10.0  # longest reach from a du to the next bit's tap
 S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
 
 
@@ -491,7 +492,7 @@ def draw_half(drawing):
     # bottom plate keeps 1.2 um from other met3, so the s riser sits 1.9 um left of the d finger
     # and the plates' ground comes from a met2 rail above the output bar.
     x = x_drop + 2.4
-    wells = [[(x - 0.72, x - 0.27, 0.8)]]
+    wells = [[]]
     straps, rail = [], []
     shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
     widths = {bit: columns * (UNIT + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
@@ -499,6 +500,8 @@ def draw_half(drawing):
         columns, rows = shapes[bit]
         width = widths[bit]
         d.bank_tap(x - 0.72)
+        if not wells[-1]:
+            wells[-1].append((x - 0.72, x - 0.27, 0.8))
         s_link, d_link, p_diffusions, end = d.bank_bit(x, bit)
         wells[-1].append(p_diffusions[0])
         wells.append([p_diffusions[1]])
@@ -526,8 +529,13 @@ def draw_half(drawing):
         straps.append(d_left + 1.4)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
+        # wide plates push the next bit's tap away, so du then gets its own tap and well
         if bit != BITS[-1]:
             x = max(end + 0.99, right + 1.3 + widths[BITS[index + 1]] - 0.4 - S_RISER)
+            if x - 0.72 - end > BANK_TAP_GAP:
+                d.bank_tap(end + 0.27)
+                wells[-1].append((end + 0.27, end + 0.72, 0.8))
+                wells.append([])
         else:
             x = end
 
