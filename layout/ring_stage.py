@@ -106,6 +106,7 @@ X_RISER = 1.1  # left edge of the met1 riser to this half's x track
 CROSS_Y = (1.0, 1.6)  # met2 bridges in the device row, away from every device
 
 SD = 0.45  # source and drain width between gates
+D_END = 0.29  # sw's and du's d regions at their diffusions' ends, one contact wide, as the schematic's ad takes them
 DEVICE_GAP = 0.8
 OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the plates
 
@@ -122,7 +123,7 @@ BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit want
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 PAD = 0.5  # met4 on a bank unit's one via3
 BANK_TAP_GAP = 10.0  # longest reach from a du to the next bit's tap
-S_RISER = 2.9  # s riser from the left edge of a bit's devices, on its s link
+S_RISER = 2.68  # s riser from the left edge of a bit's devices, on its s link
 
 
 class Drawing:
@@ -401,8 +402,8 @@ class Drawing:
         sd_gate = left + SD
         step = sd_gate + l["sd"] + 0.4
         sw_gate = step + 0.4
-        right = sw_gate + l["sw"] + SD
-        n_s, n_d = step + 0.2, right - SD / 2
+        right = sw_gate + l["sw"] + D_END
+        n_s, n_d = step + 0.2, right - D_END / 2
         self.diffusion("n", left, step, w["sd"])
         self.diffusion("n", step, right, w["sw"])
         self.contact_column(left + SD / 2, w["sd"], inverse)
@@ -420,12 +421,12 @@ class Drawing:
 
         # du: d | vbp | band_kb
         du_left = right + 0.52
-        du_end = du_left + SD + l["du"] + SD
-        du_d = du_left + SD / 2
+        du_end = du_left + D_END + l["du"] + SD
+        du_d = du_left + D_END / 2
         self.diffusion("p", du_left, du_end, w["du"])
         self.contact_column(du_d, w["du"])
         self.contact_column(du_end - SD / 2, w["du"], inverse)
-        self.gate(du_left + SD, l["du"], w["du"], du_d, "vbp")
+        self.gate(du_left + D_END, l["du"], w["du"], du_d, "vbp")
         self.box(LVTN, left - 0.18, BANK_TOP - w["sw"] - 0.785, du_end + 0.18, BANK_TOP + 0.33)
 
         # s and d links on the top contacts
