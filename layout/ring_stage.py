@@ -106,6 +106,7 @@ X_RISER = 1.1  # left edge of the met1 riser to this half's x track
 CROSS_Y = (1.0, 1.6)  # met2 bridges in the device row, away from every device
 
 SD = 0.45  # source and drain width between gates
+ROW_SD = 0.29  # the main row's, one contact and the kit's spacings to the gates, for the least output junction
 D_END = 0.29  # sw's and du's d regions at their diffusions' ends, one contact wide, as the schematic's ad takes them
 DEVICE_GAP = 0.8
 OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the plates
@@ -165,10 +166,10 @@ class Drawing:
         return y
 
     # TRANSISTOR
-    def fet(self, x0, kind, width, length, fingers, nets, gate, lvt=False, flip=False):
+    def fet(self, x0, kind, width, length, fingers, nets, gate, lvt=False, flip=False, sd=SD):
         """One device: gates vertical over a diff from y=0, gate bar below (above when flipped)"""
-        pitch = length + SD
-        x1 = x0 + fingers * pitch + SD
+        pitch = length + sd
+        x1 = x0 + fingers * pitch + sd
         self.box(DIFF, x0, 0, x1, width)
         self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, -0.125, x1 + 0.125, width + 0.125)
 
@@ -180,7 +181,7 @@ class Drawing:
             bar = (-0.605, -0.275)
             end = width + 0.15
         for finger in range(fingers):
-            gx = x0 + SD + finger * pitch
+            gx = x0 + sd + finger * pitch
             self.box(POLY, gx, end, gx + length, bar[1] if flip else bar[0])
         self.box(POLY, x0, bar[0], x1, bar[1])
         gx = (x0 + x1) / 2
@@ -196,7 +197,7 @@ class Drawing:
         span = 0.34 * count - 0.17
         first = round((width - span) / 2 / 0.005) * 0.005
         for region in range(fingers + 1):
-            cx = x0 + SD / 2 + region * pitch
+            cx = x0 + sd / 2 + region * pitch
             for k in range(count):
                 self.square(LICON, cx, first + 0.085 + 0.34 * k, 0.17)
             self.box(LI, cx - 0.085, first - 0.08, cx + 0.085, first + span + 0.08)
@@ -220,7 +221,7 @@ class Drawing:
         drain, gate, source = device.nets[:3]
         kind = "p" if "pfet" in device.model else "n"
         return self.fet(x0, kind, finger_width(name), device.l, fingers(name), (source, drain), gate,
-                        lvt="_lvt" in device.model, flip=flip)
+                        lvt="_lvt" in device.model, flip=flip, sd=SD if flip else ROW_SD)
 
     def group(self, x0, names, kind, net):
         """Devices side by side under one lvtn, with a tap wherever the next one would end more
@@ -229,7 +230,7 @@ class Drawing:
         self.tallest = ROW_TOP
         x, last_tap = x0, x0
         for name in names:
-            length = fingers(name) * (DEVICES[name].l + SD) + SD
+            length = fingers(name) * (DEVICES[name].l + ROW_SD) + ROW_SD
             if x + length - last_tap > TAP_REACH:
                 x = self.tap(x, kind, net)
                 last_tap = x
