@@ -91,7 +91,7 @@ TRACK_WIDTH = 0.32
 SD_TRACKS = (["out", "vss", "vreg"] + [f"tn{leg}" for leg in LEGS] + [f"tp{leg}" for leg in LEGS]
              + ["g1", "g2", "bank_vreg", "vbn", "vbp"] + [f"band{bit}b" for bit in BITS[::-1]]
              + [f"band{bit}" for bit in BITS[::-1]])
-GATE_TRACKS = ["x", "in"] + [f"pvt{leg}" for leg in LEGS] + [f"pvt{leg}b" for leg in LEGS] + ["vb1", "vb2"]
+GATE_TRACKS = ["in", "x"] + [f"pvt{leg}" for leg in LEGS] + [f"pvt{leg}b" for leg in LEGS] + ["vb1", "vb2"]
 OUTPUT_GAP = 1.2  # extra space beside the fast nets (out, x and in), to keep their load low
 SD_Y = {net: ROW_TOP + 0.8 + TRACK_PITCH * i + OUTPUT_GAP * (i > 0) for i, net in enumerate(SD_TRACKS)}
 GATE_Y = {net: -1.3 - TRACK_PITCH * i - OUTPUT_GAP * min(i, 2) for i, net in enumerate(GATE_TRACKS)}
