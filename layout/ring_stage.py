@@ -57,6 +57,7 @@ def read_schematic():
 
 PORTS, DEVICES = read_schematic()
 LEGS = sorted(int(name[2:]) for name in DEVICES if name.startswith("pe"))
+SERIES = sorted(int(name[2:]) for name in DEVICES if name.startswith("pf"))  # legs with two switches in series
 BITS = sorted((int(name[2:]) for name in DEVICES if name.startswith("sw")), reverse=True)
 
 # Fingers of the main row are at most this tall, and a taller device reaches under the lowest
@@ -72,7 +73,7 @@ TAP_REACH = 24.0
 
 def fingers(name):
     device = DEVICES[name]
-    limit = SWITCH_FINGER_MAX if name[:2] in ("pe", "ne") else FINGER_MAX
+    limit = SWITCH_FINGER_MAX if name[:2] in ("pe", "pf", "ne", "nf") else FINGER_MAX
     count = math.ceil(device.w / limit - 1e-6)
     if device.nets[0] == "out" and device.w > 2.0:
         count += count % 2
@@ -89,6 +90,7 @@ TRACK_WIDTH = 0.32
 # The bank's nets run at the top of the source and drain channel, below the bank row. The bank
 # has its own VREG track, because its stubs would cross the output row's stubs on the way down.
 SD_TRACKS = (["out", "vss", "vreg"] + [f"tn{leg}" for leg in LEGS] + [f"tp{leg}" for leg in LEGS]
+             + [DEVICES[f"{kind}{leg}"].nets[0] for leg in SERIES for kind in ("nf", "pf")]
              + ["g1", "g2", "bank_vreg", "vbn", "vbp"] + [f"band{bit}b" for bit in BITS[::-1]]
              + [f"band{bit}" for bit in BITS[::-1]])
 GATE_TRACKS = ["in", "x"] + [f"pvt{leg}" for leg in LEGS] + [f"pvt{leg}b" for leg in LEGS] + ["vb1", "vb2"]
@@ -117,7 +119,7 @@ BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + max(DEVICES[f"{name}{bit}"].w for name in
 LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
 BANK_BAR = (BANK_TOP + 0.6, BANK_TOP + 1.0)  # met4 bar of the bank's output plates
 S_VIA3_Y = BANK_TOP + 1.6
-UNIT = DEVICES[f"ct{BITS[-1]}0"].w
+UNIT = {bit: DEVICES[f"ct{bit}0"].w for bit in BITS}  # MIM side of each bit's units
 UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit in BITS}
 LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
@@ -327,6 +329,7 @@ class Drawing:
         the top plates carry as little met4 as the rules allow."""
         units = columns * rows if units is None else units
         pitch = size + 1.0
+        half = round(size / 2 / 0.005) * 0.005  # a unit's centre, on the grid for any side
         x1 = x0 + columns * pitch - 1.0 + 0.4
         y1 = y0 + rows * pitch - 1.0 + 0.4
         self.box(M3, x0, y0, x1, y1)
@@ -335,11 +338,11 @@ class Drawing:
             for row in range(heights[column]):
                 ux, uy = x0 + 0.2 + column * pitch, y0 + 0.2 + row * pitch
                 self.box(CAPM, ux, uy, ux + size, uy + size)
-                self.square(M4, ux + size / 2, uy + size / 2, PAD)
-                self.square(VIA3, ux + size / 2, uy + size / 2, 0.2)
-        centres = [x0 + 0.2 + size / 2 + column * pitch for column in range(columns)]
+                self.square(M4, ux + half, uy + half, PAD)
+                self.square(VIA3, ux + half, uy + half, 0.2)
+        centres = [x0 + 0.2 + half + column * pitch for column in range(columns)]
         for x, height in zip(centres, heights):
-            self.box(M4, x - 0.15, y0 + 0.3, x + 0.15, y0 + 0.2 + (height - 1) * pitch + size / 2)
+            self.box(M4, x - 0.15, y0 + 0.3, x + 0.15, y0 + 0.2 + (height - 1) * pitch + half)
         self.box(M4, min(centres + [strap_to]) - 0.15, y0 + 0.3, max(centres + [strap_to]) + 0.15, y0 + 0.6)
         return x1
 
@@ -472,13 +475,14 @@ def draw_half(drawing):
     # LVT PFETS, one well
     well = x
     x = d.tap(x + 0.3, "n", "vreg")
-    x = d.group(x, ["lp", "mp"] + [f"ps{leg}" for leg in LEGS] + [f"pe{leg}" for leg in LEGS], "n", "vreg")
+    switches = [f"{kind}{leg}" for leg in LEGS for kind in ("pe", "pf") if f"{kind}{leg}" in DEVICES]
+    x = d.group(x, ["lp", "mp"] + [f"ps{leg}" for leg in LEGS] + switches, "n", "vreg")
     x = d.tap(x + 0.2, "n", "vreg")
     d.box(NWELL, well - 0.4, -1.1, x - DEVICE_GAP + 0.7, d.tallest + 0.7)
     x = d.tap(x + 1.2, "p", "vss")
 
     # LVT NFETS switching the PVT legs
-    x = d.group(x, [f"ne{leg}" for leg in LEGS], "p", "vss")
+    x = d.group(x, [f"{kind}{leg}" for leg in LEGS for kind in ("ne", "nf") if f"{kind}{leg}" in DEVICES], "p", "vss")
     d.tap(x, "p", "vss")
 
     # PASSIVES above the source and drain channel
@@ -497,7 +501,7 @@ def draw_half(drawing):
     wells = [[]]
     straps, rail = [], []
     shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
-    widths = {bit: columns * (UNIT + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
+    widths = {bit: columns * (UNIT[bit] + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
     for index, bit in enumerate(BITS):
         columns, rows = shapes[bit]
         width = widths[bit]
@@ -515,7 +519,7 @@ def draw_half(drawing):
         assert s_link[0] <= s_x <= s_link[1] and d_link[0] <= d_x <= d_link[1], f"bit {bit}: riser off its link"
 
         # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s link
-        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, size=UNIT, units=LOWER_UNITS[bit])
+        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, size=UNIT[bit], units=LOWER_UNITS[bit])
         d.riser(s_x, S_VIA3_Y + 0.19)
         d.square(VIA3, s_x, S_VIA3_Y, 0.2)
         d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
@@ -524,7 +528,7 @@ def draw_half(drawing):
         rail.append(s_left)
 
         # d plate: its met3 straight down to the d link, its met4 down to the output bar
-        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2, size=UNIT,
+        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2, size=UNIT[bit],
                             units=UPPER_UNITS[bit])
         d.riser(d_x, BANK_MIM_Y)
         d.box(M4, d_left + 1.0, BANK_BAR[0], d_left + 1.4, BANK_MIM_Y + 0.5)
