@@ -114,9 +114,9 @@ DEVICE_GAP = 0.8
 OUT_BAR = 1.1  # met4 bar of the output's MIM top plates, this far below the plates
 
 # BANK
-BANK_NAMES = ("sw", "sd", "du", "su")
-BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + max(DEVICES[f"{name}{bit}"].w for name in BANK_NAMES for bit in BITS)
-LINK_Y = BANK_TOP - 0.21  # met1 links of the s and d regions, on their top contacts
+BANK_FINGER_MAX = 5.3  # bank fingers, so that the row stays low and every diffusion is near a tap
+BANK_TOP = CHANNEL_TOP + 0.3 + 0.605 + BANK_FINGER_MAX
+LINK_Y = {"s": BANK_TOP - 0.21, "d": BANK_TOP - 0.69}  # met1 lines of the s and d regions, on their top contacts
 BANK_BAR = (BANK_TOP + 0.6, BANK_TOP + 1.0)  # met4 bar of the bank's output plates
 S_VIA3_Y = BANK_TOP + 1.6
 UNIT = {bit: DEVICES[f"ct{bit}0"].w for bit in BITS}  # MIM side of each bit's units
@@ -126,7 +126,14 @@ BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit want
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 PAD = 0.5  # met4 on a bank unit's one via3
 BANK_TAP_GAP = 10.0  # longest reach from a du to the next bit's tap
-S_RISER = 2.68  # s riser from the left edge of a bit's devices, on its s link
+RISER_GAP = 1.9  # s riser to d riser, so that the s riser's met3 keeps 1.2 um from the d plate
+
+
+def bank_fingers(name):
+    """An even count above one, so that a device's outer regions are its fixed net and the s or d
+    regions between fingers are shared"""
+    count = math.ceil(DEVICES[name].w / BANK_FINGER_MAX - 1e-6)
+    return count + count % 2 if count > 1 else 1
 
 
 class Drawing:
@@ -346,105 +353,110 @@ class Drawing:
         self.box(M4, min(centres + [strap_to]) - 0.15, y0 + 0.3, max(centres + [strap_to]) + 0.15, y0 + 0.6)
         return x1
 
-    # BANK ROW: single-gate devices hanging from BANK_TOP, so that every s and d contact is on one line
+    # BANK ROW: fingered devices hanging from BANK_TOP, with their s and d regions on two met1 lines
     def diffusion(self, kind, x0, x1, width):
         self.box(DIFF, x0, BANK_TOP - width, x1, BANK_TOP)
         self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, BANK_TOP - width - 0.125, x1 + 0.125, BANK_TOP + 0.125)
 
-    def contact_column(self, x, width, down=None):
-        """licons along a region, from the top with the mcon on the top one, or from the bottom
-        with the mcon on the lowest one and a stub down to the net down, clear of the links"""
+    def contact_column(self, x, width, line=None, down=None):
+        """licons along a region with an mcon on its line, or from the bottom with the mcon on the
+        lowest one and a stub down to the net down"""
         count = int((width - 0.355) / 0.34 + 1e-9) + 1
         if down is None:
-            ys = [LINK_Y - 0.34 * k for k in range(count)]
+            ys = [BANK_TOP - 0.21 - 0.34 * k for k in range(count)]
+            mcon = line
         else:
             ys = [BANK_TOP - width + 0.145 + 0.34 * k for k in range(count)]
+            mcon = ys[0]
         for y in ys:
             self.square(LICON, x, y, 0.17)
         self.box(LI, x - 0.085, min(ys) - 0.17, x + 0.085, max(ys) + 0.17)
-        self.square(MCON, x, ys[0], 0.17)
+        self.square(MCON, x, mcon, 0.17)
         if down is not None:
-            self.stub(x, ys[0], "sd", down)
+            self.stub(x, mcon, "sd", down)
 
-    def gate(self, x, length, width, pad_x, net):
-        """poly finger down past its diffusion to a pad, contacted at pad_x, with a stub to net"""
+    def bank_device(self, x0, name, outer, inner, gate):
+        """Fingers with the outer net on both ends. An s or d region takes an mcon on its line,
+        any other region a stub down to its track, and the gate bar below is contacted under
+        the middle s or d region. Returns the right edge and the x of each region by net."""
+        device = DEVICES[name]
+        count = bank_fingers(name)
+        width = round(device.w / count / 0.005) * 0.005
+        pitch = device.l + ROW_SD
+        x1 = x0 + count * pitch + ROW_SD
         bottom = BANK_TOP - width
-        self.box(POLY, x, bottom - 0.605, x + length, BANK_TOP + 0.15)
-        self.box(POLY, min(x, pad_x - 0.2), bottom - 0.605, max(x + length, pad_x + 0.2), bottom - 0.275)
+        self.diffusion("p" if "pfet" in device.model else "n", x0, x1, width)
+        regions = {}
+        for region in range(count + 1):
+            net = (outer, inner)[region % 2]
+            cx = x0 + ROW_SD / 2 + region * pitch
+            regions.setdefault(net, []).append(cx)
+            if net in LINK_Y:
+                self.contact_column(cx, width, line=LINK_Y[net])
+            else:
+                self.contact_column(cx, width, down=net)
+        for finger in range(count):
+            gx = x0 + ROW_SD + finger * pitch
+            self.box(POLY, gx, bottom - 0.605, gx + device.l, BANK_TOP + 0.15)
+        linked = [cx for net in LINK_Y for cx in regions.get(net, [])]
+        pad_x = sorted(linked)[len(linked) // 2]
+        self.box(POLY, min(x0, pad_x - 0.2), bottom - 0.605, max(x1, pad_x + 0.2), bottom - 0.275)
         y = bottom - 0.44
         self.square(LICON, pad_x, y, 0.17)
         self.square(NPC, pad_x, y, 0.37)
         self.square(LI, pad_x, y, 0.33)
         self.square(MCON, pad_x, y, 0.17)
-        self.stub(pad_x, y, "sd", net)
+        self.stub(pad_x, y, "sd", gate)
+        return x1, regions, width
 
     def bank_tap(self, x0):
         """n tap of a bank well, with a stub to the bank's VREG track"""
         self.box(TAP, x0, BANK_TOP - 0.8, x0 + 0.45, BANK_TOP)
         self.box(NSDM, x0 - 0.125, BANK_TOP - 0.925, x0 + 0.575, BANK_TOP + 0.125)
-        self.contact_column(x0 + 0.225, 0.8, "bank_vreg")
+        self.contact_column(x0 + 0.225, 0.8, down="bank_vreg")
         return x0 + 0.45
 
     def bank_bit(self, x, bit):
-        """su, then sd and sw on one stepped diffusion, then du, from x, the left edge of su's VREG
-        region. Returns the x ranges of the s and d links, the p diffusions and du's right edge."""
-        w = {name: DEVICES[f"{name}{bit}"].w for name in BANK_NAMES}
-        l = {name: DEVICES[f"{name}{bit}"].l for name in BANK_NAMES}
+        """su, sd, a substrate tap, sw and du from x. Returns the x ranges of the s and d lines,
+        the p diffusions and du's right edge."""
         band, inverse = f"band{bit}", f"band{bit}b"
+        regions = {"s": [], "d": []}
 
-        # su: VREG | band | s
-        su_end = x + SD + l["su"] + SD
-        su_s = su_end - SD / 2
-        self.diffusion("p", x, su_end, w["su"])
-        self.contact_column(x + SD / 2, w["su"], "bank_vreg")
-        self.contact_column(su_s, w["su"])
-        self.gate(x + SD, l["su"], w["su"], su_s, band)
+        su_end, su_regions, su_width = self.bank_device(x, f"su{bit}", "bank_vreg", "s", band)
+        sd_left = su_end + 0.7
+        sd_end, sd_regions, sd_width = self.bank_device(sd_left, f"sd{bit}", inverse, "s", "vbn")
 
-        # sd and sw: band_kb | vbn | s | band | d, the s region stepped from sd's W to sw's.
-        # sd's pad lies left of the strip, because sw's diffusion reaches below sd's under s.
-        left = su_end + 0.7
-        sd_gate = left + SD
-        step = sd_gate + l["sd"] + 0.4
-        sw_gate = step + 0.4
-        right = sw_gate + l["sw"] + D_END
-        n_s, n_d = step + 0.2, right - D_END / 2
-        self.diffusion("n", left, step, w["sd"])
-        self.diffusion("n", step, right, w["sw"])
-        self.contact_column(left + SD / 2, w["sd"], inverse)
-        self.contact_column(n_s, w["sw"])
-        self.contact_column(n_d, w["sw"])
-        self.gate(sd_gate, l["sd"], w["sd"], left - 0.2, "vbn")
-        self.gate(sw_gate, l["sw"], w["sw"], n_d, band)
+        # substrate tap between the nfets, tied by the substrate
+        tap = sd_end + 0.3
+        self.box(TAP, tap, BANK_TOP - 2.0, tap + 0.45, BANK_TOP)
+        self.box(PSDM, tap - 0.125, BANK_TOP - 2.125, tap + 0.575, BANK_TOP + 0.125)
+        for k in range(5):
+            self.square(LICON, tap + 0.225, BANK_TOP - 0.255 - 0.34 * k, 0.17)
+        self.box(LI, tap + 0.14, BANK_TOP - 1.79, tap + 0.31, BANK_TOP - 0.085)
 
-        # substrate tap under band_kb, tied by the substrate
-        tap_top = BANK_TOP - w["sd"] - 0.9
-        self.box(TAP, left, tap_top - 0.45, left + 0.45, tap_top)
-        self.box(PSDM, left - 0.125, tap_top - 0.575, left + 0.575, tap_top + 0.125)
-        self.square(LICON, left + 0.225, tap_top - 0.225, 0.17)
-        self.box(LI, left + 0.14, tap_top - 0.4, left + 0.31, tap_top - 0.05)
+        sw_end, sw_regions, sw_width = self.bank_device(tap + 0.75, f"sw{bit}", "s", "d", band)
+        du_left = sw_end + 0.52
+        du_end, du_regions, du_width = self.bank_device(du_left, f"du{bit}", inverse, "d", "vbp")
+        tallest = max(sd_width, sw_width, du_width)
+        self.box(LVTN, sd_left - 0.18, BANK_TOP - tallest - 0.785, du_end + 0.18, BANK_TOP + 0.33)
 
-        # du: d | vbp | band_kb
-        du_left = right + 0.52
-        du_end = du_left + D_END + l["du"] + SD
-        du_d = du_left + D_END / 2
-        self.diffusion("p", du_left, du_end, w["du"])
-        self.contact_column(du_d, w["du"])
-        self.contact_column(du_end - SD / 2, w["du"], inverse)
-        self.gate(du_left + D_END, l["du"], w["du"], du_d, "vbp")
-        self.box(LVTN, left - 0.18, BANK_TOP - w["sw"] - 0.785, du_end + 0.18, BANK_TOP + 0.33)
+        for found in (su_regions, sd_regions, sw_regions, du_regions):
+            for net in regions:
+                regions[net] += found.get(net, [])
+        for net, xs in regions.items():
+            self.box(M1, min(xs) - 0.145, LINK_Y[net] - 0.145, max(xs) + 0.145, LINK_Y[net] + 0.145)
+        p_diffusions = [(x, su_end, su_width), (du_left, du_end, du_width)]
+        return (min(regions["s"]), max(regions["s"])), (min(regions["d"]), max(regions["d"])), p_diffusions, du_end
 
-        # s and d links on the top contacts
-        for x1, x2 in ((su_s, n_s), (n_d, du_d)):
-            self.box(M1, x1 - 0.145, LINK_Y - 0.145, x2 + 0.145, LINK_Y + 0.145)
-        p_diffusions = [(x, su_end, w["su"]), (du_left, du_end, w["du"])]
-        return (su_s, n_s), (n_d, du_d), p_diffusions, du_end
-
-    def riser(self, x, y_top):
-        """From a link up to met3: via1, a met2 pad, via2 and met3 up to y_top"""
-        self.square(VIA1, x, LINK_Y, 0.15)
-        self.box(M2, x - 0.185, LINK_Y - 0.16, x + 0.185, LINK_Y + 0.685)
-        self.square(VIA2, x, LINK_Y + 0.5, 0.2)
-        self.box(M3, x - 0.2, LINK_Y + 0.335, x + 0.2, y_top)
+    def riser(self, x, net, y_top):
+        """From a line up to met3: via1, a met2 pad, via2 and met3 up to y_top"""
+        y = LINK_Y[net]
+        top = LINK_Y["s"] + 0.685
+        self.square(VIA1, x, y, 0.15)
+        self.box(M1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+        self.box(M2, x - 0.185, y - 0.16, x + 0.185, top)
+        self.square(VIA2, x, top - 0.185, 0.2)
+        self.box(M3, x - 0.2, top - 0.35, x + 0.2, y_top)
 
     # TRACKS
     def tracks(self, x_axis_reach):
@@ -457,6 +469,13 @@ class Drawing:
                     left = x_axis_reach[net]
                 y = ys[net]
                 self.box(M2, left, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
+
+
+def bank_offsets(bit):
+    """A bit's s and d lines and right edge, drawn from x = 0 on a scratch cell"""
+    layout = db.Layout()
+    s_line, d_line, _, end = Drawing(layout, layout.create_cell("scratch")).bank_bit(0.0, bit)
+    return s_line, d_line, end
 
 
 def draw_half(drawing):
@@ -495,49 +514,55 @@ def draw_half(drawing):
     d.out_bar(y_mim, x_drop)
 
     # BANK: each bit's devices under its two plates, s on the left and d on the right. Every
-    # bottom plate keeps 1.2 um from other met3, so the s riser sits 1.9 um left of the d finger
+    # bottom plate keeps 1.2 um from other met3, so the s riser sits 1.9 um left of the d riser
     # and the plates' ground comes from a met2 rail above the output bar.
     x = x_drop + 2.4
     wells = [[]]
     straps, rail = [], []
     shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
     widths = {bit: columns * (UNIT[bit] + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
+    risers = {}
+    for bit in BITS:
+        s_line, d_line, end = bank_offsets(bit)
+        low, high = max(s_line[0], d_line[0] - RISER_GAP), min(s_line[1], d_line[1] - RISER_GAP)
+        assert low <= high, f"bit {bit}: no place for the risers"
+        risers[bit] = min(max(end / 2 - RISER_GAP / 2, low), high)  # plates centred over the devices
     for index, bit in enumerate(BITS):
         columns, rows = shapes[bit]
         width = widths[bit]
         d.bank_tap(x - 0.72)
         if not wells[-1]:
             wells[-1].append((x - 0.72, x - 0.27, 0.8))
-        s_link, d_link, p_diffusions, end = d.bank_bit(x, bit)
+        _, _, p_diffusions, end = d.bank_bit(x, bit)
         wells[-1].append(p_diffusions[0])
         wells.append([p_diffusions[1]])
 
-        s_x = x + S_RISER
+        s_x = x + risers[bit]
         s_left = s_x - width + 0.4
         d_left = s_left + width + 1.3
         d_x = d_left + 0.2
-        assert s_link[0] <= s_x <= s_link[1] and d_link[0] <= d_x <= d_link[1], f"bit {bit}: riser off its link"
 
-        # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s link
+        # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s line
         d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, size=UNIT[bit], units=LOWER_UNITS[bit])
-        d.riser(s_x, S_VIA3_Y + 0.19)
+        d.riser(s_x, "s", S_VIA3_Y + 0.19)
         d.square(VIA3, s_x, S_VIA3_Y, 0.2)
         d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
         d.box(M3, s_left, VSS_RAIL_Y - 0.165, s_left + 0.4, BANK_MIM_Y)
         d.square(VIA2, s_left + 0.2, VSS_RAIL_Y, 0.2)
         rail.append(s_left)
 
-        # d plate: its met3 straight down to the d link, its met4 down to the output bar
+        # d plate: its met3 straight down to the d line, its met4 down to the output bar
         right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2, size=UNIT[bit],
                             units=UPPER_UNITS[bit])
-        d.riser(d_x, BANK_MIM_Y)
+        d.riser(d_x, "d", BANK_MIM_Y)
         d.box(M4, d_left + 1.0, BANK_BAR[0], d_left + 1.4, BANK_MIM_Y + 0.5)
         straps.append(d_left + 1.4)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
         # wide plates push the next bit's tap away, so du then gets its own tap and well
         if bit != BITS[-1]:
-            x = max(end + 0.99, right + 1.3 + widths[BITS[index + 1]] - 0.4 - S_RISER)
+            following = BITS[index + 1]
+            x = max(end + 0.99, right + 1.3 + widths[following] - 0.4 - risers[following])
             if x - 0.72 - end > BANK_TAP_GAP:
                 d.bank_tap(end + 0.27)
                 wells[-1].append((end + 0.27, end + 0.72, 0.8))
