@@ -124,6 +124,7 @@ UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit
 LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
 BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
+S_BAR = (BANK_MIM_Y - 0.55, BANK_MIM_Y - 0.25)  # met4 bar of each s plate's units, below the plate
 PAD = 0.5  # met4 on a bank unit's one via3
 BANK_TAP_GAP = 10.0  # longest reach from a du to the next bit's tap
 RISER_GAP = 1.9  # s riser to d riser, so that the s riser's met3 keeps 1.2 um from the d plate
@@ -286,33 +287,23 @@ class Drawing:
         self.square(VIA1, cx, VCTRL_Y, 0.15)
         self.box(M1, cx - 0.13, y_top - 2.0, cx + 0.13, VCTRL_Y + 0.16)
 
-    def mim_column(self, x0, y0, units, size, bottom):
-        """MIM units stacked on one met3 plate, the plate dropped to its track, the top plates
-        strapped down to the output bar"""
-        pitch = size + 1.0
-        plate_top = y0 + 0.4 + size + (units - 1) * pitch
+    def mim_unit(self, x0, y0, size, bottom):
+        """One MIM with its plate dropped to its track and its top taken by a via3 at its lower
+        right corner, with a met4 strap down to the output bar. Met4 over the plate counts as
+        wiring to the bottom plate in Magic's extraction, so the top carries no more met4 than that."""
         x1 = x0 + size + 0.4
-        self.box(M3, x0, y0, x1, plate_top)
-        for unit in range(units):
-            cy = y0 + 0.2 + unit * pitch
-            self.box(CAPM, x0 + 0.2, cy, x0 + 0.2 + size, cy + size)
-            vias = int((size - 0.6 + 0.2) / 0.4 + 1e-9)
-            for i in range(vias):
-                for j in range(vias):
-                    self.box(VIA3, x0 + 0.5 + 0.4 * i, cy + 0.3 + 0.4 * j, x0 + 0.7 + 0.4 * i, cy + 0.5 + 0.4 * j)
-
-        # one top plate over the whole column: its edge, not its area, couples to the substrate in extraction
-        self.box(M4, x0 + 0.3, y0 + 0.3, x0 + 0.1 + size, plate_top - 0.3)
+        self.box(M3, x0, y0, x1, y0 + size + 0.4)
+        self.box(CAPM, x0 + 0.2, y0 + 0.2, x1 - 0.2, y0 + 0.2 + size)
+        corner = (x1 - 0.44, y0 + 0.44)
+        self.square(VIA3, *corner, 0.2)
+        self.square(M4, *corner, PAD)
+        self.box(M4, corner[0] - 0.15, y0 - OUT_BAR, corner[0] + 0.15, corner[1])
+        self.out_straps.append(corner[0])
 
         # bottom plate: a met3 finger on the left down to its track
         y_bottom = SD_Y[bottom]
         self.box(M3, x0, y_bottom - 0.3, x0 + 0.6, y0)
         self.via2_on_track(bottom, x0 + 0.3)
-
-        # top plates: a met4 strap on the right, down to the output bar
-        strap = (x1 - 0.9, x1 - 0.3)
-        self.box(M4, strap[0], y0 - OUT_BAR, strap[1], plate_top - 0.3)
-        self.out_straps.append((strap[0] + strap[1]) / 2)
         return x1 + 1.3
 
     def top_drop(self, x, net, y_from):
@@ -328,30 +319,36 @@ class Drawing:
         self.box(M4, min(self.out_straps) - 0.3, y_mim - OUT_BAR, x_drop + 0.2, y_mim - OUT_BAR + 0.4)
         self.top_drop(x_drop, "out", BANK_BAR[1])
 
-    def mim_block(self, x0, y0, columns, rows, strap_to, size, units=None):
-        """MIM units on one met3 plate, columns by rows, or the first UNITS of them column by
-        column. Each unit's top has a small met4 pad on one central via, the pads are joined by
-        a narrow strap up each column and a bar along the bottom that reaches x = strap_to. Met4
-        over a bottom plate counts as wiring to it in Magic's extraction, even over the capm, so
-        the top plates carry as little met4 as the rules allow."""
-        units = columns * rows if units is None else units
+    def mim_block(self, x0, y0, columns, rows, size, units, down_to):
+        """The first UNITS of a block of MIM units on one met3 plate, filled column by column.
+        Each unit's top is taken by one via3 at the middle of its lower edge, and a narrow met4
+        strap runs down each column past the plate to y = down_to. Met4 over a bottom plate counts
+        as wiring to it in Magic's extraction, even over the capm, so the top plates carry as
+        little met4 as the rules allow. Returns the right edge and the straps' x."""
         pitch = size + 1.0
         half = round(size / 2 / 0.005) * 0.005  # a unit's centre, on the grid for any side
         x1 = x0 + columns * pitch - 1.0 + 0.4
         y1 = y0 + rows * pitch - 1.0 + 0.4
         self.box(M3, x0, y0, x1, y1)
         heights = [min(rows, units - column * rows) for column in range(columns)]
-        for column in range(columns):
-            for row in range(heights[column]):
-                ux, uy = x0 + 0.2 + column * pitch, y0 + 0.2 + row * pitch
-                self.box(CAPM, ux, uy, ux + size, uy + size)
-                self.square(M4, ux + half, uy + half, PAD)
-                self.square(VIA3, ux + half, uy + half, 0.2)
-        centres = [x0 + 0.2 + half + column * pitch for column in range(columns)]
-        for x, height in zip(centres, heights):
-            self.box(M4, x - 0.15, y0 + 0.3, x + 0.15, y0 + 0.2 + (height - 1) * pitch + half)
-        self.box(M4, min(centres + [strap_to]) - 0.15, y0 + 0.3, max(centres + [strap_to]) + 0.15, y0 + 0.6)
-        return x1
+        lefts = [x0 + 0.2 + column * pitch for column in range(columns)]
+        straps = []
+        for column in range(0, columns, 2):
+            paired = column + 1 < columns and heights[column + 1] > 0
+            # two columns share a strap in the gap between them, their vias at the units' inner corners
+            x = lefts[column] + size + 0.5 if paired else lefts[column] + half
+            for side in (column, column + 1) if paired else (column,):
+                for row in range(heights[side]):
+                    uy = y0 + 0.2 + row * pitch
+                    self.box(CAPM, lefts[side], uy, lefts[side] + size, uy + size)
+                    via = x if not paired else lefts[side] + (size - 0.24 if side == column else 0.24)
+                    self.square(M4, via, uy + 0.24, PAD)
+                    self.square(VIA3, via, uy + 0.24, 0.2)
+                    self.box(M4, min(via, x), uy + 0.09, max(via, x), uy + 0.39)
+            top = y0 + 0.2 + (max(heights[column:column + 2]) - 1) * pitch + 0.24
+            self.box(M4, x - 0.15, down_to, x + 0.15, top)
+            straps.append(x)
+        return x1, straps
 
     # BANK ROW: fingered devices hanging from BANK_TOP, with their s and d regions on two met1 lines
     def diffusion(self, kind, x0, x1, width):
@@ -508,8 +505,8 @@ def draw_half(drawing):
     d.resistor(3.5, RESISTOR_Y, DEVICES["rg1"].l, "g1", "vctrl")
     d.resistor(5.7, RESISTOR_Y, DEVICES["rg2"].l, "g2", "vctrl")
     y_mim = CHANNEL_TOP + 1.6
-    x = d.mim_column(8.0, y_mim, 1, DEVICES["cc1"].w, "g1")
-    x = d.mim_column(x, y_mim, 1, DEVICES["cc2"].w, "g2")
+    x = d.mim_unit(8.0, y_mim, DEVICES["cc1"].w, "g1")
+    x = d.mim_unit(x, y_mim, DEVICES["cc2"].w, "g2")
     x_drop = x - 0.5
     d.out_bar(y_mim, x_drop)
 
@@ -520,6 +517,7 @@ def draw_half(drawing):
     wells = [[]]
     straps, rail = [], []
     shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
+    shapes = {bit: (2, 2) if shape == (1, 4) else shape for bit, shape in shapes.items()}  # two columns share a strap
     widths = {bit: columns * (UNIT[bit] + 1.0) - 1.0 + 0.4 for bit, (columns, _) in shapes.items()}
     risers = {}
     for bit in BITS:
@@ -542,21 +540,21 @@ def draw_half(drawing):
         d_left = s_left + width + 1.3
         d_x = d_left + 0.2
 
-        # s plate: met4 down to a via3 clear of the output bar, met3 on down to the s line
-        d.mim_block(s_left, BANK_MIM_Y, columns, rows, strap_to=s_x, size=UNIT[bit], units=LOWER_UNITS[bit])
+        # s plate: its straps to a met4 bar below it, down to a via3 clear of the output bar and
+        # met3 on down to the s line
+        _, centres = d.mim_block(s_left, BANK_MIM_Y, columns, rows, UNIT[bit], LOWER_UNITS[bit], S_BAR[0])
+        d.box(M4, min(centres) - 0.15, S_BAR[0], s_x + 0.2, S_BAR[1])
         d.riser(s_x, "s", S_VIA3_Y + 0.19)
         d.square(VIA3, s_x, S_VIA3_Y, 0.2)
-        d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, BANK_MIM_Y + 0.5)
+        d.box(M4, s_x - 0.2, S_VIA3_Y - 0.165, s_x + 0.2, S_BAR[1])
         d.box(M3, s_left, VSS_RAIL_Y - 0.165, s_left + 0.4, BANK_MIM_Y)
         d.square(VIA2, s_left + 0.2, VSS_RAIL_Y, 0.2)
         rail.append(s_left)
 
-        # d plate: its met3 straight down to the d line, its met4 down to the output bar
-        right = d.mim_block(d_left, BANK_MIM_Y, columns, rows, strap_to=d_left + 1.2, size=UNIT[bit],
-                            units=UPPER_UNITS[bit])
+        # d plate: its met3 straight down to the d line, its straps down to the output bar
+        right, centres = d.mim_block(d_left, BANK_MIM_Y, columns, rows, UNIT[bit], UPPER_UNITS[bit], BANK_BAR[0])
         d.riser(d_x, "d", BANK_MIM_Y)
-        d.box(M4, d_left + 1.0, BANK_BAR[0], d_left + 1.4, BANK_MIM_Y + 0.5)
-        straps.append(d_left + 1.4)
+        straps.append(max(centres) + 0.15)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
         # wide plates push the next bit's tap away, so du then gets its own tap and well
