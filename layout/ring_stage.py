@@ -122,10 +122,11 @@ S_VIA3_Y = BANK_TOP + 1.6
 UNIT = {bit: DEVICES[f"ct{bit}0"].w for bit in BITS}  # MIM side of each bit's units
 UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit in BITS}
 LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
-BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
+BANK_MIM_Y = BANK_TOP + 3.05  # s plates, 1.2 um above the s risers' met3, as the kit wants from a bottom plate
+D_MIM_Y = BANK_TOP + 1.5  # d plates, just clear of the output bar
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 S_BAR = (BANK_MIM_Y - 0.55, BANK_MIM_Y - 0.25)  # met4 bar of each s plate's units, below the plate
-PAD = 0.5  # met4 on a bank unit's one via3
+PAD = 0.33  # met4 on a MIM unit's one via3, the least that covers it
 BANK_TAP_GAP = 10.0  # longest reach from a du to the next bit's tap
 RISER_GAP = 1.9  # s riser to d riser, so that the s riser's met3 keeps 1.2 um from the d plate
 
@@ -552,8 +553,8 @@ def draw_half(drawing):
         rail.append(s_left)
 
         # d plate: its met3 straight down to the d line, its straps down to the output bar
-        right, centres = d.mim_block(d_left, BANK_MIM_Y, columns, rows, UNIT[bit], UPPER_UNITS[bit], BANK_BAR[0])
-        d.riser(d_x, "d", BANK_MIM_Y)
+        right, centres = d.mim_block(d_left, D_MIM_Y, columns, rows, UNIT[bit], UPPER_UNITS[bit], BANK_BAR[0])
+        d.riser(d_x, "d", D_MIM_Y)
         straps.append(max(centres) + 0.15)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
