@@ -122,8 +122,7 @@ S_VIA3_Y = BANK_TOP + 1.6
 UNIT = {bit: DEVICES[f"ct{bit}0"].w for bit in BITS}  # MIM side of each bit's units
 UPPER_UNITS = {bit: sum(name.startswith(f"ct{bit}") for name in DEVICES) for bit in BITS}
 LOWER_UNITS = {bit: sum(name.startswith(f"cb{bit}") for name in DEVICES) for bit in BITS}
-BANK_MIM_Y = BANK_TOP + 3.05  # s plates, 1.2 um above the s risers' met3, as the kit wants from a bottom plate
-D_MIM_Y = BANK_TOP + 1.5  # d plates, just clear of the output bar
+BANK_MIM_Y = BANK_TOP + 3.05  # 1.2 um above the s risers' met3, as the kit wants from a bottom plate
 VSS_RAIL_Y = BANK_MIM_Y - 0.7  # met2 rail of the s plates' ground, between the s vias and the plates
 S_BAR = (BANK_MIM_Y - 0.55, BANK_MIM_Y - 0.25)  # met4 bar of each s plate's units, below the plate
 PAD = 0.33  # met4 on a MIM unit's one via3, the least that covers it
@@ -322,10 +321,11 @@ class Drawing:
 
     def mim_block(self, x0, y0, columns, rows, size, units, down_to):
         """The first UNITS of a block of MIM units on one met3 plate, filled column by column.
-        Each unit's top is taken by one via3 at the middle of its lower edge, and a narrow met4
-        strap runs down each column past the plate to y = down_to. Met4 over a bottom plate counts
-        as wiring to it in Magic's extraction, even over the capm, so the top plates carry as
-        little met4 as the rules allow. Returns the right edge and the straps' x."""
+        Two columns share a narrow met4 strap in the gap between them, and a column left alone
+        has its strap up its middle. Each unit's top is taken by one via3 next to its strap at
+        its lower edge, and the straps run down past the plate to y = down_to. Met4 over a bottom
+        plate counts as wiring to it in Magic's extraction, even over the capm, so the top plates
+        carry as little met4 as the rules allow. Returns the right edge and the straps' x."""
         pitch = size + 1.0
         half = round(size / 2 / 0.005) * 0.005  # a unit's centre, on the grid for any side
         x1 = x0 + columns * pitch - 1.0 + 0.4
@@ -336,7 +336,6 @@ class Drawing:
         straps = []
         for column in range(0, columns, 2):
             paired = column + 1 < columns and heights[column + 1] > 0
-            # two columns share a strap in the gap between them, their vias at the units' inner corners
             x = lefts[column] + size + 0.5 if paired else lefts[column] + half
             for side in (column, column + 1) if paired else (column,):
                 for row in range(heights[side]):
@@ -345,8 +344,8 @@ class Drawing:
                     via = x if not paired else lefts[side] + (size - 0.24 if side == column else 0.24)
                     self.square(M4, via, uy + 0.24, PAD)
                     self.square(VIA3, via, uy + 0.24, 0.2)
-                    self.box(M4, min(via, x), uy + 0.09, max(via, x), uy + 0.39)
-            top = y0 + 0.2 + (max(heights[column:column + 2]) - 1) * pitch + 0.24
+                    self.box(M4, min(via, x - 0.15), uy + 0.09, max(via, x + 0.15), uy + 0.39)
+            top = y0 + 0.2 + (max(heights[column:column + 2]) - 1) * pitch + 0.39
             self.box(M4, x - 0.15, down_to, x + 0.15, top)
             straps.append(x)
         return x1, straps
@@ -368,15 +367,17 @@ class Drawing:
             mcon = ys[0]
         for y in ys:
             self.square(LICON, x, y, 0.17)
-        self.box(LI, x - 0.085, min(ys) - 0.17, x + 0.085, max(ys) + 0.17)
+        self.box(LI, x - 0.085, min(ys + [mcon]) - 0.17, x + 0.085, max(ys) + 0.17)
         self.square(MCON, x, mcon, 0.17)
         if down is not None:
             self.stub(x, mcon, "sd", down)
 
-    def bank_device(self, x0, name, outer, inner, gate):
+    def bank_device(self, x0, name, outer, inner, gate, inner_first=False):
         """Fingers with the outer net on both ends. An s or d region takes an mcon on its line,
         any other region a stub down to its track, and the gate bar below is contacted under
-        the middle s or d region. Returns the right edge and the x of each region by net."""
+        the middle s or d region. A single finger may take the inner net on its left, so that a
+        line need not pass over a short device's stub. Returns the right edge and the x of each
+        region by net."""
         device = DEVICES[name]
         count = bank_fingers(name)
         width = round(device.w / count / 0.005) * 0.005
@@ -385,8 +386,9 @@ class Drawing:
         bottom = BANK_TOP - width
         self.diffusion("p" if "pfet" in device.model else "n", x0, x1, width)
         regions = {}
+        order = (inner, outer) if inner_first and count == 1 else (outer, inner)
         for region in range(count + 1):
-            net = (outer, inner)[region % 2]
+            net = order[region % 2]
             cx = x0 + ROW_SD / 2 + region * pitch
             regions.setdefault(net, []).append(cx)
             if net in LINK_Y:
@@ -434,7 +436,7 @@ class Drawing:
 
         sw_end, sw_regions, sw_width = self.bank_device(tap + 0.75, f"sw{bit}", "s", "d", band)
         du_left = sw_end + 0.52
-        du_end, du_regions, du_width = self.bank_device(du_left, f"du{bit}", inverse, "d", "vbp")
+        du_end, du_regions, du_width = self.bank_device(du_left, f"du{bit}", inverse, "d", "vbp", inner_first=True)
         tallest = max(sd_width, sw_width, du_width)
         self.box(LVTN, sd_left - 0.18, BANK_TOP - tallest - 0.785, du_end + 0.18, BANK_TOP + 0.33)
 
@@ -553,8 +555,8 @@ def draw_half(drawing):
         rail.append(s_left)
 
         # d plate: its met3 straight down to the d line, its straps down to the output bar
-        right, centres = d.mim_block(d_left, D_MIM_Y, columns, rows, UNIT[bit], UPPER_UNITS[bit], BANK_BAR[0])
-        d.riser(d_x, "d", D_MIM_Y)
+        right, centres = d.mim_block(d_left, BANK_MIM_Y, columns, rows, UNIT[bit], UPPER_UNITS[bit], BANK_BAR[0])
+        d.riser(d_x, "d", BANK_MIM_Y)
         straps.append(max(centres) + 0.15)
 
         # the next bit's s plate 1.3 um from this d plate, its devices past this bit's well tap
