@@ -396,7 +396,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The extracted stage quadruples the ring benches' CPU, because Magic keeps each finger as its own device.
      - high
      - Fewer, wider fingers, or a merged netlist for signoff.
-     - Open: pending item ring_stage_in_loop. The bank of the present drawing has one device for each schematic device; the output row still has 38 extra fingers.
+     - Open: pending item ring_stage_in_loop. The drawing now takes fingers up to 5.6 µm in the main row and single fingers for the PVT switches, 74 MOS instances against 98 on the present stage (design notes, Oscillator); the stage bench's CPU a corner is in the README's cost table.
    * - 60
      - The open bank units' switch terminals had no designed level, so pushing_dc at ss and 105 °C (0.170% per %) compared two start-ups and model_agreement at ss (20.2%) carried a 0.136% ring offset between the fit deck and the loop.
      - high
@@ -406,17 +406,17 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The pump has no headroom at ss near the top of the control window, and band search took a band whose lock sat near it on a 0.5 MHz tie.
      - medium
      - An lvt cascode or a replica-biased source, and a tie-break on the window's middle.
-     - Open: pending item pump_down_ss.
+     - Pump: the replica buffer's lvt loads and six output units keep both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at every corner and temperature end (hand pulse runs, design notes, Detector and pump); the model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints pump_window_dev_pct. The tie-break is not built: band search counts bands only at VMID, so the logic cannot know a lock point (pending item band_tiebreak).
    * - 62
      - The lock proof starts from the easy case: preset 50 mV from an exactly fitted lock, a first phase error of the sign the frequency error drives anyway, and a settling length from the model.
      - medium
      - The first phase error set against the frequency error and the held window started by the run's own phase error and C1 slope.
-     - Open: pending item lock_proof.
+     - Loop bench at tt, ss and ff (rows lock_typical, lock, model_agreement; figures settle_cycles, held_cycles, c1_slope_mv_per_us, c1_reversal_mv), tests/test_lock.py. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits on the slow side, and the held window starts where every phase error stays within 2 ns and the C1 node's 10-cycle slope within 0.333 mV a cycle.
    * - 63
      - The bandwidth row's margin is below one sigma of the pump bias (ibias_cp spreads 7.3 to 7.9%).
      - medium
      - The pump bias from VBG across a res_high_po matched to the filter resistor, with branches of no mirror ratio.
-     - Open: pending item bias_main_spread.
+     - Bias bench (ibias_cp's sigma, 0.76% over 50 fixed-seed samples at tt against 7.9%, hand run of the bench with samples, design notes, Bias and regulator) and the model bench (row bandwidth). The bias is forced onto the reference core's flat node vtop rather than VBG, because the main core's VBG spreads 7.3% itself (pending item bias_main_spread).
    * - 64
      - The logic's fbclk path is too deep for one cycle (29.65 ns before repair at ss).
      - high
@@ -461,7 +461,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - A pump window to 1.55 V leaves no headroom for the switch at ss and 1.71 V.
      - medium
      - The window's top at 1.45 V.
-     - Open: pending item pump_down_ss.
+     - Model bench's pump fit every 50 mV from 1.1 to 1.6 V (figure pump_window_dev_pct over 0.25 to 1.45 V at every corner).
    * - 73
      - The 180 CPU-minute budget does not close as written: the ring benches alone come to about 236 CPU-minutes on the extracted stage.
      - high
