@@ -106,27 +106,29 @@ The detector's, divider's, level shifters' and output buffers' timing noise is n
 
 ### The drawn stage
 
-`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic with the bank's terminal devices and the band and bias ports (128 devices, 23 ports), extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 109.45 by 52.86 µm, 5,785.5 µm², with 454.3 fF of wiring, 33.8 fF on each output and 8.9 fF on each input, so 42.7 fF a ring node (extracted netlist of the same run, build/signoff/ring_stage).
+`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, reading every device's W, L and nets, the PVT legs and the bank's bits from the schematic, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic (126 devices, 23 ports), extraction is capacitance only, and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is 118.16 by 54.66 µm, 6,458.6 µm², and each ring node carries 32.05 fF of drawn wiring (25.82 fF on the output and 6.23 fF on the next stage's input), against 42.7 fF in the drawing of commit 45de6e0. The main row takes fingers up to 5.6 µm and the PVT switches single fingers, so the extracted stage has 74 MOS instances against 98.
 
-Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench, 102 to 114 CPU-seconds a corner):
+Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench):
 
-| corner | PVT code picked | extracted | schematic at that code | ratio | ring_centre (640 to 760 MHz) |
-|---|---|---|---|---|---|
-| tt | 3 | 639.21 MHz | 845.46 MHz | 0.756 | missed |
-| ss | 3 | 488.15 MHz | 644.02 MHz | 0.758 | missed |
-| ff | 2 | 748.09 MHz | 982.54 MHz | 0.761 | met |
+| corner | PVT code picked | extracted | schematic at that code | ratio | ring_centre (640 to 760 MHz) | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 3 | 705.18 MHz | 845.46 MHz | 0.834 | met | 79 |
+| ss | 3 | 540.45 MHz | 644.02 MHz | 0.839 | missed | 78 |
+| ff | 1 | 683.61 MHz | 819.31 MHz | 0.834 | met | 90 |
 
-Each ring node carries about 43 fF of drawn wiring against the schematic's 4 fF estimate, and the schematic stage alone reaches only 644.0 MHz at ss at its fastest code. The stage needs more drive, equal PVT steps and a bank of 0.65 to 0.9 of the node's fixed capacitance before the loop's benches take the extracted stage; until then the models configuration keeps the schematic (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, review findings 57 and 69, design notes under Oscillator).
+The schematic stage alone reaches only 644.0 MHz at ss at its fastest code, so the stage needs more drive, equal PVT steps and a bank of 0.65 to 0.9 of the node's fixed capacitance before the loop's benches take the extracted stage; until then the models configuration keeps the schematic with 4 fF estimates on the ring nodes (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, review findings 57 and 69).
 
-A resize for the drawing was made and set aside. With drivers about four times wider, PVT legs of 0.28 and 0.62 of the driver, 2.7 µm bank units and larger varactors, drawn again as two output rows a half (53.1 fF of wiring a ring node, 9,345 µm²), four extracted stages read 747.55 MHz at tt (code 2), 649.74 MHz at ss (code 3) and 694.64 MHz at ff (code 0), 0.82 of the schematic, which meets ring_centre (`signoff sim` of the stage bench at each corner, extracted layout, build/stage/stage-tt, stage-ss, stage-ff). On the schematic with the 4 fF estimates the loop bench then found no lock to start from at any corner, and on the extracted stage the bank spans only 1.23 to 1.27 and the osc bench at ss missed range_high and kvco_flatness. That stage and its drawing are kept on the branch stage-resize. The next resize needs a third PVT leg or a wider bank (review findings 53 to 55).
+The resize for the drawn wiring is in its second pass. The first pass (commit 2d97180) has drivers 5.3 times the present stage's, a third PVT leg that is in at code 3 only, so the three code steps match within 1%, 4.6 µm bank units and larger varactors. Drawn with the bank devices in fingers (the drawing of commit 8838ca3, DRC and LVS clean, 11,706 µm², 62.85 fF a ring node against the 53 fF it was sized for), four extracted stages read 699.76 MHz at tt (code 2), 622.44 MHz at ss (code 3) and 684.01 MHz at ff (code 0), with PVT steps of 1.146 to 1.162, 0.88 to 0.935 of its schematic (`signoff run signoff/ring_stage.toml` in the drawing work tree, extracted layout). Its schematic spans only 1.415 and 1.346 at ff (-40 and 105 °C) against the 1.4255 its steps need, and the osc bench at ss read band_overlap 0.3249 at 105 °C (design notes, Oscillator). An earlier resize (commit 0c805fd, drivers about four times, 2.7 µm units) met ring_centre drawn but spanned only 1.23 to 1.27 and broke the loop's benches on the schematic.
 
 ### The reference
 
-The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is 4.55 mV (0.376%) over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). A version whose VREF rises about 0.6 mV/K (a copy of the core's PTAT current added at the output divider's tap) was built on commit f2ed127 and set aside for the present stage (see Temperature and the hold range above). The main core's VBG, VMID and pump bias still spread about 7.5%.
+The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is {vref_sigma} over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). A version whose VREF rises about 0.6 mV/K (a copy of the core's PTAT current added at the output divider's tap) was built on commit f2ed127 and set aside for the present stage (see Temperature and the hold range above).
+
+The pump's bias is forced onto the reference core's flat node vtop across five res_high_po units of the filter resistor's width, and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature and stays flat when VREF takes the ring's slope. ibias_cp's sigma over 50 fixed-seed samples at tt is 0.76% against 7.9% from the main core's mirrors (bias bench with samples, schematic, design notes under Bias and regulator). The main core's VBG and VMID still spread about 7.5% (pending item bias_main_spread).
 
 ### The whole transistor loop
 
-The loop bench runs the whole transistor loop in one transient at each corner, with every analog block on transistors through `analog/pll.spice`, the MASH RTL in d_cosim and the serializer loads. The bias and regulator start from their own operating point at the corner. The bench fits the model to the blocks at the corner, picks the PVT code and band as band search does on the fitted model, presets the filter and the varactor gates 50 mV from the fitted lock voltage on the ring's slow side, and puts the divider's first edge over 4 ns after the first reference edge. After settling come 30 held cycles, a 2 ns reference phase step and 26 cycles of response, which the model repeats from the run's state. Same CI run, schematic:
+The loop bench runs the whole transistor loop in one transient at each corner, with every analog block on transistors through `analog/pll.spice`, the MASH RTL in d_cosim and the serializer loads. The bias and regulator start from their own operating point at the corner. The bench fits the model to the blocks at the corner, takes the PVT code and band from band search with the spread on through the logic on the fitted model, presets the filter and the varactor gates 50 mV from the fitted lock voltage on the ring's slow side, and puts the divider's first edge 4.5 ns ahead of the first reference edge, so the phase error starts against the frequency error and the loop must turn back. The model only sizes the run (1.2 times its own settling, 45 to 120 cycles). The held window starts at the first reference edge after which every phase error stays within 2 ns and the C1 node's slope over every 10-cycle span within 0.333 mV a cycle, and runs to a 2 ns reference phase step, after which 26 cycles of response are compared with the model repeated from the run's state. Same CI run, schematic:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
