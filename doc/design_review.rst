@@ -386,12 +386,12 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The drawn stage cannot cover the window at every corner. With four PVT codes and K = 1.78 between ss at 105 °C and ff at -40 °C at a fixed code, the steps must be about 1.157 and the bank's span at least 1.37 (1.44 with margin), while the extracted stage spans about 1.2 and the resize 1.23 to 1.27.
      - high
      - The bank scaled with the driver to 0.65 to 0.9 of the node's fixed capacitance, each switch under its own MIM column, terminal wiring under 10% of its bit, equal PVT steps, and the pick near the log centre of the span.
-     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop. The present drawing puts each switch under its plates, with 1.6 to 8.5 fF on the d terminals against 11.5 to 20.0 fF before (build/signoff/ring_stage, extracted).
+     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop. The drawing puts each switch under its own plates, and on the present stage a ring node carries 32.05 fF (`signoff run signoff/ring_stage.toml` in the clean-clone CI run on commit 11f44c9, extracted). Two passes of the resize were made and not landed (commits 2d97180 and 3000a43, design notes, Oscillator): a third PVT leg in at code 3 only makes the steps equal within 1%, and the span reaches 1.47 to 1.59 except at ff and 105 °C (1.403 against 1.428), at 10.3 mA of ring current at tt.
    * - 58
      - The loop is designed on a ring 1.33 times too fast: 4 fF a ring node against 40 to 53 fF drawn, and 5 fF on the PVT code nets against 27.9 fF a stage.
      - high
      - Every block still schematic carries estimates from the drawing's figures. The code and bias nets of ``ring`` now carry four times the drawn stage's wiring.
-     - Open for the ring nodes: pending item ring_stage_in_loop. Code nets: ``analog/ring.spice``.
+     - Open for the ring nodes: pending item ring_stage_in_loop. Code nets: ``analog/ring.spice``. The resize's second pass (commit 3000a43) takes the drawing's 62.9 fF a ring node and the band and bias nets from the same extraction as its estimates, with their source beside them.
    * - 59
      - The extracted stage quadruples the ring benches' CPU, because Magic keeps each finger as its own device.
      - high
@@ -446,7 +446,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - A bank-plus-varactor share of 0.6 does not give a span of 1.44, and the larger bank takes the ring beyond the regulator's 5 mA.
      - high
      - The rule is on the bank alone (0.65 to 0.9 of the fixed node) and on the span measured drawn; the regulator is rated for 8 mA.
-     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop.
+     - Open: pending items ring_stage:spec:ring_centre and ring_stage_in_loop. The resize's second pass draws 10.3 mA at tt and 14.5 mA at ff and -40 °C in the PVT pick, beyond the 8 mA rating and the power row, so it waits for VREF's slope, which lowers the span needed (design notes, Oscillator).
    * - 70
      - A binary bank linear in capacitance puts band 8 at 58% of the log span, and unequal off-state residuals grow the step from band 7 to band 8.
      - high

@@ -58,7 +58,7 @@ Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). 
 | lock point, from 0.9 V | 0.54 to 1.26 V |
 | modulator kick (±1 ring period on C2) | 0.41 to 1.39 V |
 
-The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
+The pump holds its current within 5% from 0.25 to 1.45 V at 1.71 V too. A regulated pfet source alone takes 140 to 170 mV at ss and 105 °C, so the window's top stays 260 mV under the lowest supply, and the replica buffer's lvt loads keep its dummy node within about 40 mV of VCTRL at the window's bottom.
 
 ## Loop design
 
@@ -71,7 +71,7 @@ The pump holds its current within 5% from 0.25 to 1.55 V at 1.71 V too.
 
 ## Bias and regulator
 
-The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG, VMID and the pump's ibias_cp, which is a flat voltage over a res_high_po of the filter resistor's width, so Icp·R tracks. The reference core is a resistor-fed bandgap that gives VREF for the regulator. Its amplifier drives a node (vtop) through a pfet, and both branches hang from vtop through equal res_high_po chains onto pnp devices of ratio 1:24, so no mirror ratio reaches VREF. The amplifier reads taps 10 of 25 units above the emitters, which lifts its input pair into the supply's range at ss and -40 °C. A short trim resistor in series with R1 sets VREF's temperature slope, and VREF is taken from a divider on vtop, whose short resistor sets its level, through a 5 MΩ, 20 pF filter for the core's noise. The amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, compensated by a 70 x 70 µm MIM for about 60° of phase margin.
+The bias block holds two bandgap cores on the supply. The main core (a Banba core) gives VBG and VMID. The pump's ibias_cp is the reference core's flat node vtop forced by its own nfet-pair amplifier across five res_high_po units of the filter resistor's width and copied at unity, so Icp·R tracks over process and temperature and no mirror ratio enters it; vtop stays flat when VREF takes the ring's temperature slope. The reference core is a resistor-fed bandgap that gives VREF for the regulator. Its amplifier drives a node (vtop) through a pfet, and both branches hang from vtop through equal res_high_po chains onto pnp devices of ratio 1:24, so no mirror ratio reaches VREF. The amplifier reads taps 10 of 25 units above the emitters, which lifts its input pair into the supply's range at ss and -40 °C. A short trim resistor in series with R1 sets VREF's temperature slope, and VREF is taken from a divider on vtop, whose short resistor sets its level, through a 5 MΩ, 20 pF filter for the core's noise. The amplifier is an nfet_01v8 pair of 400 µm² a side with lvt loads of 400 µm² a side, compensated by a 70 x 70 µm MIM for about 60° of phase margin.
 
 The amplifier tails are biased so that no tail depends on its own core's output:
 
