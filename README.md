@@ -118,7 +118,7 @@ Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shi
 
 The schematic stage alone reaches only 644.0 MHz at ss at its fastest code, so the stage needs more drive, equal PVT steps and a bank of 0.65 to 0.9 of the node's fixed capacitance before the loop's benches take the extracted stage; until then the models configuration keeps the schematic with 4 fF estimates on the ring nodes (pending items ring_stage:spec:ring_centre and ring_stage_in_loop, review findings 57 and 69).
 
-The resize for the drawn wiring is in its second pass. The first pass (commit 2d97180) has drivers 5.3 times the present stage's, a third PVT leg that is in at code 3 only, so the three code steps match within 1%, 4.6 µm bank units and larger varactors. Drawn with the bank devices in fingers (the drawing of commit 8838ca3, DRC and LVS clean, 11,706 µm², 62.85 fF a ring node against the 53 fF it was sized for), four extracted stages read 699.76 MHz at tt (code 2), 622.44 MHz at ss (code 3) and 684.01 MHz at ff (code 0), with PVT steps of 1.146 to 1.162, 0.88 to 0.935 of its schematic (`signoff run signoff/ring_stage.toml` in the drawing work tree, extracted layout). Its schematic spans only 1.415 and 1.346 at ff (-40 and 105 °C) against the 1.4255 its steps need, and the osc bench at ss read band_overlap 0.3249 at 105 °C (design notes, Oscillator). An earlier resize (commit 0c805fd, drivers about four times, 2.7 µm units) met ring_centre drawn but spanned only 1.23 to 1.27 and broke the loop's benches on the schematic.
+The resize for the drawn wiring is in its second pass. The first pass (commit 2d97180) has drivers 5.3 times the present stage's, a third PVT leg that is in at code 3 only, so the three code steps match within 1%, 4.6 µm bank units and larger varactors. Drawn with the bank devices in fingers (the drawing of commit 8838ca3, DRC and LVS clean, 11,706 µm², 62.85 fF a ring node against the 53 fF it was sized for), four extracted stages read 699.76 MHz at tt (code 2), 622.44 MHz at ss (code 3) and 684.01 MHz at ff (code 0), with PVT steps of 1.146 to 1.162, 0.88 to 0.935 of its schematic (`signoff run signoff/ring_stage.toml` in the drawing work tree, whose run folders were not kept, extracted layout). Its schematic spans only 1.415 and 1.346 at ff (-40 and 105 °C) against the 1.4255 its steps need, and the osc bench at ss read band_overlap 0.3249 at 105 °C (design notes, Oscillator). An earlier resize (commit 0c805fd, drivers about four times, 2.7 µm units) met ring_centre drawn but spanned only 1.23 to 1.27 and broke the loop's benches on the schematic.
 
 ### The reference
 

@@ -18,7 +18,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - After the bank's switch terminals got designed levels (commit 63c0edc), a band change moved the ring by up to 19% for the first nanoseconds: 18.7% high 2 ns after a change that flips all four bits, 2.2% at 10 ns and 0.02% at 20 ns (tt, schematic, hand run of the model bench's ring deck, build/hand/settle-tt). The benches' 4 to 7.5 ns band points then read band 8 at 836.5 MHz against 725.1 MHz at tt. The model bench missed bandwidth (0.757 MHz), the quad bench locked at 695.8 MHz and the jitter bench picked band 9, which does not reach 740 MHz (`signoff sim` at tt on commit 63c0edc, build/before). Every ring bench now waits four terminal time constants (30 ns) from the operating point and after every band change.
 - The loop bench's own fit of the picked band measured its points 12 to 68 ns after the operating point and ran the ring 0.136% slower than the held loop at ss, which alone took model_agreement from about 8.5% to 20.2%. The fit's windows now begin 34 ns after the operating point, and its five points are joined by a monotone cubic, because straight lines 0.2 V apart read up to 0.046% off the model bench's nine-point curves at tt. The bench prints ring_offset_pct, the fitted band at the held cycles' mean VCTRL against 740 MHz. It read +0.015% at tt and +0.005% at ss, and model_agreement read 2.5% at tt and 2.0% at ss (`signoff sim` of the loop bench, schematic, build/after/loop-tt and loop-ss).
 - The model bench's ring deck still runs the picked band 0.03 to 0.1% faster than the loop's pump-off deck: band 7 at tt 0.007 to 0.042% above at the fit's points, band 3 at ss 0.046 to 0.110% above (same runs; the bench prints model_ring_offset_pct, +0.049% at tt and +0.074% at ss). With the floating terminals it ran 0.1 to 0.4% slow.
-- The lock proof now starts against the frequency error. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits 50 mV on the ring's slow side, so the loop must turn back, and the held window starts at the first reference edge after which every phase error stays within 2 ns and the C1 node's slope over every 10-cycle span stays within 0.333 mV a cycle (the drift limit of 5 mV over 15 cycles). The model only sizes the run, at 1.2 times its own settling, between 45 and 120 cycles. At tt the phase error stayed negative for 9 cycles, C1 moved 60.1 mV further to the slow side and turned about 14 cycles in, VCTRL peaked at 1.273 V, and the run held from cycle 98 for 50 cycles with a C1 slope of -10.2 mV/µs (`signoff sim` of the loop bench at tt on the schematic stage, build/lock/loop-tt in the lock work tree, 2,355 CPU-seconds, about 37% more than before).
+- The lock proof now starts against the frequency error. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits 50 mV on the ring's slow side, so the loop must turn back, and the held window starts at the first reference edge after which every phase error stays within 2 ns and the C1 node's slope over every 10-cycle span stays within 0.333 mV a cycle (the drift limit of 5 mV over 15 cycles). The model only sizes the run, at 1.2 times its own settling, between 45 and 120 cycles. At tt the phase error stayed negative for 9 cycles, C1 moved 60.1 mV further to the slow side and turned about 14 cycles in, VCTRL peaked at 1.273 V, and the run held from cycle 98 for 50 cycles with a C1 slope of -10.2 mV/µs (`signoff sim` of the loop bench at tt on the schematic stage, build/lock/loop-tt in the lock work tree, whose run folders were not kept, 2,355 CPU-seconds, about 37% more than before).
 - Judging settling on one 30-cycle span by the difference of its half means read the tt and ss runs of commit 45de6e0 as settled at cycle 10, because a span across C1's overshoot shows almost no slope while C1 was still falling 4 mV a cycle at ss. Every 10-cycle span from the settling edge on is now judged.
 - The model's first phase error read +5.0 and -3.96 ns instead of ±4.5 ns, because its first-edge prediction pumped from a reference edge at t = 0. The reference is now held back during the prediction. With the first reference edge 15 ns into its period the model then skipped its next edge and read model_agreement 149%, and its reference offset is now taken within half a period (2.36% on the same waveforms, read again in Python).
 - The loop bench searched at 740 MHz with the spread off, while its curve and the model bench aimed at the spread's centre, so at tt it took band 7 and had no curve of its own for it. It now takes its codes from band search with the spread on.
@@ -67,7 +67,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - In ff mismatch sample 24 (-40 °C, 1.89 V) the main core sat about 900 µs at VBG 0.78 V and ibias_cp 15.5 µA while its start-up node oscillated with a period of about 53 ns, then ended in the right state. The old netlist does the same in that sample when the regulator is replaced by resistors, for about 1.9 ms (build/hand/s24). This marginal start-up of the main core is still open (pending item bias_main_startup).
 - The slope did not survive the corners on the present stage. At ff and -40 °C the slower ring put band 8 of PVT code 0 at 618.7 MHz and of code 1 at 767.2 MHz. Code 1, nearest 700 MHz, reached only down to 651.07 MHz and missed range_low (the clean-clone CI run on commit d5379f4, osc bench, schematic). Code 0, which a pick nearest 680 MHz gives, covers 524.6 to 766.5 MHz, but 740 to 760 MHz then lock in bands 0 and 1, whose Kvco is -60 to -63 MHz/V, and the model bench read a bandwidth of 2.84 MHz there against the limit of 2.8 (build/v-osc-ff and v-model-ff, schematic). A slope of 0.37 mV/K (VREF taken at 14/16 of vtop with a 13.4 µm copy) gave 2.82 MHz (build/x-model-ff), so the cause is the PVT step of about 1.24 against the bank's span, which leaves 740 MHz between two codes once the ring drifts. VREF therefore stays flat in the landed design (+19 µV/K), and its slope goes in with the stage's resize, whose equal PVT steps of about 1.12 are what K falls to with the slope (pending item vref_slope). The PVT pick nearest 680 MHz is kept, because it puts 740 MHz nearer the log centre of the picked code's span and picks the same codes as 700 MHz at every corner on the flat reference.
 - The VREF and VREG windows that void a run now centre on the design's VREF at the run's temperature, read from the header's .temp, with the same half width of 70 mV, so that a reference with a slope can land without another change to the benches.
-- The pump's bias now comes from the reference core's flat node vtop rather than from the main core's branch mirrors. An nfet-pair amplifier forces node ip to vtop across five res_high_po units of the filter resistor's width (0.69 by 25.2 µm), and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature. vtop stays flat when VREF carries the ring's slope. The main core's VBG could not serve, because it spreads 7.27% under mismatch itself. ibias_cp's sigma over 50 samples at tt fell from 7.9% to 0.76% (0.154 µA on 20.25 µA), with vref_mismatch 0.426%, no wrong state in 50 samples and bias_startup 0 at the four supply and temperature points of ss and ff (bias bench, schematic, runs build/pump/bias-tt-mc50 and bias-ssff in the pump work tree, 505 and 75 CPU-seconds). Icp·R reads 2.652 V at ss against 2.620 V at ff and -40 °C. Bias and pump draw 0.608 mA at tt against 0.521 mA before. A 2 µA kick on ip settles in about 100 ns with 1.5 to 3.6% overshoot at tt and at ff and -40 °C (hand runs).
+- The pump's bias now comes from the reference core's flat node vtop rather than from the main core's branch mirrors. An nfet-pair amplifier forces node ip to vtop across five res_high_po units of the filter resistor's width (0.69 by 25.2 µm), and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature. vtop stays flat when VREF carries the ring's slope. The main core's VBG could not serve, because it spreads 7.27% under mismatch itself. ibias_cp's sigma over 50 samples at tt fell from 7.9% to 0.76% (0.154 µA on 20.25 µA), with vref_mismatch 0.426%, no wrong state in 50 samples and bias_startup 0 at the four supply and temperature points of ss and ff (bias bench, schematic, runs build/pump/bias-tt-mc50 and bias-ssff in the pump work tree, whose run folders were not kept, 505 and 75 CPU-seconds). Icp·R reads 2.652 V at ss against 2.620 V at ff and -40 °C. Bias and pump draw 0.608 mA at tt against 0.521 mA before. A 2 µA kick on ip settles in about 100 ns with 1.5 to 3.6% overshoot at tt and at ff and -40 °C (hand runs).
 - The first units of the filter's own length (26.2 µm) gave 19.52 µA at tt against 20.29 µA before, because vtop sits at 1.24 V and not 1.20 V. Units of 25.2 µm give 20.26 µA (hand operating points).
 
 ## Loop run time
@@ -99,7 +99,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - Hand-picked band and PVT codes for the loop went stale within the hour: band 9 with PVT code 3 reached only 616 to 643 MHz at ss, and a later trim of the ring moved typical by 30 MHz. The loop bench now picks the codes as band search will (the PVT code nearest 700 MHz at band 8 and 0.9 V, then the band nearest the spread centre at 0.9 V) from two staircases of the loop with its pump off, and fits that band.
 - A held control level stepped inside one charge run read wrong for many cycles. After a step from 0.5 to 1.3 V the first aligned cycle read -93 fC instead of about -9 fC, because the replica buffer must slew its 10 pF dummy node to the new level. Each held level now runs from its own operating point (pfdcp bench at tt).
 - A plain harmonic fit over a short run could not read the reference ripple under the modulator. Each cycle's net charge leaves a response on the filter that reaches over the next cycles, and in a Python model of the filter a 16-cycle fit read 1 to 3 mV for a ripple of 2 mV, depending on where the window sat. The bench now fits that response together with the harmonics and runs a stretch of the modulator whose mean square error matches the whole sequence's, which read within 7% in the same model.
-- With the window's top at 1.45 V the pump holds both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at tt, at ss (-40 and 105 °C, 1.71 and 1.89 V) and at ff (-40 and 105 °C, 1.71 and 1.89 V), worst the up current at ff, 105 °C and 1.89 V (hand pulse runs with the model bench's method, schematic, build/pump/hand in the pump work tree). The old pump's worst was the up current at 0.25 V, 4.85% short at ff and 105 °C, because the replica buffer held the dummy node 77 mV above VCTRL: its pfet pair sat near triode on regular nfet diode loads while sinking the 7 µA idle difference of up and down, which left the sink cascode's idle gate 49 mV below what a pulse needs. lvt loads brought the gap to 61 mV, six output units to 45 mV and 12 µm loads to 39 mV. The cascodes and switches stay as they were. At ss the down current still falls 8.4% at 1.55 V and 21% at 1.6 V, outside the window. The model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints the worst departure over 0.25 to 1.45 V (pump_window_dev_pct, 1.73% at ss, build/pump/model-ss, 500.7 CPU-seconds).
+- With the window's top at 1.45 V the pump holds both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at tt, at ss (-40 and 105 °C, 1.71 and 1.89 V) and at ff (-40 and 105 °C, 1.71 and 1.89 V), worst the up current at ff, 105 °C and 1.89 V (hand pulse runs with the model bench's method, schematic, build/pump/hand in the pump work tree, whose run folders were not kept). The old pump's worst was the up current at 0.25 V, 4.85% short at ff and 105 °C, because the replica buffer held the dummy node 77 mV above VCTRL: its pfet pair sat near triode on regular nfet diode loads while sinking the 7 µA idle difference of up and down, which left the sink cascode's idle gate 49 mV below what a pulse needs. lvt loads brought the gap to 61 mV, six output units to 45 mV and 12 µm loads to 39 mV. The cascodes and switches stay as they were. At ss the down current still falls 8.4% at 1.55 V and 21% at 1.6 V, outside the window. The model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints the worst departure over 0.25 to 1.45 V (pump_window_dev_pct, 1.73% at ss, build/pump/model-ss, 500.7 CPU-seconds).
 
 ## Oscillator
 
@@ -150,10 +150,10 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The bank's switch terminals now have designed levels on the present 2 µm units. Resistive elements cannot serve at 740 MHz: a long resistor is an RC line whose impedance levels off near 91 kΩ (res_xhigh_po), and with both terminals of a unit on such an element an open unit keeps about a third of one MIM, which halves each unit's swing. The kit's resistor model puts half its capacitance at each end, so a simulation would not show the line. A current-limited device does not load the node this way, because once the terminal's level has moved to where the swing only just reaches the rail, the device conducts a small charge at the peak of each cycle and sits in saturation the rest of it. A unit that is out has its lower terminal switched to VREG by a plain pfet and its upper terminal fed from VREG through a current-limited lvt pfet, and a unit that is in has both fed from ground through a current-limited lvt nfet. The band gates and the devices' source rails come from a driver on VREG (`band_driver`), with replica diodes for the two bias gates. Hand runs of four stages with an ideal VREG of 1.2 V through 0.1 Ω and a staircase of bands 8, 7, 8, 0, 15, 8 (build/hand/bank, schematic) show band 8 back at the same frequency within 0.01 MHz after every history, at tt, ss and ff and at -40 and 105 °C, where the leak nfets drifted 0.07% between two visits of band 8 at tt.
 - The first current-limited sizes settled far too slowly. The bias gates were held by 2 µA diodes behind 0.45 pF, and a code change kicked vbn from 0.51 to 0.35 V through the devices' gate capacitance, below its own threshold, so it recovered through 400 kΩ for about 200 ns. Diodes of about 20 µA behind 1.8 pF hold both gates within 30 mV. Next, the inverted band rails sagged 0.1 V under the current of every bit-3 device at once, which starved them, and 4 µm drivers fixed that. Last, the lower terminal of a unit leaving the bank climbed through its current-limited pfet for about 100 ns at ss and -40 °C, and while it was low the open switch still coupled the node to its channel. A plain pfet on the band gate now switches that terminal to VREG, since the lower MIM grounds it at the ring's frequency and its bias does not load the node. The ring then settles within 0.01% about 40 ns after any code change at every corner and end, with an exponential tail of about 7.5 ns, slowest at ss and -40 °C, so the osc bench waits 30 ns ahead of each band.
 - Each bit's share of the bank, read from the fundamental current of one half unit driven with a 740 MHz sine (hand runs, build/hand/bank/unit.py, schematic), rose with its size: 4.09 fF a unit for bit 0 to 4.31 fF a unit for bit 3 at tt, and 5.03 to 5.35 fF at ss and -40 °C. The upper terminal's current-limited pfet keeps 0.65 fF of a bit-0 unit out and 0.46 fF of a bit-3 unit, through the narrow-width effect of its small devices, while the junction perimeters that do not scale with width explain little. The osc bench at ss and -40 °C then read an overlap of 0.337 between bands 7 and 8 (build/new-osc-ss, schematic). Bit 3 now has seven lower MIMs, which takes about half a unit off it, and the step from band 7 to band 8 at 0.9 V fell from 1.040 to 1.023 at ss and -40 °C, against 1.029 from band 6 to band 7 (hand runs, build/hand/bank/exp13.py). Halving the current-limited devices took the spread of the shares from 5.6% to 1.4% at tt but only from 6.5% to 4.0% at ss and -40 °C and slowed the settling, so it was not taken.
-- The drawing script now reads every device's W, L and nets, the PVT legs and the bank's bits from the schematic, so a resized schematic draws without typed sizes. On the present stage it takes fingers up to 5.6 µm in the main row and single fingers up to 11.2 µm for the PVT switches, whose gates hold still, keeps the track channel at 2.8 µm with taller devices reaching under the lowest tracks, and draws main-row sources and drains one contact wide. A ring node carries 36.95 fF against 42.7 fF (outp 30.72 against 33.77 fF), with 74 MOS instances against 98 and 5,715.2 µm² against 5,785.5 µm², DRC and LVS clean with the layout fault caught, and four extracted stages read 696.02 / 533.33 / 674.90 MHz at tt / ss / ff against 639.21 MHz at tt before (`signoff run signoff/ring_stage.toml` on commit 71f9893, extracted layout, build/draw/signoff-71f9893 in the drawing work tree). About 5% of that is the kit's width-binned models rather than the wiring: an 11.2 µm lvt pfet drives 5.9% more as two 5.6 µm fingers than as four of 2.8 µm. Raising the whole channel to the tallest finger put outp at 36.22 fF, and single output fingers raised the output junction from 9.63 to 15.06 µm², so neither was kept.
+- The drawing script now reads every device's W, L and nets, the PVT legs and the bank's bits from the schematic, so a resized schematic draws without typed sizes. On the present stage it takes fingers up to 5.6 µm in the main row and single fingers up to 11.2 µm for the PVT switches, whose gates hold still, keeps the track channel at 2.8 µm with taller devices reaching under the lowest tracks, and draws main-row sources and drains one contact wide. A ring node carries 36.95 fF against 42.7 fF (outp 30.72 against 33.77 fF), with 74 MOS instances against 98 and 5,715.2 µm² against 5,785.5 µm², DRC and LVS clean with the layout fault caught, and four extracted stages read 696.02 / 533.33 / 674.90 MHz at tt / ss / ff against 639.21 MHz at tt before (`signoff run signoff/ring_stage.toml` on commit 71f9893, extracted layout, build/draw/signoff-71f9893 in the drawing work tree, whose run folders were not kept). About 5% of that is the kit's width-binned models rather than the wiring: an 11.2 µm lvt pfet drives 5.9% more as two 5.6 µm fingers than as four of 2.8 µm. Raising the whole channel to the tallest finger put outp at 36.22 fF, and single output fingers raised the output junction from 9.63 to 15.06 µm², so neither was kept.
 - The bank's terminals carry 18 to 37% of their bit's weight in wiring on this drawing (d0 1.51 fF against 4.1 fF, d3 7.80 fF against 32.3 fF), against the 10% the plan asks. The upper MIM's own met3 plate, which is the d node, alone is 11% of bit 0's weight, so meeting 10% needs the upper MIMs turned over with the ring node on the met3 plate, which moves about 0.3 to 0.46 fF a unit onto the ring node. Small-signal runs of the drawn bank at 740 MHz read its bits at 0.87 to 0.95 of the schematic's weights (build/draw/bankac, tt).
-- The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, on no branch of the repository) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
-- The second pass (commit 3000a43, on no branch of the repository) took the drawn 62.9 fF a ring node of the first pass's fingered drawing as its estimate, with the band and bias nets from the same extraction. Drivers 6.2 times the first stage with the legs and latch at the same ratios, 5.35 µm bank units, 8.8 µm varactor MIMs on 9.5 µm nfets with 4.5 kΩ feeds, and bank switches and current-limited devices at 0.6 of the width their area would give, because their junctions add to what an open unit keeps. The span reached 1.499 at tt, 1.592 and 1.526 at ss (-40 and 105 °C) and 1.472 at ff and -40 °C, but 1.403 at ff and 105 °C against 1.428, and the osc bench met every row at ff and at both ends of ss (least overlap 0.363 at ss and 105 °C, flatness at most 0.139; hand runs of the stage deck and `signoff sim` of the osc bench, schematic, build/resize2 in the ring work tree, 2,389 CPU-seconds of osc runs). The ring then draws 10.34 mA at tt, about 18.6 mW of the supply against 1.87 mA on the present stage, so the power row (20 mW at tt) would miss at about 21.6 mW, and the regulator would have to deliver 14.5 mA at ff and -40 °C during the PVT pick. More drive lowers the span (drive 5.5 to 6.2 took it from 1.443 to 1.403 at ff and 105 °C), scaling everything down by 0.8 cut the current 19% for 2% of frequency, and a larger bank share costs about 5% of frequency at ss and 105 °C. Twice-wide switches lowered the span to 1.385 through their junctions, 0.4 times cost on-resistance, and current-limited devices at 0.4 width left the ring 1.24% off 30 ns after a band change. The resize therefore needs VREF's slope in the same step: it cancels most of the drift, so the span needed falls to about 1.383 and ss at 105 °C runs about 7% faster on its higher VREG, which lets the drive, and with it the current and the wiring, come down.
+- The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, on no branch of the repository) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, whose run folders were not kept, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
+- The second pass (commit 3000a43, on no branch of the repository) took the drawn 62.9 fF a ring node of the first pass's fingered drawing as its estimate, with the band and bias nets from the same extraction. Drivers 6.2 times the first stage with the legs and latch at the same ratios, 5.35 µm bank units, 8.8 µm varactor MIMs on 9.5 µm nfets with 4.5 kΩ feeds, and bank switches and current-limited devices at 0.6 of the width their area would give, because their junctions add to what an open unit keeps. The span reached 1.499 at tt, 1.592 and 1.526 at ss (-40 and 105 °C) and 1.472 at ff and -40 °C, but 1.403 at ff and 105 °C against 1.428, and the osc bench met every row at ff and at both ends of ss (least overlap 0.363 at ss and 105 °C, flatness at most 0.139; hand runs of the stage deck and `signoff sim` of the osc bench, schematic, build/resize2 in the ring work tree, whose run folders were not kept, 2,389 CPU-seconds of osc runs). The ring then draws 10.34 mA at tt, about 18.6 mW of the supply against 1.87 mA on the present stage, so the power row (20 mW at tt) would miss at about 21.6 mW, and the regulator would have to deliver 14.5 mA at ff and -40 °C during the PVT pick. More drive lowers the span (drive 5.5 to 6.2 took it from 1.443 to 1.403 at ff and 105 °C), scaling everything down by 0.8 cut the current 19% for 2% of frequency, and a larger bank share costs about 5% of frequency at ss and 105 °C. Twice-wide switches lowered the span to 1.385 through their junctions, 0.4 times cost on-resistance, and current-limited devices at 0.4 width left the ring 1.24% off 30 ns after a band change. The resize therefore needs VREF's slope in the same step: it cancels most of the drift, so the span needed falls to about 1.383 and ss at 105 °C runs about 7% faster on its higher VREG, which lets the drive, and with it the current and the wiring, come down.
 
 ## Model
 
