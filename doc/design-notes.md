@@ -152,8 +152,8 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - Each bit's share of the bank, read from the fundamental current of one half unit driven with a 740 MHz sine (hand runs, build/hand/bank/unit.py, schematic), rose with its size: 4.09 fF a unit for bit 0 to 4.31 fF a unit for bit 3 at tt, and 5.03 to 5.35 fF at ss and -40 °C. The upper terminal's current-limited pfet keeps 0.65 fF of a bit-0 unit out and 0.46 fF of a bit-3 unit, through the narrow-width effect of its small devices, while the junction perimeters that do not scale with width explain little. The osc bench at ss and -40 °C then read an overlap of 0.337 between bands 7 and 8 (build/new-osc-ss, schematic). Bit 3 now has seven lower MIMs, which takes about half a unit off it, and the step from band 7 to band 8 at 0.9 V fell from 1.040 to 1.023 at ss and -40 °C, against 1.029 from band 6 to band 7 (hand runs, build/hand/bank/exp13.py). Halving the current-limited devices took the spread of the shares from 5.6% to 1.4% at tt but only from 6.5% to 4.0% at ss and -40 °C and slowed the settling, so it was not taken.
 - The drawing script now reads every device's W, L and nets, the PVT legs and the bank's bits from the schematic, so a resized schematic draws without typed sizes. On the present stage it takes fingers up to 5.6 µm in the main row and single fingers up to 11.2 µm for the PVT switches, whose gates hold still, keeps the track channel at 2.8 µm with taller devices reaching under the lowest tracks, and draws main-row sources and drains one contact wide. A ring node carries 36.95 fF against 42.7 fF (outp 30.72 against 33.77 fF), with 74 MOS instances against 98 and 5,715.2 µm² against 5,785.5 µm², DRC and LVS clean with the layout fault caught, and four extracted stages read 696.02 / 533.33 / 674.90 MHz at tt / ss / ff against 639.21 MHz at tt before (`signoff run signoff/ring_stage.toml` on commit 71f9893, extracted layout, build/draw/signoff-71f9893 in the drawing work tree, whose run folders were not kept). About 5% of that is the kit's width-binned models rather than the wiring: an 11.2 µm lvt pfet drives 5.9% more as two 5.6 µm fingers than as four of 2.8 µm. Raising the whole channel to the tallest finger put outp at 36.22 fF, and single output fingers raised the output junction from 9.63 to 15.06 µm², so neither was kept.
 - The bank's terminals carry 18 to 37% of their bit's weight in wiring on this drawing (d0 1.51 fF against 4.1 fF, d3 7.80 fF against 32.3 fF), against the 10% the plan asks. The upper MIM's own met3 plate, which is the d node, alone is 11% of bit 0's weight, so meeting 10% needs the upper MIMs turned over with the ring node on the met3 plate, which moves about 0.3 to 0.46 fF a unit onto the ring node. Small-signal runs of the drawn bank at 740 MHz read its bits at 0.87 to 0.95 of the schematic's weights (build/draw/bankac, tt).
-- The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, on no branch of the repository) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, whose run folders were not kept, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
-- The second pass (commit 3000a43, on no branch of the repository) took the drawn 62.9 fF a ring node of the first pass's fingered drawing as its estimate, with the band and bias nets from the same extraction. Drivers 6.2 times the first stage with the legs and latch at the same ratios, 5.35 µm bank units, 8.8 µm varactor MIMs on 9.5 µm nfets with 4.5 kΩ feeds, and bank switches and current-limited devices at 0.6 of the width their area would give, because their junctions add to what an open unit keeps. The span reached 1.499 at tt, 1.592 and 1.526 at ss (-40 and 105 °C) and 1.472 at ff and -40 °C, but 1.403 at ff and 105 °C against 1.428, and the osc bench met every row at ff and at both ends of ss (least overlap 0.363 at ss and 105 °C, flatness at most 0.139; hand runs of the stage deck and `signoff sim` of the osc bench, schematic, build/resize2 in the ring work tree, whose run folders were not kept, 2,389 CPU-seconds of osc runs). The ring then draws 10.34 mA at tt, about 18.6 mW of the supply against 1.87 mA on the present stage, so the power row (20 mW at tt) would miss at about 21.6 mW, and the regulator would have to deliver 14.5 mA at ff and -40 °C during the PVT pick. More drive lowers the span (drive 5.5 to 6.2 took it from 1.443 to 1.403 at ff and 105 °C), scaling everything down by 0.8 cut the current 19% for 2% of frequency, and a larger bank share costs about 5% of frequency at ss and 105 °C. Twice-wide switches lowered the span to 1.385 through their junctions, 0.4 times cost on-resistance, and current-limited devices at 0.4 width left the ring 1.24% off 30 ns after a band change. The resize therefore needs VREF's slope in the same step: it cancels most of the drift, so the span needed falls to about 1.383 and ss at 105 °C runs about 7% faster on its higher VREG, which lets the drive, and with it the current and the wiring, come down.
+- The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, not on main) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, whose run folders were not kept, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
+- The second pass (commit 3000a43, not on main) took the drawn 62.9 fF a ring node of the first pass's fingered drawing as its estimate, with the band and bias nets from the same extraction. Drivers 6.2 times the first stage with the legs and latch at the same ratios, 5.35 µm bank units, 8.8 µm varactor MIMs on 9.5 µm nfets with 4.5 kΩ feeds, and bank switches and current-limited devices at 0.6 of the width their area would give, because their junctions add to what an open unit keeps. The span reached 1.499 at tt, 1.592 and 1.526 at ss (-40 and 105 °C) and 1.472 at ff and -40 °C, but 1.403 at ff and 105 °C against 1.428, and the osc bench met every row at ff and at both ends of ss (least overlap 0.363 at ss and 105 °C, flatness at most 0.139; hand runs of the stage deck and `signoff sim` of the osc bench, schematic, build/resize2 in the ring work tree, whose run folders were not kept, 2,389 CPU-seconds of osc runs). The ring then draws 10.34 mA at tt, about 18.6 mW of the supply against 1.87 mA on the present stage, so the power row (20 mW at tt) would miss at about 21.6 mW, and the regulator would have to deliver 14.5 mA at ff and -40 °C during the PVT pick. More drive lowers the span (drive 5.5 to 6.2 took it from 1.443 to 1.403 at ff and 105 °C), scaling everything down by 0.8 cut the current 19% for 2% of frequency, and a larger bank share costs about 5% of frequency at ss and 105 °C. Twice-wide switches lowered the span to 1.385 through their junctions, 0.4 times cost on-resistance, and current-limited devices at 0.4 width left the ring 1.24% off 30 ns after a band change. The resize therefore needs VREF's slope in the same step: it cancels most of the drift, so the span needed falls to about 1.383 and ss at 105 °C runs about 7% faster on its higher VREG, which lets the drive, and with it the current and the wiring, come down.
 
 ## Model
 
