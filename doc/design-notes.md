@@ -154,6 +154,7 @@ Each design failure met on the way, with its cause and the fix. Every figure her
 - The bank's terminals carry 18 to 37% of their bit's weight in wiring on this drawing (d0 1.51 fF against 4.1 fF, d3 7.80 fF against 32.3 fF), against the 10% the plan asks. The upper MIM's own met3 plate, which is the d node, alone is 11% of bit 0's weight, so meeting 10% needs the upper MIMs turned over with the ring node on the met3 plate, which moves about 0.3 to 0.46 fF a unit onto the ring node. Small-signal runs of the drawn bank at 740 MHz read its bits at 0.87 to 0.95 of the schematic's weights (build/draw/bankac, tt).
 - The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, not on main) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, whose run folders were not kept, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
 - The second pass (commit 3000a43, not on main) took the drawn 62.9 fF a ring node of the first pass's fingered drawing as its estimate, with the band and bias nets from the same extraction. Drivers 6.2 times the first stage with the legs and latch at the same ratios, 5.35 µm bank units, 8.8 µm varactor MIMs on 9.5 µm nfets with 4.5 kΩ feeds, and bank switches and current-limited devices at 0.6 of the width their area would give, because their junctions add to what an open unit keeps. The span reached 1.499 at tt, 1.592 and 1.526 at ss (-40 and 105 °C) and 1.472 at ff and -40 °C, but 1.403 at ff and 105 °C against 1.428, and the osc bench met every row at ff and at both ends of ss (least overlap 0.363 at ss and 105 °C, flatness at most 0.139; hand runs of the stage deck and `signoff sim` of the osc bench, schematic, build/resize2 in the ring work tree, whose run folders were not kept, 2,389 CPU-seconds of osc runs). The ring then draws 10.34 mA at tt, about 18.6 mW of the supply against 1.87 mA on the present stage, so the power row (20 mW at tt) would miss at about 21.6 mW, and the regulator would have to deliver 14.5 mA at ff and -40 °C during the PVT pick. More drive lowers the span (drive 5.5 to 6.2 took it from 1.443 to 1.403 at ff and 105 °C), scaling everything down by 0.8 cut the current 19% for 2% of frequency, and a larger bank share costs about 5% of frequency at ss and 105 °C. Twice-wide switches lowered the span to 1.385 through their junctions, 0.4 times cost on-resistance, and current-limited devices at 0.4 width left the ring 1.24% off 30 ns after a band change. The resize therefore needs VREF's slope in the same step: it cancels most of the drift, so the span needed falls to about 1.383 and ss at 105 °C runs about 7% faster on its higher VREG, which lets the drive, and with it the current and the wiring, come down.
+- A trial of VREF's 0.6 mV/K slope (the reference of commit f2ed127) on the second pass (commit d08a90e, not on main) met every osc row at tt, ss and ff at both temperature ends: range 498.75 to 621.02 MHz up to 840.18 to 930.71 MHz, least overlap 0.3447 at ss and 105 °C, flatness at most 0.2599 at ss and -40 °C (`signoff sim` of the osc bench at each corner, schematic, build/trial in the slope work tree, 413 to 897 CPU-seconds a run). cold_hot_ratio read 1.010 and 1.013 at tt, 0.937 and 0.946 at ss and 1.083 and 1.075 at ff, and the hold range 145 K at tt, 100 to 104 K at ss and 30 to 59 K at ff. At a fixed code ff at -40 °C over ss at 105 °C is 1.558 (code 0) to 1.564 (code 3), but the slope overcompensates ss, so its -40 °C end is now the slowest and ff at -40 °C over ss at -40 °C is 1.656 at code 3, which asks for steps of about 1.134 and a span of about 1.40. The ring still draws 8.9 to 11.1 mA at tt and up to 12.5 mA at ff and 105 °C (ireg_ma), and band 8 of code 3 at ss and 105 °C reads 665 MHz against the 634 MHz that centring needs, so the drive can come down before the resize lands.
 
 ## Model
 
