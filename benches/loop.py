@@ -188,8 +188,8 @@ def model_acquisition(parameters, codes, preset, cycles):
 
 
 def settle_cycles(parameters, codes, preset, held=HELD_CYCLES):
-    """Settling cycles to run before the HELD ones: the model's own times SETTLE_MARGIN, within
-    SETTLE_LEAST and SETTLE_MOST, and the model's own."""
+    """Settling cycles to run before the HELD ones (the model's own times SETTLE_MARGIN, within
+    SETTLE_LEAST and SETTLE_MOST), and the model's own settling cycles."""
     reference, feedback, zero = model_acquisition(parameters, codes, preset, SETTLE_MOST + held)
     errors = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference])
     start = settled_edge(errors, np.concatenate([[np.nan], zero[:-1]]), held)

@@ -272,11 +272,11 @@ def cold_start(env, parameters_path, spread=False):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=COLD_START_TIMEOUT)
     (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ngspice.SimulationError(f"the cold-start harness exited with {result.returncode}, see cold_start.log")
+        raise ngspice.SimulationError(f"the cold-start harness exited with {result.returncode}, see {name}.log")
     try:
         record = json.loads(result.stdout[result.stdout.index("{"):])
     except ValueError as exc:
-        raise ngspice.SimulationError("the cold-start harness printed no record, see cold_start.log") from exc
+        raise ngspice.SimulationError(f"the cold-start harness printed no record, see {name}.log") from exc
     if record.get("locked") not in (0, 1):
         raise ngspice.SimulationError(f"the cold-start record has no lock verdict: {record}")
     return record
