@@ -58,7 +58,7 @@ Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). 
 | lock point, from 0.9 V | 0.54 to 1.26 V |
 | modulator kick (±1 ring period on C2) | 0.41 to 1.39 V |
 
-The pump holds its current within 5% from 0.25 to 1.45 V at 1.71 V too. A regulated pfet source alone takes 140 to 170 mV at ss and 105 °C, so the window's top stays 260 mV under the lowest supply, and the replica buffer's lvt loads keep its dummy node within about 40 mV of VCTRL at the window's bottom.
+The pump holds its current within 5% from 0.25 to 1.45 V at 1.71 V too. A regulated pfet source alone takes 140 to 170 mV at ss and 105 °C, so the window's top stays 260 mV under the lowest supply, and the replica buffer's lvt loads keep its dummy node within about 40 mV of VCTRL at the window's bottom (hand operating points at ff and 105 °C, schematic, design notes under Detector and pump).
 
 ## Loop design
 

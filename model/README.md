@@ -71,6 +71,6 @@ From the model bench in the clean-clone CI run on commit b357125 (`signoff run`)
 | cold start through the logic | locked | locked | locked |
 | bench CPU time (s) | 305 | 235 | 360 |
 
-In the clean-clone CI run on commit 11f44c9, with the pump's bias taken from the reference core and its replica buffer on lvt loads, the same bench read 1.40 to 2.35 MHz and 1.23 dB at tt, 1.51 to 2.43 MHz and 0.99 dB at ss and 1.52 to 2.70 MHz and 1.44 dB at ff, and the pump's worst departure from its 0.9 V current over 0.25 to 1.45 V (pump_window_dev_pct) was 0.94, 1.73 and 0.48%.
+In the clean-clone CI run on commit 11f44c9, with the model fitted to the schematic and the pump's bias taken from the reference core and its replica buffer on lvt loads, the same bench read 1.40 to 2.35 MHz and 1.23 dB at tt, 1.51 to 2.43 MHz and 0.99 dB at ss and 1.52 to 2.70 MHz and 1.44 dB at ff, and the pump's worst departure from its 0.9 V current over 0.25 to 1.45 V (pump_window_dev_pct) was 0.94, 1.73 and 0.48%.
 
 The worst peaking falls where the bandwidth is lowest, at the low-Kvco ends of the bands that serve 640 MHz. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff, and with eleven units, 12.7 kΩ and 60 pF on the ring without its trim capacitor the CI run on commit f713201 read up to 3.19 MHz at ff.
