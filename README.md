@@ -124,7 +124,7 @@ The resize for the drawn wiring is in its second pass. The first pass (commit 2d
 
 The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. VREF's sigma under mismatch is 5.15 mV (0.426%) over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core, with the nominal 1.209 V and the +19 µV/K slope kept (bias bench, schematic). A version whose VREF rises about 0.6 mV/K (a copy of the core's PTAT current added at the output divider's tap) was built on commit f2ed127 and set aside for the present stage (see Temperature and the hold range above).
 
-The pump's bias is forced onto the reference core's flat node vtop across five res_high_po units of the filter resistor's width, and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature and stays flat when VREF takes the ring's slope. ibias_cp's sigma over 50 fixed-seed samples at tt is 0.76% against 7.9% from the main core's mirrors (`signoff sim` of the bias bench with 50 samples at tt on commit 5fd58e3's tree, schematic, design notes under Bias and regulator); the CI run does not print this sigma. The main core's VBG and VMID still spread about 7.5% (pending item bias_main_spread).
+The pump's bias is forced onto the reference core's flat node vtop across five res_high_po units of the filter resistor's width, and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature and stays flat when VREF takes the ring's slope. ibias_cp's sigma over the 50 fixed-seed samples at tt is 0.91% of its 20.27 µA mean (19.86 to 20.77 µA), against 7.9% from the main core's mirrors, computed from the ibias_cp_ua each sample of the bias bench printed in the same CI run (schematic); signoff judges no row on it. A `signoff sim` of the bias bench with 50 samples at tt on commit 5fd58e3's tree read 0.76% (design notes under Bias and regulator). The main core's VBG and VMID still spread about 7.5% (pending item bias_main_spread).
 
 ### The whole transistor loop
 
