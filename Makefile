@@ -4,7 +4,7 @@ STAGE_CONFIG := signoff/ring_stage.toml
 
 .PHONY: all test unit signoff pending bias-mismatch ring-start crossings loop-tt loop-corners loop-parameters jitter-check total-jitter clean
 
-all: rtl build/gds/ring_stage.gds
+all: rtl build/gds/ring_stage.gds build/merged/ring_stage.spice
 
 include rtl/Makefile.inc
 
@@ -14,6 +14,13 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(shell for python in python3 python; do $$
 build/gds/ring_stage.gds: layout/ring_stage.py analog/ring_stage.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ring_stage.py
+
+# Magic's extraction of the stage, then its parallel fingers merged for the benches
+build/extracted/ring_stage.spice: build/gds/ring_stage.gds analog/ring_stage.spice
+	signoff extract $(STAGE_CONFIG) ring_stage -D merged= -j 1
+
+build/merged/ring_stage.spice: build/extracted/ring_stage.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 unit: all
 	$(PYTHON) -m pytest -q tests

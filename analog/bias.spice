@@ -63,7 +63,7 @@ xr3b vmid vss vss sky130_fd_pr__res_high_po_0p69 l=192
 
 * REFERENCE CORE
 * Resistor-fed bandgap for vref alone. Both branches hang from vtop through equal resistors,
-* so no mirror ratio enters vref, and the amplifier's offset is the main error left. The core
+* so no mirror ratio enters vtop, and the amplifier's offset is the main error left. The core
 * gains that offset by about 7 (1 + Rs/R1) and the taps by 1/0.6.
 xr2a1 vtop ra1 vss sky130_fd_pr__res_high_po_2p85 l=36 $ Rs, 25 units of 4.2 kohm, wide so that a branch matches the other to 0.05%
 xr2a2 ra1 ra2 vss sky130_fd_pr__res_high_po_2p85 l=36
@@ -120,7 +120,7 @@ xr211 b2 rc1 vss sky130_fd_pr__res_high_po_2p85 l=36 $ R1, four units
 xr212 rc1 rc2 vss sky130_fd_pr__res_high_po_2p85 l=36
 xr213 rc2 rc3 vss sky130_fd_pr__res_high_po_2p85 l=36
 xr214 rc3 rc4 vss sky130_fd_pr__res_high_po_2p85 l=36
-xr21t rc4 e2 vss sky130_fd_pr__res_high_po_2p85 l=1.4 $ slope trim, sets vref's drift near +19 uV/K from -40 to 105 C
+xr21t rc4 e2 vss sky130_fd_pr__res_high_po_2p85 l=1.4 $ slope trim, sets vtop's drift near +20 uV/K from -40 to 105 C
 xq2b1 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 1:24, a 5 x 5 array around xq2a, lowers the offset gain of 1:8 from 10 to 7
 xq2b2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b3 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -172,14 +172,36 @@ xm2o4 g2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.5
 xc2 vdd g2 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 60 degrees of margin at worst, past the pole of the large loads
 
 * reference core output
-xm2h1 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.5 uA, both branches and the divider
-xm2h2 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2h3 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2h4 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2h5 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2h6 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2dt vtop vraw vss sky130_fd_pr__res_high_po_0p35 l=11.3 $ level of vref
-xr2db vraw vss vss sky130_fd_pr__res_high_po_0p35 l=490
+xm2h1 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, both branches and the divider; long, so that xm2j1 tracks it
+xm2h2 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h3 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h4 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h5 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2h6 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* output divider
+* VREF must rise about 0.6 mV/K so that the ring holds its frequency at a fixed code. A core
+* with that slope would put vtop near 1.5 V at 105 C, too close to a 1.71 V supply for xm2h,
+* so vtop stays at the flat bandgap voltage and a copy of the core's mostly PTAT current is
+* added at vraw. The copy has xm2h's size and nearly its drain voltage, so it tracks xm2h
+* when the supply moves and VREF keeps its supply rejection.
+xr2d1 vtop rd1 vss sky130_fd_pr__res_high_po_0p69 l=105 $ 3 of 16 units above vraw
+xr2d2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d3 rd2 vraw vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d4 vraw rd4 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d5 rd4 rd5 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d11 rd10 rd11 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d12 rd11 rd12 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d13 rd12 rd13 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d14 rd13 rd14 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d15 rd14 rd15 vss sky130_fd_pr__res_high_po_0p69 l=105
+xr2d16 rd15 vss vss sky130_fd_pr__res_high_po_0p69 l=105
+xm2j1 vraw g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PTAT copy into the divider
 
 * reference core start-up
 xm2s0 s2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

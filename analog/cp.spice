@@ -24,17 +24,17 @@ xmpbc vbpc vbpc rxp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd
 xrxp vdd rxp vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * SINK
-xmns xn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 $ 10 units, 200 uA, which centres the bandwidth on the measured Kvco
-xmnc sn gcn xn vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so it stays saturated through a pulse near 0.4 V
-xmnsu vctrl up sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 mV at 0.25 V, hot
-xmnsd dum upb sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmns xn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 $ 12 units, 240 uA, with R 10.4 kohm for the varactor gates' 3.9 pF
+xmnc sn gcn xn vss sky130_fd_pr__nfet_01v8 w=57.6 l=0.3 ad=16.704 as=16.704 pd=115.78 ps=115.78 $ wide, so it stays saturated through a pulse near 0.4 V
+xmnsu vctrl up sn vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 40 mV at 0.25 V, hot
+xmnsd dum upb sn vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 
 * SOURCE
 * the units run in triode at 0.075 V, so the amplifier must hold yp on yr within a few mV
-xmps yp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ 10 units, 200 uA
-xmpc sp gcp yp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ triode at 1.55 V and 1.71 V supply
-xmpsd vctrl dnb sp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 25 mV at 1.55 V, hot
-xmpsx dum dn sp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmps yp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 $ 12 units, 240 uA
+xmpc sp gcp yp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ triode at 1.55 V and 1.71 V supply
+xmpsd vctrl dnb sp vdd sky130_fd_pr__pfet_01v8 w=43.2 l=0.15 ad=12.528 as=12.528 pd=86.98 ps=86.98 $ 25 mV at 1.55 V, hot
+xmpsx dum dn sp vdd sky130_fd_pr__pfet_01v8 w=43.2 l=0.15 ad=12.528 as=12.528 pd=86.98 ps=86.98
 
 * SINK CASCODE AMPLIFIER
 * pmos pair, because xn sits near 0.14 V, with long mirrors for gain
@@ -83,8 +83,8 @@ xmpb6 mb1 cb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.5
 xmnb7 mb1 mb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnb8 dum mb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
 * A one-sided pulse drives dum away from vctrl, and the source node carries that step into
-* vctrl at the next overlap. 10 pF keeps it near 40 mV for a 1.5 ns pulse.
-xcdum dum vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=8
+* vctrl at the next overlap. 12.3 pF keeps it near 40 mV for a 1.5 ns pulse.
+xcdum dum vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=10
 
 * FORCE AND ENABLE
 xpfi forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,4 +106,16 @@ xpmx2 ain forceb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xnfo vctrl force dum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfo vctrl forceb dum vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* WIRE LOAD ESTIMATES
+* 0.7 fF a um of attached diffusion and 0.27 fF a um of attached gate, the figures of the
+* first drawn ring stage (extracted layout), on the switch side only. Port nets carry this
+* block's own terminals only.
+cw_up up vss 2.6f $ 9.6 um gate
+cw_upb upb vss 2.6f $ 9.6 um gate
+cw_dn dn vss 11.7f $ 43.2 um gate
+cw_dnb dnb vss 11.7f $ 43.2 um gate
+cw_sn sn vss 53.8f $ 76.8 um diffusion
+cw_sp sp vss 94.1f $ 134.4 um diffusion
+cw_dum dum vss 282.7f $ 400.8 um diffusion, 8 um gate
+cw_vctrl vctrl vss 47.5f $ 67.8 um diffusion
 .ends

@@ -27,4 +27,20 @@ Xb1p fbbar mod2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xb1n fbbar mod2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xb2p fbclk fbbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PFD, logic clock pin and wire, about 20 fF
 Xb2n fbclk fbbar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOAD ESTIMATES
+* 0.7 fF a um of attached diffusion and 0.27 fF a um of attached gate, the figures of the
+* first drawn ring stage (extracted layout). Port nets carry this block's own terminals only.
+cw_p3bar p3bar vss 1.3f $ 1.26 um diffusion, 1.68 um gate
+cw_p3 p3 vss 0.3f $ 1.26 um gate
+cw_p3cell p3cell vss 1.8f $ 2.52 um diffusion
+cw_p4 p4 vss 0.9f $ 3.36 um gate
+cw_a3 a3 vss 1.2f $ 1.68 um diffusion
+cw_mod3bar mod3bar vss 1.3f $ 1.26 um diffusion, 1.68 um gate
+cw_mod3 mod3 vss 0.3f $ 1.26 um gate
+cw_modsel modsel vss 1.8f $ 2.52 um diffusion
+cw_a4 a4 vss 1.2f $ 1.68 um diffusion
+cw_fbbar fbbar vss 2.7f $ 1.5 um diffusion, 6 um gate
+cw_mod2 mod2 vss 0.4f $ 1.5 um gate
+cw_fbclk fbclk vss 4.2f $ 6 um diffusion
 .ends div_ext

@@ -13,19 +13,7 @@ x3 f3 f4 vdd mod3 p3cell p4 vdd vss tspc23
 xext p3 p4 mod2 mod3 p3cell modsel fbclk vdd vss div_ext
 
 * WIRE LOAD ESTIMATES
-cw_fin fin vss 3f $ wire load estimate
-cw_f1 f1 vss 2f $ wire load estimate
-cw_f2 f2 vss 2f $ wire load estimate
-cw_f3 f3 vss 2f $ wire load estimate
-cw_mod1 mod1 vss 1f $ wire load estimate
-cw_mod2 mod2 vss 2f $ wire load estimate
-cw_mod3 mod3 vss 1f $ wire load estimate
-cw_modsel modsel vss 1f $ wire load estimate
-cw_p0 p0 vss 2f $ wire load estimate
-cw_p1 p1 vss 2f $ wire load estimate
-cw_p2 p2 vss 2f $ wire load estimate
-cw_p3 p3 vss 1f $ wire load estimate
-cw_p3cell p3cell vss 2f $ wire load estimate
-cw_p4 p4 vss 3f $ wire load estimate
-cw_fbclk fbclk vss 2f $ wire load estimate
+* The cells carry the wiring of their own terminals on every net, port nets included. They
+* sit side by side in the chain, so a net between two of them takes no run beyond that. The
+* divider's port nets take their run in the level above.
 .ends divider

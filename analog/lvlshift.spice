@@ -24,4 +24,15 @@ Xo_p out yb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.
 Xo_n out yb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xd_p vdd ya vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ dummy, loads ya like yb
 Xd_n vss ya vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* WIRE LOAD ESTIMATES
+* 0.7 fF a um of attached diffusion and 0.27 fF a um of attached gate, the figures of the
+* first drawn ring stage (extracted layout). Port nets carry this block's own terminals only.
+cw_a a vss 2.1f $ 2.1 um diffusion, 2.4 um gate
+cw_inp inp vss 0.4f $ 1.5 um gate
+cw_b b vss 2.1f $ 2.1 um diffusion, 2.4 um gate
+cw_inn inn vss 0.4f $ 1.5 um gate
+cw_ya ya vss 3.8f $ 3.06 um diffusion, 6.06 um gate
+cw_yb yb vss 3.8f $ 3.06 um diffusion, 6.06 um gate
+cw_out out vss 3.4f $ 4.8 um diffusion
 .ends lvlshift

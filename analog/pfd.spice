@@ -59,4 +59,30 @@ xnd3 dnx vdd dn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpd4 dnb dnx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnd4 dnb dnx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* WIRE LOAD ESTIMATES
+* 0.7 fF a um of attached diffusion and 0.27 fF a um of attached gate, the figures of the
+* first drawn ring stage (extracted layout). Port nets carry this block's own terminals only.
+cw_nau nau vss 1.4f $ 2 um diffusion
+cw_rst rst vss 3.2f $ 3 um diffusion, 4 um gate
+cw_au au vss 2.5f $ 2 um diffusion, 4 um gate
+cw_ref ref vss 0.8f $ 3 um gate
+cw_bu bu vss 4.6f $ 4.84 um diffusion, 4.5 um gate
+cw_nbu nbu vss 2.8f $ 4 um diffusion
+cw_up0 up0 vss 7.1f $ 7.5 um diffusion, 6.84 um gate
+cw_nad nad vss 1.4f $ 2 um diffusion
+cw_ad ad vss 2.5f $ 2 um diffusion, 4 um gate
+cw_fb fb vss 0.8f $ 3 um gate
+cw_bd bd vss 4.6f $ 4.84 um diffusion, 4.5 um gate
+cw_nbd nbd vss 2.8f $ 4 um diffusion
+cw_dn0 dn0 vss 7.1f $ 7.5 um diffusion, 6.84 um gate
+cw_bothb bothb vss 3.6f $ 4 um diffusion, 3 um gate
+cw_nr1 nr1 vss 2.8f $ 4 um diffusion
+cw_up1 up1 vss 3.7f $ 3 um diffusion, 6 um gate
+cw_up up vss 4.2f $ 6 um diffusion
+cw_upx upx vss 3.7f $ 3 um diffusion, 6 um gate
+cw_upb upb vss 4.2f $ 6 um diffusion
+cw_dn1 dn1 vss 3.3f $ 3 um diffusion, 4.5 um gate
+cw_dn dn vss 3.1f $ 4.5 um diffusion
+cw_dnx dnx vss 3.3f $ 3 um diffusion, 4.5 um gate
+cw_dnb dnb vss 3.1f $ 4.5 um diffusion
 .ends

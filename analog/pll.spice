@@ -31,10 +31,45 @@ xcp up upb dn dnb vctrl ibias_cp cp_en force vmid vdd vss cp
 xlpf vctrl vss lpf
 
 * WIRE LOAD ESTIMATES
-cw_fin clk_i vss 5f $ wire load estimate, buffer to divider
-cw_fbclk fbclk vss 8f $ wire load estimate
-cw_vctrl vctrl vss 10f $ wire load estimate
-cw_ref refclk vss 5f $ wire load estimate
-cw_up up vss 3f $ wire load estimate
-cw_dn dn vss 3f $ wire load estimate
+* Each block carries the wiring of its own terminals, so a net between blocks adds only its
+* run, at 0.155 fF a um of run as on the drawn ring stage (extracted layout). No block
+* distances are planned yet, so every run is taken as one stage width, 118 um. A shifter
+* sits beside its buffer, and the ring nodes take their wiring in the ring.
+* clocks
+cw_clk_i clk_i vss 18f $ 118 um run
+cw_clk_q clk_q vss 18f $ 118 um run
+cw_spare1 spare1 vss 18f $ 118 um run
+cw_spare3 spare3 vss 18f $ 118 um run
+cw_fbclk fbclk vss 18f $ 118 um run
+cw_refclk refclk vss 18f $ 118 um run
+* detector to pump
+cw_up up vss 18f $ 118 um run
+cw_upb upb vss 18f $ 118 um run
+cw_dn dn vss 18f $ 118 um run
+cw_dnb dnb vss 18f $ 118 um run
+cw_vctrl vctrl vss 18f $ 118 um run
+* codes and controls from the logic
+cw_p0 p0 vss 18f $ 118 um run
+cw_p1 p1 vss 18f $ 118 um run
+cw_p2 p2 vss 18f $ 118 um run
+cw_p3 p3 vss 18f $ 118 um run
+cw_p4 p4 vss 18f $ 118 um run
+cw_cp_en cp_en vss 18f $ 118 um run
+cw_force force vss 18f $ 118 um run
+cw_band3 band3 vss 18f $ 118 um run
+cw_band2 band2 vss 18f $ 118 um run
+cw_band1 band1 vss 18f $ 118 um run
+cw_band0 band0 vss 18f $ 118 um run
+cw_pvt1 pvt1 vss 18f $ 118 um run
+cw_pvt0 pvt0 vss 18f $ 118 um run
+cw_pvt1b pvt1b vss 18f $ 118 um run
+cw_pvt0b pvt0b vss 18f $ 118 um run
+cw_en en vss 18f $ 118 um run
+* references
+cw_vref vref vss 18f $ 118 um run
+cw_vmid vmid vss 18f $ 118 um run
+cw_ibias_cp ibias_cp vss 18f $ 118 um run
+cw_ibias_ldo ibias_ldo vss 18f $ 118 um run
+cw_vb1 vb1 vss 18f $ 118 um run
+cw_vb2 vb2 vss 18f $ 118 um run
 .ends

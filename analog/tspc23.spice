@@ -45,4 +45,31 @@ Xe2n2 ed fin vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 Xe3p modout ey vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xe3n1 modout fin ee vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xe3n2 ee ey vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOAD ESTIMATES
+* 0.7 fF a um of attached diffusion and 0.27 fF a um of attached gate, the figures of the
+* first drawn ring stage (extracted layout). Port nets carry this block's own terminals only.
+cw_qa qa vss 4.2f $ 6 um diffusion
+cw_q q vss 2.8f $ 2.5 um diffusion, 3.86 um gate
+cw_qb1 qb1 vss 4.2f $ 6 um diffusion
+cw_modout modout vss 2.5f $ 2.5 um diffusion, 2.8 um gate
+cw_p p vss 0.8f $ 2.8 um gate
+cw_qx qx vss 2.8f $ 3.4 um diffusion, 1.5 um gate
+cw_fin fin vss 3.0f $ 11 um gate
+cw_qc qc vss 1.1f $ 1.6 um diffusion
+cw_qy qy vss 2.4f $ 2.5 um diffusion, 2.5 um gate
+cw_qd qd vss 2.1f $ 3 um diffusion
+cw_qe qe vss 1.4f $ 2 um diffusion
+cw_qbar qbar vss 2.4f $ 1.26 um diffusion, 5.8 um gate
+cw_fout fout vss 2.1f $ 3 um diffusion
+cw_modinb modinb vss 1.6f $ 1.26 um diffusion, 2.8 um gate
+cw_modin modin vss 0.3f $ 1.26 um gate
+cw_ea ea vss 2.8f $ 4 um diffusion
+cw_eb1 eb1 vss 3.5f $ 5 um diffusion
+cw_holdb holdb vss 0.6f $ 2.2 um gate
+cw_ex ex vss 2.6f $ 3.2 um diffusion, 1.5 um gate
+cw_ec ec vss 2.0f $ 2.8 um diffusion
+cw_ey ey vss 2.4f $ 2.5 um diffusion, 2.5 um gate
+cw_ed ed vss 2.1f $ 3 um diffusion
+cw_ee ee vss 1.4f $ 2 um diffusion
 .ends tspc23

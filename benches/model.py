@@ -38,8 +38,12 @@ GATE_WINDOW = (0.54, 1.26)
 
 # DETECTOR AND PUMP
 CHARGE_LEVEL = 0.9
-PUMP_LEVELS = [0.1, 0.25, 0.55, *np.round(np.arange(1.1, 1.6001, 0.05), 3).tolist(), 1.7]  # every 50 mV over the window's top
-PUMP_PHASES = [1.5e-9, -1.5e-9]
+PUMP_LEVELS = [0.1, 0.25, 0.55, CHARGE_LEVEL,
+               *np.round(np.arange(1.1, 1.6001, 0.05), 3).tolist(), 1.7]  # every 50 mV over the window's top
+PUMP_PHASES = [2.5e-9, -2.5e-9]
+# At ss the source side's turn-on spike lasts until about 1 ns after the leading edge, so the
+# read starts at 1.4 ns. It ends 0.2 ns before the trailing edge, ahead of the reset overlap.
+PUMP_READ = (1.4e-9, 2.3e-9)
 
 # FILTER
 FILTER_DECK = ROOT / "benches/model_filter.sp"
@@ -227,32 +231,39 @@ def curve_stage(env, pvt, bands):
 
 
 # DETECTOR, PUMP AND FILTER
+def charge_trace(env, name, level):
+    """Probe current, reference, feedback, up and down of one level's charge run."""
+    return ngspice.read_wrdata(env["dir"] / f"{name}_{int(round(level * 1000))}mv" / "charge.txt", 5)
+
+
 def pump_stage(env):
-    """Charge curve at CHARGE_LEVEL, and pump currents at every level from +-1.5 ns pulses."""
+    """Charge curve and reset delay at CHARGE_LEVEL, and pump currents at every level from +-2.5 ns pulses.
+
+    The charge curve's pulses are 1.5 ns at most, too short to read past the turn-on, so
+    CHARGE_LEVEL gets a pulse run of its own like every other level.
+    """
+    half = env["vdd"] / 2
     curves = charge.simulate_curves(env, levels=[CHARGE_LEVEL], name="model_charge")
     offsets, charges = curves[CHARGE_LEVEL]
-    charge.simulate_curves(env, levels=PUMP_LEVELS, phases=PUMP_PHASES, name="model_pump")
-    levels = sorted(set(PUMP_LEVELS) | {CHARGE_LEVEL})
+
+    # the aligned cycle that leads the run
+    time, (_, reference, _, up_pulse, down_pulse) = charge_trace(env, "model_charge", CHARGE_LEVEL)
+    first = crossings(time, reference, half)[0]
+    widths = [spur.pulse_width(time, trace, half, first - 1e-9, first + 2e-9) for trace in (up_pulse, down_pulse)]
+
+    levels = sorted(PUMP_LEVELS)
+    charge.simulate_curves(env, levels=levels, phases=PUMP_PHASES, name="model_pump")
     up, down = [], []
-    reset = None
     for level in levels:
-        name = "model_charge" if level == CHARGE_LEVEL else "model_pump"
-        time, (current, reference, feedback, up_pulse, down_pulse) = ngspice.read_wrdata(
-            env["dir"] / f"{name}_{int(round(level * 1000))}mv" / "charge.txt", 5)
-        half = env["vdd"] / 2
+        time, (current, reference, feedback, _, _) = charge_trace(env, "model_pump", level)
         reference_edges = crossings(time, reference, half)
         found = crossings(time, feedback, half)
         feedback_edges = found[np.argmin(np.abs(found[None, :] - reference_edges[:, None]), axis=1)]
-        currents = fit.flat_top_currents(time, current, reference_edges, feedback_edges, PUMP_PHASES[0])
+        currents = fit.flat_top_currents(time, current, reference_edges, feedback_edges, PUMP_PHASES[0], PUMP_READ)
         up.append(currents[0])
         down.append(currents[1])
-        if level == CHARGE_LEVEL:
-            # the aligned cycle that leads the run
-            widths = [spur.pulse_width(time, trace, half, reference_edges[0] - 1e-9, reference_edges[0] + 2e-9)
-                      for trace in (up_pulse, down_pulse)]
-            reset = float(np.mean(widths))
     return dict(levels=levels, up=up, down=down), dict(
-        reset_delay=reset, vctrl=CHARGE_LEVEL, phase=offsets, charge=charges,
+        reset_delay=float(np.mean(widths)), vctrl=CHARGE_LEVEL, phase=offsets, charge=charges,
         figures=charge.curve_figures(offsets, charges))
 
 
@@ -362,7 +373,7 @@ def model_rows(env, parameters):
 
     pvt = parameters.picked_pvt
     lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, parameters.vmid) for band in range(BANDS)],
-                              SPREAD_CENTRE)
+                              SPREAD_CENTRE, parameters.reference_hz)
     lock_vctrl, lock_error = runs.lock_check(parameters, lock_band)
     log(f"model lock at 740 MHz from VMID in band {lock_band}, no logic: VCTRL {lock_vctrl:.3f} V, "
         f"phase errors of the last 4 us within {lock_error * 1e9:.2f} ns")
@@ -388,7 +399,7 @@ def total_rows(env, parameters):
     """Total jitter with the modulator on, in the band that band search aims at."""
     pvt = parameters.picked_pvt
     lock_band = fit.pick_band([parameters.ring_frequency_at(pvt, band, parameters.vmid) for band in range(BANDS)],
-                              SPREAD_CENTRE)
+                              SPREAD_CENTRE, parameters.reference_hz)
     total, quantization = jitter_bench.total_jitter(env, parameters, lock_band)
     log(f"total jitter with the modulator on at 14.8 in band {lock_band}: {total * 1e12:.2f} ps, "
         f"{quantization * 1e12:.2f} ps of it from the modulator alone")

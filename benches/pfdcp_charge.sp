@@ -19,19 +19,19 @@ xdfb fbsource fb vdd 0 clock_driver
 
 * DETECTOR
 xpfd ref fb up upb dn dnb vdd 0 pfd
-cwref ref 0 5f $ wire load estimate
-cwfb fb 0 8f $ wire load estimate
-cwup up 0 3f $ wire load estimate
-cwupb upb 0 3f $ wire load estimate
-cwdn dn 0 3f $ wire load estimate
-cwdnb dnb 0 3f $ wire load estimate
+cwref ref 0 18f $ run between blocks, as in the loop
+cwfb fb 0 18f
+cwup up 0 18f
+cwupb upb 0 18f
+cwdn dn 0 18f
+cwdnb dnb 0 18f
 
 * PUMP AND ITS BIAS
 * the regulator's bias diode loads the bias block's other output
 xbias vdd 0 vdd vbg vref vmid ibias ibldo bias
 xldoin ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp up upb dn dnb vctrl ibias vdd force vmid vdd 0 cp
-cwctl vctrl 0 10f $ wire load estimate
+cwctl vctrl 0 18f $ run between blocks, as in the loop
 vprobe vctrl hold 0
 
 * Both detector flops start idle, one of the two states their keepers hold.

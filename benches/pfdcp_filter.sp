@@ -19,12 +19,12 @@ xdfb fbsource fb vdd 0 clock_driver
 
 * DETECTOR
 xpfd ref fb up upb dn dnb vdd 0 pfd
-cwref ref 0 5f $ wire load estimate
-cwfb fb 0 8f $ wire load estimate
-cwup up 0 3f $ wire load estimate
-cwupb upb 0 3f $ wire load estimate
-cwdn dn 0 3f $ wire load estimate
-cwdnb dnb 0 3f $ wire load estimate
+cwref ref 0 18f $ run between blocks, as in the loop
+cwfb fb 0 18f
+cwup up 0 18f
+cwupb upb 0 18f
+cwdn dn 0 18f
+cwdnb dnb 0 18f
 
 * PUMP AND ITS BIAS
 xbias vdd 0 vdd vbg vref vmid ibias ibldo bias
@@ -35,7 +35,7 @@ vprobe vctrl vfilter 0
 
 * FILTER
 xlpf vfilter 0 lpf
-cwctl vfilter 0 10f $ wire load estimate
+cwctl vfilter 0 18f $ run between blocks, as in the loop
 
 * GATE NETWORK
 * The ring's sixteen varactor gates, each behind its own 25 kohm feed and coupled through its

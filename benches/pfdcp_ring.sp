@@ -40,7 +40,7 @@ xbuffer2 s2 clk_q vdd 0 outbuf
 xbuffer3 s3 spare3 vdd 0 outbuf
 cserial_i clk_i 0 150f $ serializer
 cserial_q clk_q 0 150f $ serializer
-cw_fin clk_i 0 8f $ wire and the divider's first clock gates, estimate
+cw_fin clk_i 0 24f $ 18 fF of run between blocks, the divider's first clock gates and their wiring
 
 * A strong current kick starts the ring. Under mismatch the operating point can hold the
 * stages with both outputs alike, a state that 100 uA for 0.6 ns did not leave.

@@ -27,14 +27,17 @@ TONE = 5e6
 TONE_PEAK = 0.01  # 20 mV peak to peak
 FIT_START = 30e-9
 FIT_STOP = FIT_START + 1 / TONE + 5e-9
-LOAD_STEP = 0.5e-3  # drawn from VREG on top of the ring, for the output impedance
+# Drawn from VREG on top of the ring, for the output impedance and the ring's gain from VREG.
+# The regulator rated for 15 mA is stiff enough that 0.5 mA moved VREG by only 2.7 uV at ff
+# and -40 C, under the 5 uV that a gain needs.
+LOAD_STEP = 2e-3
 
 # DC STAIRCASE
 # One run from the held phase through every level. The bank's terminals need four time
 # constants after the operating point and after every step. A supply step moves VREG by
-# under 0.1 mV once it has recovered in about 15 ns, but the load step dips it by about 10 mV,
-# and 20 ns after that the terminals still left 5 to 7 ppm at ss and -40 C. The load level
-# gives the output impedance and the ring's gain from VREG.
+# under 0.1 mV once it has recovered in about 15 ns, but the load step dips it by 21 to 25 mV
+# at ff, and 20 ns after the old 0.5 mA step the terminals still left 5 to 7 ppm at ss and
+# -40 C. The load level gives the output impedance and the ring's gain from VREG.
 STEPS = (("nominal", 0.0), ("high", DC_STEP), ("low", -DC_STEP), ("return", 0.0), ("load", 0.0))
 LEAD = 4 * TERMINAL_TAU
 EDGE = 1e-9

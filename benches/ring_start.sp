@@ -44,7 +44,9 @@ xladder vreg 0 vb1 vb2 vb_ladder
 * on the regulator's output directly, as on chip, and the header is out of the way.
 vstepsrc stepsrc 0 pwl(0 {(1-held)*vdd} {step_at} {(1-held)*vdd} {step_at+100p} 0)
 xdstep stepsrc step_b vdd 0 logic_driver
-xheader vreg step_b vreg_ldo vreg_ldo sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 m=8
+* lvt and wide: a regular header of a sixth of this width dropped about 70 mV under the resized
+* ring's 8 to 10 mA, and an lvt one 50 to 65 mV
+xheader vreg step_b vreg_ldo vreg_ldo sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 m=48
 rwire vreg_ldo vreg {1m + (1 - held)*1T}
 
 * CONTROL
@@ -73,7 +75,9 @@ cserial_q clk_q 0 150f $ serializer
 iseedp 0 p0 pulse(0 1u 0 5p 5p 15p 2n)
 iseedn n0 0 pulse(0 1u 0 5p 5p 15p 2n)
 
-.options method=trap
+* rshunt as in the loop decks: without it a release from a static state stopped on a time step
+* too small at ss and ff, 105 C, on the resized ring
+.options method=trap rshunt=1e12
 .tran 27p {stop} 0 27p
 
 .control

@@ -37,12 +37,16 @@ def pick_code(frequencies, target=TARGET):
     return min(range(len(frequencies)), key=lambda code: (abs(frequencies[code] - target), code))
 
 
-def simulate(env, name, code, zout):
+def pvt_steps(frequencies):
+    """Ratio of each PVT code's frequency to the one below."""
+    return [high / low for low, high in zip(frequencies, frequencies[1:])]
+
+
+def simulate(env, name, code, zout, band=8, wire=0):
     folder = env["dir"] / name
     deck = ngspice.deck_from_file(DECK, env, pvt1=(code >> 1) & 1, pvt0=code & 1, zout=zout,
-                                  vreg=ngspice.design_vref(env["temp"]))
+                                  vreg=ngspice.design_vref(env["temp"]), band=band, wire=wire)
     return ring_frequency(ngspice.run(deck, folder, name, expect=MEASURES))
-
 
 
 def main():
@@ -55,13 +59,20 @@ def main():
     frequencies = [simulate(env, f"extracted_pvt{code}", code, zout) for code in range(4)]
     code = pick_code(frequencies)
 
-    # the same deck on the schematic stage, at the picked code
+    # bank span at the picked code
+    lowest = simulate(env, f"extracted_pvt{code}_band15", code, zout, band=15)
+    highest = simulate(env, f"extracted_pvt{code}_band0", code, zout, band=0)
+
+    # the same deck on the schematic stage with the ring's wire estimates, at the picked code
     schematic_env = dict(env, netlist=str(SCHEMATIC))
-    schematic = simulate(schematic_env, f"schematic_pvt{code}", code, zout)
+    schematic = simulate(schematic_env, f"schematic_pvt{code}", code, zout, wire=1)
 
     figures = {f"f_pvt{index}_mhz": value / 1e6 for index, value in enumerate(frequencies)}
     figures["pvt_code"] = code
     figures["centre_mhz"] = frequencies[code] / 1e6
+    for index, step in enumerate(pvt_steps(frequencies), start=1):
+        figures[f"pvt_step{index}"] = step
+    figures["bank_span"] = highest / lowest
     figures["schematic_mhz"] = schematic / 1e6
     figures["extracted_ratio"] = frequencies[code] / schematic
     figures["zout_ohm"] = zout

@@ -516,7 +516,6 @@ def draw_half(drawing):
     # BANK: each bit's devices under its two plates, s on the left and d on the right. Every
     # bottom plate keeps 1.2 um from other met3, so the s riser sits 1.9 um left of the d riser
     # and the plates' ground comes from a met2 rail above the output bar.
-    x = x_drop + 2.4
     wells = [[]]
     straps, rail = [], []
     shapes = {bit: (math.ceil(UPPER_UNITS[bit] / min(4, UPPER_UNITS[bit])), min(4, UPPER_UNITS[bit])) for bit in BITS}
@@ -528,6 +527,11 @@ def draw_half(drawing):
         low, high = max(s_line[0], d_line[0] - RISER_GAP), min(s_line[1], d_line[1] - RISER_GAP)
         assert low <= high, f"bit {bit}: no place for the risers"
         risers[bit] = min(max(end / 2 - RISER_GAP / 2, low), high)  # plates centred over the devices
+
+    # Small bank devices put the first s plate left of its devices, over the varactors' plates,
+    # so the bank moves right until the two bottom plates are 1.2 um apart.
+    first = BITS[0]
+    x = max(x_drop + 2.4, x_drop - 0.8 + 1.2 + widths[first] - 0.4 - risers[first])
     for index, bit in enumerate(BITS):
         columns, rows = shapes[bit]
         width = widths[bit]

@@ -49,7 +49,7 @@ def sweep(parameters, targets=TARGETS, lock_points=LOCK_POINTS):
     at_vmid = [parameters.ring_frequency_at(pvt, band, parameters.vmid) for band in range(16)]
     points = []
     for target in targets:
-        band = pick_band(at_vmid, target)
+        band = pick_band(at_vmid, target, parameters.reference_hz)
         for vctrl in lock_points:
             design = design_at(parameters, pvt, band, float(vctrl))
             bandwidth, peaking = bandwidth_peaking(design)

@@ -3,6 +3,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
 from model.loop import BANDS, PVT_CODES, LoopParameters
+from thetaclk import osc
 from thetaclk.edges import crossings
 
 PICK_BAND = 8
@@ -24,16 +25,17 @@ def pick_pvt(pvt_frequencies, target=PVT_TARGET):
     return int(np.argmin(np.abs(frequencies - target)))
 
 
-def pick_band(band_frequencies, target):
-    """Band whose frequency at VMID is nearest TARGET."""
+def pick_band(band_frequencies, target, reference_hz=osc.REFERENCE_HZ):
+    """Band that band search takes for TARGET from the bands' frequencies at VMID: the nearest,
+    or the slower of the two either side of TARGET in a near tie."""
     frequencies = _positive(band_frequencies, "band frequencies", (BANDS,))
-    return int(np.argmin(np.abs(frequencies - target)))
+    return osc.pick_band(frequencies, target, reference_hz)
 
 
-def serving_bands(band_frequencies, low=640e6, high=760e6, step=1e6):
+def serving_bands(band_frequencies, low=640e6, high=760e6, step=1e6, reference_hz=osc.REFERENCE_HZ):
     """Bands that band search picks for some target from LOW to HIGH."""
     targets = np.arange(low, high + step / 2, step)
-    return sorted({pick_band(band_frequencies, target) for target in targets})
+    return sorted({pick_band(band_frequencies, target, reference_hz) for target in targets})
 
 
 # RING
@@ -174,11 +176,12 @@ def pump_window_deviation(levels, up, down, window=(0.25, 1.45), centre=0.9):
     return worst
 
 
-def flat_top_currents(time, current, reference_edges, feedback_edges, span=1.5e-9, read=(0.5e-9, 1.3e-9)):
+def flat_top_currents(time, current, reference_edges, feedback_edges, span, read):
     """Up and down pump currents on the flat tops of the cycles whose phase error is +SPAN and -SPAN.
 
     CURRENT flows into VCTRL, so an up pulse (feedback late) reads negative. The top is read
-    from READ[0] to READ[1] after the pulse's leading edge, before the reset overlap.
+    from READ[0] to READ[1] after the pulse's leading edge, which must start after the pump's
+    turn-on and end before the reset overlap.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -195,7 +198,8 @@ def flat_top_currents(time, current, reference_edges, feedback_edges, span=1.5e-
     for side, sign in (("up", 1), ("down", -1)):
         chosen = np.nonzero(np.abs(errors - sign * span) < 0.05 * span)[0]
         if chosen.size == 0:
-            raise ValueError(f"no cycle with a phase error of {sign * span:g} s")
+            raise ValueError(f"no cycle with a phase error of {sign * span:g} s among {errors.size} "
+                             f"from {errors.min():g} to {errors.max():g} s")
         values = []
         for index in chosen:
             lead = min(reference_edges[index], feedback_edges[index])

@@ -9,7 +9,8 @@ module sequencer #(
     parameter int LOCK_WINDOW      = 512,
     parameter int GOOD_WINDOWS     = 8,
     parameter int ACQUIRE_WINDOWS  = 16,
-    parameter int SEARCH_LIMIT     = 4
+    parameter int SEARCH_LIMIT     = 4,
+    parameter int TIE_COUNTS       = 3      // 1.17 MHz of ring at 128 counts per reference period
 ) (
     input  logic                   clk,            // refclk
     input  logic                   rst_n,
@@ -104,8 +105,8 @@ module sequencer #(
     logic [COUNT_WIDTH-1:0] pvt_error, distance_low, distance_high, spacing;
     logic                   lock_good, too_few_counts, faster_than_target;
     logic [3:0]             bank_trial, pair_low_code, picked_band;
-    logic [COUNT_WIDTH-1:0] picked_distance;
-    logic                   pick_low, target_missed, target_below, retry_possible;
+    logic [COUNT_WIDTH-1:0] nearest_distance, tie_gap;
+    logic                   nearer_low, near_tie, pick_low, target_missed, target_below, retry_possible;
     logic [1:0]             retry_pvt;
     logic signed [2:0]      window_error, slip_next;
     logic                   slip_good;
@@ -132,17 +133,24 @@ module sequencer #(
     assign pair_low_code = (bank_result == 4'd15) ? 4'd14 : bank_result;
 
     // PAIR_HIGH: COUNT_LOW is the faster code, WINDOW_COUNT the slower one.
-    assign distance_low  = (count_low > target) ? count_low - target : target - count_low;
-    assign distance_high = (window_count > target) ? window_count - target : target - window_count;
-    assign spacing       = (count_low > window_count) ? count_low - window_count : '0;
-    assign pick_low      = distance_low <= distance_high;
-    assign picked_band   = pick_low ? band - 1'b1 : band;
-    assign picked_distance = pick_low ? distance_low : distance_high;
+    assign distance_low     = (count_low > target) ? count_low - target : target - count_low;
+    assign distance_high    = (window_count > target) ? window_count - target : target - window_count;
+    assign spacing          = (count_low > window_count) ? count_low - window_count : '0;
+    assign nearer_low       = distance_low <= distance_high;
+    assign nearest_distance = nearer_low ? distance_low : distance_high;
+    assign tie_gap          = nearer_low ? distance_high - distance_low : distance_low - distance_high;
+
+    // A near tie across the target goes to the slower code. Its lock point lies below VMID,
+    // nearer the middle of the pump's window (0.25 to 1.45 V) and away from the top, where
+    // the pump runs out of headroom at ss.
+    assign near_tie    = window_count <= target && target <= count_low && tie_gap <= COUNT_WIDTH'(TIE_COUNTS);
+    assign pick_low    = nearer_low && !near_tie;
+    assign picked_band = pick_low ? band - 1'b1 : band;
 
     // A target beyond the pair by more than half its spacing is one that no band of this PVT
     // code reaches. More PVT legs make the ring faster, so the retry takes the next code down
     // for a target below the slower code and the next code up for one above the faster.
-    assign target_missed  = {picked_distance, 1'b0} > {1'b0, spacing};
+    assign target_missed  = {nearest_distance, 1'b0} > {1'b0, spacing};
     assign target_below   = target < window_count;
     assign retry_possible = target_below ? pvt != 2'd0 : pvt != 2'd3;
     assign retry_pvt      = target_below ? pvt - 1'b1 : pvt + 1'b1;

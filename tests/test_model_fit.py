@@ -3,6 +3,7 @@ import pytest
 
 from model import fit
 from model.bandwidth import GridPoint, extremes
+from thetaclk import osc
 
 BANDS = np.array([890, 866, 844, 822, 801, 782, 763, 746, 728, 712, 697, 682, 668, 654, 641, 628]) * 1e6
 PVT = np.array([500e6, 611e6, 728e6, 833e6])
@@ -18,6 +19,25 @@ def test_band_pick_and_serving_bands():
     assert fit.pick_band(BANDS, 740e6) == 7
     assert fit.pick_band(BANDS[::-1], 740e6) == 8
     assert fit.serving_bands(BANDS) == list(range(6, 15))
+
+
+@pytest.mark.parametrize("target, band", [(737.4e6, 8), (737.5e6, 8), (737.6e6, 7), (738.0e6, 7), (736.0e6, 8)])
+def test_near_tie_takes_the_slower_band(target, band):
+    # bands 7 and 8 sit at 746 and 728 MHz, so a target 737 MHz plus x leads the faster band by 2x
+    assert fit.pick_band(BANDS, target) == band
+    assert fit.pick_band(BANDS[::-1], target) == 15 - band
+
+
+def test_tie_margin_is_three_counts_of_the_reference():
+    assert osc.TIE_COUNTS * 50e6 / osc.SEARCH_COUNTS == pytest.approx(1.171875e6)
+    assert fit.pick_band(BANDS, 738.0e6) == 7
+    assert fit.pick_band(BANDS, 738.0e6, reference_hz=100e6) == 8
+
+
+def test_tie_needs_the_target_between_the_bands():
+    assert fit.pick_band(BANDS, 900e6) == 0
+    assert fit.pick_band(BANDS, 620e6) == 15
+    assert fit.pick_band(BANDS, 746e6) == 7
 
 
 def test_wrong_count_of_codes_fails():
@@ -64,28 +84,48 @@ def test_table_without_curves_fails():
 
 
 # PUMP
-def pulse_trace(up=240e-6, down=250e-6, span=1.5e-9):
-    """Probe current of an aligned cycle, a late and an early feedback cycle."""
+SPAN = 2.5e-9
+READ = (1.4e-9, 2.3e-9)
+
+
+def pulse_trace(up=240e-6, down=250e-6, span=SPAN, spike=0.0, turn_on=1.0e-9):
+    """Probe current of an aligned cycle, a late and an early feedback cycle, each pulse led
+    by SPIKE of extra current for TURN_ON."""
     time = np.arange(0, 60e-9, 5e-12)
     current = np.zeros_like(time)
     reference = np.array([5e-9, 25e-9, 45e-9])
     feedback = reference + np.array([0.0, span, -span])
-    current[(time > 25e-9) & (time < 25e-9 + span)] = -up
-    current[(time > 45e-9 - span) & (time < 45e-9)] = down
+    for lead, sign, level in ((25e-9, -1, up), (45e-9 - span, 1, down)):
+        current[(time > lead) & (time < lead + span)] = sign * level
+        current[(time > lead) & (time < lead + turn_on)] += sign * spike
     return time, current, reference, feedback
 
 
 def test_flat_tops_give_each_side():
     time, current, reference, feedback = pulse_trace()
-    assert fit.flat_top_currents(time, current, reference, feedback) == pytest.approx((240e-6, 250e-6))
+    assert fit.flat_top_currents(time, current, reference, feedback, SPAN, READ) == pytest.approx((240e-6, 250e-6))
     time, current, reference, feedback = pulse_trace(up=250e-6, down=240e-6)
-    assert fit.flat_top_currents(time, current, reference, feedback) == pytest.approx((250e-6, 240e-6))
+    assert fit.flat_top_currents(time, current, reference, feedback, SPAN, READ) == pytest.approx((250e-6, 240e-6))
+
+
+def test_flat_tops_skip_the_turn_on():
+    time, current, reference, feedback = pulse_trace(spike=200e-6)
+    assert fit.flat_top_currents(time, current, reference, feedback, SPAN, READ) == pytest.approx((240e-6, 250e-6))
+    assert fit.flat_top_currents(time, current, reference, feedback, SPAN, (0.5e-9, 1.3e-9))[1] > 290e-6
 
 
 def test_flat_tops_need_both_sides():
     time, current, reference, feedback = pulse_trace()
     with pytest.raises(ValueError):
-        fit.flat_top_currents(time, current, reference[:2], feedback[:2])
+        fit.flat_top_currents(time, current, reference[:2], feedback[:2], SPAN, READ)
+
+
+def test_flat_tops_need_the_asked_phase_error():
+    time, current, reference, feedback = pulse_trace(span=1.5e-9)
+    with pytest.raises(ValueError, match="phase error of 2.5e-09 s"):
+        fit.flat_top_currents(time, current, reference, feedback, SPAN, READ)
+    with pytest.raises(ValueError):
+        fit.flat_top_currents(time, current, reference, feedback, 1.5e-9, READ)
 
 
 def test_pump_table_falls_at_the_rails():

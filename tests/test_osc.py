@@ -196,9 +196,12 @@ class Scans:
 
 
 def test_band_windows_wait_for_the_terminals_ahead_of_every_band():
-    switches, windows = osc.band_windows(3, 30e-9, 3e-9)
-    assert switches == pytest.approx([0.0, 33e-9, 66e-9])
-    assert np.array(windows) == pytest.approx(np.array([[30e-9, 33e-9], [63e-9, 66e-9], [96e-9, 99e-9]]))
+    lead = osc.SETTLED
+    switches, windows = osc.band_windows(3, lead, 3e-9)
+    pitch = lead + 3e-9
+    assert switches == pytest.approx([0.0, pitch, 2 * pitch])
+    assert np.array(windows) == pytest.approx(np.array([[lead + index * pitch, pitch + index * pitch]
+                                                        for index in range(3)]))
     assert osc.SETTLED == pytest.approx(4 * osc.TERMINAL_TAU)
     for switch, (start, _) in zip(switches, windows):
         assert start - switch >= osc.SETTLED - 1e-15
@@ -244,6 +247,13 @@ def test_target_beyond_the_set_runs_the_next_bands_on_its_side(at_target, neares
     assert band == nearest
     assert scan.runs == runs
     assert found[band] == pytest.approx(falling_bands(at_target)[band])
+
+
+@pytest.mark.parametrize("at_target, picked", [(7.49, 8), (7.47, 8), (7.44, 7)])
+def test_search_takes_the_slower_band_of_a_near_tie(at_target, picked):
+    # a band step is about 20 MHz, so 0.01 of one moves the lead of the faster band 7 by 0.4 MHz
+    band, _ = osc.band_search(Scans(falling_bands(at_target)), [6, 7, 8], TARGET)
+    assert band == picked
 
 
 def test_set_at_the_end_of_the_bank_settles_the_pick():

@@ -41,3 +41,8 @@ def test_pick_takes_the_code_nearest_700_mhz_in_either_order():
     assert stage.pick_code([600e6, 690e6, 720e6, 800e6]) == 1
     assert stage.pick_code([800e6, 720e6, 690e6, 600e6]) == 2
     assert stage.pick_code([650e6, 750e6]) == 0
+
+
+def test_pvt_steps_are_ratios_of_adjacent_codes():
+    steps = stage.pvt_steps([500e6, 575e6, 661.25e6, 760.4375e6])
+    assert steps == pytest.approx([1.15, 1.15, 1.15])

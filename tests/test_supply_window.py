@@ -23,10 +23,10 @@ def flat_run(level, stop=40e-9):
 
 
 # DESIGN VREF AND ITS WINDOW
-def test_design_vref_rises_19_uv_a_kelvin():
+def test_design_vref_rises_0p6_mv_a_kelvin():
     assert ngspice.design_vref(27) == pytest.approx(1.209, abs=1e-9)
-    assert ngspice.design_vref(105) == pytest.approx(1.210482, abs=1e-6)
-    assert ngspice.design_vref(-40) == pytest.approx(1.207727, abs=1e-6)
+    assert ngspice.design_vref(105) == pytest.approx(1.2558, abs=1e-6)
+    assert ngspice.design_vref(-40) == pytest.approx(1.1688, abs=1e-6)
 
 
 def test_window_keeps_its_half_width_at_every_temperature():
@@ -42,10 +42,10 @@ def test_no_temperature_no_window(temp):
         ngspice.supply_window(temp)
 
 
-# Edges 1 mV inside and outside the window, which moves 2.75 mV between the temperature ends
+# Edges 1 mV inside and outside the window, which moves 87 mV between the temperature ends
 @pytest.mark.parametrize("temp, level, inside", [
-    (105, 1.1415, True), (105, 1.2795, True), (105, 1.1395, False), (105, 1.2815, False),
-    (-40, 1.1387, True), (-40, 1.2767, True), (-40, 1.1367, False), (-40, 1.2787, False),
+    (105, 1.1868, True), (105, 1.3248, True), (105, 1.1848, False), (105, 1.3268, False),
+    (-40, 1.0998, True), (-40, 1.2378, True), (-40, 1.0978, False), (-40, 1.2398, False),
 ])
 def test_settled_vreg_follows_the_temperature(temp, level, inside):
     time, vreg = flat_run(level)

@@ -42,11 +42,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # VREF AND VREG WINDOWS
 # A run whose reference or regulator settles outside its window is void, whatever it measured.
-# VREG follows VREF within 30 mV, so both share one window, centred on the design's VREF at the
-# run's temperature. VREF reads 1.2093 V at 27 C at tt and moves +19 uV/K (bias bench,
-# schematic). The half width is about six sigma of the reference's 1% goal.
+# VREF rises with temperature so that the ring holds its frequency at a fixed code, and VREG
+# follows it within 30 mV, so both share one window, centred on the design's VREF at the run's
+# temperature. The line below stays within 2.1 mV of VREF at tt and 5.3 mV at ss and ff (bias
+# bench, schematic: 1.1668 and 1.2537 V at -40 and 105 C at tt, 1.2505 V at 105 C at ss). The
+# half width is about six sigma of the reference's 1% goal, as it was when VREF was flat.
 VREF_AT_27C = 1.209
-VREF_SLOPE = 19e-6  # V/K
+VREF_SLOPE = 0.6e-3  # V/K
 WINDOW_HALF_WIDTH = 0.07
 _TEMP = re.compile(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", re.IGNORECASE | re.MULTILINE)
 

@@ -6,13 +6,20 @@ from thetaclk.edges import crossings
 
 # The band bank's switch terminals settle after a code change with this time constant,
 # measured on the ring's frequency at ss and -40 C, the slowest of the corners and
-# temperature ends (schematic). A bench waits four of them after a band step.
-TERMINAL_TAU = 7.5e-9
+# temperature ends (reg bench's first level on the resized stage, schematic). A bench waits
+# four of them after a band step.
+TERMINAL_TAU = 10e-9
 SETTLED = 4 * TERMINAL_TAU
 # Adjacent bands at 0.9 V differ by 1.021 to 1.028 at tt and 1.026 to 1.032 at ss (model bench's
 # bank staircase, schematic, build/after/model2-tt and loop-ss).
 BAND_STEP = 1.027
 BANDS = 16
+# Band search counts the ring in 1/128 of a reference period. Of two adjacent bands either side
+# of the target, it takes the slower unless the faster is nearer by more than TIE_COUNTS
+# (rtl/sequencer.sv), so a near tie locks below VMID, away from the top of the pump's window.
+SEARCH_COUNTS = 128
+TIE_COUNTS = 3
+REFERENCE_HZ = 50e6
 
 
 def _checked(values, name):
@@ -58,6 +65,28 @@ def pick_pvt(frequencies, target=680e6):
     if frequencies.shape != (4,):
         raise ValueError(f"expected 4 PVT frequencies, got shape {frequencies.shape}")
     return int(np.argmin(np.abs(frequencies - target)))
+
+
+def pick_band(frequencies, target, reference_hz=REFERENCE_HZ):
+    """Band that band search takes for TARGET from the frequencies of adjacent bands at VMID.
+
+    That is the band nearest TARGET, except that of the two adjacent bands either side of it
+    the slower one wins a near tie.
+    """
+    frequencies = _checked(frequencies, "band frequencies")
+    if frequencies.ndim != 1:
+        raise ValueError(f"band frequencies have shape {frequencies.shape}, not one band a value")
+    distances = np.abs(frequencies - target)
+    nearest = int(np.argmin(distances))
+    below = np.flatnonzero(frequencies <= target)
+    above = np.flatnonzero(frequencies >= target)
+    if below.size and above.size:
+        slower = int(below[np.argmin(distances[below])])
+        faster = int(above[np.argmin(distances[above])])
+        tie = TIE_COUNTS * reference_hz / SEARCH_COUNTS
+        if abs(slower - faster) == 1 and distances[slower] - distances[faster] <= tie:
+            return slower
+    return nearest
 
 
 def band_table(frequencies, bands=16, points=9):
@@ -267,14 +296,14 @@ def expected_span(pick_frequency, low, high, pick_band=8, steps=(1.022, 1.032)):
     return list(range(first, last + 1))
 
 
-def band_search(scan, bands, target):
-    """Band nearest TARGET, as band search finds it, and the frequency of every band run.
+def band_search(scan, bands, target, reference_hz=REFERENCE_HZ):
+    """Band that band search takes for TARGET (pick_band), and the frequency of every band run.
 
     SCAN runs a list of adjacent bands in one staircase and returns their frequencies, and
     BANDS is the first list it gets. The bands fall in frequency with the band number, so no
     band outside a falling set is nearer while TARGET lies inside the set's frequencies or the
     set reaches band 0 or 15 on TARGET's side. Otherwise as many bands again are run on that
-    side. Bands that do not fall are run again as all 16, and their nearest is taken.
+    side. Bands that do not fall are run again as all 16, and the pick is taken from them.
     """
     found = _scanned(scan, bands)
     width, whole = len(found), False
@@ -293,7 +322,7 @@ def band_search(scan, bands, target):
         else:
             break
         found.update(_scanned(scan, more))
-    return ordered[int(np.argmin(np.abs(frequencies - target)))], found
+    return ordered[pick_band(frequencies, target, reference_hz)], found
 
 
 def _scanned(scan, bands):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from model.fit import pick_band  # noqa: E402
 from model.loop import Loop, LoopParameters  # noqa: E402
 
 STEP = 1e-12               # simulator precision
@@ -338,15 +339,16 @@ class Bench:
 
     # EXPECTED CODES
     def expected_codes(self, ratio):
-        """PVT code nearest 680 MHz at band 8 and the band nearest RATIO, both at VMID, from the model."""
+        """PVT code nearest 680 MHz at band 8 and the band that band search takes for RATIO, both at
+        VMID, from the model."""
         p = self.parameters
         vmid = p.vmid
         pvt_errors = [abs(p.ring_frequency_at(code, 8, vmid) - 680e6) for code in range(4)]
         pvt = min(range(4), key=lambda code: pvt_errors[code])
         target = ratio * p.reference_hz
-        band_errors = [abs(p.ring_frequency_at(pvt, band, vmid) - target) for band in range(16)]
-        band = min(range(16), key=lambda code: band_errors[code])
-        return pvt, band, pvt_errors, band_errors
+        at_vmid = [p.ring_frequency_at(pvt, band, vmid) for band in range(16)]
+        band_errors = [abs(frequency - target) for frequency in at_vmid]
+        return pvt, pick_band(at_vmid, target, p.reference_hz), pvt_errors, band_errors
 
     def write_result(self):
         folder = os.environ.get("THETACLK_RESULTS")

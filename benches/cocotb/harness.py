@@ -11,7 +11,7 @@ RTL = [ROOT / "rtl" / name for name in (
     "spread.sv", "mash.sv", "apb_registers.sv", "sequencer.sv", "thetaclk_logic.sv")]
 TOP = "thetaclk_logic"
 CASES = ["cold_start", "spread_profile", "ratio_write_while_locked", "loss_of_lock_and_relock",
-         "slow_slip_loses_lock", "pvt_retry_reaches_target", "target_no_band_reaches",
+         "slow_slip_loses_lock", "pvt_retry_reaches_target", "near_tie_takes_slower_band", "target_no_band_reaches",
          "feedback_stops_while_locked", "feedback_stops_during_search", "registers", "off_in_mid_transfer",
          "manual_codes", "lock_fail_after_searches"]
 

@@ -7,6 +7,8 @@ from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 from cosim import (ACQUIRE, CONTROL, ENABLE, FAIL, LOCK_WINDOW, LOCKED, MANUAL, MANUAL_MODE, OFF, RATIO, RELEASE,
                    RESET_VALUES, SEARCH, SEARCH_RATIO, SPREAD_ENABLE, START, STARTUP, STATUS, STEP, WRITABLE,
                    Bench, lock_slip, now, ratio_word)
+from model.fit import pick_band
+from thetaclk import osc
 from thetaclk.spread import DEPTH_PPM, spread_figures, within_limits
 
 SHORT_START = 500           # refclk cycles, where the case is not about start-up
@@ -75,7 +77,8 @@ async def wait_rise(signal, limit):
 
 
 def check_codes(bench, status, ratio, scale=1.0, pvt=None):
-    """The search's codes against the model's: PVT (nearest 680 MHz unless given), then the band nearest the target."""
+    """The search's codes against the model's: PVT (nearest 680 MHz unless given), then the band
+    that band search takes for the target, with the target moved by the counts' 0.1% either way."""
     checks = bench.checks
     p = bench.parameters
     frequency = lambda pvt, band: scale * p.ring_frequency_at(pvt, band, p.vmid)  # noqa: E731
@@ -87,10 +90,13 @@ def check_codes(bench, status, ratio, scale=1.0, pvt=None):
     else:
         checks.check(status.pvt == pvt, f"PVT code {status.pvt}, not {pvt}")
     target = ratio * p.reference_hz
-    band_errors = [abs(frequency(status.pvt, band) - target) for band in range(16)]
-    checks.check(band_errors[status.band] <= min(band_errors) + COUNT_TOLERANCE * target,
-                 f"band {status.band} is {band_errors[status.band] / 1e6:.1f} MHz from the target, "
-                 f"band {band_errors.index(min(band_errors))} {min(band_errors) / 1e6:.1f} MHz")
+    at_vmid = [frequency(status.pvt, band) for band in range(16)]
+    allowed = {pick_band(at_vmid, target * (1 + shift), p.reference_hz)
+               for shift in (-COUNT_TOLERANCE / 2, 0.0, COUNT_TOLERANCE / 2)}
+    checks.check(status.band in allowed,
+                 f"band {status.band} ({at_vmid[status.band] / 1e6:.2f} MHz) for {target / 1e6:.2f} MHz, "
+                 f"not band {' or '.join(map(str, sorted(allowed)))} "
+                 f"({', '.join(f'{at_vmid[band] / 1e6:.2f}' for band in sorted(allowed))} MHz)")
 
 
 def searched_codes(history):
@@ -326,6 +332,55 @@ async def pvt_retry_reaches_target(bench):
                  f"the bank was not searched at code {picked} and then {retry}: {codes}")
     await check_held_lock(bench, ratio)
     checks.record(ratio=ratio, picked_pvt=picked, pvt=status.pvt, band=status.band)
+
+
+@case
+async def near_tie_takes_slower_band(bench):
+    checks = bench.checks
+    p = bench.parameters
+    pvt, _, _, _ = bench.expected_codes(14.8)
+    counts = [p.ring_frequency_at(pvt, band, p.vmid) * osc.SEARCH_COUNTS / p.reference_hz for band in range(16)]
+
+    # A target in whole counts, nearer the faster band by 1.5 counts. Each count is off by under
+    # one, so the search sees the faster band nearer by 0 to 3 counts, inside the tie. The pair
+    # whose middle falls closest to that is taken from the bands between 640 and 760 MHz.
+    def tie_point(band):
+        total = counts[band] + counts[band + 1]
+        whole = round((total + 1.5) / 2)
+        return whole, 2 * whole - total
+
+    inside = [band for band in range(15)
+              if 640e6 <= (counts[band] + counts[band + 1]) / 2 * p.reference_hz / osc.SEARCH_COUNTS <= 760e6]
+    faster = min(inside, key=lambda band: abs(tie_point(band)[1] - 1.5))
+    slower = faster + 1
+    tie_count, lead = tie_point(faster)
+    ratio = tie_count / osc.SEARCH_COUNTS
+    target = ratio * p.reference_hz
+    at_vmid = [count * p.reference_hz / osc.SEARCH_COUNTS for count in counts]
+    checks.check(0 < lead <= osc.TIE_COUNTS and pick_band(at_vmid, target, p.reference_hz) == slower,
+                 f"bands {faster} and {slower} give no near tie at {tie_count} counts (lead {lead:.2f})")
+
+    status, _ = await lock_up(bench, ratio=ratio)
+    checks.check(status.locked and not (status.cal_fail or status.lock_fail or status.feedback_fail),
+                 f"no lock at ratio {ratio}: {status}")
+    checks.check(status.pvt == pvt and status.band == slower,
+                 f"PVT code {status.pvt}, band {status.band} for a near tie, "
+                 f"not the slower band {slower} of code {pvt}")
+    check_pins(bench, status)
+    await check_held_lock(bench, ratio)
+    tie_band, tie_vctrl = status.band, bench.cosim.loop.vctrl
+
+    # three counts more, and the faster band wins clearly
+    clear_ratio = (tie_count + 3) / osc.SEARCH_COUNTS
+    await bench.apb.write(RATIO, ratio_word(clear_ratio))
+    status = await bench.wait_status(lambda s: s.locked or s.state == FAIL, LOCK_LIMIT)
+    checks.check(status.locked, f"no lock at ratio {clear_ratio}: {status}")
+    checks.check(status.pvt == pvt and status.band == faster,
+                 f"PVT code {status.pvt}, band {status.band} for a clear lead, "
+                 f"not the faster band {faster} of code {pvt}")
+    await check_held_lock(bench, clear_ratio)
+    checks.record(ratio=ratio, lead_counts=lead, faster_band=faster, tie_band=tie_band, tie_vctrl=tie_vctrl,
+                  clear_band=status.band, clear_vctrl=bench.cosim.loop.vctrl)
 
 
 @case

@@ -38,14 +38,14 @@ This is the project's own plan. It follows the first plan and its review, and re
 
 ## Oscillator
 
-Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). Every stage output carries two varactor groups (nfet_01v8 behind a cap_mim_m3_1, gate fed from VCTRL through 25 kΩ of res_high_po, back plate at VB1 or VB2 of a res_high_po ladder on VREG), a four-bit bank of identical unit MIMs and two binary PVT drive legs. Raising VCTRL inverts the varactors and slows the ring, so Kvco is negative and `up` sinks current from VCTRL.
+Four pseudo-differential stages with cross-coupled latches run on VREG (1.2 V). Every stage output carries two varactor groups (nfet_01v8 behind an 8.1 µm cap_mim_m3_1, gate fed from VCTRL through 4.5 kΩ of res_high_po, back plate at VB1 or VB2 of a res_high_po ladder on VREG), a four-bit bank of identical unit MIMs and three PVT drive legs. The drivers are 5.0 times the first stage's (pfet 56.36 µm, nfet 28.19 µm), because each ring node carries about 61 fF of drawn wiring. Raising VCTRL inverts the varactors and slows the ring, so Kvco is negative and `up` sinks current from VCTRL.
 
 - The ladder puts VB1 at 2/16 and VB2 at 9/16 of VREG (0.15 and 0.68 V), so the two groups turn on about 0.53 V apart in control voltage and their slopes add to a Kvco that stays within about 1.4 times over 0.54 to 1.26 V in a band (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp). Across the bank Kvco scales close to f², about 1.4 times over the bands that serve 640 to 760 MHz. The model bench judges the bandwidth over every target and lock point, and switched varactor units that follow the bank are the next step if that row misses.
 - The PVT code is picked at band 8 and VMID as the code nearest 680 MHz, which leaves the spread centre near the log centre of the code's span, and the bank then spans the output range with adjacent bands overlapping by about half a band.
 - The ring's devices are lvt, the nfets at minimum length and the pfets at 0.35 µm. The jitter bench puts the ring's own devices at 1.2 to 1.9 ps of the random jitter and VREG's noise at 5.0 to 7.1 ps (schematic), so no device grows longer.
-- Each bank unit is two 2 µm MIMs with an lvt switch between them, and both switch terminals have a designed level. A unit that is out has its lower terminal switched to VREG and its upper terminal fed from VREG through a current-limited lvt pfet, whose top of swing is then clamped at VREG. A unit that is in has both fed from ground through a current-limited lvt nfet. The devices scale with their bit, so the terminals settle with one time constant of about 7.5 ns after a code change, and the benches wait four of them. An open unit keeps about a quarter of its capacitance on the schematic. Bit 3 has seven lower MIMs, so that its step matches one unit. `band_driver` makes the band gates and their inverted rails on VREG, and the replica gates of the current-limited devices.
-- VREF stays flat (+19 µV/K), so the ring drifts at a fixed code over temperature. A slope of about 0.6 mV/K, which cancels the drift at tt, was built and set aside: on the present stage its slower ring at ff and -40 °C put 740 MHz between two PVT codes, and the range or the bandwidth missed there. It goes in with the stage's resize. The osc bench prints the frequency ratio between the temperature ends at the picked code and the hold range after a calibration at its own end.
-- The stage is drawn by `layout/ring_stage.py` and judged alone by its own configuration (four extracted stages at band 8 and 0.9 V, within 640 to 760 MHz at every corner). The first drawing carries about 40 fF of wiring on each ring node and runs at 0.75 of the schematic, so the stage must gain drive and a compact drawing, and its PVT steps must lie between about 1.15 and 1.17, before the loop's benches take the extracted stage.
+- Each bank unit is two 4.945 µm MIMs with an lvt switch between them, and both switch terminals have a designed level. A unit that is out has its lower terminal switched to VREG and its upper terminal fed from VREG through a current-limited lvt pfet, whose top of swing is then clamped at VREG. A unit that is in has both fed from ground through a current-limited lvt nfet. The devices scale with their bit, so the terminals settle with one time constant of about 10 ns after a code change at ss and -40 °C, and the benches wait four of them. The switches and current-limited devices are 0.6 of the width their unit's area alone would give, because their junctions add to what an open unit keeps. Bit 3 has seven lower MIMs, so that its step matches one unit. `band_driver` makes the band gates and their inverted rails on VREG, and the replica gates of the current-limited devices.
+- VREF rises 0.6 mV/K (1.167 V at -40 °C, 1.209 V at 27 °C and 1.254 V at 105 °C at tt, bias bench, schematic), so the ring holds its frequency at a fixed code at tt over temperature. The slope overcompensates ss, whose -40 °C end becomes its slowest, while ff at -40 °C over ss at -40 °C does not depend on the slope, so K, the spread at a fixed code between the fastest and slowest corner ends, is about 1.66. The three PVT legs (0.143 and 0.39 of the driver on the code's two bits, and 0.11 in at code 3 only through two series switches) step the ring by about K^(1/4), 1.13 to 1.16, with steps equal within about 1% at each corner, and the bank spans at least 1.04 × 1.1875 times the largest step at the picked code. The osc bench prints the frequency ratio between the temperature ends at the picked code and the hold range after a calibration at its own end.
+- The stage is drawn by `layout/ring_stage.py`, which reads every device, leg and bank bit from the schematic, and is judged alone by its own configuration (four extracted stages at band 8 and 0.9 V, within 640 to 760 MHz at every corner). Its drawing carries 60.6 fF of wiring on each ring node, which `ring.spice` carries as the schematic's estimate until the loop's benches take the extracted stage.
 
 ## Control-voltage budget
 
@@ -64,10 +64,11 @@ The pump holds its current within 5% from 0.25 to 1.45 V at 1.71 V too. A regula
 
 | quantity | value |
 |---|---|
-| pump current | 200 µA, ten units of ibias_cp (20 µA) |
-| R, C1, C2 | 12.9 kΩ, 75 pF, 2.5 pF, all kit devices; C2 is at least three times the varactor gate network (16 gates of about 45 fF behind 25 kΩ) |
-| zero | 0.16 MHz |
-| closed-loop bandwidth and peaking | 1.38 to 2.66 MHz and at most 1.41 dB over every target and lock point at tt, ss and ff, with the detector's sampling delay (model bench fitted to the schematic, clean-clone CI run on commit b357125) |
+| pump current | 240 µA, twelve units of ibias_cp (20 µA), with the cascodes and switches scaled by the same 1.2 |
+| R, C1, C2 | 10.4 kΩ, 110 pF, 1.25 pF, all kit devices |
+| varactor gate network | 16 gates of about 240 fF behind 5.3 kΩ each at tt (3.4 to 4.4 pF in all over the corners), which follow VCTRL within half a nanosecond and so act as most of the capacitance at the pump output |
+| zero | 0.14 MHz |
+| closed-loop bandwidth and peaking | 1.40 to 2.61 MHz and at most 1.37 dB over every target and lock point at tt, ss and ff, with the detector's sampling delay (model bench fitted to the schematic, `signoff sim` at each corner on commit 8e489a3) |
 
 ## Bias and regulator
 
@@ -86,14 +87,14 @@ VREF settles within 0.5 mV of its final value 0.60 ms (ff) to 1.02 ms (ss, 105 �
 
 VREF's spread under mismatch is 0.38% (sigma) at tt over 50 and over 100 fixed-seed samples (bias bench and `make bias-mismatch`, schematic), against 7.5% from the first reference core, whose branch mirrors' offset the core multiplied by Rh/R1. The project's row vref_mismatch holds it at most 1%. The main core still spreads about 7.5% in VBG, VMID and ibias_cp, from the same kind of branch mirrors.
 
-The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of at least 40 dB from DC to 10 MHz, and VREG = VREF.
+The regulator is a native-follower LDO with a cascoded error amplifier and VREG = VREF, rated for 0.5 to 15 mA, since the ring draws about 8 mA at the lock point and up to about 12 mA at the fastest PVT code. It rejects the supply by at least 39 dB at DC, and by 33 to 36 dB at 5 MHz at 105 °C and 1.71 V, where the plan's 40 dB is not reached (hand runs with a current load, schematic, design notes under Bias and regulator).
 
 ## Blocks
 
 | block | ports | at typical |
 |---|---|---|
 | bias | vdd vss en vbg vref vmid ibias_cp ibias_ldo | two bandgap cores with start-up, VREF about 1.21 V, VMID 0.9 V, 20 µA to the pump, 10 µA to the LDO |
-| ldo | vdd vss en vref ibias vreg | VREG = VREF, 1 to 5 mA |
+| ldo | vdd vss en vref ibias vreg | VREG = VREF, 0.5 to 15 mA |
 | vb_ladder | vreg vss vb1 vb2 | taps at 2/16 and 9/16 of VREG, decoupled |
 | ring_stage | inp inn outp outn vctrl vb1 vb2 band3..band0 band3b..band0b vbp vbn pvt1 pvt0 pvt1b pvt0b vreg vss | the drawn block |
 | pvt_driver, band_driver | | the PVT and band codes on VREG, and the bank's bias gates |
@@ -104,14 +105,14 @@ The regulator is a native-follower LDO with a cascoded error amplifier, PSRR of 
 | cp | up upb dn dnb vctrl ibias en force vmid vdd vss | regulated cascodes, replica buffer, force switch |
 | lpf | vctrl vss | R, C1, C2 |
 
-Power from the 1.8 V supply is about 6 mW for the analog loop, within the 20 mW limit with the logic added.
+Power from the 1.8 V supply is about 18 mW for the analog loop at tt, most of it the ring's 8 mA from VREG, within the 20 mW limit with about 2 mW left for the logic.
 
 ## Logic
 
 SystemVerilog in `rtl/`, top `thetaclk_logic`. Registers, sequencer, band search and lock detection run on `refclk`, which is also the APB clock. The spread profile and the MASH 1-1 run on `fbclk`. Details and the register map are in the logic note.
 
 - Sequencer: off, start (counted wait), search (`cal_force` holds VCTRL at VMID, pump off, ratio 24), release, acquire, locked (spread starts at the triangle's zero), fail. A ratio write restarts band search with spread off. Acquire returns to band search after 16 windows without lock, and the fourth failed acquire ends in fail.
-- Band search counts `fbclk` over 3,072 `refclk` cycles at ratio 24, so one count is 0.061% at 640 MHz and the target count is the ratio with seven fraction bits. It picks the PVT code at band 8, searches the bank bit by bit for the spread centre, compares the code found with the next one and keeps the nearer. A target beyond the bank's reach by more than half a band step ends in `cal_fail` with no lock attempt.
+- Band search counts `fbclk` over 3,072 `refclk` cycles at ratio 24, so one count is 0.061% at 640 MHz and the target count is the ratio with seven fraction bits. It picks the PVT code at band 8, searches the bank bit by bit for the spread centre, compares the code found with the next one and keeps the nearer. When the target lies between the two and the faster code is nearer by three counts (1.17 MHz) or less, the slower code is kept, because it locks below VMID, nearer the middle of the pump's window. A target beyond the bank's reach by more than half a band step ends in `cal_fail` with no lock attempt.
 - Lock detection compares counts over 512-cycle windows and accepts ±1 count. Lock needs eight good windows and is lost on one bad one, which restarts band search. A count that stops moving for 64 cycles is a missing `fbclk`, which is a bad window and ends in a reported failure.
 - Crossings: `fbclk` is counted in Gray code and sampled on `refclk`. The configuration reaches `fbclk` as one word under a toggle handshake with a time-out, and the `fbclk` domain is held in reset from `refclk` while the loop is off, so neither side needs an `fbclk` edge to clear.
 

@@ -43,9 +43,11 @@ During the search the MASH is off and `p` holds the search ratio of 24, so `fbcl
 
 1. The PVT codes 0 to 3 are counted at band 8, and the code nearest 1,741 counts (680 MHz) is kept, so that the spread centre sits near the log centre of the picked code's span.
 2. The bank is searched bit by bit for the highest code that is still faster than the target, because each bank unit adds capacitance and slows the ring.
-3. That code and the next (14 and 15 at the top of the bank) are counted once more, and the one nearer the target is kept.
+3. That code and the next (14 and 15 at the top of the bank) are counted once more, and the one nearer the target is kept. When the target lies between their counts and the faster code is nearer by at most `TIE_COUNTS` (3 counts, 1.17 MHz of ring), the slower code is kept instead.
 
-The target is the spread centre, the ratio less half of step times steps when spread is enabled, and the ratio itself otherwise. When the kept code is further from the target than half the difference between the pair, the target lies more than half a band step beyond the end of the bank. A PVT code picked near 700 MHz can leave a target near the ends of the range (640 or 760 MHz) just outside its bank while the next code would reach it. Steps 2 and 3 are therefore run once more at the adjacent PVT code towards the target, the next lower code for a target below the bank and the next higher for one above it, because each PVT leg makes the ring faster. Only when that second bank also misses, or when there is no adjacent code (code 0 below, code 3 above), does the search stop in fail with `cal_fail`, and no lock is attempted. The status then shows the codes of the last bank searched.
+The tie rule follows from the ring's curve. The faster code locks above VMID and the slower below it, and the pump's window (0.25 to 1.45 V) has its middle below VMID, while the pump loses its headroom at the top at ss. In review finding 61 the ss loop took band 2 (750.6 MHz at VMID) over band 3 (728.9 MHz) on a 0.5 MHz tie and locked at 1.165 V, where band 3 locks near 0.68 V. The search cannot see a lock point, so a margin of about 1 MHz was chosen as the smallest change that settles such ties. The model's `pick_band` (`model/fit.py`, through `thetaclk/osc.py`) applies the same rule in frequency.
+
+The target is the spread centre, the ratio less half of step times steps when spread is enabled, and the ratio itself otherwise. When the nearer code of the pair is further from the target than half the difference between the two, the target lies more than half a band step beyond the end of the bank. A PVT code picked near 700 MHz can leave a target near the ends of the range (640 or 760 MHz) just outside its bank while the next code would reach it. Steps 2 and 3 are therefore run once more at the adjacent PVT code towards the target, the next lower code for a target below the bank and the next higher for one above it, because each PVT leg makes the ring faster. Only when that second bank also misses, or when there is no adjacent code (code 0 below, code 3 above), does the search stop in fail with `cal_fail`, and no lock is attempted. The status then shows the codes of the last bank searched.
 
 A search takes ten windows (0.62 ms), or sixteen (0.98 ms) with the retry.
 
@@ -104,25 +106,26 @@ Addresses are byte addresses of 32-bit registers. Any other address, including a
 
 ## Verification
 
-The logic bench (`benches/logic.py`) runs the Icarus reset test and then thirteen cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a slow slip, a target that only the adjacent PVT code reaches, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. Cases that are not about the search (loss of lock, slip, stopped `fbclk`, the off) reach their first lock, or release for the off, with manual codes to save time, and each of them that relocks does so through a search. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
+The logic bench (`benches/logic.py`) runs the Icarus reset test and then fourteen cocotb cases, each closing the logic around the loop model (`model/loop.py`) with the parameters in `tests/cases/loop_parameters_tt.json`. The cases are cold start, spread, a ratio write while locked, loss of lock and relock after a drift of the ring that leaves the locked band 3% short of the target, a slow slip, a target that only the adjacent PVT code reaches, a near tie between two bands, a target that no band reaches, `fbclk` stopping while locked and during search, every register and bad addresses, an off in mid-transfer, manual codes, and a lock failure after four searches. Cases that are not about the search (loss of lock, slip, stopped `fbclk`, the off) reach their first lock, or release for the off, with manual codes to save time, and each of them that relocks does so through a search. `make logic-synth` synthesises the logic in Yosys and fails on any latch.
 
-The slip case drifts the ring over 60 µs in 100 steps until the locked band's frequency at VCTRL = 0 V is 0.12% short of the target, so VCTRL rails and the loop slips while every window still reads 511 or 512. It requires lock to end at the first window whose running sum leaves ±1, within eight windows of the end of the drift. The retry case takes as its target the band of the next lower PVT code nearest two band steps below the picked code's slowest band. The no-reach case puts its target two band steps above the fastest band of the next higher code.
+The slip case drifts the ring over 60 µs in 100 steps until the locked band's frequency at VCTRL = 0 V is 0.12% short of the target, so VCTRL rails and the loop slips while every window still reads 511 or 512. It requires lock to end at the first window whose running sum leaves ±1, within eight windows of the end of the drift. The retry case takes as its target the band of the next lower PVT code nearest two band steps below the picked code's slowest band. The no-reach case puts its target two band steps above the fastest band of the next higher code. The near-tie case takes, among the pairs of bands between 640 and 760 MHz, the one whose middle lets a target in whole counts lead the faster band by nearest 1.5 counts. Each count is off by less than one, so the search sees a lead of 0 to 3 counts and must keep the slower band. A ratio write three counts higher then gives the faster band a clear lead of about 7.5 counts, which it must keep.
 
-The figures below come from one `signoff sim` of the logic bench at tt (run folder build/work/logic2/run3), with the RTL in Icarus around the loop model. The model's parameters are the model bench's fit at tt (`make loop-parameters`), so the codes and voltages are the model's estimate of the schematic, not transistor figures.
+The figures below come from one `signoff sim` of the logic bench at tt (run folder build/tie/logic), with the RTL in Icarus around the loop model. The model's parameters are the model bench's fit at tt (`make loop-parameters`), so the codes and voltages are the model's estimate of the schematic, not transistor figures.
 
 | case | figure |
 |---|---|
 | reset test, `fbclk` held at 0 and at 1 | no output bit unknown, and the stopped `fbclk` ends in fail with `feedback_fail` |
-| cold start at 14.8 | locked 2.01 ms after enable (1.31 ms of it the start-up wait), PVT code 2, band 8, VCTRL 0.89 V, held edges within 0.87 ns of the reference |
-| spread | 5,017 ppm deep, 51 ppm rms profile error, lock kept over 17 windows with the running sum within ±1 |
-| ratio write while locked | band 8 to band 14, spread off during the search and back on after lock |
-| ring slowed by 7.2% (the locked band then 3% short at any VCTRL) | loss of lock flagged 7.3 µs after the drift, relock in band 5 |
-| slow slip, ring slowed by 4.4% (VCTRL 14 mV at the end of the drift) | ring 0.153% slow from the end of the drift to the loss, every lock window 511 to 513, loss of lock 1.8 windows after the drift, band search restarted |
-| ratio 12.171 (609 MHz), below PVT code 2's slowest band | bank searched at code 2, then at code 1, locked at code 1, band 9, held edges within 1.62 ns |
-| ratio 21.809 (1,090 MHz), beyond code 3's fastest band | `cal_fail` at code 3, band 0, after the retry, pump never enabled |
+| cold start at 14.8 | locked 2.01 ms after enable (1.31 ms of it the start-up wait), PVT code 2, band 7, VCTRL 1.07 V, held edges within 0.86 ns of the reference |
+| spread | search at the spread's centre (738.15 MHz) keeps band 8 of a 0.42 MHz tie with band 7, 5,027 ppm deep, 40 ppm rms profile error, lock kept over 17 windows with the running sum within ±1 |
+| ratio write while locked | band 8 to band 13, spread off during the search and back on after lock |
+| ring slowed by 8.3% (the locked band then 3% short at any VCTRL) | loss of lock flagged 7.3 µs after the drift, relock in band 4 |
+| slow slip, ring slowed by 5.5% (VCTRL 14 mV at the end of the drift) | ring 0.157% slow from the end of the drift to the loss, every lock window 511 to 513, loss of lock 1.8 windows after the drift, band search restarted |
+| ratio 12.123 (606 MHz), below PVT code 2's slowest band | bank searched at code 2, then at code 1, locked at code 1, band 8, held edges within 1.56 ns |
+| near tie, ratio 14.414 (720.7 MHz), band 8 ahead by 1.6 counts | locked in band 9 at 0.69 V; three counts higher, band 8 at 1.08 V |
+| ratio 21.99 (1,100 MHz), beyond code 3's fastest band | `cal_fail` at code 3, band 0, after the retry, pump never enabled |
 | `fbclk` stops | fail reported 4.2 µs later while locked, 2.1 µs later during search |
 | off in mid-transfer | the off landed with the transfer two cycles in flight, and the loop relocked |
 | manual band far from the target | `lock_fail` after four attempts |
-| whole bench | 13 cases, no failed check, 148 s of CPU |
+| whole bench | 14 cases, no failed check, 152 s of CPU |
 
-The planted fault (band search keeping the farther neighbour) fails five checks in five cases of the same bench, in a copy of the tree with the patch applied (build/work/logic2/fault2). `make logic-synth` gives 4,886 generic cells with no latch, and every flop has an asynchronous reset.
+The planted fault (band search keeping the other neighbour, `tests/faults/logic_farther_band.patch`) fails six checks in five cases of the same bench, in a copy of the tree with the patch applied (build/tie/fault-farther). A patch that ignores the tie (`tests/faults/logic_tie_ignored.patch`, not listed as a fault in the configuration) fails the near-tie case alone (build/tie/fault-tie). `make logic-synth` gives 5,019 generic cells with no latch (4,917 before the tie rule), and every flop has an asynchronous reset.

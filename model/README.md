@@ -39,38 +39,39 @@ The model bench (`benches/model.py`) fits every parameter at its corner and writ
 | curves of the bands band search picks for 640 to 760 MHz, 0.3 to 1.5 V every 0.15 V | the same staircase, a band expected to serve sweeping the control voltage instead of holding 0.9 V |
 | gate capacitance and feed resistance | charge of each control step inside 0.54 to 1.26 V, fitted as one RC rise |
 | VMID, divider delay | the bank's staircase |
-| pump currents against VCTRL | flat tops of ±1.5 ns pulses in the detector and pump's charge deck (`benches/pfdcp_charge.sp`), each level from its own operating point |
+| pump currents against VCTRL | flat tops of ±2.5 ns pulses, read from 1.4 to 2.3 ns after the leading edge, in the detector and pump's charge deck (`benches/pfdcp_charge.sp`), each level from its own operating point |
 | charge against phase error, reset delay | the same deck at 0.9 V over -1.5 to +1.5 ns |
 | R, C1, C2 | AC impedance of the filter (`benches/model_filter.sp`) |
 | force resistance | estimate (2 kΩ, the replica buffer's output stage and the force switch) |
 
-Each band of the staircase is led by one unmeasured step of 30 ns, four of the bank's switch-terminal time constants (`thetaclk.osc.TERMINAL_TAU`), the first band from the operating point. The bands expected to serve come from band 8's frequency at the picked code and a ratio of 1.020 to 1.029 between adjacent bands, and a band that turns out to serve without a curve gets a run of its own.
+Each band of the staircase is led by one unmeasured step of 40 ns, four of the bank's switch-terminal time constants (`thetaclk.osc.TERMINAL_TAU`), the first band from the operating point. The bands expected to serve come from band 8's frequency at the picked code and a ratio of 1.022 to 1.032 between adjacent bands, and a band that turns out to serve without a curve gets a run of its own.
 
 A band that has no curve takes the shape of the nearest band with one, scaled to its own frequency at 0.9 V. Another PVT code takes the picked code's table scaled by the two codes' ratio at band 8 and 0.9 V. Beyond a measured curve the end segment's slope is extended.
 
 ## Bandwidth and peaking
 
-For every target from 640 to 760 MHz in 5 MHz steps, the band is the one whose frequency at VMID is nearest, as band search picks it. At every lock point from 0.54 to 1.26 V in 0.06 V steps the linear loop (`thetaclk/loopgain.py`) takes the local Kvco of that band's curve, the mean pump current there, the filter and gate network, the ratio of that frequency, and a loop delay of half a reference period (the detector's sampling) plus the divider delay. The bench prints the lowest and the highest -3 dB bandwidth of the reference-to-output phase transfer and the worst peaking, and where each was found.
+For every target from 640 to 760 MHz in 5 MHz steps, the band is the one band search picks from the bands' frequencies at VMID: the nearest, or the slower of the two either side of the target when the faster leads by three search counts (1.17 MHz) or less. At every lock point from 0.54 to 1.26 V in 0.06 V steps the linear loop (`thetaclk/loopgain.py`) takes the local Kvco of that band's curve, the mean pump current there, the filter and gate network, the ratio of that frequency, and a loop delay of half a reference period (the detector's sampling) plus the divider delay. The bench prints the lowest and the highest -3 dB bandwidth of the reference-to-output phase transfer and the worst peaking, and where each was found.
 
 ## Results
 
-From the model bench in the clean-clone CI run on commit b357125 (`signoff run`), with the model fitted to the schematic at each corner, after the ladder's taps moved to 2/16 and 9/16 of VREG, the pump to ten units and the filter to 12.9 kΩ and 75 pF.
+From the model bench in the clean-clone CI run on commit 1f0688f (`signoff run`), with the model fitted to the schematic at each corner: the resized ring stage with the drawing's wiring, VREF's 0.6 mV/K slope, the pump of twelve units and the filter at 9.8 kΩ, 110 pF and 1.25 pF.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PVT code picked | 2 | 3 | 0 |
-| pump current up, down at 0.9 V (µA) | 204.1, 206.5 | 174.1, 176.2 | 241.4, 244.7 |
-| R, C1, C2 | 12.87 kΩ, 75.0 pF, 2.50 pF | 15.07 kΩ, 84.3 pF, 2.81 pF | 10.84 kΩ, 66.2 pF, 2.21 pF |
-| gate network (16 gates) | 40.6 fF behind 24.8 kΩ each | 46.5 fF behind 27.7 kΩ | 35.7 fF behind 21.8 kΩ |
-| reset delay, divider delay (ps) | 206, 631 | 263, 837 | 169, 494 |
-| bandwidth (MHz) | 1.38 to 2.34 | 1.47 to 2.43 | 1.57 to 2.66 |
-| lowest bandwidth at | 640 MHz, band 14, 0.54 V, -28.3 MHz/V | 645 MHz, band 7, 1.26 V, -29.3 MHz/V | 640 MHz, band 9, 0.66 V, -32.3 MHz/V |
-| highest bandwidth at | 740 MHz, band 7, 0.96 V, -52.1 MHz/V | 725 MHz, band 3, 0.84 V, -54.9 MHz/V | 750 MHz, band 2, 1.08 V, -58.8 MHz/V |
-| worst peaking (dB) | 1.24 | 1.01 | 1.41 |
-| spread, profile error (ppm) | 5020, 38 | 5027, 48 | 5012, 46 |
-| cold start through the logic | locked | locked | locked |
-| bench CPU time (s) | 305 | 235 | 360 |
+| pump current up, down at 0.9 V (µA) | 244.6, 247.8 | 210.0, 212.5 | 288.1, 292.6 |
+| pump's worst departure over 0.25 to 1.45 V (pump_window_dev_pct) | 0.98% | 1.78% | 0.50% |
+| R, C1, C2 | 9.83 kΩ, 110.0 pF, 1.25 pF | 11.50 kΩ, 123.6 pF, 1.41 pF | 8.29 kΩ, 97.2 pF, 1.11 pF |
+| gate network (16 gates) | 202 fF behind 5.5 kΩ each | 228 fF behind 6.0 kΩ | 180 fF behind 4.9 kΩ |
+| reset delay, divider delay (ps) | 279, 824 | 358, 1092 | 228, 646 |
+| bandwidth (MHz) | 1.347 to 2.359 | 1.367 to 2.247 | 1.455 to 2.697 |
+| lowest bandwidth at | 640 MHz, band 11, 1.26 V, -29.3 MHz/V | 645 MHz, band 8, 1.26 V, -29.7 MHz/V | 640 MHz, band 10, 1.26 V, -31.6 MHz/V |
+| highest bandwidth at | 750 MHz, band 5, 0.96 V, -58.7 MHz/V | 730 MHz, band 4, 0.84 V, -56.1 MHz/V | 745 MHz, band 4, 0.96 V, -65.8 MHz/V |
+| worst peaking (dB) | 1.16 | 0.96 | 1.36 |
+| spread, profile error (ppm) | 5026, 50 | 5030, 47 | 5022, 51 |
+| cold start through the logic | locked, code 2, band 6 | locked, code 3, band 4 | locked, code 0, band 5 |
+| bench CPU time (s) | 586 | 570 | 697 |
 
-In the clean-clone CI run on commit 11f44c9, with the model fitted to the schematic and the pump's bias taken from the reference core and its replica buffer on lvt loads, the same bench read 1.40 to 2.35 MHz and 1.23 dB at tt, 1.51 to 2.43 MHz and 0.99 dB at ss and 1.52 to 2.70 MHz and 1.44 dB at ff, and the pump's worst departure from its 0.9 V current over 0.25 to 1.45 V (pump_window_dev_pct) was 0.94, 1.73 and 0.48%.
+On commit b3fab4e the pump fit read 0.5 to 1.3 ns into 1.5 ns pulses, which at ss held the source's turn-on, so it read 215.1 and 257.1 µA and pump_window_dev_pct 23.7% there, and the highest bandwidth at ss took the mean of the two (236 µA) and read 2.477 MHz (clean-clone CI run on commit b3fab4e). The fit now reads ±2.5 ns pulses from 1.4 to 2.3 ns, and agrees with the pfdcp bench's charge gains at ss (208.0 µA up, 214.5 µA down) within 1%.
 
 The worst peaking falls where the bandwidth is lowest, at the low-Kvco ends of the bands that serve 640 MHz. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff, and with eleven units, 12.7 kΩ and 60 pF on the ring without its trim capacitor the CI run on commit f713201 read up to 3.19 MHz at ff.
