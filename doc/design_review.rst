@@ -386,7 +386,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The drawn stage cannot cover the window at every corner. With four PVT codes and K = 1.78 between ss at 105 °C and ff at -40 °C at a fixed code, the steps must be about 1.157 and the bank's span at least 1.37 (1.44 with margin), while the extracted stage spans about 1.2 and the resize 1.23 to 1.27.
      - high
      - The bank scaled with the driver to 0.65 to 0.9 of the node's fixed capacitance, each switch under its own MIM column, terminal wiring under 10% of its bit, equal PVT steps, and the pick near the log centre of the span.
-     - The stage bench on the drawn stage of commit 8738d41 (`signoff run signoff/ring_stage.toml` in the clean-clone CI run on commit b3fab4e, extracted, SIGNOFF PASS): PVT steps 1.141 to 1.154 at tt, ss and ff, and the bank's span at the picked code 1.535, 1.569 and 1.496 against 1.423, 1.425 and 1.422 needed; ring_centre 690.39 / 653.00 / 737.04 MHz. The third PVT leg is in at code 3 only, and the pick is the code nearest 680 MHz at band 8. The osc bench on the schematic with the drawn wiring as estimates (same run) meets overlap and flatness at every corner and end. The bank share of the node and the terminals' wiring against 10% of each bit were not measured on this drawing (design notes, Oscillator).
+     - The stage bench on the drawn stage of commit 0bee5c5 (`signoff run signoff/ring_stage.toml` in its clean-clone CI run, extracted, SIGNOFF PASS): PVT steps 1.141 to 1.154 at tt, ss and ff, and the bank's span at the picked code 1.535, 1.569 and 1.496 against 1.423, 1.425 and 1.422 needed; ring_centre 690.72 / 653.38 / 737.04 MHz. The third PVT leg is in at code 3 only, and the pick is the code nearest 680 MHz at band 8. The osc bench on the schematic with the drawn wiring as estimates (same run) meets overlap and flatness at every corner and end. The bank share of the node and the terminals' wiring against 10% of each bit were not measured on this drawing (design notes, Oscillator).
    * - 58
      - The loop is designed on a ring 1.33 times too fast: 4 fF a ring node against 40 to 53 fF drawn, and 5 fF on the PVT code nets against 27.9 fF a stage.
      - high
@@ -396,7 +396,7 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The extracted stage quadruples the ring benches' CPU, because Magic keeps each finger as its own device.
      - high
      - Fewer, wider fingers, or a merged netlist for signoff.
-     - Open: pending items ring_stage_in_loop and ci_wall_time. Before the resize the drawing took fingers up to 5.6 µm in the main row and single fingers for the PVT switches, 74 MOS instances against 98 (design notes, Oscillator); the resized stage extracts to 230 MOS instances against the schematic's 72, and the stage bench took 363 to 365 CPU-seconds a corner on it (clean-clone CI run on commit b3fab4e). Signoff now simulates a netlist with exactly parallel fingers merged into m=N instances (``layout/merge_fingers.py``, tests/test_merge_fingers.py; 94 MOS and MIM instances against 294), on which the stage bench reads the same figures within 1e-5 in 126 to 131 CPU-seconds a corner (clean-clone CI run on commit 1f0688f, README's cost table). The ring benches of the PLL still simulate the schematic stage.
+     - Open: pending items ring_stage_in_loop and ci_wall_time. Before the resize the drawing took fingers up to 5.6 µm in the main row and single fingers for the PVT switches, 74 MOS instances against 98 (design notes, Oscillator); the resized stage extracts to 230 MOS instances against the schematic's 72, and the stage bench took 363 to 365 CPU-seconds a corner on it (an earlier clean-clone CI run, on a commit lost with the session that made it, not on main). Signoff now simulates a netlist with exactly parallel fingers merged into m=N instances (``layout/merge_fingers.py``, tests/test_merge_fingers.py; 94 MOS and MIM instances against 294), on which the stage bench reads the same figures within 1e-5 in 126 to 131 CPU-seconds a corner in a quiet clean-clone CI run (commit 1f0688f, lost) and 159 to 175 in the clean-clone CI run on commit 0bee5c5 beside other runs (README's cost table). The ring benches of the PLL still simulate the schematic stage.
    * - 60
      - The open bank units' switch terminals had no designed level, so pushing_dc at ss and 105 °C (0.170% per %) compared two start-ups and model_agreement at ss (20.2%) carried a 0.136% ring offset between the fit deck and the loop.
      - high
@@ -406,17 +406,17 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - The pump has no headroom at ss near the top of the control window, and band search took a band whose lock sat near it on a 0.5 MHz tie.
      - medium
      - An lvt cascode or a replica-biased source, and a tie-break on the window's middle.
-     - Pump: the replica buffer's lvt loads and six output units kept both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at every corner and temperature end on the ten-unit pump (hand pulse runs, design notes, Detector and pump); the model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints pump_window_dev_pct, which on the twelve-unit pump read 3.65% at tt and 0.53% at ff and 23.7% at ss, where the fit's read window held the source's turn-on (clean-clone CI run on commit b3fab4e). Read from ±2.5 ns pulses 1.4 to 2.3 ns in, it reads 0.98 / 1.78 / 0.50% at tt / ss / ff (clean-clone CI run on commit 1f0688f, schematic). Band search counts bands only at VMID and cannot know a lock point, so of the two bands either side of the target it keeps the slower, whose lock lies below VMID, unless the faster leads by more than three counts (1.17 MHz); logic bench, case near_tie_takes_slower_band, and tests/test_model_fit.py for the model's pick_band (design notes, Logic).
+     - Pump: the replica buffer's lvt loads and six output units kept both currents within 3.4% of their 0.9 V values from 0.25 to 1.45 V at every corner and temperature end on the ten-unit pump (hand pulse runs, design notes, Detector and pump); the model bench fits the pump every 50 mV from 1.1 to 1.6 V and prints pump_window_dev_pct, which on the twelve-unit pump read 3.65% at tt and 0.53% at ff and 23.7% at ss, where the fit's read window held the source's turn-on (an earlier clean-clone CI run, on a commit lost with the session that made it, not on main). Read from ±2.5 ns pulses 1.4 to 2.3 ns in, it reads 0.98 / 1.78 / 0.50% at tt / ss / ff (clean-clone CI run on commit 0bee5c5, schematic). Band search counts bands only at VMID and cannot know a lock point, so of the two bands either side of the target it keeps the slower, whose lock lies below VMID, unless the faster leads by more than three counts (1.17 MHz); logic bench, case near_tie_takes_slower_band, and tests/test_model_fit.py for the model's pick_band (design notes, Logic).
    * - 62
      - The lock proof starts from the easy case: preset 50 mV from an exactly fitted lock, a first phase error of the sign the frequency error drives anyway, and a settling length from the model.
      - medium
      - The first phase error set against the frequency error and the held window started by the run's own phase error and C1 slope.
-     - Loop bench at tt, ss and ff (rows lock_typical, lock, model_agreement; figures settle_cycles, held_cycles, c1_slope_mv_per_us, c1_reversal_mv), tests/test_lock.py. In the clean-clone CI run on commit b3fab4e the loop locked at every corner from a first phase error of -4.61 to -4.65 ns, C1 moved 39 to 58 mV further to the slow side before it turned, the runs held from cycle 86 to 103 for 47 to 50 cycles, and model_agreement read 3.42 to 4.47%. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits on the slow side, and the held window starts where every phase error stays within 2 ns and the C1 node's 10-cycle slope within 0.333 mV a cycle.
+     - Loop bench at tt, ss and ff (rows lock_typical, lock, model_agreement; figures settle_cycles, held_cycles, c1_slope_mv_per_us, c1_reversal_mv), tests/test_lock.py. In the clean-clone CI run on commit 0bee5c5 the loop locked at every corner from a first phase error of -4.61 to -4.65 ns, C1 moved 39 to 58 mV further to the slow side before it turned, the runs held from cycle 86 to 103 for 47 to 50 cycles, and model_agreement read 1.59 to 4.57%. The first divider edge comes 4.5 ns ahead of the first reference edge while the preset sits on the slow side, and the held window starts where every phase error stays within 2 ns and the C1 node's 10-cycle slope within 0.333 mV a cycle.
    * - 63
      - The bandwidth row's margin is below one sigma of the pump bias (ibias_cp spreads 7.3 to 7.9%).
      - medium
      - The pump bias from VBG across a res_high_po matched to the filter resistor, with branches of no mirror ratio.
-     - Bias bench (ibias_cp's sigma, 0.86% of 20.24 µA over its 50 fixed-seed samples at tt in the clean-clone CI run on commit b3fab4e against 7.9% before, and 0.76% in a hand run of the bench with samples, design notes, Bias and regulator) and the model bench (row bandwidth, 1.349 to 2.696 MHz over tt, ss and ff in the same run). The bias is forced onto the reference core's flat node vtop rather than VBG, because the main core's VBG spreads 7.3% itself (pending item bias_main_spread).
+     - Bias bench (ibias_cp's sigma, 0.86% of 20.24 µA over its 50 fixed-seed samples at tt in the clean-clone CI run on commit 0bee5c5 against 7.9% before, and 0.76% in a hand run of the bench with samples, design notes, Bias and regulator) and the model bench (row bandwidth, 1.347 to 2.697 MHz over tt, ss and ff in the same run). The bias is forced onto the reference core's flat node vtop rather than VBG, because the main core's VBG spreads 7.3% itself (pending item bias_main_spread).
    * - 64
      - The logic's fbclk path is too deep for one cycle (29.65 ns before repair at ss).
      - high
@@ -446,22 +446,22 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - A bank-plus-varactor share of 0.6 does not give a span of 1.44, and the larger bank takes the ring beyond the regulator's 5 mA.
      - high
      - The rule is on the bank alone (0.65 to 0.9 of the fixed node) and on the span measured drawn; the regulator is rated for 8 mA.
-     - The bank alone switches the span (stage bench, finding 57). The ring draws 8.1 mA at the tt lock point (hand runs of the stage deck, schematic) and ireg_ma 6.1 to 10.2 mA over the osc bench's runs; the regulator is rated for 0.5 to 15 mA (hand runs with a current load at every corner and end, design notes, Bias and regulator), and the reg bench's rows hold (clean-clone CI run on commit b3fab4e). Row power in the loop bench.
+     - The bank alone switches the span (stage bench, finding 57). The ring draws 8.1 mA at the tt lock point (hand runs of the stage deck, schematic) and ireg_ma 6.1 to 10.2 mA over the osc bench's runs; the regulator is rated for 0.5 to 15 mA (hand runs with a current load at every corner and end, design notes, Bias and regulator), and the reg bench's rows hold (clean-clone CI run on commit 0bee5c5). Row power in the loop bench.
    * - 70
      - A binary bank linear in capacitance puts band 8 at 58% of the log span, and unequal off-state residuals grow the step from band 7 to band 8.
      - high
      - The pick at band 7 or band 8 aimed near 680 MHz; residuals equal to within about 2% of the weights.
-     - Residuals: bit 3's MIMs are 1% smaller in area and its devices wider, and the osc bench's overlap holds at every corner and end (row band_overlap, least 0.345 at ss and 105 °C in the clean-clone CI run on commit b3fab4e). The pick: band search takes the PVT code nearest 680 MHz at band 8 (rtl/sequencer.sv, logic bench), and band 8 of the picked code reads 653 to 737 MHz drawn.
+     - Residuals: bit 3's MIMs are 1% smaller in area and its devices wider, and the osc bench's overlap holds at every corner and end (row band_overlap, least 0.345 at ss and 105 °C in the clean-clone CI run on commit 0bee5c5). The pick: band search takes the PVT code nearest 680 MHz at band 8 (rtl/sequencer.sv, logic bench), and band 8 of the picked code reads 653 to 737 MHz drawn.
    * - 71
      - A bias element of 20 times a 2 µm MIM's reactance cannot be built for 740 MHz, because a long resistor is an RC line of 36 to 250 kΩ there, so an open unit would keep 30 to 37%.
      - high
      - Current-limited devices instead of resistors. An open unit keeps about 1.2 to 1.4 fF of its 5.5 fF on the schematic, and the osc bench waits four time constants after each bit flip.
-     - osc bench (rows band_overlap, kvco_flatness, range_low, range_high; least overlap 0.345 and worst flatness 0.125 in the clean-clone CI run on commit b3fab4e); hand runs of one unit with a 740 MHz sine (build/hand/bank/unit.py). The terminals' time constant is now 10 ns on the resized stage, and the benches wait 40 ns.
+     - osc bench (rows band_overlap, kvco_flatness, range_low, range_high; least overlap 0.345 and worst flatness 0.125 in the clean-clone CI run on commit 0bee5c5); hand runs of one unit with a 740 MHz sine (build/hand/bank/unit.py). The terminals' time constant is now 10 ns on the resized stage, and the benches wait 40 ns.
    * - 72
      - A pump window to 1.55 V leaves no headroom for the switch at ss and 1.71 V.
      - medium
      - The window's top at 1.45 V.
-     - Model bench's pump fit every 50 mV from 1.1 to 1.6 V (figure pump_window_dev_pct over 0.25 to 1.45 V at every corner: 3.65% at tt, 23.7% at ss and 0.53% at ff in the clean-clone CI run on commit b3fab4e). The ss figure was the fit's read window holding the source's turn-on, while the pfdcp bench's charge gains at ss agree within 3%; with ±2.5 ns pulses read 1.4 to 2.3 ns in, the fit reads 210.0 and 212.5 µA at ss and 1.78% (clean-clone CI run on commit 1f0688f, schematic).
+     - Model bench's pump fit every 50 mV from 1.1 to 1.6 V (figure pump_window_dev_pct over 0.25 to 1.45 V at every corner: 3.65% at tt, 23.7% at ss and 0.53% at ff in an earlier clean-clone CI run, on a commit lost with the session that made it, not on main). The ss figure was the fit's read window holding the source's turn-on, while the pfdcp bench's charge gains at ss agree within 3%; with ±2.5 ns pulses read 1.4 to 2.3 ns in, the fit reads 210.0 and 212.5 µA at ss and 1.78% (clean-clone CI run on commit 0bee5c5, schematic).
    * - 73
      - The 180 CPU-minute budget does not close as written: the ring benches alone come to about 236 CPU-minutes on the extracted stage.
      - high
@@ -471,6 +471,6 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - VREF moved only +19 µV/K, so the ring drifted 13.5% at tt, 21% at ff and 5.9% at ss from -40 to 105 °C at a fixed code, a third of K, and a calibration held only about ±20 K.
      - high
      - VREF, and with it VREG, rises with temperature to cancel the drift at tt. A slope of 0.6 mV/K was built (a copy of the core's PTAT current at the output divider's tap) and held the ring within 0.14% at tt, but at ff and -40 °C it put 740 MHz between PVT codes 0 and 1 of the present stage: code 1 missed range_low (651 MHz) and code 0 missed bandwidth (2.84 MHz), and 0.37 mV/K still read 2.82 MHz. The slope went in with the resize, whose equal PVT steps of about 1.14 keep 740 MHz inside a code's span at ff and -40 °C.
-     - VREF rises 0.6 mV/K on main (commit 9ebdef6, landed with the resize): osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k) in the clean-clone CI run on commit b3fab4e. cold_hot_ratio 1.002 to 1.004 at tt, 0.925 at ss and 1.062 to 1.072 at ff; K between ff at -40 °C and ss at 105 °C 1.541 at PVT code 3 against 1.762 flat; hold range 145 K (the whole range) at tt, 55.4 to 66.9 K at ss and 30.8 to 33.3 K at ff (README, Temperature and the hold range).
+     - VREF rises 0.6 mV/K on main (commit 0bee5c5, with the resize): osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k) in the clean-clone CI run on commit 0bee5c5. cold_hot_ratio 1.002 to 1.004 at tt, 0.925 at ss and 1.062 to 1.072 at ff; K between ff at -40 °C and ss at 105 °C 1.541 at PVT code 3 against 1.762 flat; hold range 145 K (the whole range) at tt, 55.4 to 66.9 K at ss and 30.8 to 33.3 K at ff (README, Temperature and the hold range).
 
 Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.

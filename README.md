@@ -23,7 +23,7 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 1f0688f with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF PASS, and then on the PLL's, which ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with the drawing's wiring as the estimate on each ring node; the extracted stage takes its place in the next step (see The drawn stage).
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 0bee5c5 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF PASS, and then on the PLL's, which ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with the drawing's wiring as the estimate on each ring node; the extracted stage takes its place in the next step (see The drawn stage).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
@@ -106,23 +106,23 @@ The detector's, divider's, level shifters' and output buffers' timing noise is n
 
 ### The drawn stage
 
-`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, reading every device's W, L and nets, the PVT legs and the bank's bits from the schematic, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run it ended SIGNOFF PASS: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic (140 devices, 23 ports), extraction is capacitance only (828.1 fF of wiring), and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is the resize for its drawn wiring (commit 8738d41): drivers 5.0 times the first stage's, three PVT legs of which the third is in at code 3 only, 4.945 µm bank units and 8.1 µm varactor MIMs. It is 206.14 by 60.39 µm, 12,449.8 µm², and each ring node carries 60.64 fF of drawn wiring (46.16 fF on the output and 14.48 fF on the next stage's input), which `analog/ring.spice` carries as the schematic's estimate. Magic keeps every finger (230 MOS instances against the schematic's 72), so signoff simulates a netlist in which `layout/merge_fingers.py` merges what is exactly the same device in parallel into one instance with m=N, keeping every device's width, junctions and mismatch spread and every one of Magic's capacitors (`make all` writes it from `signoff extract`; 94 MOS and MIM instances against 294). LVS still reads the drawn layout.
+`layout/ring_stage.py` draws the ring stage with klayout.db shapes on the kit's layers, reading every device's W, L and nets, the PVT legs and the bank's bits from the schematic, and `signoff run signoff/ring_stage.toml` judges it alone (doc/ring_stage_layout.png). In the same CI run it ended SIGNOFF PASS: DRC is clean in the kit's KLayout deck and Magic's full rules, LVS matches the schematic (140 devices, 23 ports), extraction is capacitance only (828.1 fF of wiring), and the planted layout fault varactor_plate_swapped (one varactor's back plate on VB2) is caught by LVS. The stage is the resize for its drawn wiring (commit 0bee5c5): drivers 5.0 times the first stage's, three PVT legs of which the third is in at code 3 only, 4.945 µm bank units and 8.1 µm varactor MIMs. It is 206.14 by 60.39 µm, 12,449.8 µm², and each ring node carries 60.64 fF of drawn wiring (46.16 fF on the output and 14.48 fF on the next stage's input), which `analog/ring.spice` carries as the schematic's estimate. Magic keeps every finger (230 MOS instances against the schematic's 72), so signoff simulates a netlist in which `layout/merge_fingers.py` merges what is exactly the same device in parallel into one instance with m=N, keeping every device's width, junctions and mismatch spread and every one of Magic's capacitors (`make all` writes it from `signoff extract`; 94 MOS and MIM instances against 294). LVS still reads the drawn layout.
 
 Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shifter, with VREG behind the regulator's output impedance (stage bench). The span is band 0 over band 15 at the picked code, and it must be at least 1.04 × 1.1875 times the largest PVT step:
 
 | corner | PVT code picked | extracted | schematic at that code | ratio | PVT steps | span (needed) | ring_centre (640 to 760 MHz) | CPU seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 | 690.72 MHz | 698.33 MHz | 0.989 | 1.145, 1.152, 1.142 | 1.535 (1.423) | met | 130 |
-| ss | 3 | 653.38 MHz | 657.62 MHz | 0.994 | 1.144, 1.154, 1.141 | 1.569 (1.425) | met | 126 |
-| ff | 1 | 737.04 MHz | 771.84 MHz | 0.955 | 1.149, 1.152, 1.144 | 1.496 (1.422) | met | 131 |
+| tt | 2 | 690.72 MHz | 698.33 MHz | 0.989 | 1.145, 1.152, 1.142 | 1.535 (1.423) | met | 170 |
+| ss | 3 | 653.38 MHz | 657.62 MHz | 0.994 | 1.144, 1.154, 1.141 | 1.569 (1.425) | met | 159 |
+| ff | 1 | 737.04 MHz | 771.84 MHz | 0.955 | 1.149, 1.152, 1.144 | 1.496 (1.422) | met | 175 |
 
-The stage bench counts its ten periods from the kick's end; on commit b3fab4e it counted from t=0, where the sign of a picovolt residue decided whether the kick's edge counted, and read 690.39 and 653.00 MHz at tt and ss on Magic's netlist in 363 to 365 CPU-seconds a corner (design notes under Oscillator).
+The stage bench counts its ten periods from the kick's end; in an earlier clean-clone CI run of the same stage (on a commit lost with the session that made it, not on main) it counted from t=0, where the sign of a picovolt residue decided whether the kick's edge counted, and read 690.39 and 653.00 MHz at tt and ss on Magic's netlist in 363 to 365 CPU-seconds a corner (design notes under Oscillator).
 
 The loop's benches still simulate the schematic stage with the drawing's wiring as its estimate; the extracted stage takes its place in the next step (pending item ring_stage_in_loop). The resize took four passes, each recorded in the design notes under Oscillator: the first two met the span or the osc rows but not both, and the second drew 10.3 mA at tt, and the third and fourth brought the ring to about 8 mA at the tt lock point with VREF's slope, the fourth meeting ring_centre at ss on its drawing.
 
 ### The reference
 
-The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. The core's flat node vtop drifts about +20 µV/K, and VREF takes the ring's 0.6 mV/K from a copy of the core's mostly PTAT current added at the output divider's tap (commit 9ebdef6, see Temperature and the hold range above). VREF's sigma under mismatch is 6.11 mV (0.510%) of its 1.210 V over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core (bias bench, schematic).
+The bias block's reference core is a resistor-fed bandgap with a 1:24 pnp ratio and large amplifier devices, drawn as repeated instances. The core's flat node vtop drifts about +20 µV/K, and VREF takes the ring's 0.6 mV/K from a copy of the core's mostly PTAT current added at the output divider's tap (commit 0bee5c5, see Temperature and the hold range above). VREF's sigma under mismatch is 6.11 mV (0.510%) of its 1.210 V over 50 fixed-seed samples at tt in the CI run, against 91 mV (7.5%) from the first core (bias bench, schematic).
 
 The pump's bias is forced onto the reference core's flat node vtop across five res_high_po units of the filter resistor's width, and the pump takes a unity copy of that branch, so Icp·R follows the filter resistor over process and temperature and stays flat when VREF takes the ring's slope. ibias_cp's sigma over the 50 fixed-seed samples at tt is 0.86% of its 20.24 µA mean (19.78 to 20.60 µA), against 7.9% from the main core's mirrors, computed from the ibias_cp_ua each sample of the bias bench printed in the same CI run (schematic, sample standard deviation); signoff judges no row on it. A `signoff sim` of the bias bench with 50 samples at tt on commit 5fd58e3's tree read 0.76% (design notes under Bias and regulator). The main core's VBG and VMID still spread about 7.5% (pending item bias_main_spread).
 
@@ -149,9 +149,9 @@ The loop bench runs the whole transistor loop in one transient at each corner, w
 | the loop's own fit against the held ring (ring_offset_pct) | +0.003% | +0.018% | -0.013% |
 | the model bench's curve against the held ring (model_ring_offset_pct) | -0.084% | +0.147% | -0.006% |
 | model against transistors on the phase step | 4.57% | 1.59% | 3.89% |
-| CPU seconds of the bench | 2,320 | 2,190 | 2,803 |
+| CPU seconds of the bench (beside other runs) | 2,906 | 2,642 | 3,285 |
 
-The pump fit reads ±2.5 ns pulses from 1.4 to 2.3 ns after the leading edge, past the source's turn-on; the pfdcp bench's charge gains at ss read 208.0 µA up and 214.5 µA down in the same run. On commit b3fab4e the fit read 0.5 to 1.3 ns into 1.5 ns pulses and took the turn-on at ss for the source's current (257.1 µA, pump_window_dev_pct 23.7%), and the model bench read up to 2.477 MHz at ss (design notes under Detector and pump). The resized ring draws about 8 mA, so the analog loop takes 19.29 mW at tt against the 20 mW row, which leaves 0.71 mW for the logic under the whole-loop goal.
+The pump fit reads ±2.5 ns pulses from 1.4 to 2.3 ns after the leading edge, past the source's turn-on; the pfdcp bench's charge gains at ss read 208.0 µA up and 214.5 µA down in the same run. In an earlier clean-clone CI run of the resize (on a commit lost with the session that made it, not on main) the fit read 0.5 to 1.3 ns into 1.5 ns pulses and took the turn-on at ss for the source's current (257.1 µA, pump_window_dev_pct 23.7%), and the model bench read up to 2.477 MHz at ss (design notes under Detector and pump). The resized ring draws about 8 mA, so the analog loop takes 19.29 mW at tt against the 20 mW row, which leaves 0.71 mW for the logic under the whole-loop goal.
 
 The model bench's own figures at each corner are in the model's README.
 
@@ -171,23 +171,23 @@ The two pushing_dc misses came from the band bank's switch terminals, which had 
 
 ### Run time
 
-The whole `.ci/run` on a clean clone of commit 1f0688f with an empty HOME took 1 h 28 min 13 s of wall time and 395.0 CPU-minutes on 8 cores (`nproc` 8; 23,427 s user, 274 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 3 minutes, the PLL's rows 3,743 s and its faults 1,392 s. On a machine with 2 cores the CPU time alone would take about 198 minutes, over the 120 minutes CI may take there. Nothing else ran on the machine.
+The whole `.ci/run` on a clean clone of commit 0bee5c5 with an empty HOME took 1 h 45 min 21 s of wall time and 485.1 CPU-minutes on 8 cores (`nproc` 8; 28,911 s user, 195 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 3 minutes, the PLL's rows 4,819 s and its faults 1,305 s. On a machine with 2 cores the CPU time alone would take about 243 minutes, over the 120 minutes CI may take there. Single benches of the extracted stage's trial ran beside it, one ngspice process at a time (the model bench at tt, then the reg bench at ss, then the loop bench at ss), so its CPU seconds a run read high. An earlier clean-clone run of the same circuits with nothing else on the machine, on commit 1f0688f, which was lost with its session, took 1 h 28 min 13 s and 395.0 CPU-minutes.
 
-| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | on commit b3fab4e | on commit 90d76ec |
+| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | quiet run on commit 1f0688f (lost) | on commit 90d76ec |
 |---|---|---|---|---|---|
-| osc | 6 | 538 to 763 (ngspice only) | 60.2 | 52.9 | 27.9 |
-| reg | 6 | 211 to 258 | 23.3 | 22.8 | 11.8 |
-| pfdcp | 13 | 150 to 176 | 34.0 | 37.2 | 26.3 |
-| div | 3 | 73 to 164 | 5.3 | 5.3 | 6.2 |
-| jitter | 3 | 468 to 532 | 24.6 | 29.8 | 20.1 |
-| bias | 62 | 8 to 13 | 9.7 | 9.1 | 7.7 |
-| model | 3 | 570 to 697 | 30.9 | 34.1 | 19.4 |
-| loop | 3 | 2,190 to 2,803 (model fit and transistor loop) | 121.9 | 134.5 | 58.8 |
-| quad | 20 | 76 to 101 | 29.2 | 32.8 | 12.7 |
-| logic | 1 | 161 | 2.7 | 2.8 | 2.1 |
-| stage (drawn stage's configuration) | 3 | 126 to 131 (merged extraction) | 6.4 | 18.2 (Magic's extraction) | 4.4 (schematic) |
+| osc | 6 | 650 to 1,049 (ngspice only) | 74.9 | 60.2 | 27.9 |
+| reg | 6 | 286 to 352 | 31.2 | 23.3 | 11.8 |
+| pfdcp | 13 | 194 to 271 | 46.4 | 34.0 | 26.3 |
+| div | 3 | 89 to 195 | 6.3 | 5.3 | 6.2 |
+| jitter | 3 | 636 to 722 | 33.4 | 24.6 | 20.1 |
+| bias | 62 | 8 to 9 | 8.4 | 9.7 | 7.7 |
+| model | 3 | 725 to 923 | 41.1 | 30.9 | 19.4 |
+| loop | 3 | 2,643 to 3,285 (model fit and transistor loop) | 147.2 | 121.9 | 58.8 |
+| quad | 20 | 94 to 135 | 39.9 | 29.2 | 12.7 |
+| logic | 1 | 165 | 2.7 | 2.7 | 2.1 |
+| stage (drawn stage's configuration) | 3 | 159 to 175 (merged extraction) | 8.4 | 6.4 | 4.4 (schematic) |
 
-The benches add up to 348.2 CPU-minutes. The rest is the faults (a model run at each corner for pump_mirror_half, the div bench at each corner and the logic bench twice), the unit tests and the build. The merged extraction took the stage bench from 18.2 to 6.4 CPU-minutes with the same figures within 1e-5; the other benches simulate the same circuits as on commit b3fab4e, apart from the model and loop benches' longer pump pulses, and their CPU minutes moved by -17% to +14% between the two runs. Since commit 90d76ec the ring stage was resized for its drawn wiring, the loop bench's first phase error starts against the frequency error and its held window starts where the run has settled (158 to 174 reference cycles a run against 101), and the ring benches wait four of the bank terminals' time constants after every band change (now 40 ns). About three quarters of each loop corner is the closed-loop transient, which runs near its 27 ps largest step. CPU seconds a run rise when runs share the machine, and they vary between runs of the same tree (the osc bench at ff and -40 °C read 780 s on commit 45de6e0, 676 s on commit a5605a2 with the same figures, and 594 s in `signoff sim` beside up to seven other runs, build/y-osc-ff, schematic).
+The benches add up to 439.9 CPU-minutes. The rest is the faults (a model run at each corner for pump_mirror_half, the div bench at each corner and the logic bench twice), the unit tests and the build. Every figure of the two runs on commits 0bee5c5 and 1f0688f is the same, and the CPU minutes differ by the runs beside the first. Since commit 90d76ec the ring stage was resized for its drawn wiring, the loop bench's first phase error starts against the frequency error and its held window starts where the run has settled (158 to 174 reference cycles a run against 101), and the ring benches wait four of the bank terminals' time constants after every band change (now 40 ns). About three quarters of each loop corner is the closed-loop transient, which runs near its 27 ps largest step, and the loop bench's staircase over the 16 bands took about 10 of its 45 minutes of wall time at tt. CPU seconds a run rise when runs share the machine, and they vary between runs of the same tree (the osc bench at ff and -40 °C read 780 s on commit 45de6e0, 676 s on commit a5605a2 with the same figures, and 594 s in `signoff sim` beside up to seven other runs, build/y-osc-ff, schematic).
 
 Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
 

@@ -68,7 +68,7 @@ The pump holds its current within 5% from 0.25 to 1.45 V at 1.71 V too. A regula
 | R, C1, C2 | 10.4 kΩ, 110 pF, 1.25 pF, all kit devices |
 | varactor gate network | 16 gates of about 240 fF behind 5.3 kΩ each at tt (3.4 to 4.4 pF in all over the corners), which follow VCTRL within half a nanosecond and so act as most of the capacitance at the pump output |
 | zero | 0.14 MHz |
-| closed-loop bandwidth and peaking | 1.40 to 2.61 MHz and at most 1.37 dB over every target and lock point at tt, ss and ff, with the detector's sampling delay (model bench fitted to the schematic, `signoff sim` at each corner on commit 8e489a3) |
+| closed-loop bandwidth and peaking | 1.35 to 2.70 MHz and at most 1.36 dB over every target and lock point at tt, ss and ff, with the detector's sampling delay (model bench fitted to the schematic, clean-clone CI run on commit 0bee5c5) |
 
 ## Bias and regulator
 

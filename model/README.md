@@ -54,7 +54,7 @@ For every target from 640 to 760 MHz in 5 MHz steps, the band is the one band se
 
 ## Results
 
-From the model bench in the clean-clone CI run on commit 1f0688f (`signoff run`), with the model fitted to the schematic at each corner: the resized ring stage with the drawing's wiring, VREF's 0.6 mV/K slope, the pump of twelve units and the filter at 9.8 kΩ, 110 pF and 1.25 pF.
+From the model bench in the clean-clone CI run on commit 0bee5c5 (`signoff run`), with the model fitted to the schematic at each corner: the resized ring stage with the drawing's wiring, VREF's 0.6 mV/K slope, the pump of twelve units and the filter at 9.8 kΩ, 110 pF and 1.25 pF.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -70,8 +70,8 @@ From the model bench in the clean-clone CI run on commit 1f0688f (`signoff run`)
 | worst peaking (dB) | 1.16 | 0.96 | 1.36 |
 | spread, profile error (ppm) | 5026, 50 | 5030, 47 | 5022, 51 |
 | cold start through the logic | locked, code 2, band 6 | locked, code 3, band 4 | locked, code 0, band 5 |
-| bench CPU time (s) | 586 | 570 | 697 |
+| bench CPU time (s), beside other runs | 819 | 725 | 923 |
 
-On commit b3fab4e the pump fit read 0.5 to 1.3 ns into 1.5 ns pulses, which at ss held the source's turn-on, so it read 215.1 and 257.1 µA and pump_window_dev_pct 23.7% there, and the highest bandwidth at ss took the mean of the two (236 µA) and read 2.477 MHz (clean-clone CI run on commit b3fab4e). The fit now reads ±2.5 ns pulses from 1.4 to 2.3 ns, and agrees with the pfdcp bench's charge gains at ss (208.0 µA up, 214.5 µA down) within 1%.
+In an earlier clean-clone CI run of the resize (on a commit lost with the session that made it, not on main) the pump fit read 0.5 to 1.3 ns into 1.5 ns pulses, which at ss held the source's turn-on, so it read 215.1 and 257.1 µA and pump_window_dev_pct 23.7% there, and the highest bandwidth at ss took the mean of the two (236 µA) and read 2.477 MHz (that run). The fit now reads ±2.5 ns pulses from 1.4 to 2.3 ns, and agrees with the pfdcp bench's charge gains at ss (208.0 µA up, 214.5 µA down) within 1%.
 
 The worst peaking falls where the bandwidth is lowest, at the low-Kvco ends of the bands that serve 640 MHz. With the first cut's 240 µA, 12 kΩ and 50 pF the same bench read 2.81 MHz and 2.20 dB at ff, and with eleven units, 12.7 kΩ and 60 pF on the ring without its trim capacitor the CI run on commit f713201 read up to 3.19 MHz at ff.
