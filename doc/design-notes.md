@@ -165,7 +165,8 @@ The commits of the session that resized the ring stage (the passes, the pump-win
 - The drawing script now reads every device's W, L and nets, the PVT legs and the bank's bits from the schematic, so a resized schematic draws without typed sizes. On the present stage it takes fingers up to 5.6 µm in the main row and single fingers up to 11.2 µm for the PVT switches, whose gates hold still, keeps the track channel at 2.8 µm with taller devices reaching under the lowest tracks, and draws main-row sources and drains one contact wide. A ring node carries 36.95 fF against 42.7 fF (outp 30.72 against 33.77 fF), with 74 MOS instances against 98 and 5,715.2 µm² against 5,785.5 µm², DRC and LVS clean with the layout fault caught, and four extracted stages read 696.02 / 533.33 / 674.90 MHz at tt / ss / ff against 639.21 MHz at tt before (`signoff run signoff/ring_stage.toml` on commit 71f9893, extracted layout, build/draw/signoff-71f9893 in the drawing work tree, whose run folders were not kept). About 5% of that is the kit's width-binned models rather than the wiring: an 11.2 µm lvt pfet drives 5.9% more as two 5.6 µm fingers than as four of 2.8 µm. Raising the whole channel to the tallest finger put outp at 36.22 fF, and single output fingers raised the output junction from 9.63 to 15.06 µm², so neither was kept.
 - Magic keeps every finger, so the resized stage extracts to 230 MOS instances against the schematic's 72, and the stage bench took 363 to 365 CPU-seconds a corner on it (clean-clone CI run on commit b3fab4e, lost). `layout/merge_fingers.py` now merges what is exactly the same device in parallel: MOS fingers with the same model, W, L, gate, bulk and pair of drain and source become one instance with m=N and per-finger junctions that keep the group's totals, and identical MIM units between the same plates become one with m=N; every one of Magic's capacitors is kept. Widths are never summed into one wider device, because the kit's models are binned by W (an 11.2 µm lvt pfet drives 5.9% more as two 5.6 µm fingers than as four of 2.8 µm). Fingers whose drain or source perimeter is shorter than W merge only among themselves, because the model clamps that term at zero, which leaves the varactor fingers apart. Merged devices also carry mult=N (mf=N on MIMs), which the kit's mismatch terms divide by, so N fingers keep the spread of N independent draws. 294 MOS and MIM instances become 94, and the stage bench read every figure within 2e-6 of Magic's netlist at tt and 9e-6 at ss in 134 against 413 CPU-seconds at tt and 102 against 358 at ss (`signoff sim` of the stage bench beside one other run, extracted layout, build/merge/stage-tt-before-td, stage-tt-after-td, stage-ss-before-td and stage-ss-after-td in the merge work tree). Fewer, wider drawn fingers were not tried, since the merge gives the same answers. In the clean-clone CI run on commit 1f0688f (lost) the stage bench took 126 to 131 CPU-seconds a corner on the merged netlist, and the whole run 395.0 CPU-minutes in 1 h 28 min 13 s.
 - A first trial of the extracted stage in the PLL's ring benches (commit 2d8bc85, lost, not landed): the models configuration gives ring_stage its layout and the merged netlist, and `analog/ring.spice` keeps only the wiring between stages (6 fF a ring node, 18 fF on the crossed return and on each code and bias net, from the drawing's 60.4 µm stage height). The osc bench at tt read band_overlap 0.3317 at 105 °C against at least 0.333, and 0.4247 at -40 °C; Kvco fell about 8% (-34.4 against -37.5 MHz/V in band 8 at 105 °C) while the band steps stayed, and band 8 read 676.7 against 687.6 MHz. The run took 424.5 and 382.2 CPU-seconds against 616.9 and 554.7 on the schematic in the clean-clone CI run on commit 1f0688f (lost; `signoff sim` of the osc bench at tt, extracted layout, build/extosc/osc-tt in that work tree). Not fixed yet; the crossings, jitter-check and total-jitter configurations would need the same cell entry.
-- A second trial of the extracted stage in the PLL's ring benches, not landed yet, gives every configuration that simulates the ring (signoff, crossings, jitter-check, total-jitter) the merged extraction, and `analog/ring.spice` adds the wiring between the stacked stages from Magic's extraction of a met3 channel drawn over one stage: 0.151 fF/µm for a ring node, 0.130 fF/µm for the crossed return and 0.234 fF/µm inside the bus of code and bias nets, over 61.5 µm a stage, 192 µm of return and 242 µm of stack, so 9.3, 25 and 57 fF. With the 4.945 µm bank units band_overlap read 0.3315 at tt and 105 °C, and the stage bench at ss fell from 653.4 to 643.9 MHz, 0.6% over the 640 MHz floor, because the wiring lowered Kvco about 8% while the band steps stayed. Bank units of 4.88 µm (2.6% less area, bit 3 at 4.855 µm keeping its 1% less) raised the least overlap to 0.339 at ss and 105 °C and 0.350 at tt, with every osc row held at tt, ss and ff at both ends, and four extracted stages read 683.5 / 647.4 / 728.3 MHz with spans 1.514 / 1.547 / 1.475 against 1.423 / 1.426 / 1.423 needed. On the same tree the model bench at tt read bandwidth 1.367 to 2.255 MHz (1.347 to 2.359 on the schematic), the reg bench at ss pushing_dc 0.0199 and pushing_5mhz 0.0405, and the loop bench at ss locked with model_agreement 5.75% and 116 settling cycles (`signoff sim` of each bench at one corner, extracted layout, build/extosc in that work tree). These runs shared the machine with a CI run, so their CPU seconds (691 to 1,189 s an osc run, 3,117 s the loop at ss) say nothing about the extraction's cost yet. The other benches and the clean-clone CI were not run on it.
+- A second trial of the extracted stage in the PLL's ring benches, not landed yet, gives every configuration that simulates the ring (signoff, crossings, jitter-check, total-jitter) the merged extraction, and `analog/ring.spice` adds the wiring between the stacked stages from Magic's extraction of a met3 channel drawn over one stage: 0.151 fF/µm for a ring node, 0.130 fF/µm for the crossed return and 0.234 fF/µm inside the bus of code and bias nets, over 61.5 µm a stage, 192 µm of return and 242 µm of stack, so 9.3, 25 and 57 fF. With the 4.945 µm bank units band_overlap read 0.3315 at tt and 105 °C, and the stage bench at ss fell from 653.4 to 643.9 MHz, 0.6% over the 640 MHz floor, because the wiring lowered Kvco about 8% while the band steps stayed. Bank units of 4.88 µm (2.6% less area, bit 3 at 4.855 µm keeping its 1% less) raised the least overlap to 0.339 at ss and 105 °C and 0.350 at tt, with every osc row held at tt, ss and ff at both ends, and four extracted stages read 683.5 / 647.4 / 728.3 MHz with spans 1.514 / 1.547 / 1.475 against 1.423 / 1.426 / 1.423 needed. On the same tree the model bench at tt read bandwidth 1.367 to 2.255 MHz (1.347 to 2.359 on the schematic), the reg bench at ss pushing_dc 0.0199 and pushing_5mhz 0.0405, and the loop bench at ss locked with model_agreement 5.75% and 116 settling cycles (`signoff sim` of each bench at one corner, extracted layout, build/extosc in that work tree). These runs shared the machine with a CI run, so their CPU seconds (691 to 1,189 s an osc run, 3,117 s the loop at ss) say nothing about the extraction's cost. The other benches and the clean-clone CI were not run on it.
+- The extracted stage costs more than the schematic, not less. The osc bench at tt, run on main's schematic stage and on the trial's extracted stage at the same time with nothing else on the machine (four ngspice processes on 8 cores), took 489.6 and 438.1 CPU-seconds at -40 and 105 °C on the schematic against 551.0 and 529.5 on the extracted stage, 13 to 21% more (`signoff sim` of the osc bench, build/quiet/osc-tt-schematic in the main checkout and build/quiet/osc-tt-extracted in the trial's work tree). The first trial's 424.5 against 616.9 s set a quiet run against a CI run with eight processes. The same schematic runs read 650 and 752 s in the CI run on commit 0bee5c5, so a bench's CPU seconds rise by about half when the CI fills every core, and the CI budget has to be met with that load.
 - The stage bench counted its first rising crossing from t=0. The deck's symmetric operating point leaves stage 0 within a picovolt of zero, and the sign of that residue alone decided whether the kick's edge counted, so two netlists of the same circuit read f_pvt0 3e-4 apart and the span 1e-3 apart (build/merge/stage-tt-before and stage-tt-after in the merge work tree). The measures now start after the kick ends (td=650p), which moves the tt centre from 690.39 to 690.72 MHz.
 - The bank's terminals carry 18 to 37% of their bit's weight in wiring on this drawing (d0 1.51 fF against 4.1 fF, d3 7.80 fF against 32.3 fF), against the 10% the plan asks. The upper MIM's own met3 plate, which is the d node, alone is 11% of bit 0's weight, so meeting 10% needs the upper MIMs turned over with the ring node on the met3 plate, which moves about 0.3 to 0.46 fF a unit onto the ring node. Small-signal runs of the drawn bank at 740 MHz read its bits at 0.87 to 0.95 of the schematic's weights (build/draw/bankac, tt).
 - The first pass of the resize for the drawn wiring (commits 2d97180 and 16d9d7e, lost, not on main) sized the stage on the schematic with 53 fF a ring node: drivers 5.3 times the first stage (pfet 59.36 µm, nfet 29.68 µm), the latch at the same ratios, PVT legs of 0.175 and 0.445 of the driver and a third leg of 0.107 that is in at code 3 only through two series switches, which gives steps of 1.154, 1.147 and 1.147 at tt where two binary legs could not do better than 1.183, 1.138 and 1.163; 4.6 µm bank units, 7.45 µm varactor MIMs on 6.3 kΩ feeds, 6 µm PVT drivers, 20 µm inverted-rail drivers and a ladder four times as stiff. K read 1.749 to 1.754, so the span needed is 1.4255. The span S reached 1.466 at tt, 1.475 and 1.559 at ss (105 and -40 °C), but only 1.415 and 1.346 at ff (-40 and 105 °C), and the osc bench at ss read band_overlap 0.3249 at 105 °C between bands 14 and 15 against 0.333, with the ring drawing 7.4 to 7.8 mA at ss and 9.0 to 9.8 mA at ff (hand runs of the stage deck and `signoff sim` of the osc bench at ss, schematic, build/resize in the ring work tree, whose run folders were not kept, 413 and 375 CPU-seconds). The stage's drawing then measured 81.9 fF a ring node, not 53, LVS clean but failing the latch-up rules in the bank row, where the switches and bias devices up to 42 µm were single gates. Failures met on the way: the resize of commit 0c805fd with the present bank bias spanned only 1.22 at ss and 105 °C, and 3.4, 4.2 and 5.0 µm units gave 1.335, 1.489 and 1.665; narrower switches raised band 0 and band 15 alike; varactors of 6.3 µm left the overlap at 0.04 at ss and -40 °C; bit 3 at full size stepped 1.15 units from band 7 to band 8, so its MIMs are 1% smaller in area; a 1 µm PVT driver read code 2 3.6% low after its 12 ns step; 4 µm rail drivers left bit 3's inverted rail 50 to 85 mV up and band 8 11% fast 30 ns after a band change; and the ladder taps lagged the larger varactors, so overlap alternated between 0.29 and 0.46 with the sweep direction until the ladder was made stiffer. The stage with its new figures is not in the loop yet (pending item ring_stage_in_loop).
