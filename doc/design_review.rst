@@ -472,5 +472,10 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - high
      - VREF, and with it VREG, rises with temperature to cancel the drift at tt. A slope of 0.6 mV/K was built (a copy of the core's PTAT current at the output divider's tap) and held the ring within 0.14% at tt, but at ff and -40 °C it put 740 MHz between PVT codes 0 and 1 of the present stage: code 1 missed range_low (651 MHz) and code 0 missed bandwidth (2.84 MHz), and 0.37 mV/K still read 2.82 MHz. The slope went in with the resize, whose equal PVT steps of about 1.14 keep 740 MHz inside a code's span at ff and -40 °C.
      - VREF rises 0.6 mV/K on main (commit 0bee5c5, with the resize): osc bench (figures cold_hot_ratio, f_pvt0_mhz to f_pvt3_mhz, hold_range_k) in the clean-clone CI run on commit 0bee5c5. cold_hot_ratio 1.002 to 1.004 at tt, 0.925 at ss and 1.062 to 1.072 at ff; K between ff at -40 °C and ss at 105 °C 1.541 at PVT code 3 against 1.762 flat; hold range 145 K (the whole range) at tt, 55.4 to 66.9 K at ss and 30.8 to 33.3 K at ff (README, Temperature and the hold range).
+   * - 75
+     - The results gave band_overlap's schematic figure as if the drawn stage met it, and ref_spur as covering fractional spurs.
+     - low
+     - The drawn stage's miss and the 50 MHz-only figure are stated.
+     - README, Results; pending item ring_stage_in_loop.
 
 Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.

@@ -33,7 +33,7 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | kvco_flatness | at most 0.3 | 0.125 at ss and -40 °C; 0.099 to 0.125 | transistors | osc bench, six runs |
 | pushing_dc | at most 0.05% per % | 0.0199 at ss and 105 °C; 0.0076 to 0.0199 | transistors | reg bench, six runs, one run each from a held phase |
 | pushing_5mhz | at most 0.05% per % | 0.0407 at ss and 105 °C; 0.0216 to 0.0407 | transistors | reg bench, six runs |
-| ref_spur | at most -35 dBc | -53.6 dBc at ff; -58.3 to -53.6 | transistors | pfdcp bench, the worse of the integer and the fractional spur |
+| ref_spur | at most -35 dBc | -53.6 dBc at ff; -58.3 to -53.6 | transistors | pfdcp bench, the worse of the 50 MHz spur with the modulator off and with it running |
 | ref_spur_mismatch | at most -35 dBc | -55.5 dBc; -57.7 to -55.5 | transistors | pfdcp bench, ten fixed-seed samples at tt |
 | divider_counts | 0 cycles | 0 | transistors | div bench |
 | random_jitter | at most 18 ps rms | 5.65 ps at ss; 4.40 to 5.65 | transistors and the linear loop | jitter bench at tt, ss and ff |
@@ -53,6 +53,10 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | total_jitter (stretch) | at most 45 ps rms | 20.6 ps at ss, 24.1 ps at ff | model with the jitter bench's sources | outside CI (`make total-jitter`), hand runs of the model bench on commit 5d621c7 before the figure moved to its own target; the target itself has not been run |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 14 cases | RTL around the model fitted at tt | logic bench |
 | reset_unknowns | 0 | 0 | RTL | logic bench, Icarus |
+
+band_overlap's figures are the schematic stage's, with the drawing's wiring as its estimate. The drawn stage as it is on main (4.945 µm bank units, Magic's capacitance extraction) misses this row at ss and at tt and 105 °C: it read 0.3315 at tt and 105 °C in the project's own `signoff sim` of the osc bench on the drawn stage (extracted layout, design notes under Oscillator), and a review's run read about 0.29 between bands 13 and 14 at ss, because the drawn bands tune about 6% less at the same bank step (pending item ring_stage_in_loop).
+
+ref_spur covers the 50 MHz spur alone: the pfdcp bench keeps only the harmonics of the reference in each cycle's charge response. The modulator's own tones at fractional offsets (10 to 40 MHz from the carrier, where a fraction of 0.8 repeats every five reference cycles) are not in the ref_spur figure and are much larger; the specification sets no limit on them.
 
 Not measured yet, and listed in `signoff/pending`: setup_slack, hold_slack, route_violations and the stretch row logic_power (the OpenROAD flow), and the goal whole_loop_power_mw.
 
@@ -118,7 +122,7 @@ Four extracted stages at band 8 and 0.9 V of control, each loaded by a level shi
 
 The stage bench counts its ten periods from the kick's end; in an earlier clean-clone CI run of the same stage (on a commit lost with the session that made it, not on main) it counted from t=0, where the sign of a picovolt residue decided whether the kick's edge counted, and read 690.39 and 653.00 MHz at tt and ss on Magic's netlist in 363 to 365 CPU-seconds a corner (design notes under Oscillator).
 
-The loop's benches still simulate the schematic stage with the drawing's wiring as its estimate; the extracted stage takes its place in the next step (pending item ring_stage_in_loop). The resize took four passes, each recorded in the design notes under Oscillator: the first two met the span or the osc rows but not both, and the second drew 10.3 mA at tt, and the third and fourth brought the ring to about 8 mA at the tt lock point with VREF's slope, the fourth meeting ring_centre at ss on its drawing.
+The loop's benches still simulate the schematic stage with the drawing's wiring as its estimate; the extracted stage takes its place in the next step (pending item ring_stage_in_loop). The drawn stage as it is misses band_overlap at ss and at tt and 105 °C (0.3315 at tt and 105 °C, from the project's own run of the osc bench on it), because its bands tune about 6% less than the schematic's at the same bank step; the schematic stage meets the row (see Results). The resize took four passes, each recorded in the design notes under Oscillator: the first two met the span or the osc rows but not both, and the second drew 10.3 mA at tt, and the third and fourth brought the ring to about 8 mA at the tt lock point with VREF's slope, the fourth meeting ring_centre at ss on its drawing.
 
 ### The reference
 

@@ -130,7 +130,7 @@ A command bench runs plain ngspice decks from `benches/`, filling in a few param
 |---|---|
 | osc | PVT pick and nine control points in each of the 16 bands, at both temperatures |
 | reg | pushing at DC and for 20 mV at 5 MHz, with the bias and the code drivers on the disturbed supply |
-| pfdcp | pump currents, pulse charges, the charge curve, the integer and the fractional reference spur with the lock band's Kvco, ten mismatch samples |
+| pfdcp | pump currents, pulse charges, the charge curve, the 50 MHz spur with the modulator off and with it running, with the lock band's Kvco, ten mismatch samples |
 | div | every ratio and the modulator's runs at 1.1 GHz and at the fastest band search clock of the corner, clocked through outbuf |
 | bias | start-up from supply ramps at both temperatures and supply ends, fifty mismatch samples |
 | model | the fits, cold start through the logic, bandwidth and peaking, spread |
