@@ -477,5 +477,10 @@ The corners and the first drawing were read as a designer reads them: the stage'
      - low
      - The drawn stage's miss and the 50 MHz-only figure are stated.
      - README, Results; pending item ring_stage_in_loop.
+   * - 76
+     - At ss and -40 °C PVT code runs out and varactors tune 1.4 times steeper cold: bandwidth 3.355 MHz.
+     - medium
+     - Open. A wider code-3 leg plus PTAT pump share met it, but worsened quadrature 11%.
+     - Rows bandwidth_ss_cold (pending), peaking_ss_cold.
 
 Smaller corrections from that reading: the logic bench runs on the tt fit only and does not drive too_few_counts, a handshake time-out in release, a target below the bank or recovery from cal_fail by a ratio write; a SPREAD write while locked moves the target without a new search; the jitter bench's supply deck drives the ring with an ideal current source and takes the reference as a flat -150 dBc/Hz; and the flow script must name ``p[*]`` in the SDC. These stay open (pending item review_smaller). The PVT leg's switch comment, which said twice the signal device where it is 1.5 times, is corrected.

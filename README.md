@@ -23,7 +23,7 @@ thetaclk is a 740 MHz spread-spectrum fractional-N charge-pump PLL on SKY130 for
 
 ## Results
 
-Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 0bee5c5 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF PASS, and then on the PLL's, which ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, and the bias rows at both supply ends too. The loop's benches simulate the schematic stage with the drawing's wiring as the estimate on each ring node; the extracted stage takes its place in the next step (see The drawn stage).
+Every figure below comes from the schematic and from the whole `.ci/run` on a clean clone of commit 0bee5c5 with an empty HOME, on 8 cores, unless its line names another run or the drawn layout. That run ran `signoff run` on the drawn stage's configuration, which ended SIGNOFF PASS, and then on the PLL's, which ended SIGNOFF OPEN: every row that missed stands in `signoff/pending`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C); the oscillator and regulator rows also run at -40 and 105 °C at each, the bias rows at both supply ends too, and the project's bandwidth and peaking rows also at ss and -40 °C, the slow corner's slower end. The loop's benches simulate the schematic stage with the drawing's wiring as the estimate on each ring node; the extracted stage takes its place in the next step (see The drawn stage).
 
 | row | limit | worst, range | source | where |
 |---|---|---|---|---|
@@ -47,6 +47,8 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | cold_start | locked | locked at tt, ss and ff | model, fitted to the schematic | model bench, through the logic in Icarus |
 | bandwidth | 1.3 to 2.8 MHz | 1.347 to 2.697 MHz | model, fitted to the schematic | model bench, every target and lock point |
 | peaking | at most 2 dB | 1.36 dB at ff | model, fitted to the schematic | model bench |
+| bandwidth_ss_cold (project's row) | 1.3 to 2.8 MHz | 1.874 to 3.355 MHz, missed | model, fitted to the schematic | model bench at ss and -40 °C, `signoff sim` on commit a273642's tree with the row (build/show/model-sscold), not this CI run |
+| peaking_ss_cold (project's row) | at most 2 dB | 1.99 dB | model, fitted to the schematic | the same run |
 | spread | 4,500 to 5,500 ppm | 5,022 to 5,030 ppm | model, fitted to the schematic | model bench |
 | spread_profile | at most 200 ppm rms | 50.9 ppm rms at ff | model, fitted to the schematic | model bench |
 | quadrature (stretch) | at most 2 ps rms | 15.4 ps rms, missed | transistors | quad bench, 20 fixed-seed samples at tt |
@@ -55,6 +57,8 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 | reset_unknowns | 0 | 0 | RTL | logic bench, Icarus |
 
 band_overlap's figures are the schematic stage's, with the drawing's wiring as its estimate. The drawn stage as it is on main (4.945 µm bank units, Magic's capacitance extraction) misses this row at ss and at tt and 105 °C: it read 0.3315 at tt and 105 °C in the project's own `signoff sim` of the osc bench on the drawn stage (extracted layout, design notes under Oscillator), and a review's run read about 0.29 between bands 13 and 14 at ss, because the drawn bands tune about 6% less at the same bank step (pending item ring_stage_in_loop).
+
+bandwidth_ss_cold misses because band search runs out of PVT code at ss and -40 °C, where 740 MHz falls in band 2, and because the varactors tune about 1.4 times as steeply cold as hot at the same frequency. A wider code-3 leg together with a PTAT share in the pump's bias met every row in a clean-clone CI run of its own, but it worsened the quadrature miss by 11% and was left out (pending item and design notes under Model).
 
 ref_spur covers the 50 MHz spur alone: the pfdcp bench keeps only the harmonics of the reference in each cycle's charge response. The modulator's own tones at fractional offsets (10 to 40 MHz from the carrier, where a fraction of 0.8 repeats every five reference cycles) are not in the ref_spur figure and are much larger; the specification sets no limit on them.
 

@@ -188,6 +188,11 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - The down current at ss falls to 190 µA at 1.55 V (211 µA at 0.9 V) and to 17 µA at 1.7 V. The model takes the measured curve, so a lock point near the top of the window pumps down more weakly there.
 - Bandwidth and peaking miss at ff: 2.81 MHz in band 5 at 0.84 V (local Kvco -54.5 MHz/V) and 2.20 dB in band 11 at 1.26 V (-27.3 MHz/V). Kvco moves about 2.1 times over the targets and lock points at every corner, from the f² scaling across the bank and the slope within a band, while Icp·R stays fixed. In the model no single pump current holds both rows at ff with that filter. With the pump at 11 units and the filter at 12.7 kΩ and 60 pF, which move the zero down, the bench reads 1.34 to 2.70 MHz and at most 1.83 dB over the three corners.
 - Bandwidth missed again once the trim capacitor was dropped from the ring: 1.25 to 3.19 MHz over the corners, 3.19 MHz at ff (the clean-clone CI run on commit f713201). Within a band Kvco was bell-shaped, -59 MHz/V at its peak near 0.8 V of control and half that at 1.26 V (hand runs of the model bench's ring deck at tt, schematic, build/work/lead/vbexp), because the ladder's taps at 1/8 and 4/8 of VREG put the two varactor groups' steep regions too close together, while Icp·R stayed within 0.3% over the corners (2.844 V at tt, 2.836 V at ff). Taps at 2/16 and 9/16 spread the two groups about 0.53 V apart, and Kvco then stays within about 1.4 times over 0.54 to 1.26 V. Taps at 2/16 and 10/16, 1/16 and 10/16, and 4/32 and 19/32 gave a wider or similar spread of Kvco in the same hand runs. With the new taps and the old pump and filter the model bench read 1.61 to 2.62 MHz at ss and 1.75 to 2.92 MHz at ff (`signoff sim`, build/work/lead/model_ss.vb and model_ff.vb). Ten pump units (200 µA), R of 12.4 kΩ and C1 of 75 pF read 1.32 to 2.25 MHz at tt (under 2% above the limit) and 1.51 to 2.55 MHz at ff. R at 12.9 kΩ centres the corners: 1.38 to 2.34 MHz and 1.24 dB at tt. These last three are `signoff sim` runs of the model bench, each at one corner, fitted to the schematic (build/signoff/thetaclk.sim.model). With the final filter the clean-clone CI run on commit b357125 read 1.47 to 2.43 MHz and 1.01 dB at ss and 1.57 to 2.66 MHz and 1.41 dB at ff.
+- Bandwidth misses at ss, 1.71 V and -40 °C, a case the bandwidth row had not run: 3.355 MHz at target 755 MHz in band 1 of PVT code 3 at 0.84 V (Kvco -94.7 MHz/V), against 2.8, with peaking at 1.99 dB (rows bandwidth_ss_cold and peaking_ss_cold, `signoff sim` of the model bench on commit a273642's tree with those rows, build/show/model-sscold). VREF's 0.6 mV/K makes -40 °C the slower end at ss, so band 8 of code 3 reads 603.9 MHz there against the pick's 680 MHz aim, and 740 MHz falls in band 2. The same run's curves show a second cause. At the same frequency the varactors tune about 1.4 times as steeply cold as hot (band 2 at ss and -40 °C peaks at -80 MHz/V at 740.0 MHz, band 4 at ss and 105 °C at -56 MHz/V at 735.5 MHz), so the cold case needs a lower loop gain as well as a band nearer mid-bank. Three attempts, none of which is on main. Each used `signoff sim` of the model bench, fitted to the schematic, in a work tree of its own:
+  - The code-3 leg at five times its width (0.55 of the driver) put band 8 of code 3 at 670.3 MHz at ss and -40 °C, and that case read 1.518 to 2.733 MHz. At ss and 105 °C the ring moved to band 13 for 640 MHz and bandwidth fell to 1.121 MHz, under the 1.3 MHz floor, so a met row missed. The leg's idle devices also slowed codes 0 and 2 by 8.6% (374.2 and 484.5 MHz against 409.4 and 530.4 at ss and -40 °C) (branch wip-code3, build/c3-*).
+  - A PTAT share in the pump's bias alone, from copies of the reference core's mostly PTAT branch, whose resistor is the filter's poly: with five copies (Icp·R 0.92 times its flat value at -40 °C and 1.09 times at 105 °C) the case read 1.777 to 3.131 MHz, and with six (0.90 and 1.11) 1.713 to 3.072 MHz, while ff at -40 °C fell to 1.341 to 2.358 MHz (branch wip-icptc, build/icp-model-* and icp2-model-*). ff at -40 °C takes the same cut, so no share that keeps its 1.3 MHz floor brings the case under 2.8 MHz.
+  - Both together, the code-3 leg at three times its width (0.33 of the driver) and the six copies, with the ring's wire estimates taken from the redrawn stage (62.2 fF a ring node against 60.6). The clean-clone CI run on commit a9d16d6 (branch issue24) met every row it judged: bandwidth_ss_cold 1.503 to 2.681 MHz and 1.13 dB, bandwidth 1.366 to 2.397 MHz over tt, ss and ff, peaking at most 1.38 dB, least overlap 0.351, pushing at most 0.0208 and 0.0423, power 19.45 mW at tt, and "SIGNOFF PASS ring_stage" on the redrawn stage. The idle leg slowed codes 0 and 2 by about 4.5% and left the PVT steps at 1.21, 1.09 and 1.27 at tt on the drawn stage, and the hold range at ss and 105 °C fell from 55.4 to 25.1 K. It also moved the stretch row quadrature from 15.37 to 17.07 ps rms over its 20 samples at tt, 11% worse, and a change that worsens a listed miss by over a tenth is left out, so this attempt did not land either.
+- The row stays on the pending list with the present circuit's 3.355 MHz. The third attempt shows that the two causes together can be met. Left to try, and not tried here: a code-3 leg whose idle devices load the other codes less and add less to the quadrature spread at tt, for example one switched by a decoded code-3 signal from `pvt_driver`, and a quadrature run that separates the leg's share of the 11% from the wire estimates' share.
 
 ## Jitter
 
