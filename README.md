@@ -58,7 +58,7 @@ Every figure below comes from the schematic and from the whole `.ci/run` on a cl
 
 band_overlap's figures are the schematic stage's, with the drawing's wiring as its estimate. The drawn stage as it is on main (4.945 µm bank units, Magic's capacitance extraction) misses this row at ss and at tt and 105 °C: it read 0.3315 at tt and 105 °C in the project's own `signoff sim` of the osc bench on the drawn stage (extracted layout, design notes under Oscillator), and a review's run read about 0.29 between bands 13 and 14 at ss, because the drawn bands tune about 6% less at the same bank step (pending item ring_stage_in_loop).
 
-bandwidth_ss_cold misses because band search runs out of PVT code at ss and -40 °C, where 740 MHz falls in band 2, and because the varactors tune about 1.4 times as steeply cold as hot at the same frequency. A wider code-3 leg together with a PTAT share in the pump's bias met every row in a clean-clone CI run of its own, but it worsened the quadrature miss by 11% and was left out (pending item and design notes under Model).
+bandwidth_ss_cold misses because band search runs out of PVT code at ss and -40 °C, where 740 MHz falls in band 2, and because the varactors tune about 1.4 times as steeply cold as hot at the same frequency. A wider code-3 leg together with a PTAT share in the pump's bias met every row but the pending flow rows in a clean-clone CI run of its own (commit a9d16d6), but it worsened the quadrature miss by 11% and was left out (pending item and design notes under Model).
 
 ref_spur covers the 50 MHz spur alone: the pfdcp bench keeps only the harmonics of the reference in each cycle's charge response. The modulator's own tones at fractional offsets (10 to 40 MHz from the carrier, where a fraction of 0.8 repeats every five reference cycles) are not in the ref_spur figure and are much larger; the specification sets no limit on them.
 

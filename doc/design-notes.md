@@ -191,7 +191,7 @@ Figures here are from the model bench under `signoff sim`, with the model fitted
 - Bandwidth misses at ss, 1.71 V and -40 °C, a case the bandwidth row had not run: 3.355 MHz at target 755 MHz in band 1 of PVT code 3 at 0.84 V (Kvco -94.7 MHz/V), against 2.8, with peaking at 1.99 dB (rows bandwidth_ss_cold and peaking_ss_cold, `signoff sim` of the model bench on commit a273642's tree with those rows, build/show/model-sscold). VREF's 0.6 mV/K makes -40 °C the slower end at ss, so band 8 of code 3 reads 603.9 MHz there against the pick's 680 MHz aim, and 740 MHz falls in band 2. The same run's curves show a second cause. At the same frequency the varactors tune about 1.4 times as steeply cold as hot (band 2 at ss and -40 °C peaks at -80 MHz/V at 740.0 MHz, band 4 at ss and 105 °C at -56 MHz/V at 735.5 MHz), so the cold case needs a lower loop gain as well as a band nearer mid-bank. Three attempts, none of which is on main. Each used `signoff sim` of the model bench, fitted to the schematic, in a work tree of its own:
   - The code-3 leg at five times its width (0.55 of the driver) put band 8 of code 3 at 670.3 MHz at ss and -40 °C, and that case read 1.518 to 2.733 MHz. At ss and 105 °C the ring moved to band 13 for 640 MHz and bandwidth fell to 1.121 MHz, under the 1.3 MHz floor, so a met row missed. The leg's idle devices also slowed codes 0 and 2 by 8.6% (374.2 and 484.5 MHz against 409.4 and 530.4 at ss and -40 °C) (branch wip-code3, build/c3-*).
   - A PTAT share in the pump's bias alone, from copies of the reference core's mostly PTAT branch, whose resistor is the filter's poly: with five copies (Icp·R 0.92 times its flat value at -40 °C and 1.09 times at 105 °C) the case read 1.777 to 3.131 MHz, and with six (0.90 and 1.11) 1.713 to 3.072 MHz, while ff at -40 °C fell to 1.341 to 2.358 MHz (branch wip-icptc, build/icp-model-* and icp2-model-*). ff at -40 °C takes the same cut, so no share that keeps its 1.3 MHz floor brings the case under 2.8 MHz.
-  - Both together, the code-3 leg at three times its width (0.33 of the driver) and the six copies, with the ring's wire estimates taken from the redrawn stage (62.2 fF a ring node against 60.6). The clean-clone CI run on commit a9d16d6 (branch issue24) met every row it judged: bandwidth_ss_cold 1.503 to 2.681 MHz and 1.13 dB, bandwidth 1.366 to 2.397 MHz over tt, ss and ff, peaking at most 1.38 dB, least overlap 0.351, pushing at most 0.0208 and 0.0423, power 19.45 mW at tt, and "SIGNOFF PASS ring_stage" on the redrawn stage. The idle leg slowed codes 0 and 2 by about 4.5% and left the PVT steps at 1.21, 1.09 and 1.27 at tt on the drawn stage, and the hold range at ss and 105 °C fell from 55.4 to 25.1 K. It also moved the stretch row quadrature from 15.37 to 17.07 ps rms over its 20 samples at tt, 11% worse, and a change that worsens a listed miss by over a tenth is left out, so this attempt did not land either.
+  - Both together, the code-3 leg at three times its width (0.33 of the driver) and the six copies, with the ring's wire estimates taken from the redrawn stage (62.2 fF a ring node against 60.6). The clean-clone CI run on commit a9d16d6 (branch issue24; exit 0 in 1 h 47 min 14 s, 500.4 CPU-minutes on 8 cores, faults 4 of 4) met every row it judged but the three flow rows, which stay pending: bandwidth_ss_cold 1.503 to 2.681 MHz and 1.13 dB, bandwidth 1.366 to 2.397 MHz over tt, ss and ff, peaking at most 1.38 dB, least overlap 0.351, pushing at most 0.0208 and 0.0423, power 19.45 mW at tt, and "SIGNOFF PASS ring_stage" on the redrawn stage. The idle leg slowed codes 0 and 2 by about 4.5% and left the PVT steps at 1.21, 1.09 and 1.27 at tt on the drawn stage, and the hold range at ss and 105 °C fell from 55.4 to 25.1 K. It also moved the stretch row quadrature from 15.37 to 17.07 ps rms over its 20 samples at tt, 11% worse, and a change that worsens a listed miss by over a tenth is left out, so this attempt did not land either.
 - The row stays on the pending list with the present circuit's 3.355 MHz. The third attempt shows that the two causes together can be met. Left to try, and not tried here: a code-3 leg whose idle devices load the other codes less and add less to the quadrature spread at tt, for example one switched by a decoded code-3 signal from `pvt_driver`, and a quadrature run that separates the leg's share of the 11% from the wire estimates' share.
 
 ## Jitter
