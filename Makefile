@@ -64,8 +64,8 @@ loop-corners: all
 LOOP_PARAMETERS_RUN := build/loop-parameters
 loop-parameters: all
 	rm -rf $(LOOP_PARAMETERS_RUN)
-	signoff sim $(CONFIG) model --corner tt --out $(LOOP_PARAMETERS_RUN)
-	$(PYTHON) -m model.case $(LOOP_PARAMETERS_RUN)/spec/model/tt/loop_parameters.json tests/cases/loop_parameters_tt.json
+	signoff sim $(CONFIG) model --corner tt --at temp=27 --out $(LOOP_PARAMETERS_RUN)
+	$(PYTHON) -m model.case $(LOOP_PARAMETERS_RUN)/spec/model/tt_temp_27.0/loop_parameters.json tests/cases/loop_parameters_tt.json
 
 # the jitter bench's estimate against a transient with seeded noise at tt, outside CI
 JITTER_CHECK_RUN := build/jitter-check

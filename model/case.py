@@ -3,7 +3,7 @@ import sys
 from model.loop import LoopParameters
 
 GENERATOR = ("written by 'make loop-parameters' from the loop_parameters.json of a model bench run at tt "
-             "(signoff sim signoff/thetaclk.toml model --corner tt)")
+             "(signoff sim signoff/thetaclk.toml model --corner tt --at temp=27)")
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:

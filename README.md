@@ -181,21 +181,23 @@ The two pushing_dc misses came from the band bank's switch terminals, which had 
 
 The whole `.ci/run` on a clean clone of commit 0bee5c5 with an empty HOME took 1 h 45 min 21 s of wall time and 485.1 CPU-minutes on 8 cores (`nproc` 8; 28,911 s user, 195 s system), over the 30-minute aim and over the 222.5 CPU-minutes of commit 90d76ec (pending item ci_wall_time). The drawn stage's configuration took about 3 minutes, the PLL's rows 4,819 s and its faults 1,305 s. On a machine with 2 cores the CPU time alone would take about 243 minutes, over the 120 minutes CI may take there. Single benches of the extracted stage's trial ran beside it, one ngspice process at a time (the model bench at tt, then the reg bench at ss, then the loop bench at ss), so its CPU seconds a run read high. An earlier clean-clone run of the same circuits with nothing else on the machine, on commit 1f0688f, which was lost with its session, took 1 h 28 min 13 s and 395.0 CPU-minutes.
 
-| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | quiet run on commit 1f0688f (lost) | on commit 90d76ec |
-|---|---|---|---|---|---|
-| osc | 6 | 650 to 1,049 (ngspice only) | 74.9 | 60.2 | 27.9 |
-| reg | 6 | 286 to 352 | 31.2 | 23.3 | 11.8 |
-| pfdcp | 13 | 194 to 271 | 46.4 | 34.0 | 26.3 |
-| div | 3 | 89 to 195 | 6.3 | 5.3 | 6.2 |
-| jitter | 3 | 636 to 722 | 33.4 | 24.6 | 20.1 |
-| bias | 62 | 8 to 9 | 8.4 | 9.7 | 7.7 |
-| model | 3 | 725 to 923 | 41.1 | 30.9 | 19.4 |
-| loop | 3 | 2,643 to 3,285 (model fit and transistor loop) | 147.2 | 121.9 | 58.8 |
-| quad | 20 | 94 to 135 | 39.9 | 29.2 | 12.7 |
-| logic | 1 | 165 | 2.7 | 2.7 | 2.1 |
-| stage (drawn stage's configuration) | 3 | 159 to 175 (merged extraction) | 8.4 | 6.4 | 4.4 (schematic) |
+| bench | runs in CI | CPU seconds a run (as the bench prints it) | CPU minutes in all | quiet run on commit 1f0688f (lost) | on commit 90d76ec | on commit a9d16d6 (attempt, not main) |
+|---|---|---|---|---|---|---|
+| osc | 6 | 650 to 1,049 (ngspice only) | 74.9 | 60.2 | 27.9 | 72.3 |
+| reg | 6 | 286 to 352 | 31.2 | 23.3 | 11.8 | 28.2 |
+| pfdcp | 13 | 194 to 271 | 46.4 | 34.0 | 26.3 | 38.0 |
+| div | 3 | 89 to 195 | 6.3 | 5.3 | 6.2 | 5.0 |
+| jitter | 3 | 636 to 722 | 33.4 | 24.6 | 20.1 | 29.6 |
+| bias | 62 | 8 to 9 | 8.4 | 9.7 | 7.7 | 8.2 |
+| model | 3 | 725 to 923 | 41.1 | 30.9 | 19.4 | 51.9 (4 runs, with ss at -40 °C) |
+| loop | 3 | 2,643 to 3,285 (model fit and transistor loop) | 147.2 | 121.9 | 58.8 | 167.0 |
+| quad | 20 | 94 to 135 | 39.9 | 29.2 | 12.7 | 42.4 |
+| logic | 1 | 165 | 2.7 | 2.7 | 2.1 | 2.2 |
+| stage (drawn stage's configuration) | 3 | 159 to 175 (merged extraction) | 8.4 | 6.4 | 4.4 (schematic) | 5.5 |
 
 The benches add up to 439.9 CPU-minutes. The rest is the faults (a model run at each corner for pump_mirror_half, the div bench at each corner and the logic bench twice), the unit tests and the build. Every figure of the two runs on commits 0bee5c5 and 1f0688f is the same, and the CPU minutes differ by the runs beside the first. Since commit 90d76ec the ring stage was resized for its drawn wiring, the loop bench's first phase error starts against the frequency error and its held window starts where the run has settled (158 to 174 reference cycles a run against 101), and the ring benches wait four of the bank terminals' time constants after every band change (now 40 ns). About three quarters of each loop corner is the closed-loop transient, which runs near its 27 ps largest step, and the loop bench's staircase over the 16 bands took about 10 of its 45 minutes of wall time at tt. CPU seconds a run rise when runs share the machine, and they vary between runs of the same tree (the osc bench at ff and -40 °C read 780 s on commit 45de6e0, 676 s on commit a5605a2 with the same figures, and 594 s in `signoff sim` beside up to seven other runs, build/y-osc-ff, schematic).
+
+The clean-clone run on commit a9d16d6 (the third attempt at bandwidth_ss_cold, with the wider code-3 leg and the pump's PTAT share, left out; design notes under Model) took 1 h 47 min 14 s and 500.4 CPU-minutes on 8 cores (29,690 s user, 336 s system) with no simulation beside it, faults 1,447 s. It is the only clean-clone run with the rows bandwidth_ss_cold and peaking_ss_cold. Their model run at ss and -40 °C took 637 CPU-seconds. Main's circuits have not had a clean-clone run with those rows.
 
 Outside CI: `make ring-start` takes 190 to 352 CPU-seconds a run, a `make crossings` run about 6 to 190 s a bench and corner, `make jitter-check` about 980 s (it now runs a quiet twin as well), and the model bench with total_jitter 694 to 889 s a corner.
 
